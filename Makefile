@@ -1,0 +1,45 @@
+# elltank: `make` builds every view, `make test` runs the tests, `make signoff` judges them
+
+PYTHON ?= python3
+VENV := .venv
+BIN := $(VENV)/bin
+KLAYOUT ?= klayout
+export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+
+TANK_DESIGN := design/tank/params.toml design/tank/spiral.spice
+TANK_VIEWS := build/tank/inductor3.spice build/tank/spiral.extracted.spice
+TANK_GDS := build/tank/spiral.gds
+
+.PHONY: all venv tank test rules signoff clean
+
+all: tank
+
+venv: $(BIN)/elltank
+
+$(BIN)/elltank: pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(BIN)/pip install --quiet --upgrade pip
+	$(BIN)/pip install --quiet -e '.[test]'
+	touch $@
+
+# tank
+tank: $(TANK_DESIGN) $(TANK_VIEWS) $(TANK_GDS)
+
+$(TANK_DESIGN) &: $(BIN)/elltank $(wildcard src/elltank/*.py)
+	$(BIN)/elltank tank-size --out design/tank
+
+$(TANK_VIEWS) &: design/tank/params.toml $(BIN)/elltank $(wildcard src/elltank/*.py src/elltank/templates/*.j2)
+	$(BIN)/elltank tank-views --params design/tank/params.toml --out build/tank
+
+$(TANK_GDS): design/tank/spiral.py design/tank/params.toml
+	mkdir -p build/tank
+	$(KLAYOUT) -zz -rd params=design/tank/params.toml -rd out=$@ -r design/tank/spiral.py
+
+test: all
+	$(BIN)/pytest -q tests
+
+signoff: all
+	signoff run signoff/tank.toml
+
+clean:
+	rm -rf build

@@ -1,0 +1,99 @@
+"""Netlists from templates, and ngspice runs through spicelib."""
+
+import math
+import os
+import re
+from pathlib import Path
+
+import jinja2
+import numpy as np
+
+from . import stack as stackmod
+from .spiral import MU0, T0
+
+_ENV = jinja2.Environment(
+    loader=jinja2.PackageLoader("elltank", "templates"),
+    undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def render(template, **context):
+    return _ENV.get_template(template).render(**context)
+
+
+def model_context(model, stack, header):
+    g = model.geometry
+    tm2 = stack.conductor("TopMetal2")
+    tm1 = stack.conductor("TopMetal1")
+    via = stack.via_between("TopMetal1", "TopMetal2")
+    return dict(
+        header=header, g=g, m=model, stack=stack, t0=T0, pi=repr(math.pi), mu0=repr(MU0),
+        tc2=repr(stackmod.TEMPCO["TopMetal2"]), tc1=repr(stackmod.TEMPCO["TopMetal1"]),
+        t2=repr(tm2.thickness * 1e-6), t1=repr(tm1.thickness * 1e-6),
+        sq2=repr(g.tm2_length / g.width), sq1=repr(g.tm1_length / g.width),
+        rvia=repr(g.via_arrays * via.rpv / g.vias_per_array))
+
+
+def write_tank_views(model, stack, folder, header):
+    """The series-branch subcircuit and the extracted netlist of the spiral cell."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    context = model_context(model, stack, header)
+    written = {}
+    for name in ("inductor3.spice", "spiral.extracted.spice"):
+        path = folder / name
+        path.write_text(render(name + ".j2", **context))
+        written[name] = path
+    return written
+
+
+def schematic(model, header):
+    return render("spiral.spice.j2", header=header, g=model.geometry)
+
+
+def run(deck, folder, name="deck"):
+    """Run one ngspice deck in batch mode in its own folder, one thread; return the raw file."""
+    from spicelib.raw.raw_read import RawRead
+    from spicelib.simulators.ngspice_simulator import NGspiceSimulator
+
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=std\n")
+    netlist = folder / f"{name}.sp"
+    netlist.write_text(deck)
+    NGspiceSimulator.set_compatibility_mode("")
+    environment = dict(os.environ, OMP_NUM_THREADS="1")
+    old = os.environ.copy()
+    os.environ.update(environment)
+    try:
+        code = NGspiceSimulator.run(netlist, cwd=str(folder), exe_log=True)
+    finally:
+        os.environ.clear()
+        os.environ.update(old)
+    log = folder / f"{name}.log"
+    text = log.read_text(errors="replace") if log.exists() else ""
+    raw = folder / f"{name}.raw"
+    if code != 0 or not raw.exists() or re.search(r"^\s*error", text, re.I | re.M):
+        lines = [line for line in text.splitlines() if "rror" in line][:5]
+        raise SimulationError(f"ngspice failed on {netlist} (exit {code}): "
+                              + ("; ".join(lines) or "no raw file"))
+    return RawRead(str(raw), dialect="ngspice", verbose=False)
+
+
+def ac_z11(folder, include, params, temp, freqs, cell="spiral"):
+    """Z11 of a cell with port 2 and the centre tap open, from an .ac run at the given points."""
+    freqs = np.asarray(freqs, dtype=float)
+    lines = [f"* Z11 of {cell}", f".include {Path(include[0]).resolve()}"]
+    lines += [f".include {Path(path).resolve()}" for path in include[1:]]
+    lines += [f".param {key} = {value!r}" for key, value in params.items()]
+    lines += [f".temp {temp}", "X1 p nc nb 0 " + cell, "I1 0 p dc 0 ac 1",
+              ".ac lin 1 {0} {0}"]
+    values = []
+    for index, freq in enumerate(freqs):
+        deck = "\n".join(lines).format(repr(float(freq))) + "\n.end\n"
+        raw = run(deck, folder, f"z11_{index}")
+        values.append(raw.get_wave("v(p)")[0])
+    return np.array(values)

@@ -1,0 +1,345 @@
+"""Symmetric spiral (SG13_dev inductor3) to its lumped two-port model."""
+
+import math
+
+import numpy as np
+from dataclasses import dataclass, field, asdict
+
+from . import stack as stackmod
+
+MU0 = 4e-7 * math.pi          # H/m
+MU0_PH_PER_UM = 4e-1 * math.pi  # pH/um
+T0 = 27.0                     # process spec measurement temperature, C
+
+# inductor3 PCell as drawn by the kit (SG13_dev)
+WIDTH_MIN = 2.0
+SPACING_MIN = 2.1
+TURNS_MIN = 2
+GRID = 0.005
+PITCH_EXTRA = 0.01            # the PCell adds 10 nm to every turn pitch
+LEAD_BELOW = 1.0              # pins sit at y = -1 .. 1
+WINDING_OFFSET = 30.0         # the outer turn starts 30 um above the pins
+KEEPOUT = 30.0                # IND and keep-out reach 30 um beyond the outer turn
+VIA_PITCH = 1.96
+
+SHAPES = ("octagon", "square")
+OCTAGON_PERIMETER = 8 * math.tan(math.pi / 8)
+
+# current-sheet coefficients (c1, c2, c3, c4), modified Wheeler (K1, K2),
+# monomial (beta, d_out, w, d_avg, n, s), for square and octagon
+CURRENT_SHEET = {"square": (1.27, 2.07, 0.18, 0.13), "octagon": (1.07, 2.29, 0.0, 0.19)}
+WHEELER = {"square": (2.34, 2.75), "octagon": (2.25, 3.55)}
+MONOMIAL = {"square": (1.62e-3, -1.21, -0.147, 2.40, 1.78, -0.030),
+            "octagon": (1.33e-3, -1.21, -0.163, 2.43, 1.75, -0.049)}
+
+# the three-terminal form splits L into two halves with this coupling
+HALF_COUPLING = 0.6
+
+
+class GeometryError(ValueError):
+    pass
+
+
+def grid_fix(x):
+    return math.floor(x / GRID + 1e-9) * GRID
+
+
+def minimum_inner(width, spacing, turns):
+    """Smallest inner diameter that inductor3 draws; it silently enlarges a smaller one."""
+    root2 = math.sqrt(2)
+    corner = grid_fix(width / root2 + spacing / 2) + grid_fix(spacing * 0.4143)
+    if turns == 2:
+        return grid_fix((corner + 0.02 + width) * 2 * (1 + root2) + 0.01)
+    return grid_fix((corner * 2 + 2 * spacing + 4 * width) * (1 + root2))
+
+
+@dataclass(frozen=True)
+class Geometry:
+    """Dimensions in um; inner is the PCell's d, flat to flat inside the inner turn."""
+    turns: int = 2
+    width: float = 8.0
+    spacing: float = 2.1
+    inner: float = 120.0
+    shape: str = "octagon"
+
+    def __post_init__(self):
+        if self.shape not in SHAPES:
+            raise GeometryError(f"shape '{self.shape}' is not one of {', '.join(SHAPES)}")
+        if int(self.turns) != self.turns or self.turns < TURNS_MIN:
+            raise GeometryError(f"turns = {self.turns}: inductor3 draws whole turns, "
+                                f"at least {TURNS_MIN}")
+        if not self.width >= WIDTH_MIN - 1e-9:
+            raise GeometryError(f"width = {self.width} um is under the PCell's minimum "
+                                f"{WIDTH_MIN} um")
+        if not self.spacing >= SPACING_MIN - 1e-9:
+            raise GeometryError(f"spacing = {self.spacing} um is under the PCell's minimum "
+                                f"{SPACING_MIN} um (at 2.0 um it draws gaps that fail TM2.b)")
+        for name in ("width", "spacing", "inner"):
+            value = getattr(self, name)
+            if not math.isfinite(value) or abs(value / GRID - round(value / GRID)) > 1e-6:
+                raise GeometryError(f"{name} = {value} um is not on the {GRID} um grid")
+        least = minimum_inner(self.width, self.spacing, self.turns)
+        if self.inner < least - 1e-9:
+            raise GeometryError(f"inner diameter {self.inner} um is too small for {self.turns} "
+                                f"turns of {self.width} um at {self.spacing} um spacing "
+                                f"(at least {least} um)")
+
+    @classmethod
+    def from_outer(cls, outer, turns=2, width=8.0, spacing=2.1, shape="octagon"):
+        inner = outer - 2 * (turns - 1) * (width + spacing + PITCH_EXTRA) - 2 * width
+        if inner <= 0:
+            raise GeometryError(f"outer size {outer} um leaves no room inside {turns} turns")
+        return cls(turns, width, spacing, round(inner / GRID) * GRID, shape)
+
+    @property
+    def pitch(self):
+        return self.width + self.spacing + PITCH_EXTRA
+
+    @property
+    def outer(self):
+        return self.inner + 2 * (self.turns - 1) * self.pitch + 2 * self.width
+
+    @property
+    def average(self):
+        return (self.outer + self.inner) / 2
+
+    @property
+    def fill(self):
+        return (self.outer - self.inner) / (self.outer + self.inner)
+
+    @property
+    def perimeter_factor(self):
+        return OCTAGON_PERIMETER if self.shape == "octagon" else 4.0
+
+    # drawn lengths in um
+    @property
+    def underpass(self):
+        return (2 + math.sqrt(2)) * self.pitch
+
+    @property
+    def lead(self):
+        return LEAD_BELOW + WINDING_OFFSET + (self.turns - 1) * self.pitch + self.width / 2
+
+    @property
+    def tm2_length(self):
+        turns = range(self.turns)
+        winding = sum(self.perimeter_factor * (self.inner + self.width + 2 * k * self.pitch)
+                      for k in turns)
+        return winding - (self.turns - 1) * self.underpass
+
+    @property
+    def tm1_length(self):
+        return 2 * self.lead + (self.turns - 1) * self.underpass
+
+    @property
+    def via_arrays(self):
+        return 2 * self.turns
+
+    @property
+    def vias_per_array(self):
+        side = max(1, round((self.width + 0.06) / VIA_PITCH - 0.5))
+        return side * side
+
+    @property
+    def footprint(self):
+        """Keep-out (IND) size, flat to flat."""
+        return self.outer + 2 * KEEPOUT
+
+    def pcell(self):
+        return {"w": f"{self.width:g}u", "s": f"{self.spacing:g}u",
+                "d": f"{self.inner:g}u", "nr_r": self.turns}
+
+
+# inductance, nH
+def l_current_sheet(g):
+    c1, c2, c3, c4 = CURRENT_SHEET[g.shape]
+    rho = g.fill
+    return (MU0_PH_PER_UM * g.turns ** 2 * g.average * c1 / 2
+            * (math.log(c2 / rho) + c3 * rho + c4 * rho ** 2)) / 1e3
+
+
+def l_wheeler(g):
+    k1, k2 = WHEELER[g.shape]
+    return MU0_PH_PER_UM * k1 * g.turns ** 2 * g.average / (1 + k2 * g.fill) / 1e3
+
+
+def l_monomial(g):
+    beta, a_out, a_w, a_avg, a_n, a_s = MONOMIAL[g.shape]
+    return (beta * g.outer ** a_out * g.width ** a_w * g.average ** a_avg
+            * g.turns ** a_n * g.spacing ** a_s)
+
+
+def strip_self(length, width, thickness):
+    """Partial self inductance of a straight bar, pH (Grover)."""
+    a = width + thickness
+    return MU0_PH_PER_UM / (2 * math.pi) * length * (
+        math.log(2 * length / a) + 0.5 + 0.2235 * a / length)
+
+
+def strip_mutual(length, distance):
+    """Mutual inductance of two parallel filaments, pH (Grover)."""
+    ratio = length / distance
+    return MU0_PH_PER_UM / (2 * math.pi) * length * (
+        math.log(ratio + math.sqrt(1 + ratio ** 2)) - math.sqrt(1 + 1 / ratio ** 2) + 1 / ratio)
+
+
+def feed_loop(g, stack):
+    """Loop inductance of the two TopMetal1 leads, nH; centres 2 (w + s) apart."""
+    thickness = stack.conductor("TopMetal1").thickness
+    distance = 2 * (g.width + g.spacing)
+    return 2 * (strip_self(g.lead, g.width, thickness) - strip_mutual(g.lead, distance)) / 1e3
+
+
+# resistance
+@dataclass(frozen=True)
+class Metals:
+    """Corner values: sheet resistances in ohm/sq at T0, temperature in C."""
+    rs_tm2: float = 0.011
+    rs_tm1: float = 0.018
+    temp: float = 27.0
+
+    def __post_init__(self):
+        if not (self.rs_tm2 > 0 and self.rs_tm1 > 0):
+            raise GeometryError(f"sheet resistance {self.rs_tm2}, {self.rs_tm1} ohm/sq "
+                                "is not physical")
+        if not -273.15 < self.temp < 400:
+            raise GeometryError(f"temperature {self.temp} C is not physical")
+
+
+CORNERS = {
+    "tt": Metals(0.011, 0.018, 27.0),
+    "slow_hot": Metals(0.0145, 0.021, 125.0),
+    "fast_cold": Metals(0.0075, 0.015, -40.0),
+}
+
+
+def sheet_at(rs, tempco, temp):
+    return rs * (1 + tempco * (temp - T0))
+
+
+def skin_factor(rs, thickness_um, freq):
+    """R(f) / R(DC) of a strip, with the Yue-Wong effective thickness delta (1 - exp(-t/delta))."""
+    if freq <= 0:
+        return 1.0
+    thickness = thickness_um * 1e-6
+    delta = math.sqrt(rs * thickness / (math.pi * freq * MU0))
+    return thickness / (delta * (1 - math.exp(-thickness / delta)))
+
+
+def resistance_parts(g, stack, metals, freq=0.0):
+    """Series resistance of TopMetal2, TopMetal1 and the TopVia2 arrays, ohm."""
+    tm2 = stack.conductor("TopMetal2")
+    tm1 = stack.conductor("TopMetal1")
+    via = stack.via_between("TopMetal1", "TopMetal2")
+    rs2 = sheet_at(metals.rs_tm2, stackmod.TEMPCO["TopMetal2"], metals.temp)
+    rs1 = sheet_at(metals.rs_tm1, stackmod.TEMPCO["TopMetal1"], metals.temp)
+    r2 = rs2 * g.tm2_length / g.width * skin_factor(rs2, tm2.thickness, freq)
+    r1 = rs1 * g.tm1_length / g.width * skin_factor(rs1, tm1.thickness, freq)
+    rv = g.via_arrays * via.rpv / g.vias_per_array
+    return r2, r1, rv
+
+
+def resistance(g, stack, metals, freq=0.0):
+    return sum(resistance_parts(g, stack, metals, freq))
+
+
+# capacitance
+def line_to_ground(width, thickness, height, er):
+    """Capacitance of a line over a plane per um, area and fringe terms (Sakurai-Tamaru), F/um."""
+    return stackmod.EPS0 * er * (1.15 * width / height + 2.80 * (thickness / height) ** 0.222)
+
+
+def oxide_capacitance(g, stack):
+    """Capacitance of the whole spiral to the substrate surface, F."""
+    total = 0.0
+    for name, length in (("TopMetal2", g.tm2_length), ("TopMetal1", g.tm1_length)):
+        layer = stack.conductor(name)
+        height, er = stack.dielectric_between(0.0, layer.bottom)
+        total += line_to_ground(g.width, layer.thickness, height, er) * length
+    return total
+
+
+def crossing_capacitance(g, stack):
+    """Overlap of the TopMetal1 underpasses and leads with the turns they cross, F."""
+    tm1 = stack.conductor("TopMetal1")
+    tm2 = stack.conductor("TopMetal2")
+    height, er = stack.dielectric_between(tm1.top, tm2.bottom)
+    area = (g.turns - 1) * (math.sqrt(2) + 2) * g.width ** 2
+    return stackmod.EPS0 * er * area / height
+
+
+def substrate(g, stack):
+    """Rsi and Csi of one port: half the metal area over an equivalent depth of silicon."""
+    area = g.width * (g.tm2_length + g.tm1_length)
+    radius = math.sqrt(area / math.pi)
+    depth = math.pi * radius / 4      # spreading resistance of a disk, rho / 4a
+    rho = stack.substrate_ohm_cm * 1e4  # ohm um
+    rsi = rho * depth / (area / 2)
+    csi = stackmod.EPS0 * stackmod.EPS_SI * (area / 2) / depth
+    return rsi, csi
+
+
+@dataclass
+class Model:
+    """Lumped two-port of Fig. 1, SI units; the shunt values are per port."""
+    geometry: Geometry
+    metals: Metals
+    freq: float
+    l: float
+    l_spiral: float
+    l_feed: float
+    r: float
+    r_dc: float
+    cs: float
+    cox: float
+    rsi: float
+    csi: float
+    coupling: float = HALF_COUPLING
+    parts: dict = field(default_factory=dict)
+
+    @property
+    def l_half(self):
+        return self.l / (2 * (1 + self.coupling))
+
+    def series(self, freq):
+        """Z_B: L and r in series, with Cs across them."""
+        omega = 2 * math.pi * np.asarray(freq, dtype=float)
+        return 1 / (1 / (self.r + 1j * omega * self.l) + 1j * omega * self.cs)
+
+    def shunt(self, freq):
+        """Z_A of one port: Cox in series with Rsi parallel to Csi."""
+        omega = 2 * math.pi * np.asarray(freq, dtype=float)
+        return 1 / (1j * omega * self.cox) + self.rsi / (1 + 1j * omega * self.rsi * self.csi)
+
+    def y_matrix(self, freq):
+        y_b = 1 / self.series(freq)
+        y_a = 1 / self.shunt(freq)
+        y = np.empty(np.shape(y_b) + (2, 2), dtype=complex)
+        y[..., 0, 0] = y[..., 1, 1] = y_a + y_b
+        y[..., 0, 1] = y[..., 1, 0] = -y_b
+        return y
+
+    def z_matrix(self, freq):
+        return np.linalg.inv(self.y_matrix(freq))
+
+    def as_dict(self):
+        data = asdict(self)
+        data["geometry"] = asdict(self.geometry)
+        data["metals"] = asdict(self.metals)
+        return data
+
+
+def model(g, stack=None, metals=None, freq=5.2e9):
+    """The lumped model; r is taken at freq (the skin effect), the other elements are fixed."""
+    stack = stack or stackmod.read()
+    metals = metals or CORNERS["tt"]
+    if not freq > 0:
+        raise GeometryError(f"model frequency {freq} Hz must be positive")
+    l_spiral = l_current_sheet(g) * 1e-9
+    l_feed = feed_loop(g, stack) * 1e-9
+    parts = resistance_parts(g, stack, metals, freq)
+    rsi, csi = substrate(g, stack)
+    return Model(g, metals, freq, l_spiral + l_feed, l_spiral, l_feed, sum(parts),
+                 resistance(g, stack, metals), crossing_capacitance(g, stack),
+                 oxide_capacitance(g, stack) / 2, rsi, csi,
+                 parts={"tm2": parts[0], "tm1": parts[1], "vias": parts[2]})
