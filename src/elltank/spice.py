@@ -76,11 +76,16 @@ def run(deck, folder, name="deck"):
     log = folder / f"{name}.log"
     text = log.read_text(errors="replace") if log.exists() else ""
     raw = folder / f"{name}.raw"
-    if code != 0 or not raw.exists() or re.search(r"^\s*error", text, re.I | re.M):
-        lines = [line for line in text.splitlines() if "rror" in line][:5]
+    # ngspice drops a bad element line with a warning and simulates the rest, so that fails too
+    faults = [line.strip() for line in text.splitlines()
+              if re.match(r"\s*error", line, re.I) or re.search(r"ignored|not a valid", line)]
+    if code != 0 or not raw.exists() or faults:
         raise SimulationError(f"ngspice failed on {netlist} (exit {code}): "
-                              + ("; ".join(lines) or "no raw file"))
-    return RawRead(str(raw), dialect="ngspice", verbose=False)
+                              + ("; ".join(faults[:5]) or "no raw file"))
+    try:
+        return RawRead(str(raw), dialect="ngspice", verbose=False)
+    except Exception as error:
+        raise SimulationError(f"cannot read {raw}: {error}") from None
 
 
 def ac_z11(folder, include, params, temp, freqs, cell="spiral"):
@@ -97,3 +102,26 @@ def ac_z11(folder, include, params, temp, freqs, cell="spiral"):
         raw = run(deck, folder, f"z11_{index}")
         values.append(raw.get_wave("v(p)")[0])
     return np.array(values)
+
+
+def ac_impedances(folder, include, freqs, params=None, temp=27.0, cell="spiral"):
+    """Zse (port 2 at the substrate node) and Zd (a floating source between the ports) of a
+    cell with the pin order la lc lb vss, the centre tap open, from one .ac run per frequency."""
+    freqs = np.asarray(freqs, dtype=float)
+    params = {"rs_tm2": 0.011, "rs_tm1": 0.018} if params is None else params
+    lines = [f"* Zse and Zd of {cell}"]
+    lines += [f".include {Path(path).resolve()}" for path in include]
+    lines += [f".param {key} = {value!r}" for key, value in params.items()]
+    lines += [f".temp {temp}",
+              f"Xse sa cse 0 0 {cell}", "Ise 0 sa dc 0 ac 1",
+              f"Xd da cd db 0 {cell}", "Id db da dc 0 ac 1",
+              "* the differential side has no DC path to ground without this",
+              "Rdc da 0 1e15",
+              ".ac lin 1 {0} {0}"]
+    zse, zd = [], []
+    for index, freq in enumerate(freqs):
+        deck = "\n".join(lines).format(repr(float(freq))) + "\n.end\n"
+        raw = run(deck, folder, f"zin_{index}")
+        zse.append(raw.get_wave("v(sa)")[0])
+        zd.append(raw.get_wave("v(da)")[0] - raw.get_wave("v(db)")[0])
+    return np.array(zse), np.array(zd)

@@ -1,0 +1,52 @@
+# elltank
+
+elltank sizes the LC tank of a SiGe oscillator on IHP SG13G2, the VCO around it and the
+low-noise LDO under it, and writes the views that each block needs for sign-off: SPICE
+schematics, ngspice testbenches, KLayout layouts and a datasheet. The first block is the tank,
+a symmetric spiral drawn with the SG13_dev inductor3 PCell, with a lumped two-port model made
+from its geometry and the PDK's layer stack.
+
+## Set-up
+
+On a fresh machine two commands do all the set-up:
+
+```
+make        # creates .venv, installs elltank into it, sizes the tank and builds every view
+make test   # runs the tests (pytest)
+```
+
+`make` needs Python 3.11, KLayout and ngspice on the PATH and the IHP SG13G2 PDK under
+`$PDK_ROOT` (the layer stack is read from
+`$PDK_ROOT/ihp-sg13g2/libs.tech/parasitics/itf/sg13g2_typ.itf`, and the PCells from the PDK's
+klayout folder). Every Python package named in pyproject.toml (numpy, scipy, scikit-rf,
+spicelib, jinja2, klayout and pytest) is installed from PyPI as named.
+
+| Target | What it does |
+|---|---|
+| `make` | writes design/tank/params.toml and design/tank/spiral.spice, the model netlists in build/tank/ and build/tank/spiral.gds |
+| `make test` | pytest on tests/ |
+| `make signoff` | `signoff run signoff/tank.toml` |
+
+## Sign-off
+
+The project needs the `signoff` command, which judges what the project has built against the
+specification in signoff/NAME.limits.toml. A block is signed off only when the last line of
+`signoff run signoff/NAME.toml` is SIGNOFF PASS. SIGNOFF OPEN means that everything that failed
+is on the list in signoff/pending, which is printed at the end of every CI run together with
+the reason for each row.
+
+CI is `.ci/run`: it installs what is missing, runs `make` and `make test`, checks that the
+committed design files equal the ones the sizing writes, runs `signoff run` on every
+configuration and prints signoff/pending.
+
+## Command line
+
+```
+elltank tank-size --out design/tank          # size the spiral for 1 nH at 5.2 GHz
+elltank tank-views --params design/tank/params.toml --out build/tank
+```
+
+Bad input (a missing or garbled layer-stack file, an unknown layer, a geometry that the PCell
+cannot draw) gives `elltank: error: ...` and exit status 2.
+
+The datasheets are in doc/.
