@@ -3,7 +3,9 @@
 import argparse
 import sys
 
-from . import spiral, tank
+import numpy as np
+
+from . import spiral, table2, tank, twoport
 from . import stack as stackmod
 from .spice import SimulationError
 
@@ -33,6 +35,75 @@ def cmd_tank_views(args):
     return 0
 
 
+def _ghz_list(text):
+    try:
+        return [float(item) * 1e9 for item in text.split(",") if item.strip()]
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"'{text}' is not a comma-separated list of GHz") from None
+
+
+def _geometry(args):
+    if args.inner is None and args.outer is None:
+        g, _ = tank.read_params(args.params)
+        return g
+    if args.inner is not None and args.outer is not None:
+        raise spiral.GeometryError("give the inner diameter or the outer size, not both")
+    turns, width = args.turns or 2, args.width or 8.0
+    spacing, shape = args.spacing or 2.1, args.shape or "octagon"
+    if args.outer is not None:
+        return spiral.Geometry.from_outer(args.outer, turns, width, spacing, shape)
+    return spiral.Geometry(turns, width, spacing, args.inner, shape)
+
+
+def _metals(args):
+    corner = spiral.CORNERS[args.corner]
+    return spiral.Metals(corner.rs_tm2 if args.rs_tm2 is None else args.rs_tm2,
+                         corner.rs_tm1 if args.rs_tm1 is None else args.rs_tm1,
+                         corner.temp if args.temp is None else args.temp)
+
+
+def cmd_tank(args):
+    freqs = twoport.frequencies(args.freq)
+    if args.s2p_in:
+        data = twoport.read_touchstone(args.s2p_in)
+        print(f"{args.s2p_in}: {data.freq.size} points, {data.freq[0] / 1e9:g} to "
+              f"{data.freq[-1] / 1e9:g} GHz")
+        print(twoport.report(data, freqs, args.at, twoport.data_landmarks(data)))
+        return 0
+
+    stack = _stack(args)
+    g = _geometry(args)
+    layers = spiral.Layers(args.winding, args.underpass)
+    model = spiral.layered_model(g, layers, stack, _metals(args), args.at)
+    print(f"{g.shape}, {g.turns} turns, w {g.width} um, s {g.spacing} um, d {g.inner} um, "
+          f"outer {g.outer:.2f} um; {layers.winding} over {layers.underpass}; "
+          f"{stack.substrate_ohm_cm:g} ohm cm; rs_tm2 {model.metals.rs_tm2}, "
+          f"rs_tm1 {model.metals.rs_tm1}, {model.metals.temp:g} C")
+    print(f"L {model.l * 1e9:.4f} nH, r {model.r:.3f} ohm at {args.at / 1e9:g} GHz, "
+          f"Cs {model.cs * 1e15:.2f} fF, Cox {model.cox * 1e15:.2f} fF, "
+          f"Rsi {model.rsi:.0f} ohm, Csi {model.csi * 1e15:.2f} fF per port")
+    print(twoport.report(twoport.TwoPort.from_model(model, freqs), freqs, args.at,
+                         twoport.model_landmarks(model)))
+    if args.s2p_out:
+        start, stop, points = args.sweep
+        sweep = twoport.TwoPort.from_model(model, np.geomspace(start * 1e9, stop * 1e9,
+                                                               int(points)))
+        twoport.write_touchstone(args.s2p_out, sweep, f"written by `elltank tank` for "
+                                 f"{g.shape} {g.turns} turns w {g.width} s {g.spacing} "
+                                 f"d {g.inner} um")
+        print(f"wrote {args.s2p_out}")
+    return 0
+
+
+def cmd_table2(args):
+    print(f"{'excitation':14} {'C1 fF':>6} {'C2 fF':>6} {'R1 ohm':>7} {'peak Q':>7} "
+          f"{'at GHz':>7}  paper")
+    for name, (fit, freq, q) in table2.comparison().items():
+        print(f"{name:14} {fit.c1 * 1e15:6.0f} {fit.c2 * 1e15:6.0f} {fit.r1:7.0f} {q:7.2f} "
+              f"{freq / 1e9:7.2f}  {fit.paper}")
+    return 0
+
+
 def build_parser():
     parser = argparse.ArgumentParser(prog="elltank")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -47,6 +118,40 @@ def build_parser():
     views.add_argument("--out", default="build/tank")
     views.add_argument("--stack", help="ITF layer-stack file (default: the kit's)")
     views.set_defaults(run=cmd_tank_views)
+
+    analysis = commands.add_parser("tank", help="two-port analysis of a spiral or a Touchstone "
+                                   "two-port: L, r, Qse, Qd, the excitation choice")
+    analysis.add_argument("--params", default="design/tank/params.toml",
+                          help="geometry when neither --inner nor --outer is given")
+    analysis.add_argument("--shape", choices=spiral.SHAPES)
+    analysis.add_argument("--turns", type=int)
+    analysis.add_argument("--width", type=float, help="um")
+    analysis.add_argument("--spacing", type=float, help="um")
+    analysis.add_argument("--inner", type=float, help="inner diameter d of the PCell, um")
+    analysis.add_argument("--outer", type=float, help="outer size, um")
+    analysis.add_argument("--stack", help="ITF layer-stack file (default: the kit's)")
+    analysis.add_argument("--winding", default="TopMetal2")
+    analysis.add_argument("--underpass", default="TopMetal1")
+    analysis.add_argument("--substrate", type=float, default=stackmod.SUBSTRATE_OHM_CM,
+                          help="substrate resistivity, ohm cm")
+    analysis.add_argument("--corner", choices=list(spiral.CORNERS), default="tt",
+                          help="sheet resistances and temperature")
+    analysis.add_argument("--rs-tm2", type=float, help="ohm/sq, overrides the corner")
+    analysis.add_argument("--rs-tm1", type=float, help="ohm/sq, overrides the corner")
+    analysis.add_argument("--temp", type=float, help="C, overrides the corner")
+    analysis.add_argument("--freq", type=_ghz_list, default=_ghz_list("0.5,1,2,5.2,10,12"),
+                          help="table frequencies, GHz, comma-separated")
+    analysis.add_argument("--at", type=lambda text: float(text) * 1e9, default=5.2e9,
+                          help="operating frequency, GHz (also where r takes its skin effect)")
+    analysis.add_argument("--s2p-out", help="write the model's S parameters here")
+    analysis.add_argument("--sweep", type=float, nargs=3, default=(0.1, 100.0, 401),
+                          metavar=("START", "STOP", "POINTS"),
+                          help="log sweep of the written file, GHz")
+    analysis.add_argument("--s2p-in", help="analyse this Touchstone two-port instead")
+    analysis.set_defaults(run=cmd_tank)
+
+    paper = commands.add_parser("table2", help="peak Q of the paper's Table 2 model")
+    paper.set_defaults(run=cmd_table2)
     return parser
 
 
@@ -54,7 +159,8 @@ def main(argv=None):
     args = build_parser().parse_args(argv)
     try:
         return args.run(args)
-    except (stackmod.StackError, spiral.GeometryError, SimulationError) as error:
+    except (stackmod.StackError, spiral.GeometryError, twoport.TwoPortError,
+            SimulationError) as error:
         print(f"elltank: error: {error}", file=sys.stderr)
         return 2
 

@@ -185,7 +185,11 @@ def strip_mutual(length, distance):
 
 def feed_loop(g, stack):
     """Loop inductance of the two TopMetal1 leads, nH; centres 2 (w + s) apart."""
-    thickness = stack.conductor("TopMetal1").thickness
+    return _feed_loop(g, stack, DRAWN)
+
+
+def _feed_loop(g, stack, layers):
+    thickness = stack.conductor(layers.underpass).thickness
     distance = 2 * (g.width + g.spacing)
     return 2 * (strip_self(g.lead, g.width, thickness) - strip_mutual(g.lead, distance)) / 1e3
 
@@ -204,6 +208,34 @@ class Metals:
                                 "is not physical")
         if not -273.15 < self.temp < 400:
             raise GeometryError(f"temperature {self.temp} C is not physical")
+
+
+# winding and underpass layers
+@dataclass(frozen=True)
+class Layers:
+    """The winding and the underpass (with the leads) of the spiral.
+
+    Only the thick metals carry corner sheet resistances and temperature coefficients,
+    so any other layer is refused rather than given made-up values.
+    """
+    winding: str = "TopMetal2"
+    underpass: str = "TopMetal1"
+
+    def __post_init__(self):
+        for role in ("winding", "underpass"):
+            name = getattr(self, role)
+            if name not in LAYER_SHEETS:
+                raise GeometryError(f"{role} layer '{name}' has no corner sheet resistance "
+                                    f"in the model (known: {', '.join(LAYER_SHEETS)})")
+        if self.winding == self.underpass:
+            raise GeometryError(f"winding and underpass are both on {self.winding}")
+
+    def sheet(self, name, metals):
+        return sheet_at(getattr(metals, LAYER_SHEETS[name]), stackmod.TEMPCO[name], metals.temp)
+
+
+LAYER_SHEETS = {"TopMetal2": "rs_tm2", "TopMetal1": "rs_tm1"}
+DRAWN = Layers()
 
 
 CORNERS = {
@@ -228,13 +260,18 @@ def skin_factor(rs, thickness_um, freq):
 
 def resistance_parts(g, stack, metals, freq=0.0):
     """Series resistance of TopMetal2, TopMetal1 and the TopVia2 arrays, ohm."""
-    tm2 = stack.conductor("TopMetal2")
-    tm1 = stack.conductor("TopMetal1")
-    via = stack.via_between("TopMetal1", "TopMetal2")
-    rs2 = sheet_at(metals.rs_tm2, stackmod.TEMPCO["TopMetal2"], metals.temp)
-    rs1 = sheet_at(metals.rs_tm1, stackmod.TEMPCO["TopMetal1"], metals.temp)
-    r2 = rs2 * g.tm2_length / g.width * skin_factor(rs2, tm2.thickness, freq)
-    r1 = rs1 * g.tm1_length / g.width * skin_factor(rs1, tm1.thickness, freq)
+    return _resistance_parts(g, stack, metals, freq, DRAWN)
+
+
+def _resistance_parts(g, stack, metals, freq, layers):
+    winding = stack.conductor(layers.winding)
+    underpass = stack.conductor(layers.underpass)
+    lower, upper = sorted((winding, underpass), key=lambda layer: layer.bottom)
+    via = stack.via_between(lower.name, upper.name)
+    rs2 = layers.sheet(layers.winding, metals)
+    rs1 = layers.sheet(layers.underpass, metals)
+    r2 = rs2 * g.tm2_length / g.width * skin_factor(rs2, winding.thickness, freq)
+    r1 = rs1 * g.tm1_length / g.width * skin_factor(rs1, underpass.thickness, freq)
     rv = g.via_arrays * via.rpv / g.vias_per_array
     return r2, r1, rv
 
@@ -251,8 +288,12 @@ def line_to_ground(width, thickness, height, er):
 
 def oxide_capacitance(g, stack):
     """Capacitance of the whole spiral to the substrate surface, F."""
+    return _oxide_capacitance(g, stack, DRAWN)
+
+
+def _oxide_capacitance(g, stack, layers):
     total = 0.0
-    for name, length in (("TopMetal2", g.tm2_length), ("TopMetal1", g.tm1_length)):
+    for name, length in ((layers.winding, g.tm2_length), (layers.underpass, g.tm1_length)):
         layer = stack.conductor(name)
         height, er = stack.dielectric_between(0.0, layer.bottom)
         total += line_to_ground(g.width, layer.thickness, height, er) * length
@@ -261,8 +302,12 @@ def oxide_capacitance(g, stack):
 
 def crossing_capacitance(g, stack):
     """Overlap of the TopMetal1 underpasses and leads with the turns they cross, F."""
-    tm1 = stack.conductor("TopMetal1")
-    tm2 = stack.conductor("TopMetal2")
+    return _crossing_capacitance(g, stack, DRAWN)
+
+
+def _crossing_capacitance(g, stack, layers):
+    tm1, tm2 = sorted((stack.conductor(layers.underpass), stack.conductor(layers.winding)),
+                      key=lambda layer: layer.bottom)
     height, er = stack.dielectric_between(tm1.top, tm2.bottom)
     area = (g.turns - 1) * (math.sqrt(2) + 2) * g.width ** 2
     return stackmod.EPS0 * er * area / height
@@ -331,15 +376,24 @@ class Model:
 
 def model(g, stack=None, metals=None, freq=5.2e9):
     """The lumped model; r is taken at freq (the skin effect), the other elements are fixed."""
+    return layered_model(g, DRAWN, stack, metals, freq)
+
+
+def layered_model(g, layers, stack=None, metals=None, freq=5.2e9):
+    """The lumped model with the winding and the underpass on the given layers.
+
+    The parts keep their keys: tm2 is the winding and tm1 the underpass with the leads.
+    """
     stack = stack or stackmod.read()
     metals = metals or CORNERS["tt"]
     if not freq > 0:
         raise GeometryError(f"model frequency {freq} Hz must be positive")
     l_spiral = l_current_sheet(g) * 1e-9
-    l_feed = feed_loop(g, stack) * 1e-9
-    parts = resistance_parts(g, stack, metals, freq)
+    l_feed = _feed_loop(g, stack, layers) * 1e-9
+    parts = _resistance_parts(g, stack, metals, freq, layers)
     rsi, csi = substrate(g, stack)
     return Model(g, metals, freq, l_spiral + l_feed, l_spiral, l_feed, sum(parts),
-                 resistance(g, stack, metals), crossing_capacitance(g, stack),
-                 oxide_capacitance(g, stack) / 2, rsi, csi,
+                 sum(_resistance_parts(g, stack, metals, 0.0, layers)),
+                 _crossing_capacitance(g, stack, layers),
+                 _oxide_capacitance(g, stack, layers) / 2, rsi, csi,
                  parts={"tm2": parts[0], "tm1": parts[1], "vias": parts[2]})

@@ -44,7 +44,17 @@ configuration and prints signoff/pending.
 ```
 elltank tank-size --out design/tank          # size the spiral for 1 nH at 5.2 GHz
 elltank tank-views --params design/tank/params.toml --out build/tank
+elltank tank                                 # the two-port table of the sized spiral (design/tank/params.toml)
+elltank tank --turns 2 --width 12 --inner 114.4 --corner slow_hot --freq 5.2
+elltank tank --s2p-out build/tank/spiral.s2p # also writes the model's S-parameters
+elltank tank --s2p-in FILE.s2p               # the same table for a two-port from EM or a measurement
+elltank table2                               # the Table 2 model of the paper, beside the paper's peaks
 ```
+
+`elltank tank` prints L, r, Qse, Qd and the gain 100 (Qd - Qse) / Qse at the frequencies of
+`--freq` (GHz), the excitation with the higher Q at `--at` (5.2 GHz), the peak of each Q with
+its frequency and the self-resonances. `elltank tank --help` lists the geometry, layer-stack,
+metal, substrate and temperature options; each defaults to the kit's value.
 
 Bad input (a missing or garbled layer-stack file, an unknown layer, a geometry that the PCell
 cannot draw) gives `elltank: error: ...` and exit status 2.
