@@ -38,6 +38,16 @@ $(TANK_GDS): design/tank/spiral.py design/tank/params.toml
 test: all
 	$(BIN)/pytest -q tests
 
+# own layout checks on every built cell, as GDS:TOPCELL
+RULE_CELLS := $(TANK_GDS):spiral
+
+rules: all
+	@for cell in $(RULE_CELLS); do \
+		for check in rules/lu_b.py rules/wide_space.py; do \
+			$(BIN)/python $$check $${cell%%:*} $${cell##*:} || exit 1; \
+		done; \
+	done
+
 signoff: all
 	signoff run signoff/tank.toml
 

@@ -57,7 +57,9 @@ Findings of the first review
        minimum, and an inner diameter under the PCell's own smallest. The case just inside
        (w 2.0 um, s 2.1 um, d 25.84 um) is drawn and passes the PDK's KLayout deck.
      - tests/test_spiral.py (test_just_past_each_limit_is_refused,
-       test_just_inside_is_drawn_and_passes_kit_drc), run by `make test`.
+       test_just_inside_is_drawn_and_passes_kit_drc), run by `make test`, and the fault
+       cut_tm2_space (s = 1.9u in the spiral's own PCell call), which drc of
+       `signoff run signoff/tank.toml` catches with 30 TM2.b violations.
    * - 8
      - The spiral's extracted netlist held too little capacitance for pex
      - blocks tank pex
