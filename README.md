@@ -25,6 +25,7 @@ spicelib, jinja2, klayout and pytest) is installed from PyPI as named.
 |---|---|
 | `make` | writes design/tank/params.toml and design/tank/spiral.spice, the model netlists in build/tank/ and build/tank/spiral.gds |
 | `make test` | pytest on tests/ |
+| `make rules` | the project's own layout checks (rules/lu_b.py for LU.b, rules/wide_space.py for M1.e, M1.f, Mn.e, Mn.f and TM2.bR) on every built cell |
 | `make signoff` | `signoff run signoff/tank.toml` |
 
 ## Sign-off
