@@ -9,10 +9,11 @@ export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 TANK_DESIGN := design/tank/params.toml design/tank/spiral.spice
 TANK_VIEWS := build/tank/inductor3.spice build/tank/spiral.extracted.spice
 TANK_GDS := build/tank/spiral.gds
+VCO_DESIGN := design/vco/params.toml design/vco/vco_core.spice design/vco/vco.spice
 
-.PHONY: all venv tank test rules signoff clean
+.PHONY: all venv tank vco test rules signoff clean
 
-all: tank
+all: tank vco
 
 venv: $(BIN)/elltank
 
@@ -35,6 +36,12 @@ $(TANK_GDS): design/tank/spiral.py design/tank/params.toml
 	mkdir -p build/tank
 	$(KLAYOUT) -zz -rd params=design/tank/params.toml -rd out=$@ -r design/tank/spiral.py
 
+# vco: the sizing runs ngspice on the core and the tank's model
+vco: $(VCO_DESIGN)
+
+$(VCO_DESIGN) &: $(BIN)/elltank $(wildcard src/elltank/*.py src/elltank/templates/*.j2) design/tank/params.toml signoff/vco.limits.toml
+	$(BIN)/elltank vco-size --out design/vco --limits signoff/vco.limits.toml --tank design/tank/params.toml
+
 test: all
 	$(BIN)/pytest -q tests
 
@@ -50,6 +57,7 @@ rules: all
 
 signoff: all
 	signoff run signoff/tank.toml
+	signoff run signoff/vco.toml
 
 clean:
 	rm -rf build

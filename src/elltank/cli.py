@@ -5,7 +5,7 @@ import sys
 
 import numpy as np
 
-from . import spiral, table2, tank, twoport
+from . import spiral, table2, tank, twoport, vco
 from . import stack as stackmod
 from .spice import SimulationError
 
@@ -104,6 +104,29 @@ def cmd_table2(args):
     return 0
 
 
+def cmd_vco_size(args):
+    command = (f"elltank vco-size --out {args.out} --limits {args.limits} --tank {args.tank}"
+               + (f" --iref {args.iref!r}" if args.iref != vco.IREF else ""))
+    span = (args.span[0] * 1e9, args.span[1] * 1e9)
+    p, table, misses, limits, runs = vco.size(args.limits, args.tank, args.work, args.iref, span)
+    print(f"pair Nx {p.pair_nx}, tail units {list(p.tail_units)} of {p.iref * 1e6:g} uA, "
+          f"bank unit {p.unit_side} um, fixed {p.fixed_side} um, {runs} ngspice runs")
+    print(vco.report(table, limits))
+    if misses:
+        print("the window does not close:", file=sys.stderr)
+        for miss in misses:
+            print(f"  {miss}", file=sys.stderr)
+        return 2
+    vco.write_design(p, table, args.out, command)
+    return 0
+
+
+def cmd_vco_views(args):
+    p, _ = vco.read_params(args.params)
+    vco.write_schematics(p, args.out, f"elltank vco-views --params {args.params} --out {args.out}")
+    return 0
+
+
 def build_parser():
     parser = argparse.ArgumentParser(prog="elltank")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -150,6 +173,21 @@ def build_parser():
     analysis.add_argument("--s2p-in", help="analyse this Touchstone two-port instead")
     analysis.set_defaults(run=cmd_tank)
 
+    sizing = commands.add_parser("vco-size", help="size the VCO around the tank and write its schematics")
+    sizing.add_argument("--out", default="design/vco")
+    sizing.add_argument("--limits", default="signoff/vco.limits.toml")
+    sizing.add_argument("--tank", default="design/tank/params.toml")
+    sizing.add_argument("--iref", type=float, default=vco.IREF, help="reference current, A")
+    sizing.add_argument("--span", type=float, nargs=2, default=[vco.SPAN[0] / 1e9, vco.SPAN[1] / 1e9],
+                        metavar=("LOW", "HIGH"), help="nominal band at tt, GHz")
+    sizing.add_argument("--work", default="build/vco/sizing", help="folder of the ngspice runs")
+    sizing.set_defaults(run=cmd_vco_size)
+
+    views = commands.add_parser("vco-views", help="write the VCO schematics from its parameter file")
+    views.add_argument("--params", default="design/vco/params.toml")
+    views.add_argument("--out", default="design/vco")
+    views.set_defaults(run=cmd_vco_views)
+
     paper = commands.add_parser("table2", help="peak Q of the paper's Table 2 model")
     paper.set_defaults(run=cmd_table2)
     return parser
@@ -160,7 +198,7 @@ def main(argv=None):
     try:
         return args.run(args)
     except (stackmod.StackError, spiral.GeometryError, twoport.TwoPortError,
-            SimulationError) as error:
+            SimulationError, vco.SizingError) as error:
         print(f"elltank: error: {error}", file=sys.stderr)
         return 2
 

@@ -125,3 +125,64 @@ def ac_impedances(folder, include, freqs, params=None, temp=27.0, cell="spiral")
         zse.append(raw.get_wave("v(sa)")[0])
         zd.append(raw.get_wave("v(da)")[0] - raw.get_wave("v(db)")[0])
     return np.array(zse), np.array(zd)
+
+
+KIT_OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
+
+
+def kit_osdi():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise SimulationError("PDK_ROOT is not set")
+    folder = Path(root) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
+    paths = [folder / name for name in KIT_OSDI]
+    missing = [str(path) for path in paths if not path.exists()]
+    if missing:
+        raise SimulationError(f"the kit's compiled models are missing: {', '.join(missing)}")
+    return paths
+
+
+def run_control(deck, folder, name="deck", osdi=(), timeout=600):
+    """Run a deck with its own .control block, one thread, in its own folder; return its output.
+
+    The control block prints its results, so the output is parsed instead of a raw file."""
+    from spicelib.simulators.ngspice_simulator import NGspiceSimulator
+
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    init = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue"]
+    init += [f"osdi {path}" for path in osdi]
+    (folder / ".spiceinit").write_text("\n".join(init) + "\n")
+    netlist = (folder / f"{name}.sp").resolve()
+    netlist.write_text(deck)
+    NGspiceSimulator.set_compatibility_mode("")
+    old = os.environ.copy()
+    os.environ["OMP_NUM_THREADS"] = "1"
+    try:
+        code = NGspiceSimulator.run(netlist, cwd=str(folder), exe_log=True, timeout=timeout)
+    except Exception as error:
+        raise SimulationError(f"ngspice did not finish {netlist}: {error}") from None
+    finally:
+        os.environ.clear()
+        os.environ.update(old)
+    text = ""
+    for log in (folder / f"{name}.log", folder / f"{name}.exe.log"):
+        if log.exists():
+            text += log.read_text(errors="replace")
+    faults = [line.strip() for line in text.splitlines()
+              if re.match(r"\s*error", line, re.I) or re.search(r" - ignored|not a valid|no such vector", line)]
+    if code != 0 or faults:
+        raise SimulationError(f"ngspice failed on {netlist} (exit {code}): "
+                              + ("; ".join(faults[:5]) or "see its log"))
+    return text
+
+
+def printed(text, names, source="ngspice"):
+    """The values printed as 'name = number'; a name that was not printed is an error."""
+    values = {}
+    for name in names:
+        found = re.findall(rf"^\s*{re.escape(name)}\s*=\s*([-+0-9.eE]+)\s*$", text, re.M)
+        if not found:
+            raise SimulationError(f"{source} printed no value for {name}")
+        values[name] = float(found[-1])
+    return values

@@ -1,0 +1,217 @@
+"""Figures of the VCO tune bench from the waveforms that benches/vco_tune.sp writes per code.
+
+Run after each run of the deck, in the project's root, with SIGNOFF_DIR at the run's folder
+(or the folder as the only argument). Reads design/vco/vco_core.spice for the devices whose
+junctions and terminals are judged. Exits non-zero when a figure cannot be made."""
+
+import os
+import sys
+from pathlib import Path
+
+SCHEMATIC = Path("design/vco/vco_core.spice")
+CROSSINGS = 20
+CODES = 16
+
+# vco_core pins as the vco cell wires them; la and lb are nets inside vco
+PIN_NETS = {"la": "xdut.la", "lb": "xdut.lb"}
+TOP_PINS = ("vdd", "vss", "en", "iref", "b0", "b1", "b2", "b3", "outp", "outn")
+BUFFER = ("@q.xdut.xcore.xqb1.qnpn13g2[ic]", "@q.xdut.xcore.xqb2.qnpn13g2[ic]")
+TAIL = tuple(f"@n.xdut.xcore.xmt{k}.nsg13_lv_nmos[ids]" for k in (0, 2, 3))
+
+
+class TuneError(Exception):
+    pass
+
+
+# inputs
+def devices(text):
+    """npn13G2 (c b e) and sg13_lv devices (d g s b) of vco_core, as lists of net names."""
+    npn, lv = [], []
+    for line in text.splitlines():
+        words = line.split()
+        if not words or not words[0].upper().startswith("X"):
+            continue
+        if "npn13G2" in words:
+            npn.append((words[0], words[1:4]))
+        elif any(word.startswith("sg13_lv_") for word in words):
+            lv.append((words[0], words[1:5]))
+    if not npn or not lv:
+        raise TuneError("the schematic holds no npn13G2 or no sg13_lv device")
+    return npn, lv
+
+
+def vector(net):
+    if net in PIN_NETS:
+        return f"v({PIN_NETS[net]})"
+    if net in TOP_PINS:
+        return f"v({net})"
+    return f"v(xdut.xcore.{net})"
+
+
+def read_waves(path):
+    """Columns of one wrdata file (one time scale, names on the first line)."""
+    lines = Path(path).read_text().splitlines()
+    if len(lines) < 3:
+        raise TuneError(f"{path} holds no waveform")
+    names = lines[0].split()
+    columns = {name: [] for name in names}
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split()
+        if len(fields) != len(names):
+            raise TuneError(f"{path} line {number}: {len(fields)} fields under {len(names)} names")
+        try:
+            for name, field in zip(names, fields):
+                columns[name].append(float(field))
+        except ValueError:
+            raise TuneError(f"{path} line {number}: not a number") from None
+    if "time" not in columns:
+        raise TuneError(f"{path} has no time column")
+    return columns
+
+
+def column(waves, name, path):
+    if name not in waves:
+        raise TuneError(f"{path} has no vector {name}")
+    return waves[name]
+
+
+# measures
+def crossings(time, values):
+    """Times where values cross zero, by linear interpolation, in either direction."""
+    found = []
+    for index in range(1, len(values)):
+        a, b = values[index - 1], values[index]
+        if (a < 0 <= b) or (a >= 0 > b):
+            found.append(time[index - 1] + (time[index] - time[index - 1]) * a / (a - b))
+    return found
+
+
+def frequency(times, count=CROSSINGS):
+    """From the last count + 1 zero crossings: count half periods."""
+    if len(times) < count + 1:
+        raise TuneError(f"{len(times)} zero crossings, {count + 1} needed")
+    last = times[-(count + 1):]
+    return count / (2 * (last[-1] - last[0]))
+
+
+def greatest(pairs):
+    """The largest (value, where) of a list; ties keep the first."""
+    if not pairs:
+        raise TuneError("nothing to compare")
+    best = pairs[0]
+    for pair in pairs[1:]:
+        if pair[0] > best[0]:
+            best = pair
+    return best
+
+
+def least(pairs):
+    """The smallest (value, where) of a list; ties keep the first."""
+    if not pairs:
+        raise TuneError("nothing to compare")
+    best = pairs[0]
+    for pair in pairs[1:]:
+        if pair[0] < best[0]:
+            best = pair
+    return best
+
+
+def mean(values):
+    return sum(values) / len(values)
+
+
+def code_figures(waves, npn, lv, path):
+    time = column(waves, "time", path)
+    diff = [p - n for p, n in zip(column(waves, "v(outp)", path), column(waves, "v(outn)", path))]
+    figures = {"f_ghz": frequency(crossings(time, diff)) / 1e9,
+               "swing_mvpp": (max(diff) - min(diff)) * 1e3}
+
+    supply = mean(column(waves, "i(vdd)", path))
+    buffer = sum(mean(column(waves, name, path)) for name in BUFFER)
+    figures["buffer_ma"] = buffer * 1e3
+    figures["core_ma"] = (-supply - buffer) * 1e3
+    figures["tail_ma"] = sum(mean(column(waves, name, path)) for name in TAIL) * 1e3
+
+    def net(name):
+        return column(waves, vector(name), path)
+
+    vce, vcb, veb = [], [], []
+    for name, (c, b, e) in npn:
+        vc, vb, ve = net(c), net(b), net(e)
+        vce.append((max(x - y for x, y in zip(vc, ve)), name))
+        vcb.append((max(x - y for x, y in zip(vc, vb)), name))
+        veb.append((max(x - y for x, y in zip(ve, vb)), name))
+    stress = []
+    for name, terminals in lv:
+        nodes = [net(terminal) for terminal in terminals]
+        for i in range(len(nodes)):
+            for j in range(i + 1, len(nodes)):
+                stress.append((max(abs(x - y) for x, y in zip(nodes[i], nodes[j])), name))
+    figures["vce_peak"] = greatest(vce)
+    figures["vcb_peak"] = greatest(vcb)
+    figures["veb_peak"] = greatest(veb)
+    figures["lv_stress"] = greatest(stress)
+    return figures
+
+
+def band(frequencies):
+    """Reversals (c, c + 1 not falling) and the largest step, over codes in order."""
+    steps = [frequencies[code] - frequencies[code + 1] for code in range(len(frequencies) - 1)]
+    return sum(1 for step in steps if step <= 0), max(abs(step) for step in steps)
+
+
+def summary(per_code):
+    frequencies = [per_code[code]["f_ghz"] for code in range(CODES)]
+    reversals, gap = band(frequencies)
+    swing, swing_code = least([(per_code[c]["swing_mvpp"], c) for c in range(CODES)])
+    lines = [
+        ("f_low_ghz", min(frequencies)), ("f_high_ghz", max(frequencies)),
+        ("reversals", reversals), ("gap_max_mhz", gap * 1e3),
+        ("core_current_ma", greatest([(per_code[c]["core_ma"], c) for c in range(CODES)])[0]),
+        ("buffer_current_ma", greatest([(per_code[c]["buffer_ma"], c) for c in range(CODES)])[0]),
+        ("swing_mvpp", swing),
+    ]
+    notes = [f"tune: least swing at code {swing_code}"]
+    for key in ("vce_peak", "vcb_peak", "veb_peak", "lv_stress"):
+        value, where = greatest([(per_code[c][key][0], (c, per_code[c][key][1])) for c in range(CODES)])
+        lines.append((f"{key}_v", value))
+        notes.append(f"tune: {key} at code {where[0]} on {where[1]}")
+    for code in range(CODES):
+        lines.append((f"f_code{code:02d}_ghz", frequencies[code]))
+        lines.append((f"tail_code{code:02d}_ma", per_code[code]["tail_ma"]))
+        lines.append((f"swing_code{code:02d}_mvpp", per_code[code]["swing_mvpp"]))
+        lines.append((f"vce_code{code:02d}_v", per_code[code]["vce_peak"][0]))
+        lines.append((f"lv_code{code:02d}_v", per_code[code]["lv_stress"][0]))
+    return lines, notes
+
+
+def main(arguments):
+    folder = Path(arguments[0] if arguments else os.environ.get("SIGNOFF_DIR", "."))
+    try:
+        if not SCHEMATIC.exists():
+            raise TuneError(f"{SCHEMATIC} is missing: run `make` first")
+        npn, lv = devices(SCHEMATIC.read_text())
+        per_code, failed = {}, []
+        for code in range(CODES):
+            path = folder / f"tune_{code:04b}"
+            if not path.exists():
+                raise TuneError(f"{path} is missing: the deck did not finish code {code}")
+            try:
+                per_code[code] = code_figures(read_waves(path), npn, lv, path)
+            except TuneError as error:
+                failed.append(f"code {code}: {error}")
+        if failed:
+            raise TuneError("; ".join(failed))
+        lines, notes = summary(per_code)
+    except TuneError as error:
+        print(f"tune: error: {error}", file=sys.stderr)
+        return 1
+    for note in notes:
+        print(note)
+    for name, value in lines:
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

@@ -1,0 +1,425 @@
+"""Sizing of the cross-coupled npn13G2 VCO around the tank, and its schematics."""
+
+import dataclasses
+import math
+import os
+import tomllib
+from pathlib import Path
+
+from . import spice, spiral, tank
+from . import stack as stackmod
+
+IREF = 50e-6
+CLOAD = 100e-15
+SPAN = (4.42e9, 5.95e9)
+CODES = (0, 8, 15)
+CORNER_NAMES = ("tt", "slow_hot", "fast_cold")
+
+# rows that the sizing predicts, with the side of the limit that it needs
+ROWS = {
+    "f_low": "max", "f_high": "min", "core_current": "max", "swing": "min",
+    "vce_peak": "max", "vcb_peak": "max", "veb_peak": "max", "lv_stress": "max",
+}
+
+# margins on the rows that set a size
+SWING_MARGIN = 1.10
+CORE_MARGIN = 0.95
+LOOP_GAIN = 1.4
+
+# rppd, per square with its heads, from a .op of 20 squares at typ
+RPPD_SHEET = 261.0
+MIM_DENSITY = 1.5  # fF/um^2, first guess only; the bank is solved by simulation
+GRID = 0.005
+
+
+class SizingError(Exception):
+    pass
+
+
+def snap(value):
+    return round(round(value / GRID) * GRID, 3)
+
+
+@dataclasses.dataclass
+class Params:
+    pair_nx: int = 2
+    couple_side: float = 14.0
+    rb_width: float = 0.5
+    rb_length: float = 9.6
+    drop_width: float = 1.0
+    drop_length: float = 6.0
+    half_width: float = 10.0
+    unit_width: float = 20.0
+    pmos_width: float = 10.0
+    mirror_length: float = 0.5
+    decap_side: float = 20.0
+    tail_units: tuple = (40, 10, 20)
+    tail_switch_width: tuple = (80.0, 160.0)
+    tail_switch_fingers: tuple = (8, 16)
+    off_width: float = 0.5
+    off_length: float = 46.0
+    buffer_nx: int = 1
+    buffer_units: int = 40
+    buffer_unit_width: float = 1.0
+    buffer_length: float = 0.2
+    fixed_side: float = 19.0
+    unit_side: float = 8.0
+    switch_width: float = 35.0
+    switch_fingers: int = 4
+    pull_width: float = 0.5
+    pull_length: float = 38.0
+    iref: float = IREF
+
+    def tail_current(self, code):
+        units = self.tail_units[0]
+        units += self.tail_units[1] * ((code >> 2) & 1) + self.tail_units[2] * ((code >> 3) & 1)
+        return units * self.iref
+
+
+def um(value):
+    text = f"{value:.3f}".rstrip("0").rstrip(".")
+    return f"{text}u"
+
+
+# specification
+def read_limits(path):
+    path = Path(path)
+    try:
+        data = tomllib.loads(path.read_text())
+    except OSError as error:
+        raise SizingError(f"cannot read {path}: {error.strerror}") from None
+    except tomllib.TOMLDecodeError as error:
+        raise SizingError(f"{path}: {error}") from None
+    rows = {row.get("name"): row for row in data.get("spec", [])}
+    limits = {}
+    for name, side in ROWS.items():
+        row = rows.get(name)
+        if row is None or side not in row:
+            raise SizingError(f"{path} has no row {name} with a {side} limit")
+        limits[name] = float(row[side])
+    corners = {corner.get("name"): corner for corner in data.get("corner", [])}
+    missing = [name for name in CORNER_NAMES if name not in corners]
+    if missing:
+        raise SizingError(f"{path} has no corner {', '.join(missing)}")
+    return limits, corners
+
+
+def corner_header(corner):
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise SizingError("PDK_ROOT is not set")
+    models = Path(root) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
+    process = corner.get("process", "tt")
+    spread = {key: corner.get(key, "typ") for key in ("res", "cap", "hbt")}
+    lines = [f"* {corner['name']}",
+             f".lib {models / 'cornerMOSlv.lib'} mos_{process}",
+             f".lib {models / 'cornerMOShv.lib'} mos_{process}",
+             f".lib {models / 'cornerRES.lib'} res_{spread['res']}",
+             f".lib {models / 'cornerCAP.lib'} cap_{spread['cap']}",
+             f".lib {models / 'cornerHBT.lib'} hbt_{spread['hbt']}",
+             f".temp {corner['temp']}",
+             f".param vdd={corner['vdd']}"]
+    lines += [f".param {key}={value}" for key, value in corner.get("params", {}).items()]
+    return "\n".join(lines)
+
+
+# netlists
+def core_netlist(p, header):
+    return spice.render("vco_core.spice.j2", header=header, p=p, um=um)
+
+
+def vco_netlist(header):
+    return spice.render("vco.spice.j2", header=header)
+
+
+class Simulator:
+    """The sizing's ngspice runs: one folder, one thread each, one deck at a time."""
+
+    def __init__(self, folder, tank_params, corners):
+        self.folder = Path(folder)
+        self.folder.mkdir(parents=True, exist_ok=True)
+        self.corners = corners
+        self.osdi = spice.kit_osdi()
+        stack = stackmod.read()
+        g, freq = tank.read_params(tank_params)
+        model = spiral.model(g, stack, spiral.CORNERS["tt"], freq)
+        self.tank = spice.write_tank_views(model, stack, self.folder / "tank", "tank views for the sizing")
+        self.count = 0
+
+    def _deck(self, p, corner, code, enable, analysis):
+        bits = [(code >> k) & 1 for k in range(4)]
+        lines = [corner_header(self.corners[corner])]
+        lines += [f".include {path.resolve()}" for path in self.tank.values()]
+        lines += [f".include {(self.folder / 'vco_core.spice').resolve()}",
+                  "Vdd vdd 0 {vdd}", f"Ven en 0 {{vdd*{enable}}}", f"Iref 0 iref {p.iref!r}"]
+        lines += [f"Vb{k} b{k} 0 {{vdd*{bit}}}" for k, bit in enumerate(bits)]
+        lines += ["Xcore la lb vdd 0 en iref b0 b1 b2 b3 outp outn vco_core",
+                  "Xl la vdd lb 0 spiral", f"Cp outp 0 {CLOAD!r}", f"Cn outn 0 {CLOAD!r}",
+                  "Iac la lb dc 0 ac 1", ".control", analysis, ".endc", ".end", ""]
+        return "\n".join(lines)
+
+    def run(self, p, corner, code, enable, analysis, names):
+        (self.folder / "vco_core.spice").write_text(core_netlist(p, "* vco_core under sizing"))
+        self.count += 1
+        deck = self._deck(p, corner, code, enable, analysis)
+        text = spice.run_control(deck, self.folder / f"run{self.count % 2}", "deck", self.osdi)
+        return spice.printed(text, names)
+
+    def resonance(self, p, corner, code):
+        """Small-signal resonance with the pair biased: Im(Y) = 0 between the collectors."""
+        tail = " + ".join(f"@n.xcore.xmt{k}.nsg13_lv_nmos[ids]" for k in (0, 2, 3))
+        gds = " + ".join(f"@n.xcore.xmt{k}.nsg13_lv_nmos[gds]" for k in (0, 2, 3))
+        analysis = f"""op
+let itail = {tail}
+let gtail = {gds}
+let ibuf = @q.xcore.xqb1.qnpn13g2[ic] + @q.xcore.xqb2.qnpn13g2[ic]
+let idd = -i(vdd)
+let vtail = v(xcore.tail)
+let vbias = v(xcore.vbias)
+let voff = v(xcore.voff)
+let vout = v(outp)
+print itail gtail ibuf idd vtail vbias voff vout
+ac lin 1601 2e9 10e9
+let y = -1/(v(la)-v(lb))
+let b = imag(y)
+let g = -real(y)
+let gb = mag(v(outp)-v(outn))/mag(v(la)-v(lb))
+let kb = mag(v(xcore.base1)-v(xcore.base2))/mag(v(la)-v(lb))
+meas ac f0 when b=0 cross=1
+meas ac gnet find g when b=0 cross=1
+meas ac gbuf find gb when b=0 cross=1
+meas ac kbase find kb when b=0 cross=1"""
+        names = ["itail", "gtail", "ibuf", "idd", "vtail", "vbias", "voff", "vout",
+                 "f0", "gnet", "gbuf", "kbase"]
+        return self.run(p, corner, code, 1, analysis, names)
+
+    def loss(self, p, corner, code, freq):
+        """Conductance of the tank with the pair and the buffer off, at freq."""
+        analysis = f"""ac lin 1 {freq!r} {freq!r}
+let y = -1/(v(la)-v(lb))
+let gloss = real(y)
+print gloss"""
+        return self.run(p, corner, code, 0, analysis, ["gloss"])["gloss"]
+
+
+# sizing
+def with_areas(p, fixed_area, unit_area):
+    """The bank at new capacitor areas, with the switches scaled to keep R C of each unit."""
+    unit_side = snap(math.sqrt(unit_area))
+    return dataclasses.replace(p, fixed_side=snap(math.sqrt(fixed_area)), unit_side=unit_side,
+                               switch_width=snap(p.switch_width * unit_side ** 2 / p.unit_side ** 2))
+
+
+def solve_bank(sim, p, span=SPAN, steps=6):
+    """Fixed and unit capacitor areas that put codes 0 and 15 on the span at tt.
+
+    The resonances are small-signal, so the chord method on (fixed area, unit area) with a
+    Jacobian taken once by finite differences settles in a few steps."""
+    low, high = span
+    if not 0 < low < high:
+        raise SizingError(f"the span {low / 1e9:g} to {high / 1e9:g} GHz is not a band")
+    target = (1 / (2 * math.pi * high) ** 2, 1 / (2 * math.pi * low) ** 2)
+
+    def measure(q):
+        return [1 / (2 * math.pi * sim.resonance(q, "tt", code)["f0"]) ** 2 for code in (0, 15)]
+
+    areas = [p.fixed_side ** 2, p.unit_side ** 2]
+    now = measure(p)
+    columns = []
+    for index in range(2):
+        step = list(areas)
+        step[index] *= 1.2
+        moved = measure(with_areas(p, *step))
+        columns.append([(moved[row] - now[row]) / (step[index] - areas[index]) for row in range(2)])
+    (a, c), (b, d) = columns
+    determinant = a * d - b * c
+    if determinant == 0:
+        raise SizingError("the bank's areas do not move the band")
+
+    for _ in range(steps):
+        error = [target[row] - now[row] for row in range(2)]
+        if max(abs(e / t) for e, t in zip(error, target)) < 2e-3:
+            return p
+        areas = [areas[0] + (d * error[0] - b * error[1]) / determinant,
+                 areas[1] + (a * error[1] - c * error[0]) / determinant]
+        if areas[0] <= 0 or areas[1] <= 0:
+            f_top = 1 / (2 * math.pi * math.sqrt(now[0])) / 1e9
+            raise SizingError(
+                f"the bank cannot cover {low / 1e9:.2f} to {high / 1e9:.2f} GHz: it needs a "
+                f"capacitance ratio of {target[1] / target[0]:.3f} and reaches "
+                f"{now[1] / now[0]:.3f} with code 0 at {f_top:.2f} GHz")
+        p = with_areas(p, *areas)
+        now = measure(p)
+    raise SizingError(f"the bank did not settle on {low / 1e9:.2f} to {high / 1e9:.2f} GHz "
+                      f"in {steps} steps")
+
+
+def size_tail(sim, p, limits):
+    """Tail units for the swing row at slow_hot, codes 0 and 15, by (2/pi) I Rp at the tank."""
+    if not p.iref > 0:
+        raise SizingError(f"iref = {p.iref!r} A: the reference current must be positive")
+    need = []
+    for code in (0, 15):
+        resonance = sim.resonance(p, "slow_hot", code)
+        rp = 1 / sim.loss(p, "slow_hot", code, resonance["f0"])
+        swing = limits["swing"] * 1e-3 * SWING_MARGIN
+        need.append(math.pi * swing / (4 * rp * resonance["gbuf"]))
+    base = math.ceil(need[0] / p.iref)
+    extra = max(0, math.ceil(need[1] / p.iref) - base)
+    units = (base, math.ceil(extra / 3), extra - math.ceil(extra / 3))
+    if units[0] <= 0:
+        raise SizingError(f"the tail current at code 0 comes out at {need[0]!r} A")
+    return dataclasses.replace(p, tail_units=units)
+
+
+def loop_gain(sim, p, corner="slow_hot", code=15):
+    resonance = sim.resonance(p, corner, code)
+    loss = sim.loss(p, corner, code, resonance["f0"])
+    return (resonance["gnet"] + loss) / loss
+
+
+def predict(sim, p, corner, code):
+    """The figures of the tune rows by hand formulas on the small-signal operating point."""
+    vdd = float(sim.corners[corner]["vdd"])
+    r = sim.resonance(p, corner, code)
+    rp = 1 / sim.loss(p, corner, code, r["f0"])
+
+    # the tail node rises with the base swing, so the tail current does too
+    current = r["itail"]
+    for _ in range(4):
+        tank_peak = 2 / math.pi * current * rp
+        base_peak = r["kbase"] * tank_peak / 2
+        current = r["itail"] + r["gtail"] * 2 / math.pi * base_peak
+    amplitude = tank_peak / 2
+    vbe = r["vbias"] - r["vtail"]
+    return dict(
+        corner=corner, code=code, f_ghz=r["f0"] / 1e9, rp_ohm=rp, tail_ma=current * 1e3,
+        swing_mvpp=2 * tank_peak * r["gbuf"] * 1e3,
+        vce_peak_v=max(vdd + amplitude - r["vtail"] - base_peak, vdd - r["vout"] + amplitude),
+        vcb_peak_v=vdd - r["vbias"] + amplitude + base_peak,
+        veb_peak_v=2 * base_peak - vbe,
+        lv_stress_v=max(vdd, r["voff"] + amplitude, r["vout"] + amplitude, r["vtail"] + base_peak),
+        core_ma=(r["idd"] - r["ibuf"] + current - r["itail"]) * 1e3,
+        buffer_ma=r["ibuf"] * 1e3)
+
+
+CHECKS = [("swing", "swing_mvpp", "min"), ("core_current", "core_ma", "max"),
+          ("vce_peak", "vce_peak_v", "max"), ("vcb_peak", "vcb_peak_v", "max"),
+          ("veb_peak", "veb_peak_v", "max"), ("lv_stress", "lv_stress_v", "max")]
+
+
+def row_misses(row, limits):
+    missed = []
+    for name, key, side in CHECKS:
+        value, limit = row[key], limits[name]
+        if (side == "min" and value < limit) or (side == "max" and value > limit):
+            missed.append(name)
+    return missed
+
+
+def window(table, limits):
+    """Each predicted figure against its row; returns the misses as text."""
+    misses = []
+    low = max(row["f_ghz"] for row in table if row["code"] == 15)
+    high = min(row["f_ghz"] for row in table if row["code"] == 0)
+    if low > limits["f_low"]:
+        misses.append(f"f_low {low:.3f} GHz above {limits['f_low']:g}")
+    if high < limits["f_high"]:
+        misses.append(f"f_high {high:.3f} GHz below {limits['f_high']:g}")
+    for row in table:
+        for name, key, side in CHECKS:
+            value, limit = row[key], limits[name]
+            if (side == "min" and value < limit) or (side == "max" and value > limit):
+                misses.append(f"{name} {value:.3f} against {limit:g} at {row['corner']} code {row['code']}")
+    return misses
+
+
+def size(limits_path, tank_params, folder, iref=IREF, span=SPAN, log=print):
+    limits, corners = read_limits(limits_path)
+    if not iref > 0:
+        raise SizingError(f"iref = {iref!r} A: the reference current must be positive")
+    sim = Simulator(folder, tank_params, corners)
+    p = Params(iref=iref)
+    for nx in range(2, 9):
+        p = dataclasses.replace(p, pair_nx=nx)
+        p = solve_bank(sim, p, span)
+        p = size_tail(sim, p, limits)
+        p = solve_bank(sim, p, span)
+        gain = loop_gain(sim, p)
+        log(f"pair Nx {nx}: small-signal loop gain {gain:.2f} at slow_hot code 15")
+        if gain >= LOOP_GAIN:
+            break
+    else:
+        raise SizingError(f"no pair up to Nx 8 reaches a loop gain of {LOOP_GAIN} at slow_hot code 15")
+    table = [predict(sim, p, corner, code) for corner in CORNER_NAMES for code in CODES]
+    return p, table, window(table, limits), limits, sim.count
+
+
+# reports and files
+COLUMNS = [("corner", "{:<10}"), ("code", "{:>4}"), ("f_ghz", "{:>7.3f}"), ("rp_ohm", "{:>6.0f}"),
+           ("tail_ma", "{:>6.2f}"), ("swing_mvpp", "{:>7.0f}"), ("vce_peak_v", "{:>6.3f}"),
+           ("vcb_peak_v", "{:>6.3f}"), ("veb_peak_v", "{:>6.3f}"), ("lv_stress_v", "{:>6.3f}"),
+           ("core_ma", "{:>6.2f}"), ("buffer_ma", "{:>6.2f}")]
+HEADINGS = ["corner", "code", "f GHz", "Rp", "tail", "swing", "Vce", "Vcb", "Veb", "lv", "core", "buffer"]
+
+
+def report(table, limits):
+    widths = [len(fmt.format(table[0][key])) for key, fmt in COLUMNS]
+    lines = ["  ".join(f"{head:>{width}}" if index > 1 else f"{head:<{width}}"
+                       for index, (head, width) in enumerate(zip(HEADINGS, widths)))]
+    lines[0] += "  rows"
+    for row in table:
+        missed = row_misses(row, limits)
+        lines.append("  ".join(fmt.format(row[key]) for key, fmt in COLUMNS)
+                     + "  " + ("missed: " + ", ".join(missed) if missed else "met"))
+    lines.append(f"rows: f_low <= {limits['f_low']:g} GHz, f_high >= {limits['f_high']:g} GHz, "
+                 f"swing >= {limits['swing']:g} mVpp, core_current <= {limits['core_current']:g} mA, "
+                 f"vce_peak <= {limits['vce_peak']:g} V, vcb_peak <= {limits['vcb_peak']:g} V, "
+                 f"veb_peak <= {limits['veb_peak']:g} V, lv_stress <= {limits['lv_stress']:g} V")
+    return "\n".join(lines)
+
+
+def params_text(p, table, command):
+    lines = [f"# written by `{command}`", "[vco]"]
+    for field in dataclasses.fields(p):
+        value = getattr(p, field.name)
+        lines.append(f"{field.name} = {list(value) if isinstance(value, tuple) else value!r}")
+    lines += ["", "# predicted by the sizing at tt, for the tune bench to confirm", "[predicted]"]
+    for row in table:
+        if row["corner"] == "tt" and row["code"] in (0, 15):
+            lines.append(f"f_code{row['code']}_ghz = {round(row['f_ghz'], 4)!r}")
+            lines.append(f"tail_code{row['code']}_ma = {round(row['tail_ma'], 4)!r}")
+    return "\n".join(lines) + "\n"
+
+
+def read_params(path):
+    path = Path(path)
+    try:
+        data = tomllib.loads(path.read_text())
+        block = dict(data["vco"])
+    except OSError as error:
+        raise SizingError(f"cannot read {path}: {error.strerror}") from None
+    except (tomllib.TOMLDecodeError, KeyError) as error:
+        raise SizingError(f"{path}: not a VCO parameter file ({error})") from None
+    for key, value in block.items():
+        if isinstance(value, list):
+            block[key] = tuple(value)
+    try:
+        return Params(**block), data.get("predicted", {})
+    except TypeError as error:
+        raise SizingError(f"{path}: {error}") from None
+
+
+def write_schematics(p, folder, command):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    header = f"* written by `{command}`"
+    (folder / "vco_core.spice").write_text(core_netlist(p, header))
+    (folder / "vco.spice").write_text(vco_netlist(header))
+
+
+def write_design(p, table, folder, command):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "params.toml").write_text(params_text(p, table, command))
+    write_schematics(p, folder, command)

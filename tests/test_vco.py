@@ -1,0 +1,217 @@
+import math
+import re
+import subprocess
+import sys
+import tomllib
+
+import pytest
+
+from conftest import BUILD, CASES, ROOT, built
+from elltank import spice, vco
+
+sys.path.insert(0, str(ROOT / "benches"))
+import vco_tune  # noqa: E402
+
+
+# tune bench figures
+def test_frequency_against_hand_calculation_on_saved_crossings():
+    lines = (CASES / "tune_crossings.txt").read_text().splitlines()
+    times = [float(line) for line in lines if not line.startswith("#")]
+    assert len(times) == 69
+    # the last 21 crossings, 18.22156 ns to 19.94683 ns, span 20 half periods
+    by_hand = 10 / (19.94683e-9 - 18.22156e-9)
+    assert by_hand == pytest.approx(5.7962e9, rel=1e-4)
+    assert vco_tune.frequency(times) == pytest.approx(by_hand, rel=1e-9)
+    # a factor of 2, or counting periods as crossings, is far outside
+    assert vco_tune.frequency(times[:-1]) == pytest.approx(by_hand, rel=0.01)
+
+
+def test_crossings_of_a_sampled_sine():
+    step = 2e-12
+    time = [index * step for index in range(3000)]
+    wave = [0.3 * math.sin(2 * math.pi * 5.1e9 * t + 0.4) for t in time]
+    assert vco_tune.frequency(vco_tune.crossings(time, wave)) == pytest.approx(5.1e9, rel=1e-4)
+
+
+def test_too_few_crossings_fail():
+    with pytest.raises(vco_tune.TuneError, match="zero crossings"):
+        vco_tune.frequency([index * 1e-10 for index in range(20)])
+
+
+@pytest.mark.parametrize("pairs", [[(1.0, "a"), (1.2, "b")], [(1.2, "b"), (1.0, "a")]])
+def test_greatest_and_least_in_both_orders(pairs):
+    assert vco_tune.greatest(pairs) == (1.2, "b")
+    assert vco_tune.least(pairs) == (1.0, "a")
+
+
+def waves_with_two_pairs(first_peak, second_peak):
+    time = [index * 1e-11 for index in range(300)]
+    swing = [math.sin(2 * math.pi * 5e9 * t) for t in time]
+    waves = {"time": time, "v(outp)": [0.3 * s for s in swing], "v(outn)": [-0.3 * s for s in swing],
+             "i(vdd)": [-5e-3] * 300}
+    for name in vco_tune.BUFFER:
+        waves[name] = [1e-3] * 300
+    for name in vco_tune.TAIL:
+        waves[name] = [1e-3] * 300
+    for net, peak in (("ca", first_peak), ("cb", second_peak)):
+        waves[vco_tune.vector(net)] = [1.2 + (peak - 1.0) * s for s in swing]
+    waves[vco_tune.vector("base")] = [1.1] * 300
+    waves[vco_tune.vector("tail")] = [0.2] * 300
+    for net in ("vdd", "vss", "b0"):
+        waves[vco_tune.vector(net)] = [1.2 if net != "vss" else 0.0] * 300
+    return waves
+
+
+@pytest.mark.parametrize("peaks", [(1.1, 1.3), (1.3, 1.1)])
+def test_junction_peak_picks_the_larger_device_in_both_orders(peaks):
+    npn = [("XQA", ["ca", "base", "tail"]), ("XQB", ["cb", "base", "tail"])]
+    lv = [("XM", ["vdd", "b0", "vss", "vss"])]
+    figures = vco_tune.code_figures(waves_with_two_pairs(*peaks), npn, lv, "synthetic")
+    value, device = figures["vce_peak"]
+    # collector 1.2 + 0.3 V over an emitter at 0.2 V
+    assert value == pytest.approx(1.3, abs=2e-3)
+    assert device == ("XQB" if peaks[1] > peaks[0] else "XQA")
+    assert figures["core_ma"] == pytest.approx(3.0)
+    assert figures["lv_stress"][0] == pytest.approx(1.2)
+
+
+@pytest.mark.parametrize("frequencies, reversals, gap", [
+    ([6.0, 5.9, 5.95, 5.5], 1, 0.45),
+    ([5.5, 5.95, 5.9, 6.0], 2, 0.45),
+    ([6.0, 5.8, 5.7, 5.6], 0, 0.2),
+])
+def test_band_counts_reversals_and_largest_step(frequencies, reversals, gap):
+    found = vco_tune.band(frequencies)
+    assert found[0] == reversals
+    assert found[1] == pytest.approx(gap)
+
+
+def test_garbled_wave_file_fails():
+    with pytest.raises(vco_tune.TuneError, match="line 3"):
+        vco_tune.read_waves(CASES / "tune_garbled")
+
+
+def test_missing_vector_fails():
+    waves = {"time": [0.0, 1e-12]}
+    with pytest.raises(vco_tune.TuneError, match="no vector v\\(outp\\)"):
+        vco_tune.code_figures(waves, [], [], "synthetic")
+
+
+def test_post_fails_on_a_folder_without_waves(tmp_path, capsys):
+    assert vco_tune.main([str(tmp_path)]) == 1
+    assert "tune_0000 is missing" in capsys.readouterr().err
+
+
+# sizing
+def test_limits_without_a_row_stop_the_sizing():
+    with pytest.raises(vco.SizingError, match="no row swing"):
+        vco.read_limits(CASES / "vco_limits_no_swing.toml")
+
+
+def test_missing_limits_file_stops_the_sizing(tmp_path):
+    with pytest.raises(vco.SizingError, match="cannot read"):
+        vco.read_limits(tmp_path / "nokit.limits.toml")
+
+
+@pytest.mark.parametrize("iref", ["0", "-5e-05"])
+def test_zero_or_negative_current_stops_the_sizing(tmp_path, iref):
+    result = subprocess.run([str(ROOT / ".venv" / "bin" / "elltank"), "vco-size", "--out", str(tmp_path),
+                             "--work", str(tmp_path / "work"), f"--iref={iref}"],
+                            capture_output=True, text=True, cwd=ROOT, timeout=600)
+    assert result.returncode == 2
+    assert "must be positive" in result.stderr
+    assert not (tmp_path / "params.toml").exists()
+
+
+def test_band_that_the_bank_cannot_cover_stops_the_sizing(tmp_path):
+    limits, corners = vco.read_limits(ROOT / "signoff" / "vco.limits.toml")
+    sim = vco.Simulator(tmp_path, ROOT / "design" / "tank" / "params.toml", corners)
+    with pytest.raises(vco.SizingError, match="cannot cover"):
+        vco.solve_bank(sim, vco.Params(pair_nx=2), (3.0e9, 9.0e9))
+
+
+def test_design_files_say_what_wrote_them():
+    for name in ("params.toml", "vco_core.spice", "vco.spice"):
+        first = (ROOT / "design" / "vco" / name).read_text().splitlines()[0]
+        assert "written by `elltank vco-size" in first
+
+
+# the sizing against the tune bench
+def bench_two_codes(folder):
+    """The tune deck at tt for codes 0 and 15, on the schematic, as signoff runs it."""
+    limits, corners = vco.read_limits(ROOT / "signoff" / "vco.limits.toml")
+    deck = (ROOT / "benches" / "vco_tune.sp").read_text()
+    body = deck[deck.index("\n") + 1:deck.index(".control")]
+    wrdata = re.search(r"wrdata tune_\S+ (.*)", deck).group(1)
+    runs = []
+    for code in (0, 15):
+        bits = [(code >> k) & 1 for k in range(4)]
+        runs += [f"alterparam bit{k} = {bit}" for k, bit in enumerate(bits)]
+        runs += ["reset", "tran 2p 20n 14n 2p", "linearize", f"wrdata tune_{code:04b} {wrdata}", "destroy all"]
+    lines = ["* tune bench, codes 0 and 15", vco.corner_header(corners["tt"]),
+             f".param cload={vco.CLOAD!r}",
+             f".include {built('tank/inductor3.spice')}",
+             f".include {ROOT / 'design' / 'tank' / 'spiral.spice'}",
+             f".include {ROOT / 'design' / 'vco' / 'vco_core.spice'}",
+             f".include {ROOT / 'design' / 'vco' / 'vco.spice'}",
+             body, ".control", "set wr_singlescale", "set wr_vecnames", *runs, ".endc", ".end", ""]
+    spice.run_control("\n".join(lines), folder, "tune", spice.kit_osdi(), timeout=900)
+    npn, lv = vco_tune.devices((ROOT / "design" / "vco" / "vco_core.spice").read_text())
+    return {code: vco_tune.code_figures(vco_tune.read_waves(folder / f"tune_{code:04b}"), npn, lv, code)
+            for code in (0, 15)}
+
+
+@pytest.fixture(scope="module")
+def two_codes(tmp_path_factory):
+    return bench_two_codes(tmp_path_factory.mktemp("tune"))
+
+
+@pytest.fixture(scope="module")
+def predicted():
+    return tomllib.loads((ROOT / "design" / "vco" / "params.toml").read_text())["predicted"]
+
+
+@pytest.mark.parametrize("code", [0, 15])
+def test_predicted_frequency_against_the_tune_bench(two_codes, predicted, code):
+    assert two_codes[code]["f_ghz"] == pytest.approx(predicted[f"f_code{code}_ghz"], rel=0.03)
+
+
+@pytest.mark.parametrize("code", [0, 15])
+def test_predicted_tail_current_against_the_tune_bench(two_codes, predicted, code):
+    assert two_codes[code]["tail_ma"] == pytest.approx(predicted[f"tail_code{code}_ma"], rel=0.05)
+
+
+def test_code_order_is_not_swapped(two_codes):
+    assert two_codes[0]["f_ghz"] > 1.2 * two_codes[15]["f_ghz"]
+
+
+# the sizing's window
+LIMITS = {"f_low": 4.8, "f_high": 5.6, "core_current": 4.0, "swing": 400.0, "vce_peak": 1.4,
+          "vcb_peak": 2.5, "veb_peak": 0.5, "lv_stress": 1.32}
+
+
+def predicted_row(corner, code, **change):
+    row = dict(corner=corner, code=code, f_ghz=6.0 if code == 0 else 4.5, swing_mvpp=500.0,
+               core_ma=3.0, vce_peak_v=1.2, vcb_peak_v=1.0, veb_peak_v=0.0, lv_stress_v=1.2)
+    row.update(change)
+    return row
+
+
+@pytest.mark.parametrize("key, inside, past, row", [
+    ("swing_mvpp", 400.0, 399.9, "swing"), ("core_ma", 4.0, 4.01, "core_current"),
+    ("vce_peak_v", 1.4, 1.401, "vce_peak"), ("vcb_peak_v", 2.5, 2.501, "vcb_peak"),
+    ("veb_peak_v", 0.5, 0.501, "veb_peak"), ("lv_stress_v", 1.32, 1.321, "lv_stress"),
+])
+def test_window_just_inside_and_just_past_each_row(key, inside, past, row):
+    assert vco.window([predicted_row("tt", 0), predicted_row("tt", 15, **{key: inside})], LIMITS) == []
+    misses = vco.window([predicted_row("tt", 0), predicted_row("tt", 15, **{key: past})], LIMITS)
+    assert len(misses) == 1 and misses[0].startswith(row)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_window_takes_the_worst_band_edge_in_both_orders(order):
+    rows = [predicted_row("tt", 15, f_ghz=4.79), predicted_row("fast_cold", 15, f_ghz=4.81),
+            predicted_row("tt", 0, f_ghz=5.61), predicted_row("slow_hot", 0, f_ghz=5.59)][::order]
+    misses = vco.window(rows, LIMITS)
+    assert any(miss.startswith("f_low 4.810") for miss in misses)
+    assert any(miss.startswith("f_high 5.590") for miss in misses)
