@@ -15,7 +15,9 @@ CODES = 16
 # vco_core pins as the vco cell wires them; la and lb are nets inside vco
 PIN_NETS = {"la": "xdut.la", "lb": "xdut.lb"}
 TOP_PINS = ("vdd", "vss", "en", "iref", "b0", "b1", "b2", "b3", "outp", "outn")
-BUFFER = ("@q.xdut.xcore.xqb1.qnpn13g2[ic]", "@q.xdut.xcore.xqb2.qnpn13g2[ic]")
+# the buffer: its followers and the pmos copy that biases its sinks
+BUFFER = ("@q.xdut.xcore.xqb1.qnpn13g2[ic]", "@q.xdut.xcore.xqb2.qnpn13g2[ic]",
+          "@n.xdut.xcore.xmp3.nsg13_lv_pmos[ids]")
 TAIL = tuple(f"@n.xdut.xcore.xmt{k}.nsg13_lv_nmos[ids]" for k in (0, 2, 3))
 
 
@@ -127,7 +129,7 @@ def code_figures(waves, npn, lv, path):
                "swing_mvpp": (max(diff) - min(diff)) * 1e3}
 
     supply = mean(column(waves, "i(vdd)", path))
-    buffer = sum(mean(column(waves, name, path)) for name in BUFFER)
+    buffer = sum(abs(mean(column(waves, name, path))) for name in BUFFER)
     figures["buffer_ma"] = buffer * 1e3
     figures["core_ma"] = (-supply - buffer) * 1e3
     figures["tail_ma"] = sum(mean(column(waves, name, path)) for name in TAIL) * 1e3

@@ -27,28 +27,50 @@ Findings of the first review
    * - 2
      - No fixed tail current fits the swing window from slow_hot code 15 to fast_cold code 0
      - blocks swing, vce_peak
-     - Not built yet. The tail segments switched by b3 and b2 come with the VCO sizing.
-     - Open on signoff/pending (vco:spec:*, elltank:vco_sizing).
+     - The tail is three sg13_lv_nmos segments of 34, 10 and 19 units of 50 uA, the last two
+       switched in by b2 and b3, and the bases sit a fixed drop below vdd. The sizing
+       predicts swing and the junction peaks at three corners and codes 0, 8 and 15 before
+       any transient. On the schematic the window closes: least swing 425 mVpp at slow_hot
+       code 15, Vce peak 1.193 V at fast_cold. The pair is not kept out of saturation at
+       fast_cold, where its base-collector junction is forward biased by up to 0.88 V at
+       code 0. No row measures that.
+     - The tune bench of `signoff run signoff/vco.toml` on the schematic (doc/vco.rst). The
+       rows stay open on signoff/pending (vco:spec:swing, vco:spec:vce_peak) until they are
+       judged after extraction.
    * - 3
      - Pushing at code 0 reaches 57 to 87 MHz/V with the off switches pulled to vdd
      - blocks pushing
-     - Not built yet.
-     - Open on signoff/pending (vco:spec:*).
+     - The off switches' drain and source are pulled through 20 kohm to voff, a node of 0.58
+       to 0.66 V made from iref by a pmos copy into an rppd, so it does not follow vdd.
+       Pushing itself is not measured yet, because the push bench is not built.
+     - Open on signoff/pending (vco:spec:pushing).
    * - 4
      - The tuning span leaves no margin at the band edges
      - blocks f_low, f_high
-     - Not built yet. The span of 4.45 to 6.0 GHz is the sizing's target.
-     - Open on signoff/pending (vco:spec:*).
+     - The sizing puts codes 0 and 15 at 6.05 and 4.40 GHz at tt in small signal with the
+       spiral's shunt branches, wider than the plan's 4.45 to 6.0 GHz, because the schematic
+       lacks those branches and runs 1.3 to 2.0 % higher, and the feed lines are still to
+       come. On the schematic f_low is 4.721 GHz at fast_cold (1.6 % inside) and f_high
+       5.869 GHz at slow_hot (4.8 % inside).
+     - The tune bench of `signoff run signoff/vco.toml` on the schematic. Open on
+       signoff/pending (vco:spec:f_low, vco:spec:f_high) until extraction, and f_high also
+       waits on the feed lines.
    * - 5
      - The tail-HBT fault is not caught as planned
      - blocks a planted fault
-     - Not built yet. The fault halves the pair's Nx and comes with the VCO layout.
+     - tests/faults/halve_tail_hbt.patch halves the pair's Nx (4 to 2) in
+       design/vco/params.toml, and `elltank vco-views` writes the schematics from it. It is
+       planted as a [[fault]] on spec:startup, which cannot catch it until the startup bench
+       exists.
      - Open on signoff/pending (vco:faults:*).
    * - 6
      - The off bank switch sees 1.68 to 1.77 V across its thin oxide at fast_cold code 0
      - reliability
-     - Not built yet. The lv_stress row is in the VCO specification.
-     - Open on signoff/pending (vco:spec:*).
+     - With the off bias at voff, the largest voltage from any terminal of an off switch to
+       its gate is 0.97 V at fast_cold code 0, and the drain stays above 0.18 V. The
+       largest on any lv device is 1.295 V, on an on switch whose gate sits at vdd.
+     - The tune bench of `signoff run signoff/vco.toml` on the schematic, lv_stress row.
+       Open on signoff/pending (vco:spec:lv_stress) until extraction.
    * - 7
      - The tool accepted a spiral spacing of 2.0 um, at which inductor3 draws 1.998 um gaps
        that fail TM2.b
@@ -71,7 +93,9 @@ Findings of the first review
    * - 9
      - The CI budget rested on no count
      - risks the 60-minute limit
-     - The tank benches run one .ac sweep per corner. The VCO counts come with its benches.
+     - The tank benches run one .ac sweep per corner. The tune bench runs 16 codes of 20 ns at
+       each of three corners (960 simulated ns), which took 122 s of wall time on two cores in
+       `signoff run signoff/vco.toml`. The other VCO benches are not built yet.
      - The CI time in each closing note.
 
 Cases of the second review

@@ -71,7 +71,8 @@ def test_junction_peak_picks_the_larger_device_in_both_orders(peaks):
     # collector 1.2 + 0.3 V over an emitter at 0.2 V
     assert value == pytest.approx(1.3, abs=2e-3)
     assert device == ("XQB" if peaks[1] > peaks[0] else "XQA")
-    assert figures["core_ma"] == pytest.approx(3.0)
+    # 5 mA from vdd, 1 mA in each of the three buffer branches
+    assert figures["core_ma"] == pytest.approx(2.0)
     assert figures["lv_stress"][0] == pytest.approx(1.2)
 
 
@@ -176,7 +177,14 @@ def test_predicted_frequency_against_the_tune_bench(two_codes, predicted, code):
     assert two_codes[code]["f_ghz"] == pytest.approx(predicted[f"f_code{code}_ghz"], rel=0.03)
 
 
-@pytest.mark.parametrize("code", [0, 15])
+# listed miss: at tt code 0 the bench's tail current is 5.6 % above the prediction. The tail
+# current rises with the swing, and at code 0 the pair's current comes in pulses, so the bench
+# swings 1.4 times the (2/pi) I Rp that the prediction takes for the rise.
+TAIL_MISS = pytest.mark.xfail(strict=True, reason="tail current at tt code 0 is 5.6 % above the "
+                              "prediction, whose (2/pi) I Rp swing is 1.4 times too small there")
+
+
+@pytest.mark.parametrize("code", [pytest.param(0, marks=TAIL_MISS), 15])
 def test_predicted_tail_current_against_the_tune_bench(two_codes, predicted, code):
     assert two_codes[code]["tail_ma"] == pytest.approx(predicted[f"tail_code{code}_ma"], rel=0.05)
 

@@ -12,8 +12,8 @@ XRB1 base1 vbias vss rppd w=0.5u l=9.6u
 XRB2 base2 vbias vss rppd w=0.5u l=9.6u
 
 * base bias a fixed drop below vdd
-XRD vdd vbias vss rppd w=1u l=6u
-XMD vbias iref vss vss sg13_lv_nmos w=10u l=0.5u ng=1 m=1
+XRD vdd vbias vss rppd w=1u l=12u
+XMD vbias iref vss vss sg13_lv_nmos w=5u l=0.5u ng=1 m=1
 XCVB vbias vss cap_cmim w=20u l=20u
 
 * reference, enable and tail segments (b2 and b3 switch theirs in at the source)
@@ -21,17 +21,17 @@ XMR iref iref vss vss sg13_lv_nmos w=20u l=0.5u ng=2 m=1
 XMEN iref enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1
 XMIP enb en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1
 XMIN enb en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
-XMT0 tail iref vss vss sg13_lv_nmos w=20u l=0.5u ng=2 m=34
+XMT0 tail iref vss vss sg13_lv_nmos w=20u l=0.5u ng=2 m=35
 XMT2 tail iref st2 vss sg13_lv_nmos w=20u l=0.5u ng=2 m=10
 XMS2 st2 b2 vss vss sg13_lv_nmos w=80u l=0.13u ng=8 m=1
 XMT3 tail iref st3 vss sg13_lv_nmos w=20u l=0.5u ng=2 m=19
 XMS3 st3 b3 vss vss sg13_lv_nmos w=160u l=0.13u ng=16 m=1
 
 * pmos copies for the off-switch bias and the buffer reference
-XMN1 pg iref vss vss sg13_lv_nmos w=10u l=0.5u ng=1 m=1
+XMN1 pg iref vss vss sg13_lv_nmos w=5u l=0.5u ng=1 m=1
 XMP1 pg pg vdd vdd sg13_lv_pmos w=10u l=0.5u ng=2 m=1
 XMP2 voff pg vdd vdd sg13_lv_pmos w=10u l=0.5u ng=2 m=1
-XROFF voff vss vss rppd w=0.5u l=46u
+XROFF voff vss vss rppd w=0.5u l=92u
 XCOFF voff vss cap_cmim w=20u l=20u
 XMP3 gbuf pg vdd vdd sg13_lv_pmos w=10u l=0.5u ng=2 m=1
 XMBR gbuf gbuf vss vss sg13_lv_nmos w=1u l=0.2u ng=1 m=1
@@ -39,60 +39,60 @@ XMBR gbuf gbuf vss vss sg13_lv_nmos w=1u l=0.2u ng=1 m=1
 * buffer
 XQB1 vdd la outp vss npn13G2 Nx=1
 XQB2 vdd lb outn vss npn13G2 Nx=1
-XMB1 outp gbuf vss vss sg13_lv_nmos w=1u l=0.2u ng=1 m=40
-XMB2 outn gbuf vss vss sg13_lv_nmos w=1u l=0.2u ng=1 m=40
+XMB1 outp gbuf vss vss sg13_lv_nmos w=1u l=0.2u ng=1 m=80
+XMB2 outn gbuf vss vss sg13_lv_nmos w=1u l=0.2u ng=1 m=80
 
 * fixed capacitance across the tank
-XCF la lb cap_cmim w=19.29u l=19.29u
+XCF la lb cap_cmim w=17.045u l=17.045u
 
 * bank: unit capacitors on each side of an sg13_lv_nmos switch; an off switch's drain and
 * source are pulled to voff, an on switch's to vss
-XCA0_0 la bd0 cap_cmim w=7.795u l=7.795u
-XCB0_0 lb bs0 cap_cmim w=7.795u l=7.795u
-XMSW0 bd0 b0 bs0 vss sg13_lv_nmos w=33.23u l=0.13u ng=4 m=1
+XCA0_0 la bd0 cap_cmim w=8.515u l=8.515u
+XCB0_0 lb bs0 cap_cmim w=8.515u l=8.515u
+XMSW0 bd0 b0 bs0 vss sg13_lv_nmos w=67.975u l=0.13u ng=4 m=1
 XRBD0 bd0 bb0 vss rppd w=0.5u l=38u
 XRBS0 bs0 bb0 vss rppd w=0.5u l=38u
 XMBP0 bb0 b0 voff voff sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1
 XMBN0 bb0 b0 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
-XCA1_0 la bd1 cap_cmim w=7.795u l=7.795u
-XCB1_0 lb bs1 cap_cmim w=7.795u l=7.795u
-XCA1_1 la bd1 cap_cmim w=7.795u l=7.795u
-XCB1_1 lb bs1 cap_cmim w=7.795u l=7.795u
-XMSW1 bd1 b1 bs1 vss sg13_lv_nmos w=66.46u l=0.13u ng=8 m=1
+XCA1_0 la bd1 cap_cmim w=8.515u l=8.515u
+XCB1_0 lb bs1 cap_cmim w=8.515u l=8.515u
+XCA1_1 la bd1 cap_cmim w=8.515u l=8.515u
+XCB1_1 lb bs1 cap_cmim w=8.515u l=8.515u
+XMSW1 bd1 b1 bs1 vss sg13_lv_nmos w=135.95u l=0.13u ng=8 m=1
 XRBD1 bd1 bb1 vss rppd w=0.5u l=38u
 XRBS1 bs1 bb1 vss rppd w=0.5u l=38u
 XMBP1 bb1 b1 voff voff sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1
 XMBN1 bb1 b1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
-XCA2_0 la bd2 cap_cmim w=7.795u l=7.795u
-XCB2_0 lb bs2 cap_cmim w=7.795u l=7.795u
-XCA2_1 la bd2 cap_cmim w=7.795u l=7.795u
-XCB2_1 lb bs2 cap_cmim w=7.795u l=7.795u
-XCA2_2 la bd2 cap_cmim w=7.795u l=7.795u
-XCB2_2 lb bs2 cap_cmim w=7.795u l=7.795u
-XCA2_3 la bd2 cap_cmim w=7.795u l=7.795u
-XCB2_3 lb bs2 cap_cmim w=7.795u l=7.795u
-XMSW2 bd2 b2 bs2 vss sg13_lv_nmos w=132.92u l=0.13u ng=16 m=1
+XCA2_0 la bd2 cap_cmim w=8.515u l=8.515u
+XCB2_0 lb bs2 cap_cmim w=8.515u l=8.515u
+XCA2_1 la bd2 cap_cmim w=8.515u l=8.515u
+XCB2_1 lb bs2 cap_cmim w=8.515u l=8.515u
+XCA2_2 la bd2 cap_cmim w=8.515u l=8.515u
+XCB2_2 lb bs2 cap_cmim w=8.515u l=8.515u
+XCA2_3 la bd2 cap_cmim w=8.515u l=8.515u
+XCB2_3 lb bs2 cap_cmim w=8.515u l=8.515u
+XMSW2 bd2 b2 bs2 vss sg13_lv_nmos w=271.9u l=0.13u ng=16 m=1
 XRBD2 bd2 bb2 vss rppd w=0.5u l=38u
 XRBS2 bs2 bb2 vss rppd w=0.5u l=38u
 XMBP2 bb2 b2 voff voff sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1
 XMBN2 bb2 b2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
-XCA3_0 la bd3 cap_cmim w=7.795u l=7.795u
-XCB3_0 lb bs3 cap_cmim w=7.795u l=7.795u
-XCA3_1 la bd3 cap_cmim w=7.795u l=7.795u
-XCB3_1 lb bs3 cap_cmim w=7.795u l=7.795u
-XCA3_2 la bd3 cap_cmim w=7.795u l=7.795u
-XCB3_2 lb bs3 cap_cmim w=7.795u l=7.795u
-XCA3_3 la bd3 cap_cmim w=7.795u l=7.795u
-XCB3_3 lb bs3 cap_cmim w=7.795u l=7.795u
-XCA3_4 la bd3 cap_cmim w=7.795u l=7.795u
-XCB3_4 lb bs3 cap_cmim w=7.795u l=7.795u
-XCA3_5 la bd3 cap_cmim w=7.795u l=7.795u
-XCB3_5 lb bs3 cap_cmim w=7.795u l=7.795u
-XCA3_6 la bd3 cap_cmim w=7.795u l=7.795u
-XCB3_6 lb bs3 cap_cmim w=7.795u l=7.795u
-XCA3_7 la bd3 cap_cmim w=7.795u l=7.795u
-XCB3_7 lb bs3 cap_cmim w=7.795u l=7.795u
-XMSW3 bd3 b3 bs3 vss sg13_lv_nmos w=265.84u l=0.13u ng=32 m=1
+XCA3_0 la bd3 cap_cmim w=8.515u l=8.515u
+XCB3_0 lb bs3 cap_cmim w=8.515u l=8.515u
+XCA3_1 la bd3 cap_cmim w=8.515u l=8.515u
+XCB3_1 lb bs3 cap_cmim w=8.515u l=8.515u
+XCA3_2 la bd3 cap_cmim w=8.515u l=8.515u
+XCB3_2 lb bs3 cap_cmim w=8.515u l=8.515u
+XCA3_3 la bd3 cap_cmim w=8.515u l=8.515u
+XCB3_3 lb bs3 cap_cmim w=8.515u l=8.515u
+XCA3_4 la bd3 cap_cmim w=8.515u l=8.515u
+XCB3_4 lb bs3 cap_cmim w=8.515u l=8.515u
+XCA3_5 la bd3 cap_cmim w=8.515u l=8.515u
+XCB3_5 lb bs3 cap_cmim w=8.515u l=8.515u
+XCA3_6 la bd3 cap_cmim w=8.515u l=8.515u
+XCB3_6 lb bs3 cap_cmim w=8.515u l=8.515u
+XCA3_7 la bd3 cap_cmim w=8.515u l=8.515u
+XCB3_7 lb bs3 cap_cmim w=8.515u l=8.515u
+XMSW3 bd3 b3 bs3 vss sg13_lv_nmos w=543.8u l=0.13u ng=32 m=1
 XRBD3 bd3 bb3 vss rppd w=0.5u l=38u
 XRBS3 bs3 bb3 vss rppd w=0.5u l=38u
 XMBP3 bb3 b3 voff voff sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1

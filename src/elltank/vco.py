@@ -11,7 +11,7 @@ from . import stack as stackmod
 
 IREF = 50e-6
 CLOAD = 100e-15
-SPAN = (4.42e9, 5.95e9)
+SPAN = (4.40e9, 6.05e9)
 CODES = (0, 8, 15)
 CORNER_NAMES = ("tt", "slow_hot", "fast_cold")
 
@@ -47,8 +47,8 @@ class Params:
     rb_width: float = 0.5
     rb_length: float = 9.6
     drop_width: float = 1.0
-    drop_length: float = 6.0
-    half_width: float = 10.0
+    drop_length: float = 12.0
+    bias_width: float = 5.0
     unit_width: float = 20.0
     pmos_width: float = 10.0
     mirror_length: float = 0.5
@@ -57,14 +57,14 @@ class Params:
     tail_switch_width: tuple = (80.0, 160.0)
     tail_switch_fingers: tuple = (8, 16)
     off_width: float = 0.5
-    off_length: float = 46.0
+    off_length: float = 92.0
     buffer_nx: int = 1
-    buffer_units: int = 40
+    buffer_units: int = 80
     buffer_unit_width: float = 1.0
     buffer_length: float = 0.2
     fixed_side: float = 19.0
     unit_side: float = 8.0
-    switch_width: float = 35.0
+    switch_width: float = 60.0
     switch_fingers: int = 4
     pull_width: float = 0.5
     pull_length: float = 38.0
@@ -172,7 +172,7 @@ class Simulator:
         analysis = f"""op
 let itail = {tail}
 let gtail = {gds}
-let ibuf = @q.xcore.xqb1.qnpn13g2[ic] + @q.xcore.xqb2.qnpn13g2[ic]
+let ibuf = @q.xcore.xqb1.qnpn13g2[ic] + @q.xcore.xqb2.qnpn13g2[ic] + abs(@n.xcore.xmp3.nsg13_lv_pmos[ids])
 let idd = -i(vdd)
 let vtail = v(xcore.tail)
 let vbias = v(xcore.vbias)

@@ -13,7 +13,7 @@ XRB2 base2 vbias vss rppd w={{ um(p.rb_width) }} l={{ um(p.rb_length) }}
 
 * base bias a fixed drop below vdd
 XRD vdd vbias vss rppd w={{ um(p.drop_width) }} l={{ um(p.drop_length) }}
-XMD vbias iref vss vss sg13_lv_nmos w={{ um(p.half_width) }} l={{ um(p.mirror_length) }} ng=1 m=1
+XMD vbias iref vss vss sg13_lv_nmos w={{ um(p.bias_width) }} l={{ um(p.mirror_length) }} ng=1 m=1
 XCVB vbias vss cap_cmim w={{ um(p.decap_side) }} l={{ um(p.decap_side) }}
 
 * reference, enable and tail segments (b2 and b3 switch theirs in at the source)
@@ -28,7 +28,7 @@ XMT3 tail iref st3 vss sg13_lv_nmos w={{ um(p.unit_width) }} l={{ um(p.mirror_le
 XMS3 st3 b3 vss vss sg13_lv_nmos w={{ um(p.tail_switch_width[1]) }} l=0.13u ng={{ p.tail_switch_fingers[1] }} m=1
 
 * pmos copies for the off-switch bias and the buffer reference
-XMN1 pg iref vss vss sg13_lv_nmos w={{ um(p.half_width) }} l={{ um(p.mirror_length) }} ng=1 m=1
+XMN1 pg iref vss vss sg13_lv_nmos w={{ um(p.bias_width) }} l={{ um(p.mirror_length) }} ng=1 m=1
 XMP1 pg pg vdd vdd sg13_lv_pmos w={{ um(p.pmos_width) }} l={{ um(p.mirror_length) }} ng=2 m=1
 XMP2 voff pg vdd vdd sg13_lv_pmos w={{ um(p.pmos_width) }} l={{ um(p.mirror_length) }} ng=2 m=1
 XROFF voff vss vss rppd w={{ um(p.off_width) }} l={{ um(p.off_length) }}

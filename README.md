@@ -23,10 +23,10 @@ spicelib, jinja2, klayout and pytest) is installed from PyPI as named.
 
 | Target | What it does |
 |---|---|
-| `make` | writes design/tank/params.toml and design/tank/spiral.spice, the model netlists in build/tank/ and build/tank/spiral.gds |
+| `make` | writes design/tank/params.toml and design/tank/spiral.spice, the model netlists in build/tank/ and build/tank/spiral.gds, and sizes the VCO into design/vco/ |
 | `make test` | pytest on tests/ |
 | `make rules` | the project's own layout checks (rules/lu_b.py for LU.b, rules/wide_space.py for M1.e, M1.f, Mn.e, Mn.f and TM2.bR) on every built cell |
-| `make signoff` | `signoff run signoff/tank.toml` |
+| `make signoff` | `signoff run signoff/tank.toml` and `signoff run signoff/vco.toml` |
 
 ## Sign-off
 
@@ -50,7 +50,16 @@ elltank tank --turns 2 --width 12 --inner 114.4 --corner slow_hot --freq 5.2
 elltank tank --s2p-out build/tank/spiral.s2p # also writes the model's S-parameters
 elltank tank --s2p-in FILE.s2p               # the same table for a two-port from EM or a measurement
 elltank table2                               # the Table 2 model of the paper, beside the paper's peaks
+elltank vco-size --out design/vco --limits signoff/vco.limits.toml --tank design/tank/params.toml
+elltank vco-views --params design/vco/params.toml --out design/vco
 ```
+
+`elltank vco-size` sizes the VCO around the tank with small-signal ngspice runs (in
+build/vco/sizing), prints the predicted frequency, Rp, swing, junction peaks, lv stress and
+currents at tt, slow_hot and fast_cold for codes 0, 8 and 15 against the specification's
+rows, and writes design/vco/params.toml with the schematics vco_core.spice and vco.spice. When
+a predicted figure misses its row it prints the misses, writes nothing and exits with status 2.
+`elltank vco-views` writes the schematics again from a parameter file.
 
 `elltank tank` prints L, r, Qse, Qd and the gain 100 (Qd - Qse) / Qse at the frequencies of
 `--freq` (GHz), the excitation with the higher Q at `--at` (5.2 GHz), the peak of each Q with
