@@ -15,9 +15,9 @@ CODES = 16
 # vco_core pins as the vco cell wires them; la and lb are nets inside vco
 PIN_NETS = {"la": "xdut.la", "lb": "xdut.lb"}
 TOP_PINS = ("vdd", "vss", "en", "iref", "b0", "b1", "b2", "b3", "outp", "outn")
-# the buffer: its followers and the pmos copy that biases its sinks
+# the buffer: its followers and the branch that biases its sinks
 BUFFER = ("@q.xdut.xcore.xqb1.qnpn13g2[ic]", "@q.xdut.xcore.xqb2.qnpn13g2[ic]",
-          "@n.xdut.xcore.xmp3.nsg13_lv_pmos[ids]")
+          "@n.xdut.xcore.xmpb.nsg13_lv_pmos[ids]")
 TAIL = tuple(f"@n.xdut.xcore.xmt{k}.nsg13_lv_nmos[ids]" for k in (0, 2, 3))
 
 
@@ -51,8 +51,8 @@ def vector(net):
 
 
 def read_waves(path):
-    """Columns of one wrdata file (one time scale, names on the first line)."""
-    lines = Path(path).read_text().splitlines()
+    """Columns of one wrdata file (one time scale, names on the first line, # lines left out)."""
+    lines = [line for line in Path(path).read_text().splitlines() if not line.startswith("#")]
     if len(lines) < 3:
         raise TuneError(f"{path} holds no waveform")
     names = lines[0].split()

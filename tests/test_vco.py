@@ -177,14 +177,7 @@ def test_predicted_frequency_against_the_tune_bench(two_codes, predicted, code):
     assert two_codes[code]["f_ghz"] == pytest.approx(predicted[f"f_code{code}_ghz"], rel=0.03)
 
 
-# listed miss: at tt code 0 the bench's tail current is 5.6 % above the prediction. The tail
-# current rises with the swing, and at code 0 the pair's current comes in pulses, so the bench
-# swings 1.4 times the (2/pi) I Rp that the prediction takes for the rise.
-TAIL_MISS = pytest.mark.xfail(strict=True, reason="tail current at tt code 0 is 5.6 % above the "
-                              "prediction, whose (2/pi) I Rp swing is 1.4 times too small there")
-
-
-@pytest.mark.parametrize("code", [pytest.param(0, marks=TAIL_MISS), 15])
+@pytest.mark.parametrize("code", [0, 15])
 def test_predicted_tail_current_against_the_tune_bench(two_codes, predicted, code):
     assert two_codes[code]["tail_ma"] == pytest.approx(predicted[f"tail_code{code}_ma"], rel=0.05)
 

@@ -4,8 +4,8 @@
 .subckt vco_core la lb vdd vss en iref b0 b1 b2 b3 outp outn
 
 * pair, AC-coupled to the opposite collector
-XQ1 la base1 tail vss npn13G2 Nx=4
-XQ2 lb base2 tail vss npn13G2 Nx=4
+XQ1 la base1 tail vss npn13G2 Nx=3
+XQ2 lb base2 tail vss npn13G2 Nx=3
 XCC1 lb base1 cap_cmim w=14u l=14u
 XCC2 la base2 cap_cmim w=14u l=14u
 XRB1 base1 vbias vss rppd w=0.5u l=9.6u
@@ -13,28 +13,41 @@ XRB2 base2 vbias vss rppd w=0.5u l=9.6u
 
 * base bias a fixed drop below vdd
 XRD vdd vbias vss rppd w=1u l=12u
-XMD vbias iref vss vss sg13_lv_nmos w=5u l=0.5u ng=1 m=1
+XMD vbias ng vss vss sg13_lv_nmos w=5u l=1u ng=1 m=1
 XCVB vbias vss cap_cmim w=20u l=20u
 
-* reference, enable and tail segments (b2 and b3 switch theirs in at the source)
-XMR iref iref vss vss sg13_lv_nmos w=20u l=0.5u ng=2 m=1
-XMEN iref enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1
+* reference: a follower drives the tail gates (ng), which iref alone would take tens of ns to
+* charge after en; the diode XMC holds the reference's drain near the tail's
+XMC iref iref nref vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1
+XMR nref ng vss vss sg13_lv_nmos w=40u l=1u ng=2 m=1
+XMH vdd iref ng vss sg13_lv_nmos w=10u l=0.13u ng=2 m=1
+XRH ng vss vss rppd w=0.5u l=19u
+
+* the buffer's own reference, fed from vdd through a resistor
+XMPB nrb enb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1
+XRBR nrb gbuf vss rppd w=0.5u l=25u
+XMBR gbuf gbuf vss vss sg13_lv_nmos w=1u l=0.2u ng=1 m=4
+
+* enable
 XMIP enb en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1
 XMIN enb en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
-XMT0 tail iref vss vss sg13_lv_nmos w=20u l=0.5u ng=2 m=35
-XMT2 tail iref st2 vss sg13_lv_nmos w=20u l=0.5u ng=2 m=10
+XMEN iref enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1
+XMENG ng enb vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1
+XMENB gbuf enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1
+
+* tail segments (b2 and b3 switch theirs in at the source)
+XMT0 tail ng vss vss sg13_lv_nmos w=40u l=1u ng=2 m=24
+XMT2 tail ng st2 vss sg13_lv_nmos w=40u l=1u ng=2 m=8
 XMS2 st2 b2 vss vss sg13_lv_nmos w=80u l=0.13u ng=8 m=1
-XMT3 tail iref st3 vss sg13_lv_nmos w=20u l=0.5u ng=2 m=19
+XMT3 tail ng st3 vss sg13_lv_nmos w=40u l=1u ng=2 m=14
 XMS3 st3 b3 vss vss sg13_lv_nmos w=160u l=0.13u ng=16 m=1
 
-* pmos copies for the off-switch bias and the buffer reference
-XMN1 pg iref vss vss sg13_lv_nmos w=5u l=0.5u ng=1 m=1
-XMP1 pg pg vdd vdd sg13_lv_pmos w=10u l=0.5u ng=2 m=1
-XMP2 voff pg vdd vdd sg13_lv_pmos w=10u l=0.5u ng=2 m=1
+* pmos copy for the off-switch bias
+XMN1 pg ng vss vss sg13_lv_nmos w=7u l=2u ng=1 m=1
+XMP1 pg pg vdd vdd sg13_lv_pmos w=40u l=2u ng=2 m=1
+XMP2 voff pg vdd vdd sg13_lv_pmos w=40u l=2u ng=2 m=1
 XROFF voff vss vss rppd w=0.5u l=92u
-XCOFF voff vss cap_cmim w=20u l=20u
-XMP3 gbuf pg vdd vdd sg13_lv_pmos w=10u l=0.5u ng=2 m=1
-XMBR gbuf gbuf vss vss sg13_lv_nmos w=1u l=0.2u ng=1 m=1
+XCOFF voff vss cap_cmim w=8u l=8u
 
 * buffer
 XQB1 vdd la outp vss npn13G2 Nx=1
@@ -43,56 +56,56 @@ XMB1 outp gbuf vss vss sg13_lv_nmos w=1u l=0.2u ng=1 m=80
 XMB2 outn gbuf vss vss sg13_lv_nmos w=1u l=0.2u ng=1 m=80
 
 * fixed capacitance across the tank
-XCF la lb cap_cmim w=17.045u l=17.045u
+XCF la lb cap_cmim w=16.875u l=16.875u
 
 * bank: unit capacitors on each side of an sg13_lv_nmos switch; an off switch's drain and
 * source are pulled to voff, an on switch's to vss
-XCA0_0 la bd0 cap_cmim w=8.515u l=8.515u
-XCB0_0 lb bs0 cap_cmim w=8.515u l=8.515u
-XMSW0 bd0 b0 bs0 vss sg13_lv_nmos w=67.975u l=0.13u ng=4 m=1
+XCA0_0 la bd0 cap_cmim w=8.585u l=8.585u
+XCB0_0 lb bs0 cap_cmim w=8.585u l=8.585u
+XMSW0 bd0 b0 bs0 vss sg13_lv_nmos w=69.095u l=0.13u ng=4 m=1
 XRBD0 bd0 bb0 vss rppd w=0.5u l=38u
 XRBS0 bs0 bb0 vss rppd w=0.5u l=38u
 XMBP0 bb0 b0 voff voff sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1
 XMBN0 bb0 b0 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
-XCA1_0 la bd1 cap_cmim w=8.515u l=8.515u
-XCB1_0 lb bs1 cap_cmim w=8.515u l=8.515u
-XCA1_1 la bd1 cap_cmim w=8.515u l=8.515u
-XCB1_1 lb bs1 cap_cmim w=8.515u l=8.515u
-XMSW1 bd1 b1 bs1 vss sg13_lv_nmos w=135.95u l=0.13u ng=8 m=1
+XCA1_0 la bd1 cap_cmim w=8.585u l=8.585u
+XCB1_0 lb bs1 cap_cmim w=8.585u l=8.585u
+XCA1_1 la bd1 cap_cmim w=8.585u l=8.585u
+XCB1_1 lb bs1 cap_cmim w=8.585u l=8.585u
+XMSW1 bd1 b1 bs1 vss sg13_lv_nmos w=138.19u l=0.13u ng=8 m=1
 XRBD1 bd1 bb1 vss rppd w=0.5u l=38u
 XRBS1 bs1 bb1 vss rppd w=0.5u l=38u
 XMBP1 bb1 b1 voff voff sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1
 XMBN1 bb1 b1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
-XCA2_0 la bd2 cap_cmim w=8.515u l=8.515u
-XCB2_0 lb bs2 cap_cmim w=8.515u l=8.515u
-XCA2_1 la bd2 cap_cmim w=8.515u l=8.515u
-XCB2_1 lb bs2 cap_cmim w=8.515u l=8.515u
-XCA2_2 la bd2 cap_cmim w=8.515u l=8.515u
-XCB2_2 lb bs2 cap_cmim w=8.515u l=8.515u
-XCA2_3 la bd2 cap_cmim w=8.515u l=8.515u
-XCB2_3 lb bs2 cap_cmim w=8.515u l=8.515u
-XMSW2 bd2 b2 bs2 vss sg13_lv_nmos w=271.9u l=0.13u ng=16 m=1
+XCA2_0 la bd2 cap_cmim w=8.585u l=8.585u
+XCB2_0 lb bs2 cap_cmim w=8.585u l=8.585u
+XCA2_1 la bd2 cap_cmim w=8.585u l=8.585u
+XCB2_1 lb bs2 cap_cmim w=8.585u l=8.585u
+XCA2_2 la bd2 cap_cmim w=8.585u l=8.585u
+XCB2_2 lb bs2 cap_cmim w=8.585u l=8.585u
+XCA2_3 la bd2 cap_cmim w=8.585u l=8.585u
+XCB2_3 lb bs2 cap_cmim w=8.585u l=8.585u
+XMSW2 bd2 b2 bs2 vss sg13_lv_nmos w=276.38u l=0.13u ng=16 m=1
 XRBD2 bd2 bb2 vss rppd w=0.5u l=38u
 XRBS2 bs2 bb2 vss rppd w=0.5u l=38u
 XMBP2 bb2 b2 voff voff sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1
 XMBN2 bb2 b2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
-XCA3_0 la bd3 cap_cmim w=8.515u l=8.515u
-XCB3_0 lb bs3 cap_cmim w=8.515u l=8.515u
-XCA3_1 la bd3 cap_cmim w=8.515u l=8.515u
-XCB3_1 lb bs3 cap_cmim w=8.515u l=8.515u
-XCA3_2 la bd3 cap_cmim w=8.515u l=8.515u
-XCB3_2 lb bs3 cap_cmim w=8.515u l=8.515u
-XCA3_3 la bd3 cap_cmim w=8.515u l=8.515u
-XCB3_3 lb bs3 cap_cmim w=8.515u l=8.515u
-XCA3_4 la bd3 cap_cmim w=8.515u l=8.515u
-XCB3_4 lb bs3 cap_cmim w=8.515u l=8.515u
-XCA3_5 la bd3 cap_cmim w=8.515u l=8.515u
-XCB3_5 lb bs3 cap_cmim w=8.515u l=8.515u
-XCA3_6 la bd3 cap_cmim w=8.515u l=8.515u
-XCB3_6 lb bs3 cap_cmim w=8.515u l=8.515u
-XCA3_7 la bd3 cap_cmim w=8.515u l=8.515u
-XCB3_7 lb bs3 cap_cmim w=8.515u l=8.515u
-XMSW3 bd3 b3 bs3 vss sg13_lv_nmos w=543.8u l=0.13u ng=32 m=1
+XCA3_0 la bd3 cap_cmim w=8.585u l=8.585u
+XCB3_0 lb bs3 cap_cmim w=8.585u l=8.585u
+XCA3_1 la bd3 cap_cmim w=8.585u l=8.585u
+XCB3_1 lb bs3 cap_cmim w=8.585u l=8.585u
+XCA3_2 la bd3 cap_cmim w=8.585u l=8.585u
+XCB3_2 lb bs3 cap_cmim w=8.585u l=8.585u
+XCA3_3 la bd3 cap_cmim w=8.585u l=8.585u
+XCB3_3 lb bs3 cap_cmim w=8.585u l=8.585u
+XCA3_4 la bd3 cap_cmim w=8.585u l=8.585u
+XCB3_4 lb bs3 cap_cmim w=8.585u l=8.585u
+XCA3_5 la bd3 cap_cmim w=8.585u l=8.585u
+XCB3_5 lb bs3 cap_cmim w=8.585u l=8.585u
+XCA3_6 la bd3 cap_cmim w=8.585u l=8.585u
+XCB3_6 lb bs3 cap_cmim w=8.585u l=8.585u
+XCA3_7 la bd3 cap_cmim w=8.585u l=8.585u
+XCB3_7 lb bs3 cap_cmim w=8.585u l=8.585u
+XMSW3 bd3 b3 bs3 vss sg13_lv_nmos w=552.76u l=0.13u ng=32 m=1
 XRBD3 bd3 bb3 vss rppd w=0.5u l=38u
 XRBS3 bs3 bb3 vss rppd w=0.5u l=38u
 XMBP3 bb3 b3 voff voff sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1

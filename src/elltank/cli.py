@@ -108,10 +108,12 @@ def cmd_vco_size(args):
     command = (f"elltank vco-size --out {args.out} --limits {args.limits} --tank {args.tank}"
                + (f" --iref {args.iref!r}" if args.iref != vco.IREF else ""))
     span = (args.span[0] * 1e9, args.span[1] * 1e9)
-    p, table, misses, limits, runs = vco.size(args.limits, args.tank, args.work, args.iref, span)
+    p, (table, settle, push), misses, limits, runs = vco.size(args.limits, args.tank, args.work,
+                                                              args.iref, span)
     print(f"pair Nx {p.pair_nx}, tail units {list(p.tail_units)} of {p.iref * 1e6:g} uA, "
           f"bank unit {p.unit_side} um, fixed {p.fixed_side} um, {runs} ngspice runs")
     print(vco.report(table, limits))
+    print(vco.report_start(settle, push, limits))
     if misses:
         print("the window does not close:", file=sys.stderr)
         for miss in misses:

@@ -19,6 +19,7 @@ CORNER_NAMES = ("tt", "slow_hot", "fast_cold")
 ROWS = {
     "f_low": "max", "f_high": "min", "core_current": "max", "swing": "min",
     "vce_peak": "max", "vcb_peak": "max", "veb_peak": "max", "lv_stress": "max",
+    "startup": "max", "pushing": "max",
 }
 
 # margins on the rows that set a size
@@ -49,10 +50,19 @@ class Params:
     drop_width: float = 1.0
     drop_length: float = 12.0
     bias_width: float = 5.0
-    unit_width: float = 20.0
-    pmos_width: float = 10.0
-    mirror_length: float = 0.5
+    unit_width: float = 40.0
+    pmos_width: float = 40.0
+    pmos_length: float = 2.0
+    copy_width: float = 7.0
+    copy_length: float = 2.0
+    mirror_length: float = 1.0
     decap_side: float = 20.0
+    off_decap_side: float = 8.0
+    helper_width: float = 10.0
+    cascode_width: float = 2.0
+    helper_fingers: int = 2
+    helper_res_width: float = 0.5
+    helper_res_length: float = 19.0
     tail_units: tuple = (40, 10, 20)
     tail_switch_width: tuple = (80.0, 160.0)
     tail_switch_fingers: tuple = (8, 16)
@@ -62,6 +72,9 @@ class Params:
     buffer_units: int = 80
     buffer_unit_width: float = 1.0
     buffer_length: float = 0.2
+    buffer_ref_units: int = 4
+    buffer_res_width: float = 0.5
+    buffer_res_length: float = 25.0
     fixed_side: float = 19.0
     unit_side: float = 8.0
     switch_width: float = 60.0
@@ -124,8 +137,11 @@ def corner_header(corner):
 
 
 # netlists
-def core_netlist(p, header):
-    return spice.render("vco_core.spice.j2", header=header, p=p, um=um)
+def core_netlist(p, header, supply=None):
+    context = dict(header=header, p=p, um=um)
+    if supply:
+        context["supply"] = supply
+    return spice.render("vco_core.spice.j2", **context)
 
 
 def vco_netlist(header):
@@ -146,22 +162,35 @@ class Simulator:
         self.tank = spice.write_tank_views(model, stack, self.folder / "tank", "tank views for the sizing")
         self.count = 0
 
-    def _deck(self, p, corner, code, enable, analysis):
+    def _deck(self, p, corner, code, enable, analysis, probe="Iac la lb dc 0 ac 1", split=None):
         bits = [(code >> k) & 1 for k in range(4)]
         lines = [corner_header(self.corners[corner])]
         lines += [f".include {path.resolve()}" for path in self.tank.values()]
-        lines += [f".include {(self.folder / 'vco_core.spice').resolve()}",
-                  "Vdd vdd 0 {vdd}", f"Ven en 0 {{vdd*{enable}}}", f"Iref 0 iref {p.iref!r}"]
-        lines += [f"Vb{k} b{k} 0 {{vdd*{bit}}}" for k, bit in enumerate(bits)]
-        lines += ["Xcore la lb vdd 0 en iref b0 b1 b2 b3 outp outn vco_core",
-                  "Xl la vdd lb 0 spiral", f"Cp outp 0 {CLOAD!r}", f"Cn outn 0 {CLOAD!r}",
-                  "Iac la lb dc 0 ac 1", ".control", analysis, ".endc", ".end", ""]
+        core = self.folder / ("vco_core_split.spice" if split else "vco_core.spice")
+        lines.append(f".include {core.resolve()}")
+        if split:
+            lines += [f"V{name} {name} 0 {{vdd+{step!r}}}" for name, step in split.items()]
+            pair, bank, buffer = SPLIT
+            lines += [f"Ven en 0 {{(vdd+{split[pair]!r})*{enable}}}", f"Iref 0 iref {p.iref!r}"]
+            lines += [f"Vb{k} b{k} 0 {{(vdd+{split[bank]!r})*{bit}}}" for k, bit in enumerate(bits)]
+            lines.append(f"Xcore la lb {pair} {bank} {buffer} 0 en iref b0 b1 b2 b3 outp outn vco_core")
+            lines.append(f"Xl la {pair} lb 0 spiral")
+        else:
+            lines += ["Vdd vdd 0 {vdd}", f"Ven en 0 {{vdd*{enable}}}", f"Iref 0 iref {p.iref!r}"]
+            lines += [f"Vb{k} b{k} 0 {{vdd*{bit}}}" for k, bit in enumerate(bits)]
+            lines += ["Xcore la lb vdd 0 en iref b0 b1 b2 b3 outp outn vco_core", "Xl la vdd lb 0 spiral"]
+        lines += [f"Cp outp 0 {CLOAD!r}", f"Cn outn 0 {CLOAD!r}", probe,
+                  ".control", analysis, ".endc", ".end", ""]
         return "\n".join(lines)
 
-    def run(self, p, corner, code, enable, analysis, names):
+    def run(self, p, corner, code, enable, analysis, names, probe="Iac la lb dc 0 ac 1", split=None):
         (self.folder / "vco_core.spice").write_text(core_netlist(p, "* vco_core under sizing"))
+        if split:
+            supply = dict(zip(("pair", "bank", "buffer"), SPLIT))
+            (self.folder / "vco_core_split.spice").write_text(
+                core_netlist(p, "* vco_core with a supply for each part", supply))
         self.count += 1
-        deck = self._deck(p, corner, code, enable, analysis)
+        deck = self._deck(p, corner, code, enable, analysis, probe, split)
         text = spice.run_control(deck, self.folder / f"run{self.count % 2}", "deck", self.osdi)
         return spice.printed(text, names)
 
@@ -172,7 +201,7 @@ class Simulator:
         analysis = f"""op
 let itail = {tail}
 let gtail = {gds}
-let ibuf = @q.xcore.xqb1.qnpn13g2[ic] + @q.xcore.xqb2.qnpn13g2[ic] + abs(@n.xcore.xmp3.nsg13_lv_pmos[ids])
+let ibuf = @q.xcore.xqb1.qnpn13g2[ic] + @q.xcore.xqb2.qnpn13g2[ic] + abs(@n.xcore.xmpb.nsg13_lv_pmos[ids])
 let idd = -i(vdd)
 let vtail = v(xcore.tail)
 let vbias = v(xcore.vbias)
@@ -200,6 +229,35 @@ let y = -1/(v(la)-v(lb))
 let gloss = real(y)
 print gloss"""
         return self.run(p, corner, code, 0, analysis, ["gloss"])["gloss"]
+
+
+    def resonance_split(self, p, corner, code, split):
+        """Small-signal resonance with each part's supply moved by its own step."""
+        analysis = """op
+ac lin 1601 2e9 10e9
+let y = -1/(v(la)-v(lb))
+let b = imag(y)
+meas ac f0 when b=0 cross=1"""
+        return self.run(p, corner, code, 1, analysis, ["f0"], split=split)["f0"]
+
+    def bias(self, p, corner):
+        """The tail gate node: its capacitance, voltage, and the follower that drives it."""
+        analysis = """op
+let vng = v(xcore.ng)
+let vnd = v(iref)
+let ih = @n.xcore.xmh.nsg13_lv_nmos[ids]
+let gh = @n.xcore.xmh.nsg13_lv_nmos[gm]
+print vng vnd ih gh
+ac lin 1 1e9 1e9
+let cng = imag(1 / v(xcore.ng)) / (2 * pi * 1e9)
+print cng"""
+        return self.run(p, corner, 15, 1, analysis, ["vng", "vnd", "ih", "gh", "cng"],
+                        probe="Ing 0 xcore.ng dc 0 ac 1")
+
+
+# supplies of the parts for the pushing budget
+SPLIT = ("vddq", "vddk", "vddo")
+PUSH_STEP = 0.05
 
 
 # sizing
@@ -255,21 +313,23 @@ def solve_bank(sim, p, span=SPAN, steps=6):
 
 
 def size_tail(sim, p, limits):
-    """Tail units for the swing row at slow_hot, codes 0 and 15, by (2/pi) I Rp at the tank."""
+    """Tail units for the swing row with its margin at slow_hot, codes 0 and 15.
+
+    The predicted swing, (2/pi) I Rp at the tank with the tail current that the swing itself
+    raises, scales with the units, so each code's units are scaled to the target."""
     if not p.iref > 0:
         raise SizingError(f"iref = {p.iref!r} A: the reference current must be positive")
-    need = []
+    target = limits["swing"] * SWING_MARGIN
+    units = []
     for code in (0, 15):
-        resonance = sim.resonance(p, "slow_hot", code)
-        rp = 1 / sim.loss(p, "slow_hot", code, resonance["f0"])
-        swing = limits["swing"] * 1e-3 * SWING_MARGIN
-        need.append(math.pi * swing / (4 * rp * resonance["gbuf"]))
-    base = math.ceil(need[0] / p.iref)
-    extra = max(0, math.ceil(need[1] / p.iref) - base)
-    units = (base, math.ceil(extra / 3), extra - math.ceil(extra / 3))
-    if units[0] <= 0:
-        raise SizingError(f"the tail current at code 0 comes out at {need[0]!r} A")
-    return dataclasses.replace(p, tail_units=units)
+        swing = predict(sim, p, "slow_hot", code)["swing_mvpp"]
+        if not swing > 0:
+            raise SizingError(f"the predicted swing at slow_hot code {code} is {swing!r} mVpp")
+        units.append(math.ceil(p.tail_current(code) / p.iref * target / swing))
+    base, extra = units[0], max(0, units[1] - units[0])
+    if base <= 0:
+        raise SizingError(f"the tail at code 0 comes out at {base} units")
+    return dataclasses.replace(p, tail_units=(base, math.ceil(extra / 3), extra - math.ceil(extra / 3)))
 
 
 def loop_gain(sim, p, corner="slow_hot", code=15):
@@ -301,6 +361,37 @@ def predict(sim, p, corner, code):
         lv_stress_v=max(vdd, r["voff"] + amplitude, r["vout"] + amplitude, r["vtail"] + base_peak),
         core_ma=(r["idd"] - r["ibuf"] + current - r["itail"]) * 1e3,
         buffer_ma=r["ibuf"] * 1e3)
+
+
+def settling(sim, p, corner, fraction=0.9):
+    """Time for the follower to slew the tail gates to fraction of their voltage after en.
+
+    While it slews, iref lifts the follower's gate to about vdd, and its current follows the
+    square law from its operating point."""
+    b = sim.bias(p, corner)
+    vdd = float(sim.corners[corner]["vdd"])
+    overdrive = 2 * b["ih"] / b["gh"]
+    threshold = b["vnd"] - b["vng"] - overdrive
+    start = vdd - fraction / 2 * b["vng"]
+    current = b["ih"] * ((start - threshold) / overdrive) ** 2
+    if not (current > 0 and b["cng"] > 0):
+        raise SizingError(f"the tail gates do not charge at {corner}: {b}")
+    return dict(corner=corner, settle_ns=b["cng"] * fraction * b["vng"] / current * 1e9,
+                gate_pf=b["cng"] * 1e12, slew_ma=current * 1e3)
+
+
+def push_budget(sim, p, corner, code, step=PUSH_STEP):
+    """df/dVDD of each part's supply in MHz/V, small signal, and their sum."""
+    budget = {}
+    for part, name in zip(("pair", "bank", "buffer"), SPLIT):
+        ends = []
+        for sign in (-1, 1):
+            split = {other: 0.0 for other in SPLIT}
+            split[name] = sign * step
+            ends.append(sim.resonance_split(p, corner, code, split))
+        budget[part] = (ends[1] - ends[0]) / (2 * step) / 1e6
+    budget["total"] = sum(budget.values())
+    return dict(corner=corner, code=code, **budget)
 
 
 CHECKS = [("swing", "swing_mvpp", "min"), ("core_current", "core_ma", "max"),
@@ -343,8 +434,10 @@ def size(limits_path, tank_params, folder, iref=IREF, span=SPAN, log=print):
     for nx in range(2, 9):
         p = dataclasses.replace(p, pair_nx=nx)
         p = solve_bank(sim, p, span)
-        p = size_tail(sim, p, limits)
-        p = solve_bank(sim, p, span)
+        # the tail's units move its node and so the current of a unit: size twice
+        for _ in range(2):
+            p = size_tail(sim, p, limits)
+            p = solve_bank(sim, p, span)
         gain = loop_gain(sim, p)
         log(f"pair Nx {nx}: small-signal loop gain {gain:.2f} at slow_hot code 15")
         if gain >= LOOP_GAIN:
@@ -352,7 +445,17 @@ def size(limits_path, tank_params, folder, iref=IREF, span=SPAN, log=print):
     else:
         raise SizingError(f"no pair up to Nx 8 reaches a loop gain of {LOOP_GAIN} at slow_hot code 15")
     table = [predict(sim, p, corner, code) for corner in CORNER_NAMES for code in CODES]
-    return p, table, window(table, limits), limits, sim.count
+    misses = window(table, limits)
+    settle = [settling(sim, p, corner) for corner in CORNER_NAMES]
+    push = [push_budget(sim, p, corner, code) for corner in CORNER_NAMES for code in CODES]
+    for row in push:
+        if abs(row["total"]) > limits["pushing"]:
+            misses.append(f"pushing {row['total']:.1f} MHz/V against {limits['pushing']:g} "
+                          f"at {row['corner']} code {row['code']}")
+    for row in settle:
+        if row["settle_ns"] > limits["startup"]:
+            misses.append(f"startup: the bias alone takes {row['settle_ns']:.2f} ns at {row['corner']}")
+    return p, (table, settle, push), misses, limits, sim.count
 
 
 # reports and files
@@ -361,6 +464,20 @@ COLUMNS = [("corner", "{:<10}"), ("code", "{:>4}"), ("f_ghz", "{:>7.3f}"), ("rp_
            ("vcb_peak_v", "{:>6.3f}"), ("veb_peak_v", "{:>6.3f}"), ("lv_stress_v", "{:>6.3f}"),
            ("core_ma", "{:>6.2f}"), ("buffer_ma", "{:>6.2f}")]
 HEADINGS = ["corner", "code", "f GHz", "Rp", "tail", "swing", "Vce", "Vcb", "Veb", "lv", "core", "buffer"]
+
+
+def report_start(settle, push, limits):
+    lines = ["tail gates after en (the plan asks 90 % within 3 ns; the startup row is "
+             f"{limits['startup']:g} ns):"]
+    for row in settle:
+        lines.append(f"  {row['corner']:<10} {row['gate_pf']:6.2f} pF slewed by {row['slew_ma']:5.2f} mA: "
+                     f"90 % in {row['settle_ns']:.2f} ns")
+    lines.append(f"pushing budget, MHz/V (row: at most {limits['pushing']:g} in magnitude):")
+    lines.append(f"  {'corner':<10} {'code':>4} {'pair':>7} {'bank':>7} {'buffer':>7} {'total':>7}")
+    for row in push:
+        lines.append(f"  {row['corner']:<10} {row['code']:>4} {row['pair']:7.1f} {row['bank']:7.1f} "
+                     f"{row['buffer']:7.1f} {row['total']:7.1f}")
+    return "\n".join(lines)
 
 
 def report(table, limits):
