@@ -22,53 +22,64 @@ Findings of the first review
      - Start-up at slow_hot code 15 takes 21 to 32 ns, because only iref charges the
        mirror gates
      - blocks startup
-     - Not built yet. The VCO schematic and its startup bench come later.
-     - Open on signoff/pending (vco:spec:*).
+     - A follower (XMH) drives the tail gates from the reference, so that the 12 pF of gates
+       slew in about 1 ns after en. The start stimulus is a trrandom current across the tank
+       at 4kT/Rp for 600 ohm and 233 K. Start-up takes 4.59 ns at slow_hot code 15, and 2.28
+       to 2.50 ns over 5 mismatch samples at tt. The follower overshoots the gate voltage by
+       about 20 % and settles within about 10 ns.
+     - The startup bench of `signoff run signoff/vco.toml` on the schematic (doc/vco.rst).
+       Open on signoff/pending (vco:spec:startup, vco:spec:startup_mismatch) until extraction.
    * - 2
      - No fixed tail current fits the swing window from slow_hot code 15 to fast_cold code 0
      - blocks swing, vce_peak
-     - The tail is three sg13_lv_nmos segments of 34, 10 and 19 units of 50 uA, the last two
+     - The tail is three sg13_lv_nmos segments of 24, 8 and 14 units of 40/1 um, the last two
        switched in by b2 and b3, and the bases sit a fixed drop below vdd. The sizing
        predicts swing and the junction peaks at three corners and codes 0, 8 and 15 before
-       any transient. On the schematic the window closes: least swing 425 mVpp at slow_hot
-       code 15, Vce peak 1.193 V at fast_cold. The pair is not kept out of saturation at
-       fast_cold, where its base-collector junction is forward biased by up to 0.88 V at
-       code 0. No row measures that.
+       any transient. On the schematic the window closes: least swing 440 mVpp at slow_hot,
+       Vce peak 1.186 V at fast_cold, core current 3.28 mA at most. The pair is not kept out
+       of saturation at fast_cold, where its base-collector junction is forward biased by up
+       to 0.81 V at code 0. No row measures that.
      - The tune bench of `signoff run signoff/vco.toml` on the schematic (doc/vco.rst). The
        rows stay open on signoff/pending (vco:spec:swing, vco:spec:vce_peak) until they are
        judged after extraction.
    * - 3
      - Pushing at code 0 reaches 57 to 87 MHz/V with the off switches pulled to vdd
      - blocks pushing
-     - The off switches' drain and source are pulled through 20 kohm to voff, a node of 0.58
-       to 0.66 V made from iref by a pmos copy into an rppd, so it does not follow vdd.
-       Pushing itself is not measured yet, because the push bench is not built.
-     - Open on signoff/pending (vco:spec:pushing).
+     - The off switches' drain and source are pulled through 20 kohm to voff, a diode voltage
+       of 0.59 to 0.80 V made from iref, so it hardly follows vdd. At code 0 pushing is 46.0
+       MHz/V at slow_hot, where the off bias from a resistor gave 81. The row is still missed
+       at slow_hot, 63.1 MHz/V at code 15, because the swing follows vdd through the tail's
+       drain voltage and the buffer's resistor-fed reference.
+     - The push bench of `signoff run signoff/vco.toml` on the schematic, with the sizing's
+       small-signal budget beside it (doc/vco.rst). Open on signoff/pending
+       (vco:spec:pushing/schematic, with three attempts).
    * - 4
      - The tuning span leaves no margin at the band edges
      - blocks f_low, f_high
      - The sizing puts codes 0 and 15 at 6.05 and 4.40 GHz at tt in small signal with the
        spiral's shunt branches, wider than the plan's 4.45 to 6.0 GHz, because the schematic
-       lacks those branches and runs 1.3 to 2.0 % higher, and the feed lines are still to
-       come. On the schematic f_low is 4.721 GHz at fast_cold (1.6 % inside) and f_high
-       5.869 GHz at slow_hot (4.8 % inside).
+       lacks those branches and runs 1 to 2 % higher, and the feed lines are still to come. On
+       the schematic f_low is 4.709 GHz at fast_cold (1.9 % inside) and f_high 5.849 GHz at
+       slow_hot (4.4 % inside).
      - The tune bench of `signoff run signoff/vco.toml` on the schematic. Open on
        signoff/pending (vco:spec:f_low, vco:spec:f_high) until extraction, and f_high also
        waits on the feed lines.
    * - 5
      - The tail-HBT fault is not caught as planned
      - blocks a planted fault
-     - tests/faults/halve_tail_hbt.patch halves the pair's Nx (4 to 2) in
-       design/vco/params.toml, and `elltank vco-views` writes the schematics from it. It is
-       planted as a [[fault]] on spec:startup, which cannot catch it until the startup bench
-       exists.
-     - Open on signoff/pending (vco:faults:*).
+     - tests/faults/halve_tail_hbt.patch cuts the pair from Nx 3 to Nx 1 in
+       design/vco/params.toml, the largest Nx at or below half, and `elltank vco-views`
+       writes the schematics from it. At slow_hot code 15 that pair does not oscillate at all,
+       so the startup row gives no value and the fault is caught.
+     - The faults check of `signoff run signoff/vco.toml` ([[fault]] halve_tail_hbt on
+       spec:startup), passing.
    * - 6
      - The off bank switch sees 1.68 to 1.77 V across its thin oxide at fast_cold code 0
      - reliability
      - With the off bias at voff, the largest voltage from any terminal of an off switch to
-       its gate is 0.97 V at fast_cold code 0, and the drain stays above 0.18 V. The
-       largest on any lv device is 1.295 V, on an on switch whose gate sits at vdd.
+       its gate is 0.90 V at fast_cold code 0 (0.94 V at slow_hot), and the drain stays above
+       0.26 V. The largest on any lv device is 1.282 V, on an on switch whose gate sits at
+       vdd.
      - The tune bench of `signoff run signoff/vco.toml` on the schematic, lv_stress row.
        Open on signoff/pending (vco:spec:lv_stress) until extraction.
    * - 7
@@ -93,9 +104,11 @@ Findings of the first review
    * - 9
      - The CI budget rested on no count
      - risks the 60-minute limit
-     - The tank benches run one .ac sweep per corner. The tune bench runs 16 codes of 20 ns at
-       each of three corners (960 simulated ns), which took 122 s of wall time on two cores in
-       `signoff run signoff/vco.toml`. The other VCO benches are not built yet.
+     - The tank benches run one .ac sweep per corner. The VCO benches run 16 codes of 20 ns
+       (tune), 2 codes of 26 ns (startup) and 6 runs of 20 ns (push) at each of three corners,
+       and the startup bench 5 more times for mismatch at tt: 1,836 simulated ns, 124 s of
+       wall time on two cores for the spec check of `signoff run signoff/vco.toml`. The
+       band-select and phase-noise benches are not built yet.
      - The CI time in each closing note.
 
 Cases of the second review
@@ -135,11 +148,14 @@ Cases of the second review
        are not drawn yet, and their loop inductance must join the model before the band is
        centred.
      - elltank.spiral.feed_loop, with tests/test_spiral.py (test_feed_loop_against_parallel_wire_estimate).
-       The VCO part is open on signoff/pending (vco:spec:*).
+       The VCO feeds are not drawn yet. The sizing's span leaves 4.4 % at f_high on the
+       schematic for them and for the shunt branches, and f_high is open on signoff/pending
+       (vco:spec:f_high, whose reason names the case).
    * - 4
      - The phase-noise bench misses the bias mirror's low-frequency noise at 1 MHz
      - pn_1mhz may pass while the oscillator misses it
      - Not built yet. The rule for the pnoise bench: take the tail current's total noise at
        1 MHz from .noise, with the mirror reference and flicker, and add its phase noise
        through df/dI to the jitter result.
-     - Open on signoff/pending (vco:spec:*, whose reason names the case).
+     - Open on signoff/pending (vco:spec:pushing/schematic, whose reason names the rule for
+       the pnoise bench).

@@ -5,13 +5,14 @@ The VCO is a cross-coupled npn13G2 pair on the tank's 1 nH spiral, tuned by a 4-
 cap_cmim capacitors with sg13_lv_nmos switches, and buffered by a pair of npn13G2 emitter
 followers. The pair's tail is an sg13_lv_nmos mirror of iref in three segments, two of which
 the bank bits b2 and b3 switch in, so that the current follows the tank's loss across the
-band. This is the first form of the datasheet. The cell has no layout yet, so every figure
-below is from the schematic.
+band. A follower drives the tail gates, so that the bias is up within about 1 ns of en. This is
+the datasheet's first form. The cell has no layout yet, so every figure below is from the
+schematic.
 
 Unless a figure names another run, the predictions come from ``make`` (``elltank vco-size
 --out design/vco --limits signoff/vco.limits.toml --tank design/tank/params.toml``) and the
-simulated figures from ``signoff run signoff/vco.toml``, whose tune bench runs on the
-schematic at tt, slow_hot and fast_cold with cload = 100 fF.
+simulated figures from ``signoff run signoff/vco.toml``, whose tune, startup and push benches
+run on the schematic at tt, slow_hot and fast_cold with cload = 100 fF.
 
 Pins
 ----
@@ -27,7 +28,7 @@ Pins
      - 1.2 V from the LDO, and ground with the substrate
    * - en
      - input
-     - enables the bias; low pulls the mirror gates to vss
+     - enables the bias; low pulls the mirror gates and the buffer's bias to vss
    * - iref
      - input
      - 50 uA into the reference mirror
@@ -53,37 +54,41 @@ the template src/elltank/templates/vco_core.spice.j2.
      - Size
    * - Pair
      - XQ1, XQ2 npn13G2
-     - Nx = 4
+     - Nx = 3
    * - Coupling
      - XCC1, XCC2 cap_cmim
      - 14 x 14 um
    * - Base bias
-     - XRB1, XRB2 rppd
+     - XRB1, XRB2 rppd from vbias
      - 0.5 x 9.6 um (about 5 kohm)
    * - Base drop
      - XRD rppd from vdd, XMD sinking a copy of iref
-     - 1 x 12 um at a quarter of iref
+     - 1 x 12 um at an eighth of iref, a drop of 20 to 75 mV over the corners
+   * - Reference
+     - XMR (40/1 um) under the diode XMC, and the follower XMH with its load XRH
+     - the follower drives ng, the gates of the tail, XMD and XMN1
    * - Tail
-     - XMT0, XMT2, XMT3 sg13_lv_nmos, 20/0.5 um units
-     - 35, 10 and 19 units of 50 uA; XMT2 and XMT3 switched by b2 and b3 at their sources
+     - XMT0, XMT2, XMT3 sg13_lv_nmos, 40/1 um units
+     - 24, 8 and 14 units; XMT2 and XMT3 switched by b2 and b3 at their sources
    * - Off bias
-     - XMP2 pmos copy of a quarter of iref into XROFF rppd
-     - voff of 0.58 to 0.66 V over the corners
+     - XMN1 (14/2 um) and the pmos mirror XMP1, XMP2 (40/2 um) into the diode XMOFF (1/2 um)
+     - voff of 0.59 to 0.80 V over the corners while oscillating
    * - Bank
      - unit cap_cmim on each side of an sg13_lv_nmos switch, 1, 2, 4 and 8 units for b0 to b3
-     - 8.515 x 8.515 um units, 67.975 um of switch for each unit
+     - 8.495 x 8.495 um units, 67.655 um of switch for each unit
    * - Fixed capacitance
      - XCF cap_cmim across the tank
-     - 17.045 x 17.045 um
+     - 17.21 x 17.21 um
    * - Buffer
-     - XQB1, XQB2 npn13G2 followers with sg13_lv_nmos sinks, biased by their own pmos
-       copy (XMP3)
+     - XQB1, XQB2 npn13G2 followers with sg13_lv_nmos sinks, biased by their own diode XMBR
+       fed from vdd through XRBR
      - Nx = 1, 80 units of 1/0.2 um (about 1 mA each)
 
-The bases sit a fixed drop below vdd (a mirrored current through XRD), so that the
-base-collector bias does not follow the supply. An off bank switch has its drain and source
-pulled through 20 kohm to voff, which comes from iref and not from vdd. An on switch has them
-pulled to vss, and its gate is the bank bit itself.
+The bases sit a fixed drop below vdd, so that the base-collector bias does not follow the
+supply. XMC holds the reference's drain near the tail's drain voltage, which keeps the mirror
+ratio close at the three corners. An off bank switch has its drain and source pulled through
+20 kohm to voff, which is a diode voltage made from iref and so moves little with vdd. An on
+switch has them pulled to vss, and its gate is the bank bit itself.
 
 Sizing
 ------
@@ -94,17 +99,18 @@ tank's extracted spiral (with its shunt branches), one thread and one run folder
 1. The bank. The fixed and unit capacitor areas are solved together so that the small-signal
    resonance of code 0 is 6.05 GHz and that of code 15 is 4.40 GHz at tt. The switches scale
    with the unit area, which keeps R C of each unit. The span is wider than the plan's 4.45
-   to 6.0 GHz. On the schematic the spiral has no shunt branches, which puts the band 1.3 to
-   2.0 % higher than the sizing sees, and the VCO's feed lines, about 38 pH by the review's
-   estimate, will lower it by about 1.9 % once they are drawn. The span keeps f_low 1.6 %
+   to 6.0 GHz. On the schematic the spiral has no shunt branches, which puts the band 1 to
+   2 % higher than the sizing sees, and the VCO's feed lines, about 38 pH by the review's
+   estimate, will lower it by about 1.9 % once they are drawn. The span keeps f_low 1.9 %
    inside its row on the schematic and leaves room at f_high for both.
-2. The tail. Each segment is sized for the swing row with 10 % margin at slow_hot by the peak
-   (2/pi) I Rp at the tank, with Rp from a run with the pair off, and the buffer's
-   small-signal gain.
+2. The tail. The units of code 0 and of code 15 are scaled until the predicted swing at
+   slow_hot is the swing row with 10 % margin. The prediction is (2/pi) I Rp at the tank, with
+   Rp from a run with the pair off, the buffer's small-signal gain, and the tail current that
+   the swing itself raises through the tail's output conductance.
 3. The pair. Nx goes up from 2 until the pair's negative conductance is 1.4 times the tank's
-   loss at slow_hot code 15 (Nx 2 gives 1.20, 3 gives 1.40 but just under, 4 gives 1.52).
+   loss at slow_hot code 15 (Nx 2 gives 1.24, Nx 3 gives 1.46).
 
-It then prints the table below and stops with exit status 2 when a predicted figure misses its
+It prints the table below and stops with exit status 2 when a predicted figure misses its
 row. The peaks are hand formulas on the operating point: the collector swings by half the
 tank's peak and the base by the coupling ratio of the small-signal run, and the tail node
 follows the higher base.
@@ -123,95 +129,127 @@ follows the higher base.
      - lv (V)
      - Core (mA)
    * - tt, 0
-     - 6.051
-     - 355
-     - 1.93
-     - 766
-     - 1.092
-     - 0.469
-     - -0.427
+     - 6.050
+     - 354
+     - 1.59
+     - 630
+     - 1.052
+     - 0.372
+     - -0.492
      - 1.200
-     - 1.98
+     - 1.66
    * - tt, 8
-     - 4.978
+     - 4.977
      - 237
-     - 2.88
-     - 781
-     - 1.092
-     - 0.469
-     - -0.448
+     - 2.45
+     - 664
+     - 1.057
+     - 0.384
+     - -0.503
      - 1.200
-     - 2.92
+     - 2.52
    * - tt, 15
-     - 4.401
+     - 4.400
      - 188
-     - 3.34
-     - 728
-     - 1.075
-     - 0.438
-     - -0.487
+     - 2.92
+     - 635
+     - 1.048
+     - 0.366
+     - -0.531
      - 1.200
-     - 3.38
+     - 2.98
    * - slow_hot, 0
-     - 5.790
+     - 5.796
      - 241
-     - 1.86
-     - 479
-     - 0.953
-     - 0.347
-     - -0.495
+     - 1.83
+     - 459
+     - 0.937
+     - 0.321
+     - -0.508
      - 1.140
      - 1.90
    * - slow_hot, 8
-     - 4.716
-     - 158
-     - 2.72
-     - 475
-     - 0.948
-     - 0.346
-     - -0.535
-     - 1.140
+     - 4.717
+     - 157
      - 2.77
+     - 474
+     - 0.937
+     - 0.331
+     - -0.544
+     - 1.140
+     - 2.84
    * - slow_hot, 15
      - 4.145
      - 123
-     - 3.14
-     - 437
-     - 0.936
-     - 0.328
-     - -0.571
+     - 3.28
+     - 448
+     - 0.927
+     - 0.320
+     - -0.578
      - 1.140
-     - 3.19
+     - 3.35
    * - fast_cold, 0
-     - 6.327
-     - 522
-     - 2.10
-     - 1279
-     - 1.265
-     - 0.710
-     - -0.239
+     - 6.319
+     - 520
+     - 1.65
+     - 1002
+     - 1.193
+     - 0.543
+     - -0.367
      - 1.260
-     - 2.15
+     - 1.72
    * - fast_cold, 8
-     - 5.256
-     - 357
-     - 3.16
-     - 1334
-     - 1.275
-     - 0.727
-     - -0.237
+     - 5.253
+     - 356
+     - 2.55
+     - 1078
+     - 1.210
+     - 0.574
+     - -0.352
      - 1.260
-     - 3.20
+     - 2.62
    * - fast_cold, 15
-     - 4.671
+     - 4.669
      - 288
-     - 3.67
-     - 1259
-     - 1.252
-     - 0.684
-     - -0.284
+     - 3.04
+     - 1044
+     - 1.199
+     - 0.553
+     - -0.379
      - 1.260
-     - 3.71
+     - 3.11
+   * - tt, 12.02
+     - pF
+     - slewed
+     - by
+     - 1.48
+     - mA:
+     - 90
+     - %
+     - in
+     - 2.05
+   * - slow_hot, 12.17
+     - pF
+     - slewed
+     - by
+     - 1.00
+     - mA:
+     - 90
+     - %
+     - in
+     - 3.12
+   * - fast_cold, 12.43
+     - pF
+     - slewed
+     - by
+     - 2.07
+     - mA:
+     - 90
+     - %
+     - in
+     - 1.47
+
+It also predicts the bias start and budgets pushing, below with the benches.
 
 Tune bench
 ----------
@@ -222,8 +260,8 @@ t = 0 as the only kick. Each code runs 20 ns of transient. The last 6 ns, on a 2
 benches/vco_tune.py, which takes the frequency from the last 21 zero crossings of
 v(outp) - v(outn), the swing as its peak-to-peak, the mean currents, and the junction and
 terminal peaks of every npn13G2 and sg13_lv device that design/vco/vco_core.spice lists. The
-core current is the supply current less the buffer's collector currents. A code that does not
-oscillate gives no frequency and fails the bench.
+core current is the supply current less the buffer's (its followers' collectors and its
+reference branch). A code that does not oscillate gives no frequency and fails the bench.
 
 .. list-table:: Frequency (GHz), swing (mVpp) and tail current (mA) of every code, ``signoff run signoff/vco.toml``
    :header-rows: 1
@@ -233,69 +271,69 @@ oscillate gives no frequency and fails the bench.
      - slow_hot
      - fast_cold
    * - 0
-     - 6.128, 868, 2.04
-     - 5.869, 584, 1.85
-     - 6.360, 1074, 2.25
+     - 6.100, 754, 1.63
+     - 5.849, 530, 1.83
+     - 6.355, 1046, 1.75
    * - 1
-     - 5.963, 855, 2.01
-     - 5.700, 542, 1.84
-     - 6.203, 1085, 2.25
+     - 5.934, 742, 1.62
+     - 5.680, 502, 1.82
+     - 6.197, 1052, 1.74
    * - 2
-     - 5.803, 838, 1.98
-     - 5.535, 500, 1.83
-     - 6.051, 1092, 2.25
+     - 5.774, 724, 1.61
+     - 5.516, 470, 1.81
+     - 6.042, 1055, 1.73
    * - 3
-     - 5.662, 821, 1.96
-     - 5.390, 462, 1.82
-     - 5.915, 1097, 2.25
+     - 5.633, 705, 1.60
+     - 5.372, 440, 1.80
+     - 5.902, 1055, 1.71
    * - 4
-     - 5.523, 921, 2.53
-     - 5.256, 560, 2.29
-     - 5.756, 1170, 2.81
+     - 5.493, 816, 2.12
+     - 5.236, 548, 2.35
+     - 5.746, 1142, 2.26
    * - 5
-     - 5.402, 907, 2.50
-     - 5.131, 525, 2.27
-     - 5.639, 1181, 2.81
+     - 5.372, 804, 2.11
+     - 5.112, 522, 2.34
+     - 5.628, 1147, 2.26
    * - 6
-     - 5.283, 889, 2.47
-     - 5.007, 488, 2.26
-     - 5.524, 1187, 2.82
+     - 5.254, 786, 2.10
+     - 4.991, 493, 2.33
+     - 5.513, 1148, 2.25
    * - 7
-     - 5.177, 871, 2.45
-     - 4.896, 458, 2.25
-     - 5.420, 1192, 2.82
+     - 5.148, 768, 2.09
+     - 4.882, 466, 2.32
+     - 5.409, 1149, 2.25
    * - 8
-     - 5.066, 949, 2.94
-     - 4.787, 520, 2.66
-     - 5.297, 1249, 3.31
+     - 5.037, 839, 2.47
+     - 4.772, 525, 2.72
+     - 5.285, 1209, 2.65
    * - 9
-     - 4.972, 933, 2.92
-     - 4.689, 491, 2.65
-     - 5.206, 1256, 3.31
+     - 4.944, 823, 2.46
+     - 4.676, 499, 2.71
+     - 5.194, 1211, 2.64
    * - 10
-     - 4.880, 910, 2.90
-     - 4.591, 461, 2.64
-     - 5.115, 1260, 3.31
+     - 4.851, 802, 2.45
+     - 4.580, 472, 2.71
+     - 5.103, 1209, 2.64
    * - 11
-     - 4.795, 888, 2.88
-     - 4.503, 435, 2.63
-     - 5.032, 1264, 3.31
+     - 4.768, 782, 2.44
+     - 4.494, 448, 2.70
+     - 5.020, 1207, 2.63
    * - 12
-     - 4.710, 975, 3.40
-     - 4.421, 497, 3.06
-     - 4.938, 1321, 3.84
+     - 4.686, 879, 2.94
+     - 4.414, 523, 3.21
+     - 4.924, 1284, 3.15
    * - 13
-     - 4.634, 955, 3.38
-     - 4.342, 472, 3.05
-     - 4.863, 1327, 3.85
+     - 4.611, 862, 2.93
+     - 4.336, 499, 3.20
+     - 4.850, 1285, 3.14
    * - 14
-     - 4.557, 928, 3.36
-     - 4.262, 447, 3.04
-     - 4.789, 1331, 3.85
+     - 4.536, 839, 2.92
+     - 4.258, 473, 3.19
+     - 4.777, 1282, 3.14
    * - 15
-     - 4.487, 904, 3.34
-     - 4.191, 425, 3.04
-     - 4.721, 1334, 3.85
+     - 4.468, 818, 2.91
+     - 4.187, 451, 3.19
+     - 4.709, 1280, 3.13
 
 .. list-table:: Tune rows, worst over the 16 codes, ``signoff run signoff/vco.toml``
    :header-rows: 1
@@ -307,14 +345,14 @@ oscillate gives no frequency and fails the bench.
      - fast_cold
    * - f_low
      - at most 4.8 GHz
-     - 4.487
-     - 4.191
-     - 4.721
+     - 4.468
+     - 4.187
+     - 4.709
    * - f_high
      - at least 5.6 GHz
-     - 6.128
-     - 5.869
-     - 6.360
+     - 6.100
+     - 5.849
+     - 6.355
    * - reversals
      - none
      - 0
@@ -322,65 +360,214 @@ oscillate gives no frequency and fails the bench.
      - 0
    * - gap_max (stretch)
      - at most 150 MHz
-     - 165.6, missed
-     - 169.3, missed
-     - 158.8, missed
+     - 165.9, missed
+     - 169.1, missed
+     - 157.4, missed
    * - core_current
      - at most 4.0 mA
-     - 3.435
-     - 3.110
-     - 3.915
+     - 3.014
+     - 3.280
+     - 3.209
    * - buffer_current (stretch)
      - at most 4.0 mA
-     - 1.988
-     - 1.830
-     - 2.373
+     - 1.873
+     - 1.505
+     - 2.496
    * - swing
      - at least 400 mVpp
-     - 821 (code 3)
-     - 425 (code 15)
-     - 1074 (code 0)
+     - 705 (code 3)
+     - 440 (code 3)
+     - 1046 (code 0)
    * - vce_peak
      - at most 1.4 V
-     - 1.085 (XQB1)
-     - 0.975 (XQ2)
-     - 1.193 (XQ2)
+     - 1.065 (XQB2)
+     - 0.997 (XQ2)
+     - 1.186 (XQB1)
    * - vcb_peak
      - at most 2.5 V
-     - 0.730
-     - 0.454
-     - 1.127
+     - 0.567
+     - 0.434
+     - 0.897
    * - veb_peak
      - at most 0.5 V
-     - -0.260
-     - -0.471
-     - -0.027
+     - -0.393
+     - -0.494
+     - -0.145
    * - lv_stress
      - at most 1.32 V
-     - 1.219
+     - 1.215
      - 1.151
-     - 1.295 (XMSW3, on)
+     - 1.282 (XMSW3, on)
 
 Every binding tune row is met on the schematic at the three corners. The rows stay open on
 signoff/pending until they are judged after extraction. The closest are f_low at fast_cold
-(1.6 % inside), lv_stress at fast_cold (1.9 %), where the on switch's gate sits at vdd while
-its drain and source swing a little about vss, core_current at fast_cold (2.1 %) and swing at
-slow_hot code 15 (6.2 %). The stretch row gap_max is missed at every corner, because the
-wider span puts 159 to 169 MHz between codes 0 and 1.
+(1.9 % inside), lv_stress at fast_cold (2.9 %), where an on switch's gate sits at vdd while its
+drain and source swing a little about vss, and swing at slow_hot (10 %). The stretch row
+gap_max is missed at every corner, because the wide span puts 157 to 169 MHz between codes 0
+and 1.
 
 The swing window closes because the tail follows the code. At slow_hot the spiral's Q of 5.9
-holds Rp at code 15 to 123 ohm, so the tail needs about 3 mA there. At fast_cold the same units
-give 3.85 mA, because the tail node rises with the swing and the 0.5 um tail devices have a
-large output conductance at 0.3 to 0.5 V. The core current at fast_cold code 15 is the row that
-limits any more current at slow_hot.
+holds Rp at code 15 to 123 ohm, so the tail needs about 3.2 mA there. The 1 um tail devices
+keep the tail current nearly the same at the three corners (3.19, 2.91 and 3.13 mA at code 15),
+so the core current stays at or under 3.28 mA.
 
 The off switches stay within their oxide. At fast_cold code 0, where the review found 1.68 to
 1.77 V with the switches pulled to vdd, the largest voltage from any terminal of an off switch
-to its gate is 0.97 V, and the drain never falls below 0.18 V.
+to its gate is 0.90 V (0.94 V at slow_hot), and the drain never falls below 0.26 V.
 
 The pair is not kept out of saturation at fast_cold. Its base-collector junction is forward
-biased by up to 0.88 V at fast_cold code 0 (0.59 V at tt, 0.25 V at slow_hot). No row measures
-it, but it adds loss and noise, and the push and phase-noise benches will show its cost.
+biased by up to 0.81 V at fast_cold code 0 (0.49 V at tt, 0.27 V at slow_hot). No row measures
+it, but it adds loss and noise.
+
+Start-up
+--------
+
+benches/vco_startup.sp holds en low for 1 ns and raises it in 100 ps, at codes 0 and 15. The
+only stimulus is a differential trrandom current across the tank: a gaussian sample every
+10 ps with 1.036 uA deviation, whose density (2 sigma^2 times the step, 2.15e-23 A^2/Hz) is
+4kT/Rp at 233 K and 600 ohm, below the tank's own thermal noise at every corner and code. t_osc
+runs from the 50 % point of en to the end of the first cycle of 400 mVpp at the buffer.
+
+The follower slews the 12 pF of tail gates in about 1 ns, overshoots by about 20 % and settles
+within about 10 ns through XRH. The sizing's estimate takes the follower's square-law current
+from its operating point with its gate at vdd, and is two to three times slower than the bench.
+
+.. list-table:: Start-up, predicted by ``make`` and simulated by ``signoff run signoff/vco.toml``
+   :header-rows: 1
+
+   * - Corner
+     - Tail gates
+     - Follower current while slewing
+     - 90 % predicted
+     - 90 %, bench
+     - t_osc code 0
+     - t_osc code 15
+   * - tt
+     - 12.02 pF
+     - 1.48 mA
+     - 2.05 ns
+     - 0.89 ns
+     - 2.27 ns
+     - 2.78 ns
+   * - slow_hot
+     - 12.17 pF
+     - 1.00 mA
+     - 3.12 ns
+     - 1.11 ns
+     - 3.21 ns
+     - 4.59 ns
+   * - fast_cold
+     - 12.43 pF
+     - 2.07 mA
+     - 1.47 ns
+     - 0.80 ns
+     - 1.72 ns
+     - 2.03 ns
+
+The startup row is met at every corner with the largest t_osc 4.59 ns at slow_hot code 15, and
+startup_mismatch is met over its 5 samples at tt (2.28 to 2.50 ns).
+
+With the pair cut from Nx 3 to Nx 1 in a copy (tests/faults/halve_tail_hbt.patch, run by the
+faults check), code 15 at slow_hot does not oscillate at all, so the startup row gives no value
+there and the fault is caught.
+
+Pushing
+-------
+
+benches/vco_push.sp runs codes 0, 8 and 15 at vdd - 50 mV and vdd + 50 mV, with en and the bank
+bits at the same supply, and benches/vco_push.py prints the largest magnitude of df/dVDD. The
+sizing budgets each part in small signal, moving only that part's supply: the pair (its base
+drop, the reference follower and the centre tap), the bank (the off bias and the bits) and the
+buffer.
+
+.. list-table:: Pushing (MHz/V): budget by ``make``, bench by ``signoff run signoff/vco.toml``
+   :header-rows: 1
+
+   * - Corner, code
+     - Pair
+     - Bank
+     - Buffer
+     - Budget
+     - Bench
+   * - tt, 0
+     - -5.0
+     - 10.2
+     - 1.4
+     - 6.5
+     - 31.3
+   * - tt, 8
+     - -0.1
+     - 1.9
+     - 0.6
+     - 2.4
+     - 25.7
+   * - tt, 15
+     - 2.7
+     - -0.7
+     - 0.3
+     - 2.4
+     - 29.5
+   * - slow_hot, 0
+     - -3.5
+     - 12.2
+     - 2.4
+     - 11.0
+     - 46.0
+   * - slow_hot, 8
+     - 1.6
+     - 1.4
+     - 1.0
+     - 4.0
+     - 61.4
+   * - slow_hot, 15
+     - 4.8
+     - -1.5
+     - 0.6
+     - 4.0
+     - 63.1
+   * - fast_cold, 0
+     - -2.8
+     - 9.8
+     - 0.8
+     - 7.7
+     - -38.8
+   * - fast_cold, 8
+     - 2.3
+     - 2.2
+     - 0.3
+     - 4.9
+     - -32.3
+   * - fast_cold, 15
+     - 4.9
+     - -0.3
+     - 0.2
+     - 4.8
+     - -18.5
+
+The pushing row is missed at slow_hot: 63.1 MHz/V at code 15 against 50. The small-signal
+budget stays under 12 MHz/V, so the rest is large-signal. At slow_hot the swing moves by about
+15 % for 100 mV of vdd, because the tail's drain follows vdd through the base drop and the
+buffer's reference is fed from vdd through a resistor, and the swing moves the frequency
+through the pair's and the bank's nonlinear capacitance. Three attempts were run at slow_hot
+with ``signoff sim signoff/vco.toml push --corner slow_hot --schematic``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Worst pushing at slow_hot
+   * - 0.5 um tail devices, voff from a resistor
+     - 77.7 MHz/V
+   * - 1 um tail devices, voff from a resistor
+     - 63.8 MHz/V
+   * - 2 um tail devices, voff from a resistor
+     - 58.0 MHz/V, with 34 pF of tail gates that the follower takes 8 ns to slew
+   * - 1 um tail devices, voff from a diode (the design)
+     - 63.1 MHz/V, and 46.0 MHz/V at code 0 where the resistor gave 81
+
+The next step is to take the tail's drain voltage and the buffer's reference off vdd, for
+example with the base bias and the buffer's reference made from iref, and to budget the
+swing's own supply dependence in the sizing.
 
 Sizing against the bench
 ------------------------
@@ -396,37 +583,32 @@ tt (tests/test_vco.py, which runs codes 0 and 15 of the same deck on the schemat
      - Tune bench
      - Difference
    * - f, code 0
-     - 6.051 GHz
-     - 6.128 GHz
-     - +1.3 %
+     - 6.050 GHz
+     - 6.100 GHz
+     - +0.8 %
    * - f, code 15
-     - 4.401 GHz
-     - 4.487 GHz
-     - +2.0 %
+     - 4.400 GHz
+     - 4.468 GHz
+     - +1.5 %
    * - Tail current, code 0
-     - 1.93 mA
-     - 2.04 mA
-     - +5.6 %, a listed miss
+     - 1.59 mA
+     - 1.63 mA
+     - +2.3 %
    * - Tail current, code 15
-     - 3.34 mA
-     - 3.34 mA
-     - +0.2 %
+     - 2.92 mA
+     - 2.91 mA
+     - -0.2 %
 
 Most of the frequency difference is the spiral's shunt branches, which the sizing includes and
 the schematic does not. The test allows 3 % on frequency and 5 % on the tail current, so a
-factor of 2 or a swapped code order fails it. The tail current at code 0 misses by 5.6 % and
-stays in the test as a listed miss. The tail current rises with the swing, and the prediction
-takes that swing from (2/pi) I Rp, which is low at code 0: the bench swings 868 mVpp at tt code
-0 against 766 mVpp predicted, and 425 mVpp at slow_hot code 15 against 437 mVpp. With a large
-tail-node capacitance the pair's current comes in pulses, and at slow_hot the pair does not
-switch fully. The prediction is a guide for the sizing, and the bench is what the rows judge.
+factor of 2 or a swapped code order fails it. The swing formula is only a guide: the bench
+swings 754 mVpp at tt code 0 against 630 mVpp predicted, and at slow_hot code 15 it swings 451 mVpp
+against 448 mVpp predicted. The bench is what the rows judge.
 
 Not built yet
 -------------
 
-The startup, push, bandsel and pnoise benches, the band-select logic, the layout of vco and
-vco_core, rules/guard_ring.py, and the faults that test them. The halved emitter-area fault
-(tests/faults/halve_tail_hbt.patch, Nx 4 to 2 in design/vco/params.toml) is planted and waits
-on the startup bench. The shorted bank switch and the dropped guard ring wait on the layout.
-signoff counts no drc, lvs or pex item for a cell without layout, so those checks show in the
-area row on signoff/pending until the layout exists.
+The band-select logic and its bench, the phase-noise bench, the layout of vco and vco_core,
+and rules/guard_ring.py. The shorted bank switch and the dropped guard ring are faults of the
+layout and wait on it. signoff counts no drc, lvs or pex item for a cell without layout, and
+no faults row without a planted fault, so the layout shows on signoff/pending in the area row.

@@ -53,7 +53,7 @@ class Params:
     unit_width: float = 40.0
     pmos_width: float = 40.0
     pmos_length: float = 2.0
-    copy_width: float = 7.0
+    copy_width: float = 14.0
     copy_length: float = 2.0
     mirror_length: float = 1.0
     decap_side: float = 20.0
@@ -66,8 +66,8 @@ class Params:
     tail_units: tuple = (40, 10, 20)
     tail_switch_width: tuple = (80.0, 160.0)
     tail_switch_fingers: tuple = (8, 16)
-    off_width: float = 0.5
-    off_length: float = 92.0
+    off_width: float = 1.0
+    off_length: float = 2.0
     buffer_nx: int = 1
     buffer_units: int = 80
     buffer_unit_width: float = 1.0

@@ -47,11 +47,11 @@ XMS2 st2 b2 vss vss sg13_lv_nmos w={{ um(p.tail_switch_width[0]) }} l=0.13u ng={
 XMT3 tail ng st3 vss sg13_lv_nmos w={{ um(p.unit_width) }} l={{ um(p.mirror_length) }} ng=2 m={{ p.tail_units[2] }}
 XMS3 st3 b3 vss vss sg13_lv_nmos w={{ um(p.tail_switch_width[1]) }} l=0.13u ng={{ p.tail_switch_fingers[1] }} m=1
 
-* pmos copy for the off-switch bias
+* pmos copy into a diode for the off-switch bias, whose voltage hardly moves with the copy's current
 XMN1 pg ng vss vss sg13_lv_nmos w={{ um(p.copy_width) }} l={{ um(p.copy_length) }} ng=1 m=1
 XMP1 pg pg {{ supply.bank }} {{ supply.bank }} sg13_lv_pmos w={{ um(p.pmos_width) }} l={{ um(p.pmos_length) }} ng=2 m=1
 XMP2 voff pg {{ supply.bank }} {{ supply.bank }} sg13_lv_pmos w={{ um(p.pmos_width) }} l={{ um(p.pmos_length) }} ng=2 m=1
-XROFF voff vss vss rppd w={{ um(p.off_width) }} l={{ um(p.off_length) }}
+XMOFF voff voff vss vss sg13_lv_nmos w={{ um(p.off_width) }} l={{ um(p.off_length) }} ng=1 m=1
 XCOFF voff vss cap_cmim w={{ um(p.off_decap_side) }} l={{ um(p.off_decap_side) }}
 
 * buffer

@@ -59,7 +59,14 @@ build/vco/sizing), prints the predicted frequency, Rp, swing, junction peaks, lv
 currents at tt, slow_hot and fast_cold for codes 0, 8 and 15 against the specification's
 rows, and writes design/vco/params.toml with the schematics vco_core.spice and vco.spice. When
 a predicted figure misses its row it prints the misses, writes nothing and exits with status 2.
-`elltank vco-views` writes the schematics again from a parameter file.
+`elltank vco-views` writes the schematics again from a parameter file. The sizing also
+prints how fast the tail bias comes up after en and a small-signal pushing budget for the
+pair, the bank and the buffer.
+
+The VCO benches are benches/vco_tune.sp (the 16 codes), benches/vco_startup.sp (en raised
+with the tank's thermal noise as the only stimulus) and benches/vco_push.sp (vdd plus and
+minus 50 mV). Each writes its waveforms into its run folder, and the script of the same name
+(benches/vco_tune.py, vco_startup.py, vco_push.py) prints the figures that signoff judges.
 
 `elltank tank` prints L, r, Qse, Qd and the gain 100 (Qd - Qse) / Qse at the frequencies of
 `--freq` (GHz), the excitation with the higher Q at `--at` (5.2 GHz), the peak of each Q with
