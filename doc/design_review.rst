@@ -48,8 +48,9 @@ Findings of the first review
      - The off switches' drain and source are pulled through 20 kohm to voff, a diode voltage
        of 0.59 to 0.80 V made from iref, so it hardly follows vdd. At code 0 pushing is 46.0
        MHz/V at slow_hot, where the off bias from a resistor gave 81. The row is still missed
-       at slow_hot, 63.1 MHz/V at code 15, because the swing follows vdd through the tail's
-       drain voltage and the buffer's resistor-fed reference.
+       at slow_hot, 63.1 MHz/V at code 15, because the swing follows vdd, mostly through the
+       base drop that follows vdd and moves the tail's drain voltage. A copy with the drop on a
+       fixed node gave 49.8 MHz/V at most.
      - The push bench of `signoff run signoff/vco.toml` on the schematic, with the sizing's
        small-signal budget beside it (doc/vco.rst). Open on signoff/pending
        (vco:spec:pushing/schematic, with three attempts).
@@ -148,9 +149,9 @@ Cases of the second review
        are not drawn yet, and their loop inductance must join the model before the band is
        centred.
      - elltank.spiral.feed_loop, with tests/test_spiral.py (test_feed_loop_against_parallel_wire_estimate).
-       The VCO feeds are not drawn yet. The sizing's span leaves 4.4 % at f_high on the
-       schematic for them and for the shunt branches, and f_high is open on signoff/pending
-       (vco:spec:f_high, whose reason names the case).
+       The VCO feeds are not drawn yet. `elltank vco-size --feed-ph 38` puts 38 pH of feed
+       loop in series with the spiral and centres the band with it, and the window closes.
+       f_high is open on signoff/pending (vco:spec:f_high, whose reason names the case).
    * - 4
      - The phase-noise bench misses the bias mirror's low-frequency noise at 1 MHz
      - pn_1mhz may pass while the oscillator misses it

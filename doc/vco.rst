@@ -110,6 +110,11 @@ tank's extracted spiral (with its shunt branches), one thread and one run folder
 3. The pair. Nx goes up from 2 until the pair's negative conductance is 1.4 times the tank's
    loss at slow_hot code 15 (Nx 2 gives 1.24, Nx 3 gives 1.46).
 
+The feed lines between the spiral and the core are not drawn yet. ``--feed-ph`` puts their
+loop inductance in series with the spiral, half in each lead, and the band is centred with it.
+With ``--feed-ph 38`` (the review's estimate) the bank comes out at 8.345 um units and a
+17 um fixed capacitor, and the window still closes.
+
 It prints the table below and stops with exit status 2 when a predicted figure misses its
 row. The peaks are hand formulas on the operating point: the collector swings by half the
 tank's peak and the base by the coupling ratio of the small-signal run, and the tail node
@@ -565,9 +570,14 @@ with ``signoff sim signoff/vco.toml push --corner slow_hot --schematic``:
    * - 1 um tail devices, voff from a diode (the design)
      - 63.1 MHz/V, and 46.0 MHz/V at code 0 where the resistor gave 81
 
-The next step is to take the tail's drain voltage and the buffer's reference off vdd, for
-example with the base bias and the buffer's reference made from iref, and to budget the
-swing's own supply dependence in the sizing.
+Two more runs of the same command on copies of the schematic split the cause. With the
+buffer's reference hung on a fixed 1.14 V node, slow_hot pushing is 44.7, 60.8 and 62.9 MHz/V
+at codes 0, 8 and 15, so the buffer's part is small. With the base drop XRD hung on that fixed
+node instead, it is 49.8, 32.7 and 26.3 MHz/V. The base bias that follows vdd, which the review
+chose to hold the base-collector bias, moves the tail's drain and so the tail current and the
+swing. The next step is a base bias that follows vdd only in part, with the saturation at
+fast_cold checked beside it, and a term for the swing's supply dependence in the sizing's
+budget.
 
 Sizing against the bench
 ------------------------

@@ -216,3 +216,9 @@ def test_window_takes_the_worst_band_edge_in_both_orders(order):
     misses = vco.window(rows, LIMITS)
     assert any(miss.startswith("f_low 4.810") for miss in misses)
     assert any(miss.startswith("f_high 5.590") for miss in misses)
+
+
+def test_negative_feed_inductance_stops_the_sizing(tmp_path):
+    limits, corners = vco.read_limits(ROOT / "signoff" / "vco.limits.toml")
+    with pytest.raises(vco.SizingError, match="negative"):
+        vco.Simulator(tmp_path, ROOT / "design" / "tank" / "params.toml", corners, feed=-1e-12)

@@ -106,10 +106,12 @@ def cmd_table2(args):
 
 def cmd_vco_size(args):
     command = (f"elltank vco-size --out {args.out} --limits {args.limits} --tank {args.tank}"
-               + (f" --iref {args.iref!r}" if args.iref != vco.IREF else ""))
+               + (f" --iref {args.iref!r}" if args.iref != vco.IREF else "")
+               + (f" --feed-ph {args.feed_ph!r}" if args.feed_ph else ""))
     span = (args.span[0] * 1e9, args.span[1] * 1e9)
     p, (table, settle, push), misses, limits, runs = vco.size(args.limits, args.tank, args.work,
-                                                              args.iref, span)
+                                                              args.iref, span,
+                                                              feed=args.feed_ph * 1e-12)
     print(f"pair Nx {p.pair_nx}, tail units {list(p.tail_units)} of {p.iref * 1e6:g} uA, "
           f"bank unit {p.unit_side} um, fixed {p.fixed_side} um, {runs} ngspice runs")
     print(vco.report(table, limits))
@@ -182,6 +184,8 @@ def build_parser():
     sizing.add_argument("--iref", type=float, default=vco.IREF, help="reference current, A")
     sizing.add_argument("--span", type=float, nargs=2, default=[vco.SPAN[0] / 1e9, vco.SPAN[1] / 1e9],
                         metavar=("LOW", "HIGH"), help="nominal band at tt, GHz")
+    sizing.add_argument("--feed-ph", type=float, default=0.0,
+                        help="loop inductance of the feed lines to the spiral, pH (none until drawn)")
     sizing.add_argument("--work", default="build/vco/sizing", help="folder of the ngspice runs")
     sizing.set_defaults(run=cmd_vco_size)
 

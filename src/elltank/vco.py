@@ -151,7 +151,10 @@ def vco_netlist(header):
 class Simulator:
     """The sizing's ngspice runs: one folder, one thread each, one deck at a time."""
 
-    def __init__(self, folder, tank_params, corners):
+    def __init__(self, folder, tank_params, corners, feed=0.0):
+        if feed < 0:
+            raise SizingError(f"feed loop inductance {feed!r} H is negative")
+        self.feed = feed
         self.folder = Path(folder)
         self.folder.mkdir(parents=True, exist_ok=True)
         self.corners = corners
@@ -164,6 +167,7 @@ class Simulator:
 
     def _deck(self, p, corner, code, enable, analysis, probe="Iac la lb dc 0 ac 1", split=None):
         bits = [(code >> k) & 1 for k in range(4)]
+        tank_a, tank_b = ("fa", "fb") if self.feed > 0 else ("la", "lb")
         lines = [corner_header(self.corners[corner])]
         lines += [f".include {path.resolve()}" for path in self.tank.values()]
         core = self.folder / ("vco_core_split.spice" if split else "vco_core.spice")
@@ -174,11 +178,15 @@ class Simulator:
             lines += [f"Ven en 0 {{(vdd+{split[pair]!r})*{enable}}}", f"Iref 0 iref {p.iref!r}"]
             lines += [f"Vb{k} b{k} 0 {{(vdd+{split[bank]!r})*{bit}}}" for k, bit in enumerate(bits)]
             lines.append(f"Xcore la lb {pair} {bank} {buffer} 0 en iref b0 b1 b2 b3 outp outn vco_core")
-            lines.append(f"Xl la {pair} lb 0 spiral")
+            lines.append(f"Xl {tank_a} {pair} {tank_b} 0 spiral")
         else:
             lines += ["Vdd vdd 0 {vdd}", f"Ven en 0 {{vdd*{enable}}}", f"Iref 0 iref {p.iref!r}"]
             lines += [f"Vb{k} b{k} 0 {{vdd*{bit}}}" for k, bit in enumerate(bits)]
-            lines += ["Xcore la lb vdd 0 en iref b0 b1 b2 b3 outp outn vco_core", "Xl la vdd lb 0 spiral"]
+            lines += ["Xcore la lb vdd 0 en iref b0 b1 b2 b3 outp outn vco_core",
+                      f"Xl {tank_a} vdd {tank_b} 0 spiral"]
+        # the feed lines' loop inductance, half in each lead (none until they are drawn)
+        if self.feed > 0:
+            lines += [f"Lfa la fa {self.feed / 2!r}", f"Lfb lb fb {self.feed / 2!r}"]
         lines += [f"Cp outp 0 {CLOAD!r}", f"Cn outn 0 {CLOAD!r}", probe,
                   ".control", analysis, ".endc", ".end", ""]
         return "\n".join(lines)
@@ -425,11 +433,11 @@ def window(table, limits):
     return misses
 
 
-def size(limits_path, tank_params, folder, iref=IREF, span=SPAN, log=print):
+def size(limits_path, tank_params, folder, iref=IREF, span=SPAN, log=print, feed=0.0):
     limits, corners = read_limits(limits_path)
     if not iref > 0:
         raise SizingError(f"iref = {iref!r} A: the reference current must be positive")
-    sim = Simulator(folder, tank_params, corners)
+    sim = Simulator(folder, tank_params, corners, feed)
     p = Params(iref=iref)
     for nx in range(2, 9):
         p = dataclasses.replace(p, pair_nx=nx)
