@@ -107,3 +107,8 @@ def test_pushing_post_on_saved_sines(tmp_path, capsys):
     # code 8 falls by 3 MHz over 100 mV, the largest magnitude
     assert float(found["pushing_mhz_per_v"]) == pytest.approx(30.0, rel=0.01)
     assert float(found["push_code08_mhz_per_v"]) == pytest.approx(-30.0, rel=0.01)
+
+
+def test_en_that_never_rises_fails():
+    with pytest.raises(vco_tune.TuneError, match="en does not rise"):
+        vco_startup.midpoint([0.0, 1e-9, 2e-9], [0.0, 0.0, 0.0])

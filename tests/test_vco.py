@@ -222,3 +222,53 @@ def test_negative_feed_inductance_stops_the_sizing(tmp_path):
     limits, corners = vco.read_limits(ROOT / "signoff" / "vco.limits.toml")
     with pytest.raises(vco.SizingError, match="negative"):
         vco.Simulator(tmp_path, ROOT / "design" / "tank" / "params.toml", corners, feed=-1e-12)
+
+
+# the sizing's start-up and pushing estimates against the benches
+def bench_deck(folder, name):
+    """A whole bench deck at tt on the schematic, as signoff runs it; the run's folder."""
+    limits, corners = vco.read_limits(ROOT / "signoff" / "vco.limits.toml")
+    deck = (ROOT / "benches" / f"vco_{name}.sp").read_text()
+    lines = [f"* {name} bench at tt", vco.corner_header(corners["tt"]), f".param cload={vco.CLOAD!r}",
+             ".option seed=1",
+             f".include {built('tank/inductor3.spice')}",
+             f".include {ROOT / 'design' / 'tank' / 'spiral.spice'}",
+             f".include {ROOT / 'design' / 'vco' / 'vco_core.spice'}",
+             f".include {ROOT / 'design' / 'vco' / 'vco.spice'}",
+             deck[deck.index("\n") + 1:]]
+    spice.run_control("\n".join(lines), folder, name, spice.kit_osdi(), timeout=900)
+    return folder
+
+
+@pytest.fixture(scope="module")
+def sizing_at_tt(tmp_path_factory):
+    limits, corners = vco.read_limits(ROOT / "signoff" / "vco.limits.toml")
+    p, _ = vco.read_params(ROOT / "design" / "vco" / "params.toml")
+    sim = vco.Simulator(tmp_path_factory.mktemp("sizing"), ROOT / "design" / "tank" / "params.toml",
+                        corners)
+    return vco.settling(sim, p, "tt"), vco.push_budget(sim, p, "tt", 0)
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: the estimate is about 2.3 times the bench's "
+                   "0.89 ns at tt, because the follower overshoots and passes 90 % of its final "
+                   "value early, and the square law from its operating point underrates its "
+                   "slewing current")
+def test_bias_settling_estimate_against_the_startup_bench(tmp_path, sizing_at_tt, capsys):
+    import vco_startup
+    folder = bench_deck(tmp_path, "startup")
+    assert vco_startup.main([str(folder)]) == 0
+    found = dict(re.findall(r"^(\S+) = (\S+)$", capsys.readouterr().out, re.M))
+    settle, _ = sizing_at_tt
+    assert settle["settle_ns"] == pytest.approx(float(found["bias_settle_code15_ns"]), rel=0.4)
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: the budget is small signal and leaves out "
+                   "the swing's own supply dependence, so at tt code 0 it gives 6.5 MHz/V where "
+                   "the push bench gives 31 MHz/V")
+def test_pushing_budget_against_the_push_bench(tmp_path, sizing_at_tt, capsys):
+    import vco_push
+    folder = bench_deck(tmp_path, "push")
+    assert vco_push.main([str(folder)]) == 0
+    found = dict(re.findall(r"^(\S+) = (\S+)$", capsys.readouterr().out, re.M))
+    _, budget = sizing_at_tt
+    assert budget["total"] == pytest.approx(float(found["push_code00_mhz_per_v"]), rel=0.5)
