@@ -575,9 +575,13 @@ buffer's reference hung on a fixed 1.14 V node, slow_hot pushing is 44.7, 60.8 a
 at codes 0, 8 and 15, so the buffer's part is small. With the base drop XRD hung on that fixed
 node instead, it is 49.8, 32.7 and 26.3 MHz/V. The base bias that follows vdd, which the review
 chose to hold the base-collector bias, moves the tail's drain and so the tail current and the
-swing. The next step is a base bias that follows vdd only in part, with the saturation at
-fast_cold checked beside it, and a term for the swing's supply dependence in the sizing's
-budget.
+swing. A third copy held the reference's drain one Vbe under vbias with an npn replica in place of
+XMC, so that the reference follows vdd as the tail does. Its slow_hot pushing was -8.8, 11.2
+and 15.5 MHz/V, but at a smaller tail current (218 mVpp of swing, before the units were sized
+again), and the sizing's operating point did not converge with the replica, so it is not in
+the design. The next step is that replica with a start-up and an operating point that
+converge, or a base bias that follows vdd only in part, with the saturation at fast_cold
+checked beside it, and a term for the swing's supply dependence in the sizing's budget.
 
 Sizing against the bench
 ------------------------
