@@ -26,7 +26,8 @@ Findings of the first review
        slew in about 1 ns after en. The start stimulus is a trrandom current across the tank
        at 4kT/Rp for 600 ohm and 233 K. Start-up takes 4.59 ns at slow_hot code 15, and 2.28
        to 2.50 ns over 5 mismatch samples at tt. The follower overshoots the gate voltage by
-       about 20 % and settles within about 10 ns.
+       about 17 %, which XRH alone pulls back over more than 20 ns, and the peaks of that
+       interval are not measured yet.
      - The startup bench of `signoff run signoff/vco.toml` on the schematic (doc/vco.rst).
        Open on signoff/pending (vco:spec:startup, vco:spec:startup_mismatch) until extraction.
    * - 2

@@ -433,8 +433,11 @@ only stimulus is a differential trrandom current across the tank: a gaussian sam
 4kT/Rp at 233 K and 600 ohm, below the tank's own thermal noise at every corner and code. t_osc
 runs from the 50 % point of en to the end of the first cycle of 400 mVpp at the buffer.
 
-The follower slews the 12 pF of tail gates in about 1 ns, overshoots by about 20 % and settles
-within about 10 ns through XRH. The sizing's estimate takes the follower's square-law current
+The follower slews the 12 pF of tail gates in about 1 ns and overshoots their final voltage by
+about 17 %. Only XRH pulls the gates back down, so 20 ns after en they are still a few percent
+high, and over the first 10 ns the supply current runs 30 to 45 % above its final value. The
+junction and lv peaks of that interval are not measured, because the tune bench starts from
+the settled operating point. The sizing's estimate takes the follower's square-law current
 from its operating point with its gate at vdd, and is two to three times slower than the bench.
 
 .. list-table:: Start-up, predicted by ``make`` and simulated by ``signoff run signoff/vco.toml``
