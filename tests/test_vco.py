@@ -6,7 +6,7 @@ import tomllib
 
 import pytest
 
-from conftest import BUILD, CASES, ROOT, built
+from conftest import CASES, ROOT, built
 from elltank import spice, vco
 
 sys.path.insert(0, str(ROOT / "benches"))

@@ -22,14 +22,10 @@ ROWS = {
     "startup": "max", "pushing": "max",
 }
 
-# margins on the rows that set a size
+# margin on the swing row, and the pair's least small-signal loop gain
 SWING_MARGIN = 1.10
-CORE_MARGIN = 0.95
 LOOP_GAIN = 1.4
 
-# rppd, per square with its heads, from a .op of 20 squares at typ
-RPPD_SHEET = 261.0
-MIM_DENSITY = 1.5  # fF/um^2, first guess only; the bank is solved by simulation
 GRID = 0.005
 
 
