@@ -581,10 +581,12 @@ chose to hold the base-collector bias, moves the tail's drain and so the tail cu
 swing. A third copy held the reference's drain one Vbe under vbias with an npn replica in place of
 XMC, so that the reference follows vdd as the tail does. Its slow_hot pushing was -8.8, 11.2
 and 15.5 MHz/V, but at a smaller tail current (218 mVpp of swing, before the units were sized
-again), and the sizing's operating point did not converge with the replica, so it is not in
-the design. The next step is that replica with a start-up and an operating point that
-converge, or a base bias that follows vdd only in part, with the saturation at fast_cold
-checked beside it, and a term for the swing's supply dependence in the sizing's budget.
+again). In the sizing's runs with en already high the operating point either did not
+converge or settled in a second state, with vbias pulled to 0.2 V through the replica and no
+tail current, so the replica needs a start-up circuit and is not in the design. The next step
+is that replica with its start-up, or a base bias that follows vdd only in part, with the
+saturation at fast_cold checked beside it, and a term for the swing's supply dependence in
+the sizing's budget.
 
 Sizing against the bench
 ------------------------
