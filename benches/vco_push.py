@@ -5,7 +5,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from vco_tune import TuneError, column, crossings, frequency, greatest, read_waves  # noqa: E402
+from vco_tune import TuneError, column, crossings, emit, frequency, greatest, read_waves  # noqa: E402
 
 CODES = (0, 8, 15)
 STEP = 0.05
@@ -45,9 +45,7 @@ def main(arguments):
     except TuneError as error:
         print(f"push: error: {error}", file=sys.stderr)
         return 1
-    print(f"push: largest at code {code}")
-    for name, value in lines + [("pushing_mhz_per_v", worst)]:
-        print(f"{name} = {value:.6g}")
+    emit([f"push: largest at code {code}"], lines + [("pushing_mhz_per_v", worst)])
     return 0
 
 

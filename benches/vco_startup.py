@@ -8,7 +8,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from vco_tune import TuneError, column, read_waves  # noqa: E402
+from vco_tune import TuneError, column, emit, read_waves  # noqa: E402
 
 THRESHOLD = 0.4
 CODES = {"0": 0, "1": 15}
@@ -93,10 +93,7 @@ def main(arguments):
             lines.append((f"t_osc_code{code:02d}_ns", found["t_osc"] * 1e9))
     if all(found["t_osc"] is not None for found in figures.values()):
         lines.append(("t_osc_ns", max(found["t_osc"] for found in figures.values()) * 1e9))
-    for note in notes:
-        print(note)
-    for name, value in lines:
-        print(f"{name} = {value:.6g}")
+    emit(notes, lines)
     return 0
 
 

@@ -96,26 +96,24 @@ def frequency(times, count=CROSSINGS):
     return count / (2 * (last[-1] - last[0]))
 
 
-def greatest(pairs):
-    """The largest (value, where) of a list; ties keep the first."""
+def _pick(pairs, better):
     if not pairs:
         raise TuneError("nothing to compare")
     best = pairs[0]
     for pair in pairs[1:]:
-        if pair[0] > best[0]:
+        if better(pair[0], best[0]):
             best = pair
     return best
+
+
+def greatest(pairs):
+    """The largest (value, where) of a list; ties keep the first."""
+    return _pick(pairs, lambda a, b: a > b)
 
 
 def least(pairs):
     """The smallest (value, where) of a list; ties keep the first."""
-    if not pairs:
-        raise TuneError("nothing to compare")
-    best = pairs[0]
-    for pair in pairs[1:]:
-        if pair[0] < best[0]:
-            best = pair
-    return best
+    return _pick(pairs, lambda a, b: a < b)
 
 
 def mean(values):
@@ -187,6 +185,14 @@ def summary(per_code):
     return lines, notes
 
 
+def emit(notes, lines):
+    """The notes, then each figure as 'name = number' for signoff."""
+    for note in notes:
+        print(note)
+    for name, value in lines:
+        print(f"{name} = {value:.6g}")
+
+
 def main(arguments):
     folder = Path(arguments[0] if arguments else os.environ.get("SIGNOFF_DIR", "."))
     try:
@@ -208,10 +214,7 @@ def main(arguments):
     except TuneError as error:
         print(f"tune: error: {error}", file=sys.stderr)
         return 1
-    for note in notes:
-        print(note)
-    for name, value in lines:
-        print(f"{name} = {value:.6g}")
+    emit(notes, lines)
     return 0
 
 

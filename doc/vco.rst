@@ -116,7 +116,7 @@ With ``--feed-ph 38`` (the review's estimate) the bank comes out at 8.345 um uni
 17 um fixed capacitor, and the window still closes.
 
 It prints the table below and stops with exit status 2 when a predicted figure misses its
-row. The peaks are hand formulas on the operating point: the collector swings by half the
+row. The peaks are closed-form formulas on the operating point: the collector swings by half the
 tank's peak and the base by the coupling ratio of the small-signal run, and the tail node
 follows the higher base.
 

@@ -1,10 +1,9 @@
 """Wide-line spacing of SG13G2 Layout Rules (M1.e, M1.f, Mn.e, Mn.f, TM2.bR) on one cell of a GDS file."""
-import os
 import sys
-import xml.etree.ElementTree as ElementTree
-from pathlib import Path
 
 import klayout.db as db
+
+from gds import main, region
 
 USAGE = """usage: $PYTHON_EXE rules/wide_space.py GDS TOPCELL
 
@@ -31,70 +30,19 @@ EXCLUDED = {"TM2.bR": "IND"}
 LAYERS = sorted({f"{rule[1]}.drawing" for rule in RULES} | {f"{name}.drawing" for name in EXCLUDED.values()})
 
 
-class CheckError(Exception):
-    pass
-
-
-def layer_map():
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise CheckError("PDK_ROOT is not set")
-    path = Path(root) / "ihp-sg13g2" / "libs.tech" / "klayout" / "tech" / "sg13g2.lyp"
-    try:
-        tree = ElementTree.parse(path)
-    except (OSError, ElementTree.ParseError) as error:
-        raise CheckError(f"cannot read the layer map {path}: {error}")
-
-    # the same name may be listed more than once, but never with two sources
-    found = {}
-    for entry in tree.iter("properties"):
-        name = entry.findtext("name")
-        source = entry.findtext("source")
-        if name not in LAYERS or not source:
-            continue
-        try:
-            layer, datatype = (int(part) for part in source.split("@")[0].strip().split("/"))
-        except ValueError:
-            raise CheckError(f"{path}: cannot parse source '{source}' of {name}")
-        if found.setdefault(name, (layer, datatype)) != (layer, datatype):
-            raise CheckError(f"{path}: {name} is mapped to two layers")
-    missing = [name for name in LAYERS if name not in found]
-    if missing:
-        raise CheckError(f"{path} does not map {', '.join(missing)}")
-    return found
-
-
-def read_cell(gds, top_name):
-    if not Path(gds).is_file():
-        raise CheckError(f"{gds} does not exist")
-    layout = db.Layout()
-    try:
-        layout.read(str(gds))
-    except RuntimeError as error:
-        raise CheckError(f"cannot read {gds}: {error}")
-    cell = layout.cell(top_name)
-    if cell is None:
-        names = ", ".join(sorted(each.name for each in layout.top_cells())) or "none"
-        raise CheckError(f"{gds} has no cell {top_name} (top cells: {names})")
-    return layout, cell
-
-
 def violations(layout, cell, layers):
-    def region(name):
-        layer = layout.find_layer(*layers[f"{name}.drawing"])
-        if layer is None:
-            return db.Region()
-        return db.Region(cell.begin_shapes_rec(layer)).merged()
+    def shapes_of(name):
+        return region(layout, cell, layers[f"{name}.drawing"])
 
     def dbu(value):
         return round(value / layout.dbu)
 
     found = []
     for rule, name, width, run, space in RULES:
-        metal = region(name)
+        metal = shapes_of(name)
         candidates = metal
         if rule in EXCLUDED:
-            candidates = metal - region(EXCLUDED[rule])
+            candidates = metal - shapes_of(EXCLUDED[rule])
 
         # Opening by half the width keeps exactly the parts wider than the width, because a
         # part just as wide shrinks to nothing.
@@ -116,30 +64,12 @@ def violations(layout, cell, layers):
     return found
 
 
-def main(arguments):
-    if len(arguments) != 2 or arguments[0] in ("-h", "--help"):
-        print(USAGE, file=sys.stderr)
-        return 2
-    gds, top_name = arguments
-    try:
-        layers = layer_map()
-        layout, cell = read_cell(gds, top_name)
-        found = violations(layout, cell, layers)
-    except CheckError as error:
-        print(f"wide_space: error: {error}", file=sys.stderr)
-        return 2
-
-    unit = layout.dbu
-    for rule, box, distance, run, width, space in found:
-        print(f"{rule} box ({box.left * unit:.3f}, {box.bottom * unit:.3f})-"
-              f"({box.right * unit:.3f}, {box.top * unit:.3f}) um: space {distance * unit:.3f} um "
-              f"under {space:g} um over a run of {run * unit:.3f} um beside a line wider than {width:g} um")
-    if found:
-        print(f"wide_space: {top_name} has {len(found)} violations")
-        return 1
-    print(f"wide_space: {top_name} clean")
-    return 0
+def describe(found, unit):
+    rule, box, distance, run, width, space = found
+    return (f"{rule} box ({box.left * unit:.3f}, {box.bottom * unit:.3f})-"
+            f"({box.right * unit:.3f}, {box.top * unit:.3f}) um: space {distance * unit:.3f} um "
+            f"under {space:g} um over a run of {run * unit:.3f} um beside a line wider than {width:g} um")
 
 
 if __name__ == "__main__":
-    sys.exit(main(sys.argv[1:]))
+    sys.exit(main("wide_space", sys.argv[1:], USAGE, LAYERS, violations, describe))

@@ -138,6 +138,15 @@ def test_design_files_say_what_wrote_them():
 
 
 # the sizing against the tune bench
+def schematic_at_tt(corners):
+    """The models at tt, cload, and the schematics that signoff runs before the layout exists."""
+    return [vco.corner_header(corners["tt"]), f".param cload={vco.CLOAD!r}",
+            f".include {built('tank/inductor3.spice')}",
+            f".include {ROOT / 'design' / 'tank' / 'spiral.spice'}",
+            f".include {ROOT / 'design' / 'vco' / 'vco_core.spice'}",
+            f".include {ROOT / 'design' / 'vco' / 'vco.spice'}"]
+
+
 def bench_two_codes(folder):
     """The tune deck at tt for codes 0 and 15, on the schematic, as signoff runs it."""
     limits, corners = vco.read_limits(ROOT / "signoff" / "vco.limits.toml")
@@ -149,12 +158,7 @@ def bench_two_codes(folder):
         bits = [(code >> k) & 1 for k in range(4)]
         runs += [f"alterparam bit{k} = {bit}" for k, bit in enumerate(bits)]
         runs += ["reset", "tran 2p 20n 14n 2p", "linearize", f"wrdata tune_{code:04b} {wrdata}", "destroy all"]
-    lines = ["* tune bench, codes 0 and 15", vco.corner_header(corners["tt"]),
-             f".param cload={vco.CLOAD!r}",
-             f".include {built('tank/inductor3.spice')}",
-             f".include {ROOT / 'design' / 'tank' / 'spiral.spice'}",
-             f".include {ROOT / 'design' / 'vco' / 'vco_core.spice'}",
-             f".include {ROOT / 'design' / 'vco' / 'vco.spice'}",
+    lines = ["* tune bench, codes 0 and 15", *schematic_at_tt(corners),
              body, ".control", "set wr_singlescale", "set wr_vecnames", *runs, ".endc", ".end", ""]
     spice.run_control("\n".join(lines), folder, "tune", spice.kit_osdi(), timeout=900)
     npn, lv = vco_tune.devices((ROOT / "design" / "vco" / "vco_core.spice").read_text())
@@ -229,12 +233,7 @@ def bench_deck(folder, name):
     """A whole bench deck at tt on the schematic, as signoff runs it; the run's folder."""
     limits, corners = vco.read_limits(ROOT / "signoff" / "vco.limits.toml")
     deck = (ROOT / "benches" / f"vco_{name}.sp").read_text()
-    lines = [f"* {name} bench at tt", vco.corner_header(corners["tt"]), f".param cload={vco.CLOAD!r}",
-             ".option seed=1",
-             f".include {built('tank/inductor3.spice')}",
-             f".include {ROOT / 'design' / 'tank' / 'spiral.spice'}",
-             f".include {ROOT / 'design' / 'vco' / 'vco_core.spice'}",
-             f".include {ROOT / 'design' / 'vco' / 'vco.spice'}",
+    lines = [f"* {name} bench at tt", *schematic_at_tt(corners), ".option seed=1",
              deck[deck.index("\n") + 1:]]
     spice.run_control("\n".join(lines), folder, name, spice.kit_osdi(), timeout=900)
     return folder

@@ -54,31 +54,44 @@ def schematic(model, header):
     return render("spiral.spice.j2", header=header, g=model.geometry)
 
 
-def run(deck, folder, name="deck"):
-    """Run one ngspice deck in batch mode in its own folder, one thread; return the raw file."""
-    from spicelib.raw.raw_read import RawRead
+def _execute(deck, folder, name, init, timeout=None):
+    """Write the deck and its .spiceinit into folder and run ngspice there on one thread;
+    return the exit code and the netlist's path."""
     from spicelib.simulators.ngspice_simulator import NGspiceSimulator
 
-    folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=std\n")
-    netlist = folder / f"{name}.sp"
+    (folder / ".spiceinit").write_text("\n".join(init) + "\n")
+    netlist = (folder / f"{name}.sp").resolve()
     netlist.write_text(deck)
     NGspiceSimulator.set_compatibility_mode("")
-    environment = dict(os.environ, OMP_NUM_THREADS="1")
     old = os.environ.copy()
-    os.environ.update(environment)
+    os.environ["OMP_NUM_THREADS"] = "1"
     try:
-        code = NGspiceSimulator.run(netlist, cwd=str(folder), exe_log=True)
+        code = NGspiceSimulator.run(netlist, cwd=str(folder), exe_log=True, timeout=timeout)
+    except Exception as error:
+        raise SimulationError(f"ngspice did not finish {netlist}: {error}") from None
     finally:
         os.environ.clear()
         os.environ.update(old)
+    return code, netlist
+
+
+def _faults(text, pattern):
+    return [line.strip() for line in text.splitlines()
+            if re.match(r"\s*error", line, re.I) or re.search(pattern, line)]
+
+
+def run(deck, folder, name="deck"):
+    """Run one ngspice deck in batch mode in its own folder, one thread; return the raw file."""
+    from spicelib.raw.raw_read import RawRead
+
+    folder = Path(folder)
+    code, netlist = _execute(deck, folder, name, ["set num_threads=1", "set ngbehavior=std"])
     log = folder / f"{name}.log"
     text = log.read_text(errors="replace") if log.exists() else ""
     raw = folder / f"{name}.raw"
     # ngspice drops a bad element line with a warning and simulates the rest, so that fails too
-    faults = [line.strip() for line in text.splitlines()
-              if re.match(r"\s*error", line, re.I) or re.search(r"ignored|not a valid", line)]
+    faults = _faults(text, r"ignored|not a valid")
     if code != 0 or not raw.exists() or faults:
         raise SimulationError(f"ngspice failed on {netlist} (exit {code}): "
                               + ("; ".join(faults[:5]) or "no raw file"))
@@ -146,31 +159,15 @@ def run_control(deck, folder, name="deck", osdi=(), timeout=600):
     """Run a deck with its own .control block, one thread, in its own folder; return its output.
 
     The control block prints its results, so the output is parsed instead of a raw file."""
-    from spicelib.simulators.ngspice_simulator import NGspiceSimulator
-
     folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
     init = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue"]
     init += [f"osdi {path}" for path in osdi]
-    (folder / ".spiceinit").write_text("\n".join(init) + "\n")
-    netlist = (folder / f"{name}.sp").resolve()
-    netlist.write_text(deck)
-    NGspiceSimulator.set_compatibility_mode("")
-    old = os.environ.copy()
-    os.environ["OMP_NUM_THREADS"] = "1"
-    try:
-        code = NGspiceSimulator.run(netlist, cwd=str(folder), exe_log=True, timeout=timeout)
-    except Exception as error:
-        raise SimulationError(f"ngspice did not finish {netlist}: {error}") from None
-    finally:
-        os.environ.clear()
-        os.environ.update(old)
+    code, netlist = _execute(deck, folder, name, init, timeout)
     text = ""
     for log in (folder / f"{name}.log", folder / f"{name}.exe.log"):
         if log.exists():
             text += log.read_text(errors="replace")
-    faults = [line.strip() for line in text.splitlines()
-              if re.match(r"\s*error", line, re.I) or re.search(r" - ignored|not a valid|no such vector", line)]
+    faults = _faults(text, r" - ignored|not a valid|no such vector")
     if code != 0 or faults:
         raise SimulationError(f"ngspice failed on {netlist} (exit {code}): "
                               + ("; ".join(faults[:5]) or "see its log"))

@@ -343,7 +343,7 @@ def loop_gain(sim, p, corner="slow_hot", code=15):
 
 
 def predict(sim, p, corner, code):
-    """The figures of the tune rows by hand formulas on the small-signal operating point."""
+    """The figures of the tune rows from closed-form formulas on the small-signal operating point."""
     vdd = float(sim.corners[corner]["vdd"])
     r = sim.resonance(p, corner, code)
     rp = 1 / sim.loss(p, corner, code, r["f0"])
