@@ -5,10 +5,12 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from vco_tune import TuneError, column, crossings, emit, frequency, greatest, read_waves  # noqa: E402
+from vco_tune import TuneError, column, drift, emit, greatest, read_waves  # noqa: E402
 
 CODES = (0, 8, 15)
 STEP = 0.05
+# the frequencies of the two windows must agree this closely, in MHz, for a run to count
+SETTLED = 0.5
 
 
 def pushing(first, second):
@@ -20,32 +22,47 @@ def pushing(first, second):
 
 
 def wave_frequency(path):
+    """The frequency of the later window and its change from the earlier one, in Hz."""
     waves = read_waves(path)
     time = column(waves, "time", path)
     diff = [p - n for p, n in zip(column(waves, "v(outp)", path), column(waves, "v(outn)", path))]
-    return frequency(crossings(time, diff))
+    return drift(time, diff)
 
 
 def main(arguments):
     folder = Path(arguments[0] if arguments else os.environ.get("SIGNOFF_DIR", "."))
-    lines = []
+    lines, notes = [], []
     try:
-        slopes = []
+        slopes, moves = [], []
         for code in CODES:
-            points = []
+            points, settled = [], True
             for side, dv in ((1, -STEP), (2, STEP)):
                 path = folder / f"push_{side}_{code}"
                 if not path.exists():
                     raise TuneError(f"{path} is missing: the deck did not finish code {code}")
-                points.append((dv, wave_frequency(path)))
-            slope = pushing(*points) / 1e6
-            slopes.append((abs(slope), code))
-            lines.append((f"push_code{code:02d}_mhz_per_v", slope))
-        worst, code = greatest(slopes)
+                freq, moved = wave_frequency(path)
+                moves.append((abs(moved) / 1e6, (code, dv)))
+                lines.append((f"f_code{code:02d}_{'low' if dv < 0 else 'high'}_ghz", freq / 1e9))
+                if abs(moved) / 1e6 > SETTLED:
+                    settled = False
+                    notes.append(f"push: code {code} at {dv * 1e3:+.0f} mV moved {moved / 1e6:.3f} MHz "
+                                 "between its windows, so it gives no pushing")
+                points.append((dv, freq))
+            if settled:
+                slope = pushing(*points) / 1e6
+                slopes.append((abs(slope), code))
+                lines.append((f"push_code{code:02d}_mhz_per_v", slope))
+        moved, where = greatest(moves)
+        lines.append(("drift_mhz", moved))
+        notes.append(f"push: largest drift at code {where[0]}, {where[1] * 1e3:+.0f} mV")
+        if len(slopes) == len(CODES):
+            worst, code = greatest(slopes)
+            lines.append(("pushing_mhz_per_v", worst))
+            notes.append(f"push: largest at code {code}")
     except TuneError as error:
         print(f"push: error: {error}", file=sys.stderr)
         return 1
-    emit([f"push: largest at code {code}"], lines + [("pushing_mhz_per_v", worst)])
+    emit(notes, lines)
     return 0
 
 

@@ -1,4 +1,5 @@
-* vco pushing bench: the frequency at vdd - 50 mV and vdd + 50 mV, codes 0, 8 and 15
+* vco pushing bench: the frequency at vdd - 50 mV and vdd + 50 mV, codes 0, 8 and 15, each from
+* two 5 ns windows after 10 ns of settling
 Xdut vdd vss en iref b0 b1 b2 b3 outp outn vco
 .param dv=0
 Vdd vdd 0 {vdd+dv}
@@ -41,7 +42,7 @@ foreach code 0 8 15
       alterparam dv = 0.05
     end
     reset
-    tran 2p 20n 14n 2p
+    tran 2p 20n 10n 2p
     linearize
     wrdata push_{$side}_{$code} v(outp) v(outn) v(xdut.la) v(xdut.lb) v(xdut.xcore.tail) v(xdut.xcore.vbias) v(xdut.xcore.voff) v(xdut.xcore.gbuf) i(vdd)
     destroy all

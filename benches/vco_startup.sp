@@ -1,4 +1,5 @@
-* vco startup bench: en rises in 100 ps at 1 ns, with the tank's thermal noise as the only stimulus
+* vco startup bench: en rises in 100 ps at 1 ns, with the tank's thermal noise as the only stimulus;
+* 40 ns from en, so that the bias and the swing settle inside the record
 Xdut vdd vss en iref b0 b1 b2 b3 outp outn vco
 Vdd vdd 0 {vdd}
 Vss vss 0 0
@@ -15,6 +16,7 @@ Cn outn 0 {cload}
 * differential noise current across the tank: 4kT/Rp with Rp = 600 ohm at 233 K lies below the
 * tank's own thermal noise at every corner and code; a 10 ps gaussian sample of 1.036 uA gives it
 Inoise xdut.la xdut.lb dc 0 trrandom(2 10p 0 1.036u 0)
+.save all @q.xdut.xcore.xqb1.qnpn13g2[ic] @q.xdut.xcore.xqb2.qnpn13g2[ic] @n.xdut.xcore.xmpb.nsg13_lv_pmos[ids] @n.xdut.xcore.xmt0.nsg13_lv_nmos[ids] @n.xdut.xcore.xmt2.nsg13_lv_nmos[ids] @n.xdut.xcore.xmt3.nsg13_lv_nmos[ids] @n.xdut.xcore.xmg2.nsg13_lv_nmos[ids]
 
 .control
 set wr_singlescale
@@ -25,9 +27,9 @@ foreach bit 0 1
   alterparam bit2 = $bit
   alterparam bit3 = $bit
   reset
-  tran 2p 26n 0 2p
+  tran 2p 41n 0 2p
   linearize
-  wrdata startup_$bit v(en) v(outp) v(outn) v(xdut.xcore.ng) i(vdd)
+  wrdata startup_$bit v(xdut.la) v(xdut.lb) v(xdut.xcore.base1) v(xdut.xcore.base2) v(xdut.xcore.tail) v(xdut.xcore.vbias) v(xdut.xcore.enb) v(xdut.xcore.st2) v(xdut.xcore.st3) v(xdut.xcore.pg) v(xdut.xcore.voff) v(xdut.xcore.gbuf) v(xdut.xcore.ng) v(xdut.xcore.nref) v(xdut.xcore.nr) v(xdut.xcore.nc) v(xdut.xcore.md) v(xdut.xcore.nrb) v(xdut.xcore.bd0) v(xdut.xcore.bd1) v(xdut.xcore.bd2) v(xdut.xcore.bd3) v(xdut.xcore.bs0) v(xdut.xcore.bs1) v(xdut.xcore.bs2) v(xdut.xcore.bs3) v(xdut.xcore.bb0) v(xdut.xcore.bb1) v(xdut.xcore.bb2) v(xdut.xcore.bb3) v(vdd) v(vss) v(en) v(iref) v(b0) v(b1) v(b2) v(b3) v(outp) v(outn) i(vdd) @q.xdut.xcore.xqb1.qnpn13g2[ic] @q.xdut.xcore.xqb2.qnpn13g2[ic] @n.xdut.xcore.xmpb.nsg13_lv_pmos[ids] @n.xdut.xcore.xmt0.nsg13_lv_nmos[ids] @n.xdut.xcore.xmt2.nsg13_lv_nmos[ids] @n.xdut.xcore.xmt3.nsg13_lv_nmos[ids] @n.xdut.xcore.xmg2.nsg13_lv_nmos[ids]
   destroy all
 end
 .endc

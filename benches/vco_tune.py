@@ -19,6 +19,7 @@ TOP_PINS = ("vdd", "vss", "en", "iref", "b0", "b1", "b2", "b3", "outp", "outn")
 BUFFER = ("@q.xdut.xcore.xqb1.qnpn13g2[ic]", "@q.xdut.xcore.xqb2.qnpn13g2[ic]",
           "@n.xdut.xcore.xmpb.nsg13_lv_pmos[ids]")
 TAIL = tuple(f"@n.xdut.xcore.xmt{k}.nsg13_lv_nmos[ids]" for k in (0, 2, 3))
+PEAKS = ("vce_peak", "vcb_peak", "veb_peak", "vbc_forward", "lv_stress")
 
 
 class TuneError(Exception):
@@ -96,6 +97,20 @@ def frequency(times, count=CROSSINGS):
     return count / (2 * (last[-1] - last[0]))
 
 
+def drift(time, values, windows=2):
+    """Frequency of the last of equal successive windows of the record, and its change from
+    the window before, both in Hz; each window counts its own half periods."""
+    span = (time[-1] - time[0]) / windows
+    found = []
+    for k in range(windows):
+        low, high = time[0] + k * span, time[0] + (k + 1) * span
+        inside = [t for t in crossings(time, values) if low <= t < high]
+        if len(inside) < 2:
+            raise TuneError(f"{len(inside)} zero crossings from {low * 1e9:.2f} to {high * 1e9:.2f} ns")
+        found.append((len(inside) - 1) / (2 * (inside[-1] - inside[0])))
+    return found[-1], found[-1] - found[-2]
+
+
 def _pick(pairs, better):
     if not pairs:
         raise TuneError("nothing to compare")
@@ -124,6 +139,7 @@ def code_figures(waves, npn, lv, path):
     time = column(waves, "time", path)
     diff = [p - n for p, n in zip(column(waves, "v(outp)", path), column(waves, "v(outn)", path))]
     figures = {"f_ghz": frequency(crossings(time, diff)) / 1e9,
+               "drift_mhz": drift(time, diff)[1] / 1e6,
                "swing_mvpp": (max(diff) - min(diff)) * 1e3}
 
     supply = mean(column(waves, "i(vdd)", path))
@@ -132,26 +148,36 @@ def code_figures(waves, npn, lv, path):
     figures["core_ma"] = (-supply - buffer) * 1e3
     figures["tail_ma"] = sum(mean(column(waves, name, path)) for name in TAIL) * 1e3
 
-    def net(name):
-        return column(waves, vector(name), path)
+    figures.update(peaks(waves, npn, lv, path))
+    return figures
 
-    vce, vcb, veb = [], [], []
+
+def peaks(waves, npn, lv, path, start=None):
+    """Junction peaks of every npn13G2 and the largest terminal voltage of every sg13_lv device,
+    each as (value, device), from time start on (the whole record without it)."""
+    time = column(waves, "time", path)
+    first = 0 if start is None else next((i for i, t in enumerate(time) if t >= start), len(time))
+    if first >= len(time):
+        raise TuneError(f"{path} ends before {start!r} s")
+
+    def net(name):
+        return column(waves, vector(name), path)[first:]
+
+    vce, vcb, veb, vbc = [], [], [], []
     for name, (c, b, e) in npn:
         vc, vb, ve = net(c), net(b), net(e)
         vce.append((max(x - y for x, y in zip(vc, ve)), name))
         vcb.append((max(x - y for x, y in zip(vc, vb)), name))
         veb.append((max(x - y for x, y in zip(ve, vb)), name))
+        vbc.append((max(y - x for x, y in zip(vc, vb)), name))
     stress = []
     for name, terminals in lv:
         nodes = [net(terminal) for terminal in terminals]
         for i in range(len(nodes)):
             for j in range(i + 1, len(nodes)):
                 stress.append((max(abs(x - y) for x, y in zip(nodes[i], nodes[j])), name))
-    figures["vce_peak"] = greatest(vce)
-    figures["vcb_peak"] = greatest(vcb)
-    figures["veb_peak"] = greatest(veb)
-    figures["lv_stress"] = greatest(stress)
-    return figures
+    return {"vce_peak": greatest(vce), "vcb_peak": greatest(vcb), "veb_peak": greatest(veb),
+            "vbc_forward": greatest(vbc), "lv_stress": greatest(stress)}
 
 
 def band(frequencies):
@@ -171,8 +197,10 @@ def summary(per_code):
         ("buffer_current_ma", greatest([(per_code[c]["buffer_ma"], c) for c in range(CODES)])[0]),
         ("swing_mvpp", swing),
     ]
-    notes = [f"tune: least swing at code {swing_code}"]
-    for key in ("vce_peak", "vcb_peak", "veb_peak", "lv_stress"):
+    moved, moved_code = greatest([(abs(per_code[c]["drift_mhz"]), c) for c in range(CODES)])
+    lines.append(("drift_mhz", moved))
+    notes = [f"tune: least swing at code {swing_code}", f"tune: largest drift at code {moved_code}"]
+    for key in PEAKS:
         value, where = greatest([(per_code[c][key][0], (c, per_code[c][key][1])) for c in range(CODES)])
         lines.append((f"{key}_v", value))
         notes.append(f"tune: {key} at code {where[0]} on {where[1]}")

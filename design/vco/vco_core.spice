@@ -3,29 +3,40 @@
 * emitter-follower buffer; la and lb go to the spiral, whose centre tap is at vdd
 .subckt vco_core la lb vdd vss en iref b0 b1 b2 b3 outp outn
 
-* pair, AC-coupled to the opposite collector
+* pair, AC-coupled to the opposite collector; XCT holds the tail node still at twice the
+* frequency, so that the tail devices keep their drain voltage through the cycle
 XQ1 la base1 tail vss npn13G2 Nx=3
 XQ2 lb base2 tail vss npn13G2 Nx=3
+XCT tail vss cap_cmim w=30u l=30u
 XCC1 lb base1 cap_cmim w=14u l=14u
 XCC2 la base2 cap_cmim w=14u l=14u
 XRB1 base1 vbias vss rppd w=0.5u l=9.6u
 XRB2 base2 vbias vss rppd w=0.5u l=9.6u
 
-* base bias a fixed drop below vdd
+* base bias a fixed drop below vdd; XMDS starves the drop when vbias sags, so that the bias
+* cannot latch with vbias low, XMR in triode and the tail gates high
 XRD vdd vbias vss rppd w=1u l=12u
-XMD vbias ng vss vss sg13_lv_nmos w=5u l=1u ng=1 m=1
+XMD vbias ng md vss sg13_lv_nmos w=0.625u l=0.5u ng=1 m=1
+XMDS md vbias vss vss sg13_lv_nmos w=1u l=2u ng=1 m=1
 XCVB vbias vss cap_cmim w=20u l=20u
 
-* reference: a follower drives the tail gates (ng), which iref alone would take tens of ns to
-* charge after en; the diode XMC holds the reference's drain near the tail's
-XMC iref iref nref vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1
-XMR nref ng vss vss sg13_lv_nmos w=40u l=1u ng=2 m=1
-XMH vdd iref ng vss sg13_lv_nmos w=10u l=0.13u ng=2 m=1
-XRH ng vss vss rppd w=0.5u l=19u
+* reference loop: the replica XQR holds XMR's drain one Vbe under vbias, as the pair holds the
+* tail's, so the mirror ratio does not move with vdd
+XMSC iref en nc vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1
+XQR nc vbias nref vss npn13G2 Nx=1
+XMR nref nr vss vss sg13_lv_nmos w=5u l=0.5u ng=2 m=1
+XMH1 vdd iref nr vss sg13_lv_nmos w=4u l=0.13u ng=2 m=1
+XMG1 nr nr vss vss sg13_lv_nmos w=5u l=0.5u ng=2 m=1
 
-* the buffer's own reference, fed from vdd through a resistor
-XMPB nrb enb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1
-XRBR nrb gbuf vss rppd w=0.5u l=25u
+* tail gate drive, a scaled copy of the loop's follower and its diode load; the diode pulls
+* ng down as hard as the follower pulls it up, so the gates settle without overshoot
+XMH2 vdd iref ng vss sg13_lv_nmos w=16u l=0.13u ng=8 m=1
+XMG2 ng ng vss vss sg13_lv_nmos w=5u l=0.5u ng=2 m=4
+
+* the buffer's own reference, fed from vdd through a resistor; the switch sits below the
+* resistor, so that its drain never follows the falling enb below vss
+XRBR vdd nrb vss rppd w=0.5u l=25u
+XMPB gbuf enb nrb vdd sg13_lv_pmos w=8u l=0.13u ng=1 m=1
 XMBR gbuf gbuf vss vss sg13_lv_nmos w=1u l=0.2u ng=1 m=4
 
 * enable
@@ -33,17 +44,18 @@ XMIP enb en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1
 XMIN enb en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 XMEN iref enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1
 XMENG ng enb vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1
+XMENR nr enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1
 XMENB gbuf enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1
 
 * tail segments (b2 and b3 switch theirs in at the source)
-XMT0 tail ng vss vss sg13_lv_nmos w=40u l=1u ng=2 m=24
-XMT2 tail ng st2 vss sg13_lv_nmos w=40u l=1u ng=2 m=8
+XMT0 tail ng vss vss sg13_lv_nmos w=5u l=0.5u ng=2 m=36
+XMT2 tail ng st2 vss sg13_lv_nmos w=5u l=0.5u ng=2 m=11
 XMS2 st2 b2 vss vss sg13_lv_nmos w=80u l=0.13u ng=8 m=1
-XMT3 tail ng st3 vss sg13_lv_nmos w=40u l=1u ng=2 m=14
+XMT3 tail ng st3 vss sg13_lv_nmos w=5u l=0.5u ng=2 m=22
 XMS3 st3 b3 vss vss sg13_lv_nmos w=160u l=0.13u ng=16 m=1
 
 * pmos copy into a diode for the off-switch bias, whose voltage hardly moves with the copy's current
-XMN1 pg ng vss vss sg13_lv_nmos w=14u l=2u ng=1 m=1
+XMN1 pg ng vss vss sg13_lv_nmos w=3.5u l=2u ng=1 m=1
 XMP1 pg pg vdd vdd sg13_lv_pmos w=40u l=2u ng=2 m=1
 XMP2 voff pg vdd vdd sg13_lv_pmos w=40u l=2u ng=2 m=1
 XMOFF voff voff vss vss sg13_lv_nmos w=1u l=2u ng=1 m=1
@@ -56,7 +68,7 @@ XMB1 outp gbuf vss vss sg13_lv_nmos w=1u l=0.2u ng=1 m=80
 XMB2 outn gbuf vss vss sg13_lv_nmos w=1u l=0.2u ng=1 m=80
 
 * fixed capacitance across the tank
-XCF la lb cap_cmim w=17.21u l=17.21u
+XCF la lb cap_cmim w=17.215u l=17.215u
 
 * bank: unit capacitors on each side of an sg13_lv_nmos switch; an off switch's drain and
 * source are pulled to voff, an on switch's to vss

@@ -41,24 +41,25 @@ def snap(value):
 class Params:
     pair_nx: int = 2
     couple_side: float = 14.0
+    tail_cap_side: float = 30.0
     rb_width: float = 0.5
     rb_length: float = 9.6
     drop_width: float = 1.0
     drop_length: float = 12.0
-    bias_width: float = 5.0
-    unit_width: float = 40.0
+    bias_width: float = 0.625
+    limit_width: float = 1.0
+    limit_length: float = 2.0
+    unit_width: float = 5.0
     pmos_width: float = 40.0
     pmos_length: float = 2.0
-    copy_width: float = 14.0
+    copy_width: float = 3.5
     copy_length: float = 2.0
-    mirror_length: float = 1.0
+    mirror_length: float = 0.5
     decap_side: float = 20.0
     off_decap_side: float = 8.0
-    helper_width: float = 10.0
-    cascode_width: float = 2.0
-    helper_fingers: int = 2
-    helper_res_width: float = 0.5
-    helper_res_length: float = 19.0
+    replica_nx: int = 1
+    follower_width: float = 4.0
+    pulldown_units: int = 4
     tail_units: tuple = (40, 10, 20)
     tail_switch_width: tuple = (80.0, 160.0)
     tail_switch_fingers: tuple = (8, 16)
@@ -244,13 +245,26 @@ let b = imag(y)
 meas ac f0 when b=0 cross=1"""
         return self.run(p, corner, code, 1, analysis, ["f0"], split=split)["f0"]
 
+    def oscillate(self, p, corner, code):
+        """Frequency and tank swing of a transient from the operating point, let go from 10 mV
+        across the tank, over 19 periods after 14 ns."""
+        analysis = """tran 2p 20n 0 2p
+let diff = v(la) - v(lb)
+meas tran first when diff=0 rise=1 from=14n
+meas tran last when diff=0 rise=20 from=14n
+meas tran tank pp diff from=14n to=20n
+let fosc = 19 / (last - first)
+print fosc tank"""
+        kick = ".ic v(la)={vdd+0.005} v(lb)={vdd-0.005}"
+        return self.run(p, corner, code, 1, analysis, ["fosc", "tank"], probe=kick)
+
     def bias(self, p, corner):
         """The tail gate node: its capacitance, voltage, and the follower that drives it."""
         analysis = """op
 let vng = v(xcore.ng)
 let vnd = v(iref)
-let ih = @n.xcore.xmh.nsg13_lv_nmos[ids]
-let gh = @n.xcore.xmh.nsg13_lv_nmos[gm]
+let ih = @n.xcore.xmh2.nsg13_lv_nmos[ids]
+let gh = @n.xcore.xmh2.nsg13_lv_nmos[gm]
 print vng vnd ih gh
 ac lin 1 1e9 1e9
 let cng = imag(1 / v(xcore.ng)) / (2 * pi * 1e9)
@@ -262,6 +276,7 @@ print cng"""
 # supplies of the parts for the pushing budget
 SPLIT = ("vddq", "vddk", "vddo")
 PUSH_STEP = 0.05
+SWING_SPREAD = 0.1
 
 
 # sizing
@@ -358,6 +373,7 @@ def predict(sim, p, corner, code):
     vbe = r["vbias"] - r["vtail"]
     return dict(
         corner=corner, code=code, f_ghz=r["f0"] / 1e9, rp_ohm=rp, tail_ma=current * 1e3,
+        tank_v=2 * tank_peak,
         swing_mvpp=2 * tank_peak * r["gbuf"] * 1e3,
         vce_peak_v=max(vdd + amplitude - r["vtail"] - base_peak, vdd - r["vout"] + amplitude),
         vcb_peak_v=vdd - r["vbias"] + amplitude + base_peak,
@@ -384,8 +400,29 @@ def settling(sim, p, corner, fraction=0.9):
                 gate_pf=b["cng"] * 1e12, slew_ma=current * 1e3)
 
 
+def swing_term(sim, p, corner, code, step=PUSH_STEP, spread=SWING_SPREAD):
+    """The swing's share of df/dVDD in MHz/V: the tank swing's change with vdd, from the
+    closed-form prediction, times the frequency's change with the tank swing, from two
+    transients with the tail current moved by spread each way."""
+    swings = []
+    for sign in (-1, 1):
+        name = f"{corner}{sign * step:+g}"
+        sim.corners[name] = dict(sim.corners[corner], name=name,
+                                 vdd=float(sim.corners[corner]["vdd"]) + sign * step)
+        swings.append(predict(sim, p, name, code)["tank_v"])
+        del sim.corners[name]
+    runs = [sim.oscillate(dataclasses.replace(p, iref=p.iref * (1 + sign * spread)), corner, code)
+            for sign in (-1, 1)]
+    moved = runs[1]["tank"] - runs[0]["tank"]
+    if not moved > 0:
+        raise SizingError(f"the tank swing at {corner} code {code} does not grow with the tail current")
+    slope = (runs[1]["fosc"] - runs[0]["fosc"]) / moved
+    return (swings[1] - swings[0]) / (2 * step) * slope / 1e6
+
+
 def push_budget(sim, p, corner, code, step=PUSH_STEP):
-    """df/dVDD of each part's supply in MHz/V, small signal, and their sum."""
+    """df/dVDD in MHz/V: each part's supply moved alone in small signal, the swing's share, and
+    their sum."""
     budget = {}
     for part, name in zip(("pair", "bank", "buffer"), SPLIT):
         ends = []
@@ -394,6 +431,7 @@ def push_budget(sim, p, corner, code, step=PUSH_STEP):
             split[name] = sign * step
             ends.append(sim.resonance_split(p, corner, code, split))
         budget[part] = (ends[1] - ends[0]) / (2 * step) / 1e6
+    budget["swing"] = swing_term(sim, p, corner, code, step)
     budget["total"] = sum(budget.values())
     return dict(corner=corner, code=code, **budget)
 
@@ -477,10 +515,10 @@ def report_start(settle, push, limits):
         lines.append(f"  {row['corner']:<10} {row['gate_pf']:6.2f} pF slewed by {row['slew_ma']:5.2f} mA: "
                      f"90 % in {row['settle_ns']:.2f} ns")
     lines.append(f"pushing budget, MHz/V (row: at most {limits['pushing']:g} in magnitude):")
-    lines.append(f"  {'corner':<10} {'code':>4} {'pair':>7} {'bank':>7} {'buffer':>7} {'total':>7}")
+    lines.append(f"  {'corner':<10} {'code':>4} {'pair':>7} {'bank':>7} {'buffer':>7} {'swing':>7} {'total':>7}")
     for row in push:
         lines.append(f"  {row['corner']:<10} {row['code']:>4} {row['pair']:7.1f} {row['bank']:7.1f} "
-                     f"{row['buffer']:7.1f} {row['total']:7.1f}")
+                     f"{row['buffer']:7.1f} {row['swing']:7.1f} {row['total']:7.1f}")
     return "\n".join(lines)
 
 

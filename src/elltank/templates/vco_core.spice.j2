@@ -8,29 +8,40 @@
 .subckt vco_core la lb {{ supply.pair }} {{ supply.bank }} {{ supply.buffer }} vss en iref b0 b1 b2 b3 outp outn
 {%- endif %}
 
-* pair, AC-coupled to the opposite collector
+* pair, AC-coupled to the opposite collector; XCT holds the tail node still at twice the
+* frequency, so that the tail devices keep their drain voltage through the cycle
 XQ1 la base1 tail vss npn13G2 Nx={{ p.pair_nx }}
 XQ2 lb base2 tail vss npn13G2 Nx={{ p.pair_nx }}
+XCT tail vss cap_cmim w={{ um(p.tail_cap_side) }} l={{ um(p.tail_cap_side) }}
 XCC1 lb base1 cap_cmim w={{ um(p.couple_side) }} l={{ um(p.couple_side) }}
 XCC2 la base2 cap_cmim w={{ um(p.couple_side) }} l={{ um(p.couple_side) }}
 XRB1 base1 vbias vss rppd w={{ um(p.rb_width) }} l={{ um(p.rb_length) }}
 XRB2 base2 vbias vss rppd w={{ um(p.rb_width) }} l={{ um(p.rb_length) }}
 
-* base bias a fixed drop below vdd
+* base bias a fixed drop below vdd; XMDS starves the drop when vbias sags, so that the bias
+* cannot latch with vbias low, XMR in triode and the tail gates high
 XRD {{ supply.pair }} vbias vss rppd w={{ um(p.drop_width) }} l={{ um(p.drop_length) }}
-XMD vbias ng vss vss sg13_lv_nmos w={{ um(p.bias_width) }} l={{ um(p.mirror_length) }} ng=1 m=1
+XMD vbias ng md vss sg13_lv_nmos w={{ um(p.bias_width) }} l={{ um(p.mirror_length) }} ng=1 m=1
+XMDS md vbias vss vss sg13_lv_nmos w={{ um(p.limit_width) }} l={{ um(p.limit_length) }} ng=1 m=1
 XCVB vbias vss cap_cmim w={{ um(p.decap_side) }} l={{ um(p.decap_side) }}
 
-* reference: a follower drives the tail gates (ng), which iref alone would take tens of ns to
-* charge after en; the diode XMC holds the reference's drain near the tail's
-XMC iref iref nref vss sg13_lv_nmos w={{ um(p.cascode_width) }} l=0.13u ng=1 m=1
-XMR nref ng vss vss sg13_lv_nmos w={{ um(p.unit_width) }} l={{ um(p.mirror_length) }} ng=2 m=1
-XMH {{ supply.pair }} iref ng vss sg13_lv_nmos w={{ um(p.helper_width) }} l=0.13u ng={{ p.helper_fingers }} m=1
-XRH ng vss vss rppd w={{ um(p.helper_res_width) }} l={{ um(p.helper_res_length) }}
+* reference loop: the replica XQR holds XMR's drain one Vbe under vbias, as the pair holds the
+* tail's, so the mirror ratio does not move with vdd
+XMSC iref en nc vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1
+XQR nc vbias nref vss npn13G2 Nx={{ p.replica_nx }}
+XMR nref nr vss vss sg13_lv_nmos w={{ um(p.unit_width) }} l={{ um(p.mirror_length) }} ng=2 m=1
+XMH1 {{ supply.pair }} iref nr vss sg13_lv_nmos w={{ um(p.follower_width) }} l=0.13u ng=2 m=1
+XMG1 nr nr vss vss sg13_lv_nmos w={{ um(p.unit_width) }} l={{ um(p.mirror_length) }} ng=2 m=1
 
-* the buffer's own reference, fed from vdd through a resistor
-XMPB nrb enb {{ supply.buffer }} {{ supply.buffer }} sg13_lv_pmos w=2u l=0.13u ng=1 m=1
-XRBR nrb gbuf vss rppd w={{ um(p.buffer_res_width) }} l={{ um(p.buffer_res_length) }}
+* tail gate drive, a scaled copy of the loop's follower and its diode load; the diode pulls
+* ng down as hard as the follower pulls it up, so the gates settle without overshoot
+XMH2 {{ supply.pair }} iref ng vss sg13_lv_nmos w={{ um(p.follower_width * p.pulldown_units) }} l=0.13u ng={{ 2 * p.pulldown_units }} m=1
+XMG2 ng ng vss vss sg13_lv_nmos w={{ um(p.unit_width) }} l={{ um(p.mirror_length) }} ng=2 m={{ p.pulldown_units }}
+
+* the buffer's own reference, fed from vdd through a resistor; the switch sits below the
+* resistor, so that its drain never follows the falling enb below vss
+XRBR {{ supply.buffer }} nrb vss rppd w={{ um(p.buffer_res_width) }} l={{ um(p.buffer_res_length) }}
+XMPB gbuf enb nrb {{ supply.buffer }} sg13_lv_pmos w=8u l=0.13u ng=1 m=1
 XMBR gbuf gbuf vss vss sg13_lv_nmos w={{ um(p.buffer_unit_width) }} l={{ um(p.buffer_length) }} ng=1 m={{ p.buffer_ref_units }}
 
 * enable
@@ -38,6 +49,7 @@ XMIP enb en {{ supply.pair }} {{ supply.pair }} sg13_lv_pmos w=1u l=0.13u ng=1 m
 XMIN enb en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 XMEN iref enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1
 XMENG ng enb vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1
+XMENR nr enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1
 XMENB gbuf enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1
 
 * tail segments (b2 and b3 switch theirs in at the source)
