@@ -21,17 +21,18 @@ XMDS md vbias vss vss sg13_lv_nmos w=1u l=2u ng=1 m=1
 XCVB vbias vss cap_cmim w=20u l=20u
 
 * reference loop: the replica XQR holds XMR's drain one Vbe under vbias, as the pair holds the
-* tail's, so the mirror ratio does not move with vdd
-XMSC iref en nc vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1
+* tail's, so the mirror ratio does not move with vdd; XMSC opens its collector while en is low,
+* when iref is held at vss, and is a pmos so that the collector stays near iref when on
+XMSC nc enb iref vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1
 XQR nc vbias nref vss npn13G2 Nx=1
 XMR nref nr vss vss sg13_lv_nmos w=5u l=0.5u ng=2 m=1
-XMH1 vdd iref nr vss sg13_lv_nmos w=4u l=0.13u ng=2 m=1
-XMG1 nr nr vss vss sg13_lv_nmos w=5u l=0.5u ng=2 m=1
+XMH1 vdd iref nr vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1
+XMG1 nr nr vss vss sg13_lv_nmos w=2.5u l=0.5u ng=1 m=1
 
-* tail gate drive, a scaled copy of the loop's follower and its diode load; the diode pulls
+* tail gate drive, the loop's follower and half-unit diode scaled up; the diode pulls
 * ng down as hard as the follower pulls it up, so the gates settle without overshoot
-XMH2 vdd iref ng vss sg13_lv_nmos w=16u l=0.13u ng=8 m=1
-XMG2 ng ng vss vss sg13_lv_nmos w=5u l=0.5u ng=2 m=4
+XMH2 vdd iref ng vss sg13_lv_nmos w=12u l=0.13u ng=6 m=1
+XMG2 ng ng vss vss sg13_lv_nmos w=5u l=0.5u ng=2 m=3
 
 * the buffer's own reference, fed from vdd through a resistor; the switch sits below the
 * resistor, so that its drain never follows the falling enb below vss
@@ -48,10 +49,10 @@ XMENR nr enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1
 XMENB gbuf enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1
 
 * tail segments (b2 and b3 switch theirs in at the source)
-XMT0 tail ng vss vss sg13_lv_nmos w=5u l=0.5u ng=2 m=36
+XMT0 tail ng vss vss sg13_lv_nmos w=5u l=0.5u ng=2 m=37
 XMT2 tail ng st2 vss sg13_lv_nmos w=5u l=0.5u ng=2 m=11
 XMS2 st2 b2 vss vss sg13_lv_nmos w=80u l=0.13u ng=8 m=1
-XMT3 tail ng st3 vss sg13_lv_nmos w=5u l=0.5u ng=2 m=22
+XMT3 tail ng st3 vss sg13_lv_nmos w=5u l=0.5u ng=2 m=21
 XMS3 st3 b3 vss vss sg13_lv_nmos w=160u l=0.13u ng=16 m=1
 
 * pmos copy into a diode for the off-switch bias, whose voltage hardly moves with the copy's current
@@ -68,7 +69,7 @@ XMB1 outp gbuf vss vss sg13_lv_nmos w=1u l=0.2u ng=1 m=80
 XMB2 outn gbuf vss vss sg13_lv_nmos w=1u l=0.2u ng=1 m=80
 
 * fixed capacitance across the tank
-XCF la lb cap_cmim w=17.215u l=17.215u
+XCF la lb cap_cmim w=17.21u l=17.21u
 
 * bank: unit capacitors on each side of an sg13_lv_nmos switch; an off switch's drain and
 * source are pulled to voff, an on switch's to vss

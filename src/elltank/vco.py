@@ -58,8 +58,8 @@ class Params:
     decap_side: float = 20.0
     off_decap_side: float = 8.0
     replica_nx: int = 1
-    follower_width: float = 4.0
-    pulldown_units: int = 4
+    follower_width: float = 2.0
+    pulldown_units: int = 3
     tail_units: tuple = (40, 10, 20)
     tail_switch_width: tuple = (80.0, 160.0)
     tail_switch_fingers: tuple = (8, 16)

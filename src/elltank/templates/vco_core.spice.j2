@@ -26,16 +26,17 @@ XMDS md vbias vss vss sg13_lv_nmos w={{ um(p.limit_width) }} l={{ um(p.limit_len
 XCVB vbias vss cap_cmim w={{ um(p.decap_side) }} l={{ um(p.decap_side) }}
 
 * reference loop: the replica XQR holds XMR's drain one Vbe under vbias, as the pair holds the
-* tail's, so the mirror ratio does not move with vdd
-XMSC iref en nc vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1
+* tail's, so the mirror ratio does not move with vdd; XMSC opens its collector while en is low,
+* when iref is held at vss, and is a pmos so that the collector stays near iref when on
+XMSC nc enb iref {{ supply.pair }} sg13_lv_pmos w=2u l=0.13u ng=1 m=1
 XQR nc vbias nref vss npn13G2 Nx={{ p.replica_nx }}
 XMR nref nr vss vss sg13_lv_nmos w={{ um(p.unit_width) }} l={{ um(p.mirror_length) }} ng=2 m=1
-XMH1 {{ supply.pair }} iref nr vss sg13_lv_nmos w={{ um(p.follower_width) }} l=0.13u ng=2 m=1
-XMG1 nr nr vss vss sg13_lv_nmos w={{ um(p.unit_width) }} l={{ um(p.mirror_length) }} ng=2 m=1
+XMH1 {{ supply.pair }} iref nr vss sg13_lv_nmos w={{ um(p.follower_width) }} l=0.13u ng=1 m=1
+XMG1 nr nr vss vss sg13_lv_nmos w={{ um(p.unit_width / 2) }} l={{ um(p.mirror_length) }} ng=1 m=1
 
-* tail gate drive, a scaled copy of the loop's follower and its diode load; the diode pulls
+* tail gate drive, the loop's follower and half-unit diode scaled up; the diode pulls
 * ng down as hard as the follower pulls it up, so the gates settle without overshoot
-XMH2 {{ supply.pair }} iref ng vss sg13_lv_nmos w={{ um(p.follower_width * p.pulldown_units) }} l=0.13u ng={{ 2 * p.pulldown_units }} m=1
+XMH2 {{ supply.pair }} iref ng vss sg13_lv_nmos w={{ um(2 * p.follower_width * p.pulldown_units) }} l=0.13u ng={{ 2 * p.pulldown_units }} m=1
 XMG2 ng ng vss vss sg13_lv_nmos w={{ um(p.unit_width) }} l={{ um(p.mirror_length) }} ng=2 m={{ p.pulldown_units }}
 
 * the buffer's own reference, fed from vdd through a resistor; the switch sits below the
