@@ -9,7 +9,7 @@ export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 TANK_DESIGN := design/tank/params.toml design/tank/spiral.spice
 TANK_VIEWS := build/tank/inductor3.spice build/tank/spiral.extracted.spice
 TANK_GDS := build/tank/spiral.gds
-VCO_DESIGN := design/vco/params.toml design/vco/vco_core.spice design/vco/vco.spice
+VCO_DESIGN := design/vco/params.toml design/vco/vco_core.spice design/vco/vco.spice design/vco/reference.spice
 
 .PHONY: all venv tank vco test rules signoff clean
 

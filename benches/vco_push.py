@@ -4,8 +4,10 @@ import os
 import sys
 from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
-from vco_tune import TuneError, column, crossings, emit, frequency, greatest, read_waves  # noqa: E402
+from elltank.waveform import (WaveformError, column, crossings, emit, frequency, greatest,
+                              read_waves)
+
+from vco_tune import CROSSINGS
 
 CODES = (0, 8, 15)
 STEP = 0.05
@@ -15,7 +17,7 @@ def pushing(first, second):
     """df/dVDD in Hz/V from two (vdd, frequency) points, in either order."""
     (v1, f1), (v2, f2) = first, second
     if v1 == v2:
-        raise TuneError("both points are at the same supply")
+        raise WaveformError("both points are at the same supply")
     return (f2 - f1) / (v2 - v1)
 
 
@@ -23,7 +25,7 @@ def wave_frequency(path):
     waves = read_waves(path)
     time = column(waves, "time", path)
     diff = [p - n for p, n in zip(column(waves, "v(outp)", path), column(waves, "v(outn)", path))]
-    return frequency(crossings(time, diff))
+    return frequency(crossings(time, diff), CROSSINGS)
 
 
 def main(arguments):
@@ -36,13 +38,13 @@ def main(arguments):
             for side, dv in ((1, -STEP), (2, STEP)):
                 path = folder / f"push_{side}_{code}"
                 if not path.exists():
-                    raise TuneError(f"{path} is missing: the deck did not finish code {code}")
+                    raise WaveformError(f"{path} is missing: the deck did not finish code {code}")
                 points.append((dv, wave_frequency(path)))
             slope = pushing(*points) / 1e6
             slopes.append((abs(slope), code))
             lines.append((f"push_code{code:02d}_mhz_per_v", slope))
         worst, code = greatest(slopes)
-    except TuneError as error:
+    except WaveformError as error:
         print(f"push: error: {error}", file=sys.stderr)
         return 1
     emit([f"push: largest at code {code}"], lines + [("pushing_mhz_per_v", worst)])

@@ -7,36 +7,25 @@ import os
 import sys
 from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
-from vco_tune import TuneError, column, emit, read_waves  # noqa: E402
+from elltank.waveform import RISING, WaveformError, column, crossings, emit, read_waves
 
 THRESHOLD = 0.4
 CODES = {"0": 0, "1": 15}
 SETTLED = 0.9
 
 
-def rising(time, values, level=0.0):
-    """Times where values rise through level, by linear interpolation."""
-    found = []
-    for index in range(1, len(values)):
-        a, b = values[index - 1] - level, values[index] - level
-        if a < 0 <= b:
-            found.append(time[index - 1] + (time[index] - time[index - 1]) * a / (a - b))
-    return found
-
-
 def midpoint(time, enable):
     """The 50% point of the first rise of en."""
-    found = rising(time, enable, (min(enable) + max(enable)) / 2)
+    found = crossings(time, enable, (min(enable) + max(enable)) / 2, RISING)
     if not found or max(enable) - min(enable) < 0.5:
-        raise TuneError("en does not rise")
+        raise WaveformError("en does not rise")
     return found[0]
 
 
 def first_cycle(time, diff, threshold=THRESHOLD):
     """End of the first cycle, between rising zero crossings, whose peak-to-peak reaches
     threshold; None when no cycle does."""
-    edges = rising(time, diff)
+    edges = crossings(time, diff, direction=RISING)
     index = 0
     for start, end in zip(edges, edges[1:]):
         while index < len(time) and time[index] < start:
@@ -78,9 +67,9 @@ def main(arguments):
         for bit, code in CODES.items():
             path = folder / f"startup_{bit}"
             if not path.exists():
-                raise TuneError(f"{path} is missing: the deck did not finish code {code}")
+                raise WaveformError(f"{path} is missing: the deck did not finish code {code}")
             figures[code] = code_figures(read_waves(path), path)
-    except TuneError as error:
+    except WaveformError as error:
         print(f"startup: error: {error}", file=sys.stderr)
         return 1
     for code, found in figures.items():

@@ -3,7 +3,7 @@ Xdut vdd vss en iref b0 b1 b2 b3 outp outn vco
 Vdd vdd 0 {vdd}
 Vss vss 0 0
 Ven en 0 pwl(0 0 1n 0 1.1n {vdd})
-Iref 0 iref 50u
+Iref 0 iref {iref_design}
 .param bit0=0 bit1=0 bit2=0 bit3=0
 Vb0 b0 0 {vdd*bit0}
 Vb1 b1 0 {vdd*bit1}

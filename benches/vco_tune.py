@@ -8,6 +8,9 @@ import os
 import sys
 from pathlib import Path
 
+from elltank.waveform import (WaveformError, column, crossings, emit, frequency, greatest, least,
+                              mean, read_waves)
+
 SCHEMATIC = Path("design/vco/vco_core.spice")
 CROSSINGS = 20
 CODES = 16
@@ -19,10 +22,6 @@ TOP_PINS = ("vdd", "vss", "en", "iref", "b0", "b1", "b2", "b3", "outp", "outn")
 BUFFER = ("@q.xdut.xcore.xqb1.qnpn13g2[ic]", "@q.xdut.xcore.xqb2.qnpn13g2[ic]",
           "@n.xdut.xcore.xmpb.nsg13_lv_pmos[ids]")
 TAIL = tuple(f"@n.xdut.xcore.xmt{k}.nsg13_lv_nmos[ids]" for k in (0, 2, 3))
-
-
-class TuneError(Exception):
-    pass
 
 
 # inputs
@@ -38,7 +37,7 @@ def devices(text):
         elif any(word.startswith("sg13_lv_") for word in words):
             lv.append((words[0], words[1:5]))
     if not npn or not lv:
-        raise TuneError("the schematic holds no npn13G2 or no sg13_lv device")
+        raise WaveformError("the schematic holds no npn13G2 or no sg13_lv device")
     return npn, lv
 
 
@@ -50,80 +49,11 @@ def vector(net):
     return f"v(xdut.xcore.{net})"
 
 
-def read_waves(path):
-    """Columns of one wrdata file (one time scale, names on the first line, # lines left out)."""
-    lines = [line for line in Path(path).read_text().splitlines() if not line.startswith("#")]
-    if len(lines) < 3:
-        raise TuneError(f"{path} holds no waveform")
-    names = lines[0].split()
-    columns = {name: [] for name in names}
-    for number, line in enumerate(lines[1:], start=2):
-        fields = line.split()
-        if len(fields) != len(names):
-            raise TuneError(f"{path} line {number}: {len(fields)} fields under {len(names)} names")
-        try:
-            for name, field in zip(names, fields):
-                columns[name].append(float(field))
-        except ValueError:
-            raise TuneError(f"{path} line {number}: not a number") from None
-    if "time" not in columns:
-        raise TuneError(f"{path} has no time column")
-    return columns
-
-
-def column(waves, name, path):
-    if name not in waves:
-        raise TuneError(f"{path} has no vector {name}")
-    return waves[name]
-
-
 # measures
-def crossings(time, values):
-    """Times where values cross zero, by linear interpolation, in either direction."""
-    found = []
-    for index in range(1, len(values)):
-        a, b = values[index - 1], values[index]
-        if (a < 0 <= b) or (a >= 0 > b):
-            found.append(time[index - 1] + (time[index] - time[index - 1]) * a / (a - b))
-    return found
-
-
-def frequency(times, count=CROSSINGS):
-    """From the last count + 1 zero crossings: count half periods."""
-    if len(times) < count + 1:
-        raise TuneError(f"{len(times)} zero crossings, {count + 1} needed")
-    last = times[-(count + 1):]
-    return count / (2 * (last[-1] - last[0]))
-
-
-def _pick(pairs, better):
-    if not pairs:
-        raise TuneError("nothing to compare")
-    best = pairs[0]
-    for pair in pairs[1:]:
-        if better(pair[0], best[0]):
-            best = pair
-    return best
-
-
-def greatest(pairs):
-    """The largest (value, where) of a list; ties keep the first."""
-    return _pick(pairs, lambda a, b: a > b)
-
-
-def least(pairs):
-    """The smallest (value, where) of a list; ties keep the first."""
-    return _pick(pairs, lambda a, b: a < b)
-
-
-def mean(values):
-    return sum(values) / len(values)
-
-
 def code_figures(waves, npn, lv, path):
     time = column(waves, "time", path)
     diff = [p - n for p, n in zip(column(waves, "v(outp)", path), column(waves, "v(outn)", path))]
-    figures = {"f_ghz": frequency(crossings(time, diff)) / 1e9,
+    figures = {"f_ghz": frequency(crossings(time, diff), CROSSINGS) / 1e9,
                "swing_mvpp": (max(diff) - min(diff)) * 1e3}
 
     supply = mean(column(waves, "i(vdd)", path))
@@ -185,33 +115,25 @@ def summary(per_code):
     return lines, notes
 
 
-def emit(notes, lines):
-    """The notes, then each figure as 'name = number' for signoff."""
-    for note in notes:
-        print(note)
-    for name, value in lines:
-        print(f"{name} = {value:.6g}")
-
-
 def main(arguments):
     folder = Path(arguments[0] if arguments else os.environ.get("SIGNOFF_DIR", "."))
     try:
         if not SCHEMATIC.exists():
-            raise TuneError(f"{SCHEMATIC} is missing: run `make` first")
+            raise WaveformError(f"{SCHEMATIC} is missing: run `make` first")
         npn, lv = devices(SCHEMATIC.read_text())
         per_code, failed = {}, []
         for code in range(CODES):
             path = folder / f"tune_{code:04b}"
             if not path.exists():
-                raise TuneError(f"{path} is missing: the deck did not finish code {code}")
+                raise WaveformError(f"{path} is missing: the deck did not finish code {code}")
             try:
                 per_code[code] = code_figures(read_waves(path), npn, lv, path)
-            except TuneError as error:
+            except WaveformError as error:
                 failed.append(f"code {code}: {error}")
         if failed:
-            raise TuneError("; ".join(failed))
+            raise WaveformError("; ".join(failed))
         lines, notes = summary(per_code)
-    except TuneError as error:
+    except WaveformError as error:
         print(f"tune: error: {error}", file=sys.stderr)
         return 1
     emit(notes, lines)

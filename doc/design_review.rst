@@ -106,11 +106,12 @@ Findings of the first review
    * - 9
      - The CI budget rested on no count
      - risks the 60-minute limit
-     - The tank benches run one .ac sweep per corner. The VCO benches run 16 codes of 20 ns
-       (tune), 2 codes of 26 ns (startup) and 6 runs of 20 ns (push) at each of three corners,
-       and the startup bench 5 more times for mismatch at tt: 1,836 simulated ns, 124 s of
-       wall time on two cores for the spec check of `signoff run signoff/vco.toml`. The
-       band-select and phase-noise benches are not built yet.
+     - The tank benches run one .ac sweep per corner. Counted from the VCO decks, each of
+       the three corners runs 16 codes of 20 ns (tune, 960 ns in all), 2 codes of 26 ns
+       (startup, 156 ns) and 6 runs of 20 ns (push, 360 ns), and the startup bench runs 5 more
+       times for mismatch at tt (260 ns). That is 1,736 simulated ns, and the halved tail-HBT
+       fault adds the startup row again at the three corners (156 ns). The band-select and
+       phase-noise benches are not built yet.
      - The CI time in each closing note.
 
 Cases of the second review

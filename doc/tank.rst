@@ -303,7 +303,7 @@ counted. Three sizes were tried, each with ``elltank tank --inner D --width W --
 
 At 13 um and above, and at three turns of any width from 8 um, the smallest spiral that the
 PCell can draw is already above 1 nH, so the sizing refuses them. The best figure reached at
-slow_hot is 8.30. The cell keeps the 8 um width that the plan fixes, because a wider spiral
+slow_hot is 8.30. The cell keeps its 8 um width, because a wider spiral
 raises Cox by about a quarter and takes tuning range from the VCO. The row stays printed as
 unmet.
 

@@ -43,8 +43,8 @@ Circuit
 -------
 
 design/vco/vco_core.spice holds everything except the spiral, and design/vco/vco.spice joins
-it to the tank's spiral cell with the centre tap at vdd. Both are written by the sizing from
-the template src/elltank/templates/vco_core.spice.j2.
+it to the tank's spiral cell with the centre tap at vdd. The sizing writes them from the
+templates vco_core.spice.j2 and vco.spice.j2 in src/elltank/templates.
 
 .. list-table:: ``make``, design/vco/params.toml
    :header-rows: 1
@@ -98,10 +98,10 @@ tank's extracted spiral (with its shunt branches), one thread and one run folder
 
 1. The bank. The fixed and unit capacitor areas are solved together so that the small-signal
    resonance of code 0 is 6.05 GHz and that of code 15 is 4.40 GHz at tt. The switches scale
-   with the unit area, which keeps R C of each unit. The span is wider than the plan's 4.45
+   with the unit area, which keeps R C of each unit. The span is wider than the first-cut 4.45
    to 6.0 GHz. On the schematic the spiral has no shunt branches, which puts the band 1 to
-   2 % higher than the sizing sees, and the VCO's feed lines, about 38 pH by the review's
-   estimate, will lower it by about 1.9 % once they are drawn. The span keeps f_low 1.9 %
+   2 % higher than the sizing sees, and the VCO's feed lines, about 38 pH for some 42 um of
+   feed, will lower it by about 1.9 % once they are drawn. The span keeps f_low 1.9 %
    inside its row on the schematic and leaves room at f_high for both.
 2. The tail. The units of code 0 and of code 15 are scaled until the predicted swing at
    slow_hot is the swing row with 10 % margin. The prediction is (2/pi) I Rp at the tank, with
@@ -112,7 +112,7 @@ tank's extracted spiral (with its shunt branches), one thread and one run folder
 
 The feed lines between the spiral and the core are not drawn yet. ``--feed-ph`` puts their
 loop inductance in series with the spiral, half in each lead, and the band is centred with it.
-With ``--feed-ph 38`` (the review's estimate) the bank comes out at 8.345 um units and a
+With ``--feed-ph 38`` (some 42 um of feed) the bank comes out at 8.345 um units and a
 17 um fixed capacitor, and the window still closes.
 
 It prints the table below and stops with exit status 2 when a predicted figure misses its
@@ -223,36 +223,6 @@ follows the higher base.
      - -0.379
      - 1.260
      - 3.11
-   * - tt, 12.02
-     - pF
-     - slewed
-     - by
-     - 1.48
-     - mA:
-     - 90
-     - %
-     - in
-     - 2.05
-   * - slow_hot, 12.17
-     - pF
-     - slewed
-     - by
-     - 1.00
-     - mA:
-     - 90
-     - %
-     - in
-     - 3.12
-   * - fast_cold, 12.43
-     - pF
-     - slewed
-     - by
-     - 2.07
-     - mA:
-     - 90
-     - %
-     - in
-     - 1.47
 
 It also predicts the bias start and budgets pushing, below with the benches.
 
@@ -416,8 +386,8 @@ holds Rp at code 15 to 123 ohm, so the tail needs about 3.2 mA there. The 1 um t
 keep the tail current nearly the same at the three corners (3.19, 2.91 and 3.13 mA at code 15),
 so the core current stays at or under 3.28 mA.
 
-The off switches stay within their oxide. At fast_cold code 0, where the review found 1.68 to
-1.77 V with the switches pulled to vdd, the largest voltage from any terminal of an off switch
+The off switches stay within their oxide. At fast_cold code 0, where switches pulled to vdd
+saw 1.68 to 1.77 V, the largest voltage from any terminal of an off switch
 to its gate is 0.90 V (0.94 V at slow_hot), and the drain never falls below 0.26 V.
 
 The pair is not kept out of saturation at fast_cold. Its base-collector junction is forward
@@ -576,8 +546,8 @@ with ``signoff sim signoff/vco.toml push --corner slow_hot --schematic``:
 Two more runs of the same command on copies of the schematic split the cause. With the
 buffer's reference hung on a fixed 1.14 V node, slow_hot pushing is 44.7, 60.8 and 62.9 MHz/V
 at codes 0, 8 and 15, so the buffer's part is small. With the base drop XRD hung on that fixed
-node instead, it is 49.8, 32.7 and 26.3 MHz/V. The base bias that follows vdd, which the review
-chose to hold the base-collector bias, moves the tail's drain and so the tail current and the
+node instead, it is 49.8, 32.7 and 26.3 MHz/V. The base bias that follows vdd, chosen to hold
+the base-collector bias, moves the tail's drain and so the tail current and the
 swing. A third copy held the reference's drain one Vbe under vbias with an npn replica in place of
 XMC, so that the reference follows vdd as the tail does. Its slow_hot pushing was -8.8, 11.2
 and 15.5 MHz/V, but at a smaller tail current (218 mVpp of swing, before the units were sized

@@ -1,3 +1,5 @@
+import re
+
 import pytest
 
 from elltank import cli
@@ -37,3 +39,20 @@ def test_sizing_hits_the_target(tmp_path, capsys):
     assert text.startswith("# written by `elltank tank-size")
     assert "inner_um = 109.9" in text
     assert "inner diameter 109.9 um" in capsys.readouterr().out
+
+
+def column_ends(line):
+    return [match.end() for match in re.finditer(r"\S+", line)]
+
+
+def test_sizing_table_columns_line_up(tmp_path, capsys):
+    assert cli.main(["tank-size", "--out", str(tmp_path)]) == 0
+    lines = capsys.readouterr().out.splitlines()
+    header = next(index for index, line in enumerate(lines) if line.startswith("corner"))
+    rows = lines[header + 1:header + 4]
+    assert [row.split()[0] for row in rows] == ["tt", "slow_hot", "fast_cold"]
+    # the headings are right-aligned over their numbers
+    headings = ["L nH", "Ld@f nH", "r_dc", "r@f", "Qse", "Qd"]
+    ends = [lines[header].index(name) + len(name) for name in headings]
+    for row in rows:
+        assert column_ends(row)[1:] == ends

@@ -9,7 +9,7 @@ from conftest import CASES, ROOT
 sys.path.insert(0, str(ROOT / "benches"))
 import vco_push  # noqa: E402
 import vco_startup  # noqa: E402
-import vco_tune  # noqa: E402
+from elltank.waveform import WaveformError, read_waves  # noqa: E402
 
 BOLTZMANN = 1.380649e-23
 
@@ -35,14 +35,14 @@ def test_noise_source_against_the_tank_thermal_noise():
 
 # start-up time
 def test_start_time_on_a_saved_envelope():
-    waves = vco_tune.read_waves(CASES / "startup_known")
+    waves = read_waves(CASES / "startup_known")
     found = vco_startup.code_figures(waves, "startup_known")
     # en passes 0.6 V at 1.05 ns; the first 500 mVpp cycle ends at the crossing at 5.2 ns
     assert found["t_osc"] == pytest.approx(5.2e-9 - 1.05e-9, abs=2e-12)
 
 
 def test_a_start_that_never_reaches_400_mvpp_gives_no_value(tmp_path, capsys):
-    waves = vco_tune.read_waves(CASES / "startup_never")
+    waves = read_waves(CASES / "startup_never")
     assert vco_startup.code_figures(waves, "startup_never")["t_osc"] is None
 
     (tmp_path / "startup_0").write_text((CASES / "startup_known").read_text())
@@ -56,7 +56,7 @@ def test_a_start_that_never_reaches_400_mvpp_gives_no_value(tmp_path, capsys):
 
 def delayed(source, target, samples=100):
     """The saved envelope with the outputs 1 ns (100 samples) later and en where it was."""
-    waves = vco_tune.read_waves(source)
+    waves = read_waves(source)
     for name in ("v(outp)", "v(outn)"):
         waves[name] = [waves[name][0]] * samples + waves[name][:-samples]
     names = list(waves)
@@ -89,7 +89,7 @@ def test_pushing_against_hand_calculation_in_both_orders(points):
 
 
 def test_pushing_needs_two_supplies():
-    with pytest.raises(vco_tune.TuneError, match="same supply"):
+    with pytest.raises(WaveformError, match="same supply"):
         vco_push.pushing((0.05, 5e9), (0.05, 5.1e9))
 
 
@@ -110,5 +110,5 @@ def test_pushing_post_on_saved_sines(tmp_path, capsys):
 
 
 def test_en_that_never_rises_fails():
-    with pytest.raises(vco_tune.TuneError, match="en does not rise"):
+    with pytest.raises(WaveformError, match="en does not rise"):
         vco_startup.midpoint([0.0, 1e-9, 2e-9], [0.0, 0.0, 0.0])

@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from elltank import cli, spice, spiral, table2, twoport
-from elltank import stack as stackmod
+from elltank.stack import SUBSTRATE_OHM_CM, SUBSTRATE_OHM_CM_RANGE, read as read_stack
 from conftest import CASES, built
 
 CHECK_FREQS = [0.5e9, 5.2e9, 12e9]
@@ -60,7 +60,8 @@ def test_q_against_admittance_form(tank_model):
 # differential Q never below single-ended Q
 def random_geometries(count, seed=20261225):
     rng = np.random.default_rng(seed)
-    stacks = {rho: stackmod.read(None, rho) for rho in (37.5, 50.0, 62.5)}
+    low, high = SUBSTRATE_OHM_CM_RANGE
+    stacks = {rho: read_stack(None, rho) for rho in (low, SUBSTRATE_OHM_CM, high)}
     corners = list(spiral.CORNERS.values())
     drawn = []
     while len(drawn) < count:

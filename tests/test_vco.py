@@ -1,3 +1,4 @@
+import dataclasses
 import math
 import re
 import subprocess
@@ -8,42 +9,13 @@ import pytest
 
 from conftest import CASES, ROOT, built
 from elltank import spice, vco
+from elltank.waveform import WaveformError, read_waves
 
 sys.path.insert(0, str(ROOT / "benches"))
 import vco_tune  # noqa: E402
 
 
 # tune bench figures
-def test_frequency_against_hand_calculation_on_saved_crossings():
-    lines = (CASES / "tune_crossings.txt").read_text().splitlines()
-    times = [float(line) for line in lines if not line.startswith("#")]
-    assert len(times) == 69
-    # the last 21 crossings, 18.22156 ns to 19.94683 ns, span 20 half periods
-    by_hand = 10 / (19.94683e-9 - 18.22156e-9)
-    assert by_hand == pytest.approx(5.7962e9, rel=1e-4)
-    assert vco_tune.frequency(times) == pytest.approx(by_hand, rel=1e-9)
-    # a factor of 2, or counting periods as crossings, is far outside
-    assert vco_tune.frequency(times[:-1]) == pytest.approx(by_hand, rel=0.01)
-
-
-def test_crossings_of_a_sampled_sine():
-    step = 2e-12
-    time = [index * step for index in range(3000)]
-    wave = [0.3 * math.sin(2 * math.pi * 5.1e9 * t + 0.4) for t in time]
-    assert vco_tune.frequency(vco_tune.crossings(time, wave)) == pytest.approx(5.1e9, rel=1e-4)
-
-
-def test_too_few_crossings_fail():
-    with pytest.raises(vco_tune.TuneError, match="zero crossings"):
-        vco_tune.frequency([index * 1e-10 for index in range(20)])
-
-
-@pytest.mark.parametrize("pairs", [[(1.0, "a"), (1.2, "b")], [(1.2, "b"), (1.0, "a")]])
-def test_greatest_and_least_in_both_orders(pairs):
-    assert vco_tune.greatest(pairs) == (1.2, "b")
-    assert vco_tune.least(pairs) == (1.0, "a")
-
-
 def waves_with_two_pairs(first_peak, second_peak):
     time = [index * 1e-11 for index in range(300)]
     swing = [math.sin(2 * math.pi * 5e9 * t) for t in time]
@@ -87,14 +59,9 @@ def test_band_counts_reversals_and_largest_step(frequencies, reversals, gap):
     assert found[1] == pytest.approx(gap)
 
 
-def test_garbled_wave_file_fails():
-    with pytest.raises(vco_tune.TuneError, match="line 3"):
-        vco_tune.read_waves(CASES / "tune_garbled")
-
-
 def test_missing_vector_fails():
     waves = {"time": [0.0, 1e-12]}
-    with pytest.raises(vco_tune.TuneError, match="no vector v\\(outp\\)"):
+    with pytest.raises(WaveformError, match="no vector v\\(outp\\)"):
         vco_tune.code_figures(waves, [], [], "synthetic")
 
 
@@ -132,9 +99,24 @@ def test_band_that_the_bank_cannot_cover_stops_the_sizing(tmp_path):
 
 
 def test_design_files_say_what_wrote_them():
-    for name in ("params.toml", "vco_core.spice", "vco.spice"):
+    for name in ("params.toml", "vco_core.spice", "vco.spice", "reference.spice"):
         first = (ROOT / "design" / "vco" / name).read_text().splitlines()[0]
         assert "written by `elltank vco-size" in first
+
+
+@pytest.mark.parametrize("bench", ["vco_tune", "vco_startup", "vco_push"])
+def test_bench_reference_follows_the_design(bench, tmp_path):
+    # a design at 40 uA instead of 50 uA; each bench's own Iref line must drive 40 uA into 1 kohm
+    p, _ = vco.read_params(ROOT / "design" / "vco" / "params.toml")
+    vco.write_schematics(dataclasses.replace(p, iref=40e-6), tmp_path, "elltank vco-views")
+    deck = (ROOT / "benches" / f"{bench}.sp").read_text()
+    sources = [line for line in deck.splitlines() if line.split()[:1] == ["Iref"]]
+    assert len(sources) == 1, sources
+    text = spice.run_control("\n".join([
+        "* the bench's reference source alone", f".include {tmp_path / 'reference.spice'}",
+        sources[0], "Rload iref 0 1k", ".control", "op", "print v(iref)", ".endc", ".end", ""]),
+        tmp_path / "run")
+    assert spice.printed(text, ["v(iref)"])["v(iref)"] == pytest.approx(0.040, rel=1e-6)
 
 
 # the sizing against the tune bench
@@ -144,7 +126,8 @@ def schematic_at_tt(corners):
             f".include {built('tank/inductor3.spice')}",
             f".include {ROOT / 'design' / 'tank' / 'spiral.spice'}",
             f".include {ROOT / 'design' / 'vco' / 'vco_core.spice'}",
-            f".include {ROOT / 'design' / 'vco' / 'vco.spice'}"]
+            f".include {ROOT / 'design' / 'vco' / 'vco.spice'}",
+            f".include {ROOT / 'design' / 'vco' / 'reference.spice'}"]
 
 
 def bench_two_codes(folder):
@@ -162,7 +145,7 @@ def bench_two_codes(folder):
              body, ".control", "set wr_singlescale", "set wr_vecnames", *runs, ".endc", ".end", ""]
     spice.run_control("\n".join(lines), folder, "tune", spice.kit_osdi(), timeout=900)
     npn, lv = vco_tune.devices((ROOT / "design" / "vco" / "vco_core.spice").read_text())
-    return {code: vco_tune.code_figures(vco_tune.read_waves(folder / f"tune_{code:04b}"), npn, lv, code)
+    return {code: vco_tune.code_figures(read_waves(folder / f"tune_{code:04b}"), npn, lv, code)
             for code in (0, 15)}
 
 

@@ -6,13 +6,13 @@ import sys
 import numpy as np
 
 from . import spiral, table2, tank, twoport, vco
-from . import stack as stackmod
+from .stack import SUBSTRATE_OHM_CM, StackError, read as read_stack
 from .spice import SimulationError
 
 
 def _stack(args):
-    return stackmod.read(getattr(args, "stack", None),
-                         getattr(args, "substrate", stackmod.SUBSTRATE_OHM_CM))
+    return read_stack(getattr(args, "stack", None),
+                         getattr(args, "substrate", SUBSTRATE_OHM_CM))
 
 
 def cmd_tank_size(args):
@@ -159,7 +159,7 @@ def build_parser():
     analysis.add_argument("--stack", help="ITF layer-stack file (default: the kit's)")
     analysis.add_argument("--winding", default="TopMetal2")
     analysis.add_argument("--underpass", default="TopMetal1")
-    analysis.add_argument("--substrate", type=float, default=stackmod.SUBSTRATE_OHM_CM,
+    analysis.add_argument("--substrate", type=float, default=SUBSTRATE_OHM_CM,
                           help="substrate resistivity, ohm cm")
     analysis.add_argument("--corner", choices=list(spiral.CORNERS), default="tt",
                           help="sheet resistances and temperature")
@@ -203,7 +203,7 @@ def main(argv=None):
     args = build_parser().parse_args(argv)
     try:
         return args.run(args)
-    except (stackmod.StackError, spiral.GeometryError, twoport.TwoPortError,
+    except (StackError, spiral.GeometryError, twoport.TwoPortError,
             SimulationError, vco.SizingError) as error:
         print(f"elltank: error: {error}", file=sys.stderr)
         return 2

@@ -8,7 +8,7 @@ from pathlib import Path
 import jinja2
 import numpy as np
 
-from . import stack as stackmod
+from .stack import TEMPCO
 from .spiral import MU0, T0
 
 _ENV = jinja2.Environment(
@@ -31,9 +31,9 @@ def model_context(model, stack, header):
     via = stack.via_between("TopMetal1", "TopMetal2")
     return dict(
         header=header, g=g, m=model, stack=stack, t0=T0, pi=repr(math.pi), mu0=repr(MU0),
-        tc2=repr(stackmod.TEMPCO["TopMetal2"]), tc1=repr(stackmod.TEMPCO["TopMetal1"]),
-        t2=repr(tm2.thickness * 1e-6), t1=repr(tm1.thickness * 1e-6),
-        sq2=repr(g.tm2_length / g.width), sq1=repr(g.tm1_length / g.width),
+        tempco_tm2=repr(TEMPCO["TopMetal2"]), tempco_tm1=repr(TEMPCO["TopMetal1"]),
+        thickness_tm2=repr(tm2.thickness * 1e-6), thickness_tm1=repr(tm1.thickness * 1e-6),
+        squares_tm2=repr(g.tm2_length / g.width), squares_tm1=repr(g.tm1_length / g.width),
         rvia=repr(g.via_arrays * via.rpv / g.vias_per_array))
 
 
@@ -172,6 +172,22 @@ def run_control(deck, folder, name="deck", osdi=(), timeout=600):
         raise SimulationError(f"ngspice failed on {netlist} (exit {code}): "
                               + ("; ".join(faults[:5]) or "see its log"))
     return text
+
+
+class Simulator:
+    """ngspice runs of a sizing: one folder, one thread each, one deck at a time."""
+
+    def __init__(self, folder):
+        self.folder = Path(folder)
+        self.folder.mkdir(parents=True, exist_ok=True)
+        self.osdi = kit_osdi()
+        self.count = 0
+
+    def run_deck(self, deck, names):
+        """Run a deck whose .control block prints names; two run folders take turns."""
+        self.count += 1
+        text = run_control(deck, self.folder / f"run{self.count % 2}", "deck", self.osdi)
+        return printed(text, names)
 
 
 def printed(text, names, source="ngspice"):

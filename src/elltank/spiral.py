@@ -3,9 +3,9 @@
 import math
 
 import numpy as np
-from dataclasses import dataclass, field, asdict
+from dataclasses import dataclass
 
-from . import stack as stackmod
+from .stack import EPS0, EPS_SI, TEMPCO, read as read_stack
 
 MU0 = 4e-7 * math.pi          # H/m
 MU0_PH_PER_UM = 4e-1 * math.pi  # pH/um
@@ -231,7 +231,7 @@ class Layers:
             raise GeometryError(f"winding and underpass are both on {self.winding}")
 
     def sheet(self, name, metals):
-        return sheet_at(getattr(metals, LAYER_SHEETS[name]), stackmod.TEMPCO[name], metals.temp)
+        return sheet_at(getattr(metals, LAYER_SHEETS[name]), TEMPCO[name], metals.temp)
 
 
 LAYER_SHEETS = {"TopMetal2": "rs_tm2", "TopMetal1": "rs_tm1"}
@@ -268,12 +268,13 @@ def _resistance_parts(g, stack, metals, freq, layers):
     underpass = stack.conductor(layers.underpass)
     lower, upper = sorted((winding, underpass), key=lambda layer: layer.bottom)
     via = stack.via_between(lower.name, upper.name)
-    rs2 = layers.sheet(layers.winding, metals)
-    rs1 = layers.sheet(layers.underpass, metals)
-    r2 = rs2 * g.tm2_length / g.width * skin_factor(rs2, winding.thickness, freq)
-    r1 = rs1 * g.tm1_length / g.width * skin_factor(rs1, underpass.thickness, freq)
-    rv = g.via_arrays * via.rpv / g.vias_per_array
-    return r2, r1, rv
+    sheet_winding = layers.sheet(layers.winding, metals)
+    sheet_underpass = layers.sheet(layers.underpass, metals)
+    return (sheet_winding * g.tm2_length / g.width
+            * skin_factor(sheet_winding, winding.thickness, freq),
+            sheet_underpass * g.tm1_length / g.width
+            * skin_factor(sheet_underpass, underpass.thickness, freq),
+            g.via_arrays * via.rpv / g.vias_per_array)
 
 
 def resistance(g, stack, metals, freq=0.0):
@@ -283,7 +284,7 @@ def resistance(g, stack, metals, freq=0.0):
 # capacitance
 def line_to_ground(width, thickness, height, er):
     """Capacitance of a line over a plane per um, area and fringe terms (Sakurai-Tamaru), F/um."""
-    return stackmod.EPS0 * er * (1.15 * width / height + 2.80 * (thickness / height) ** 0.222)
+    return EPS0 * er * (1.15 * width / height + 2.80 * (thickness / height) ** 0.222)
 
 
 def oxide_capacitance(g, stack):
@@ -310,7 +311,7 @@ def _crossing_capacitance(g, stack, layers):
                       key=lambda layer: layer.bottom)
     height, er = stack.dielectric_between(tm1.top, tm2.bottom)
     area = (g.turns - 1) * (math.sqrt(2) + 2) * g.width ** 2
-    return stackmod.EPS0 * er * area / height
+    return EPS0 * er * area / height
 
 
 def substrate(g, stack):
@@ -320,7 +321,7 @@ def substrate(g, stack):
     depth = math.pi * radius / 4      # spreading resistance of a disk, rho / 4a
     rho = stack.substrate_ohm_cm * 1e4  # ohm um
     rsi = rho * depth / (area / 2)
-    csi = stackmod.EPS0 * stackmod.EPS_SI * (area / 2) / depth
+    csi = EPS0 * EPS_SI * (area / 2) / depth
     return rsi, csi
 
 
@@ -331,8 +332,6 @@ class Model:
     metals: Metals
     freq: float
     l: float
-    l_spiral: float
-    l_feed: float
     r: float
     r_dc: float
     cs: float
@@ -340,7 +339,6 @@ class Model:
     rsi: float
     csi: float
     coupling: float = HALF_COUPLING
-    parts: dict = field(default_factory=dict)
 
     @property
     def l_half(self):
@@ -367,12 +365,6 @@ class Model:
     def z_matrix(self, freq):
         return np.linalg.inv(self.y_matrix(freq))
 
-    def as_dict(self):
-        data = asdict(self)
-        data["geometry"] = asdict(self.geometry)
-        data["metals"] = asdict(self.metals)
-        return data
-
 
 def model(g, stack=None, metals=None, freq=5.2e9):
     """The lumped model; r is taken at freq (the skin effect), the other elements are fixed."""
@@ -380,20 +372,15 @@ def model(g, stack=None, metals=None, freq=5.2e9):
 
 
 def layered_model(g, layers, stack=None, metals=None, freq=5.2e9):
-    """The lumped model with the winding and the underpass on the given layers.
-
-    The parts keep their keys: tm2 is the winding and tm1 the underpass with the leads.
-    """
-    stack = stack or stackmod.read()
+    """The lumped model with the winding and the underpass on the given layers."""
+    stack = stack or read_stack()
     metals = metals or CORNERS["tt"]
     if not freq > 0:
         raise GeometryError(f"model frequency {freq} Hz must be positive")
-    l_spiral = l_current_sheet(g) * 1e-9
-    l_feed = _feed_loop(g, stack, layers) * 1e-9
-    parts = _resistance_parts(g, stack, metals, freq, layers)
+    inductance = (l_current_sheet(g) + _feed_loop(g, stack, layers)) * 1e-9
     rsi, csi = substrate(g, stack)
-    return Model(g, metals, freq, l_spiral + l_feed, l_spiral, l_feed, sum(parts),
+    return Model(g, metals, freq, inductance,
+                 sum(_resistance_parts(g, stack, metals, freq, layers)),
                  sum(_resistance_parts(g, stack, metals, 0.0, layers)),
                  _crossing_capacitance(g, stack, layers),
-                 _oxide_capacitance(g, stack, layers) / 2, rsi, csi,
-                 parts={"tm2": parts[0], "tm1": parts[1], "vias": parts[2]})
+                 _oxide_capacitance(g, stack, layers) / 2, rsi, csi)

@@ -33,8 +33,6 @@ class Conductor:
     name: str
     thickness: float
     rpsq: float
-    wmin: float
-    smin: float
     bottom: float = 0.0
 
     @property
@@ -47,7 +45,6 @@ class Via:
     name: str
     lower: str
     upper: str
-    area: float
     rpv: float
 
 
@@ -138,13 +135,11 @@ def read(path=None, substrate_ohm_cm=SUBSTRATE_OHM_CM):
         elif kind == "CONDUCTOR":
             values = _fields(path, number, body, ("THICKNESS", "RPSQ"))
             conductor = Conductor(name, _number(path, number, values, "THICKNESS"),
-                                  _number(path, number, values, "RPSQ"),
-                                  float(values.get("WMIN", 0)), float(values.get("SMIN", 0)))
+                                  _number(path, number, values, "RPSQ"))
             order.append(conductor)
         else:
-            values = _fields(path, number, body, ("FROM", "TO", "AREA", "RPV"))
+            values = _fields(path, number, body, ("FROM", "TO", "RPV"))
             stack.vias[name] = Via(name, values["FROM"], values["TO"],
-                                   _number(path, number, values, "AREA"),
                                    _number(path, number, values, "RPV"))
 
     # heights from the bottom: a conductor sits on the dielectric listed below it

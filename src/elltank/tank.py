@@ -4,11 +4,10 @@ import math
 import tomllib
 from pathlib import Path
 
-import numpy as np
 from scipy.optimize import brentq
 
 from . import spiral, spice
-from . import stack as stackmod
+from .twoport import q_factor, zd_from_z, zse_from_z
 
 TARGET_L = 1.0e-9
 TARGET_FREQ = 5.2e9
@@ -16,9 +15,7 @@ ROUND = 0.1  # um, for the inner diameter
 
 
 def differential_l(model, freq):
-    z = model.z_matrix([freq])[0]
-    zd = z[0, 0] + z[1, 1] - z[0, 1] - z[1, 0]
-    return zd.imag / (2 * math.pi * freq)
+    return zd_from_z(model.z_matrix([freq])[0]).imag / (2 * math.pi * freq)
 
 
 def size(stack, target=TARGET_L, freq=TARGET_FREQ, turns=2, width=8.0, spacing=2.1,
@@ -98,9 +95,8 @@ def corner_table(g, stack, freq=TARGET_FREQ):
     for name, metals in spiral.CORNERS.items():
         m = spiral.model(g, stack, metals, freq)
         z = m.z_matrix([freq])[0]
-        zd = z[0, 0] + z[1, 1] - z[0, 1] - z[1, 0]
-        zse = z[0, 0] - z[0, 1] * z[1, 0] / z[1, 1]
+        zd = zd_from_z(z)
         rows.append(dict(corner=name, l_nh=m.l * 1e9, r_dc=m.r_dc, r=m.r,
-                         l_diff_nh=zd.imag / (2 * np.pi * freq) * 1e9,
-                         q_diff=zd.imag / zd.real, q_se=zse.imag / zse.real))
+                         l_diff_nh=zd.imag / (2 * math.pi * freq) * 1e9,
+                         q_diff=q_factor(zd), q_se=q_factor(zse_from_z(z))))
     return rows

@@ -9,6 +9,8 @@ import numpy as np
 import skrf
 from scipy.optimize import brentq, minimize_scalar
 
+from .waveform import FALLING, crossings
+
 Z0 = 50.0
 SINGLE_ENDED = "single-ended"
 DIFFERENTIAL = "differential"
@@ -169,14 +171,6 @@ def choose(freq, q_se, q_d):
 
 
 # peaks and self-resonances
-def falling_zeros(freq, x):
-    """Frequencies where x crosses zero downwards, interpolated linearly."""
-    found = []
-    for k in np.flatnonzero((x[:-1] > 0) & (x[1:] <= 0)):
-        found.append(freq[k] + (freq[k + 1] - freq[k]) * x[k] / (x[k] - x[k + 1]))
-    return found
-
-
 def grid_peak(freq, q):
     k = int(np.argmax(q))
     return float(freq[k]), float(q[k])
@@ -192,8 +186,8 @@ class Landmarks:
 
 def data_landmarks(twoport):
     """Peaks and self-resonances on the data's own points."""
-    srf_se = falling_zeros(twoport.freq, twoport.zse.imag)
-    srf_d = falling_zeros(twoport.freq, twoport.zd.imag)
+    srf_se = crossings(twoport.freq, twoport.zse.imag, direction=FALLING)
+    srf_d = crossings(twoport.freq, twoport.zd.imag, direction=FALLING)
     return Landmarks(grid_peak(twoport.freq, twoport.q_se), grid_peak(twoport.freq, twoport.q_d),
                      srf_se[0] if srf_se else math.nan, srf_d[0] if srf_d else math.nan)
 
@@ -216,10 +210,10 @@ def model_landmarks(model):
         return float(found.x), float(-found.fun)
 
     def refine_zero(route, x):
-        k = np.flatnonzero((x[:-1] > 0) & (x[1:] <= 0))
-        if not k.size:
+        found = crossings(grid.freq, x, direction=FALLING)
+        if not found:
             return math.nan
-        k = k[0]
+        k = int(np.searchsorted(grid.freq, found[0])) - 1
         return brentq(lambda f: impedance(route, f).imag, grid.freq[k], grid.freq[k + 1],
                       xtol=1e-3, rtol=1e-12)
 

@@ -7,7 +7,7 @@ import tomllib
 from pathlib import Path
 
 from . import spice, spiral, tank
-from . import stack as stackmod
+from .stack import read as read_stack
 
 IREF = 50e-6
 CLOAD = 100e-15
@@ -144,22 +144,20 @@ def vco_netlist(header):
     return spice.render("vco.spice.j2", header=header)
 
 
-class Simulator:
-    """The sizing's ngspice runs: one folder, one thread each, one deck at a time."""
+class Simulator(spice.Simulator):
+    """Operating point and .ac decks of vco_core with the tank's model."""
 
     def __init__(self, folder, tank_params, corners, feed=0.0):
         if feed < 0:
             raise SizingError(f"feed loop inductance {feed!r} H is negative")
+        super().__init__(folder)
         self.feed = feed
-        self.folder = Path(folder)
-        self.folder.mkdir(parents=True, exist_ok=True)
         self.corners = corners
-        self.osdi = spice.kit_osdi()
-        stack = stackmod.read()
+        layer_stack = read_stack()
         g, freq = tank.read_params(tank_params)
-        model = spiral.model(g, stack, spiral.CORNERS["tt"], freq)
-        self.tank = spice.write_tank_views(model, stack, self.folder / "tank", "tank views for the sizing")
-        self.count = 0
+        model = spiral.model(g, layer_stack, spiral.CORNERS["tt"], freq)
+        self.tank = spice.write_tank_views(model, layer_stack, self.folder / "tank",
+                                           "tank views for the sizing")
 
     def _deck(self, p, corner, code, enable, analysis, probe="Iac la lb dc 0 ac 1", split=None):
         bits = [(code >> k) & 1 for k in range(4)]
@@ -193,10 +191,7 @@ class Simulator:
             supply = dict(zip(("pair", "bank", "buffer"), SPLIT))
             (self.folder / "vco_core_split.spice").write_text(
                 core_netlist(p, "* vco_core with a supply for each part", supply))
-        self.count += 1
-        deck = self._deck(p, corner, code, enable, analysis, probe, split)
-        text = spice.run_control(deck, self.folder / f"run{self.count % 2}", "deck", self.osdi)
-        return spice.printed(text, names)
+        return self.run_deck(self._deck(p, corner, code, enable, analysis, probe, split), names)
 
     def resonance(self, p, corner, code):
         """Small-signal resonance with the pair biased: Im(Y) = 0 between the collectors."""
@@ -471,8 +466,8 @@ HEADINGS = ["corner", "code", "f GHz", "Rp", "tail", "swing", "Vce", "Vcb", "Veb
 
 
 def report_start(settle, push, limits):
-    lines = ["tail gates after en (the plan asks 90 % within 3 ns; the startup row is "
-             f"{limits['startup']:g} ns):"]
+    lines = [f"tail gates after en, to 90 % (row startup: at most {limits['startup']:g} ns to "
+             "400 mVpp):"]
     for row in settle:
         lines.append(f"  {row['corner']:<10} {row['gate_pf']:6.2f} pF slewed by {row['slew_ma']:5.2f} mA: "
                      f"90 % in {row['settle_ns']:.2f} ns")
@@ -537,6 +532,9 @@ def write_schematics(p, folder, command):
     header = f"* written by `{command}`"
     (folder / "vco_core.spice").write_text(core_netlist(p, header))
     (folder / "vco.spice").write_text(vco_netlist(header))
+    (folder / "reference.spice").write_text(
+        f"{header}\n* the reference current that the VCO is sized for, drawn by every bench\n"
+        f".param iref_design = {p.iref!r}\n")
 
 
 def write_design(p, table, folder, command):
