@@ -11,7 +11,7 @@ TANK_VIEWS := build/tank/inductor3.spice build/tank/spiral.extracted.spice
 TANK_GDS := build/tank/spiral.gds
 VCO_DESIGN := design/vco/params.toml design/vco/vco_core.spice design/vco/vco.spice
 
-.PHONY: all venv tank vco test rules signoff clean
+.PHONY: all venv tank vco test doc rules signoff clean
 
 all: tank vco
 
@@ -44,6 +44,12 @@ $(VCO_DESIGN) &: $(BIN)/elltank $(wildcard src/elltank/*.py src/elltank/template
 
 test: all
 	$(BIN)/pytest -q tests
+
+# figures of doc/tank.rst, drawn with the test extra's matplotlib
+doc: $(BIN)/elltank
+	mkdir -p doc/figures
+	$(BIN)/elltank tank --plot doc/figures/tank_q.png
+	$(BIN)/elltank table2 --plot doc/figures/table2_q.png
 
 # own layout checks on every built cell, as GDS:TOPCELL
 RULE_CELLS := $(TANK_GDS):spiral

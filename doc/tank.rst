@@ -218,6 +218,19 @@ and Re(Z) of -1/Y21. At 5.2 GHz the tool picks the differential excitation, with
 The differential self-resonance is near 60 GHz, far above the 11.2 GHz that the srf_diff row
 asks for. The tank bench sweeps up to 100 GHz to find it.
 
+``elltank tank --plot FILE.png`` draws Qse and Qd from 0.1 to 50 GHz at the three corners, for
+the cell of the parameter file or for the geometry given with ``--inner`` or ``--outer``. Each
+peak is marked where ``elltank tank --corner C`` reports it, and a test holds the two equal. The
+plot needs matplotlib, the optional extra plot (``pip install -e .[plot]``). Without it elltank
+runs as before and refuses only ``--plot``.
+
+.. figure:: figures/tank_q.png
+   :alt: Qse and Qd of the spiral against frequency at tt, slow_hot and fast_cold
+
+   Qse (dashed) and Qd (solid) of the cell at the three corners, with each peak as a dot.
+   Written by ``make doc``, which runs ``elltank tank --plot doc/figures/tank_q.png`` on
+   design/tank/params.toml with sg13g2_typ.itf and 50 ohm cm substrate.
+
 ``elltank tank --s2p-out FILE`` writes the model as a Touchstone two-port, and ``elltank tank
 --s2p-in FILE`` gives the same table for a two-port from EM or a measurement. The file's S
 values are interpolated linearly between its points, so a coarse file moves the resonances a
@@ -336,6 +349,15 @@ R1 parallel to C2.
      - 1000 ohm
      - 8.94 at 2.34 GHz
      - 9.7 measured and 10.3 simulated at 2.5 GHz
+
+The figure puts the rebuilt curves beside the paper's quoted peaks.
+
+.. figure:: figures/table2_q.png
+   :alt: Qse and Qd of the Table 2 rebuild against frequency, with the paper's peaks
+
+   Qse (dashed) and Qd (solid) of the Table 2 rebuild with its peaks as dots, and the paper's
+   peaks as crosses (measured) and plus signs (simulated). Written by ``make doc``, which runs
+   ``elltank table2 --plot doc/figures/table2_q.png``.
 
 This is a comparison only and never a pass mark. The rebuilt peaks lie 10 to 15 % from the
 paper's, which is about what a guessed topology and a single r can give. The paper's text is

@@ -1,11 +1,12 @@
 """Command line of elltank."""
 
 import argparse
+import shlex
 import sys
 
 import numpy as np
 
-from . import spiral, table2, tank, twoport, vco
+from . import plot, spiral, table2, tank, twoport, vco
 from . import stack as stackmod
 from .spice import SimulationError
 
@@ -62,7 +63,26 @@ def _metals(args):
                          corner.temp if args.temp is None else args.temp)
 
 
+def tank_chart(args):
+    """The figure of `elltank tank --plot`, the same spiral at every corner."""
+    return plot.tank_chart(_geometry(args), spiral.Layers(args.winding, args.underpass),
+                           _stack(args), args.at)
+
+
+def _write_plot(chart, args):
+    plot.write(chart, args.plot, args.command_line)
+    print(f"wrote {args.plot}")
+
+
 def cmd_tank(args):
+    if args.plot:
+        given = [option for option, value in (("--s2p-in", args.s2p_in), ("--rs-tm2", args.rs_tm2),
+                                              ("--rs-tm1", args.rs_tm1), ("--temp", args.temp))
+                 if value is not None]
+        if given:
+            raise plot.PlotError(f"--plot draws the model at the three corners, so it takes "
+                                 f"no {', '.join(given)}")
+        plot.check(args.plot)
     freqs = twoport.frequencies(args.freq)
     if args.s2p_in:
         data = twoport.read_touchstone(args.s2p_in)
@@ -92,15 +112,22 @@ def cmd_tank(args):
                                  f"{g.shape} {g.turns} turns w {g.width} s {g.spacing} "
                                  f"d {g.inner} um")
         print(f"wrote {args.s2p_out}")
+    if args.plot:
+        _write_plot(tank_chart(args), args)
     return 0
 
 
 def cmd_table2(args):
+    if args.plot:
+        plot.check(args.plot)
+    comparison = table2.comparison()
     print(f"{'excitation':14} {'C1 fF':>6} {'C2 fF':>6} {'R1 ohm':>7} {'peak Q':>7} "
           f"{'at GHz':>7}  paper")
-    for name, (fit, freq, q) in table2.comparison().items():
+    for name, (fit, freq, q) in comparison.items():
         print(f"{name:14} {fit.c1 * 1e15:6.0f} {fit.c2 * 1e15:6.0f} {fit.r1:7.0f} {q:7.2f} "
               f"{freq / 1e9:7.2f}  {fit.paper}")
+    if args.plot:
+        _write_plot(plot.table2_chart(comparison), args)
     return 0
 
 
@@ -175,6 +202,8 @@ def build_parser():
                           metavar=("START", "STOP", "POINTS"),
                           help="log sweep of the written file, GHz")
     analysis.add_argument("--s2p-in", help="analyse this Touchstone two-port instead")
+    analysis.add_argument("--plot", metavar="FILE.png",
+                          help="also draw Qse and Qd against frequency at the three corners")
     analysis.set_defaults(run=cmd_tank)
 
     sizing = commands.add_parser("vco-size", help="size the VCO around the tank and write its schematics")
@@ -195,16 +224,20 @@ def build_parser():
     views.set_defaults(run=cmd_vco_views)
 
     paper = commands.add_parser("table2", help="peak Q of the paper's Table 2 model")
+    paper.add_argument("--plot", metavar="FILE.png",
+                       help="also draw Qse and Qd against frequency with the paper's peaks")
     paper.set_defaults(run=cmd_table2)
     return parser
 
 
 def main(argv=None):
+    argv = sys.argv[1:] if argv is None else list(argv)
     args = build_parser().parse_args(argv)
+    args.command_line = shlex.join(["elltank", *argv])
     try:
         return args.run(args)
     except (stackmod.StackError, spiral.GeometryError, twoport.TwoPortError,
-            SimulationError, vco.SizingError) as error:
+            SimulationError, vco.SizingError, plot.PlotError) as error:
         print(f"elltank: error: {error}", file=sys.stderr)
         return 2
 

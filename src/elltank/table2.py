@@ -11,6 +11,7 @@ from .twoport import DIFFERENTIAL, SINGLE_ENDED, q_factor
 # section IV: the simulated low-frequency values that the fit used
 L = 8.3e-9
 R = 7.9
+SPAN = (0.1e9, 10e9)
 
 
 @dataclass(frozen=True)
@@ -19,12 +20,15 @@ class Fit:
     c2: float
     r1: float
     paper: str
+    quoted: tuple
 
 
 # Table 2, and the peak Q quoted in section IV
 FITS = {
-    SINGLE_ENDED: Fit(135e-15, 162e-15, 358.0, "6.6 at 1.6 GHz, measured and simulated"),
-    DIFFERENTIAL: Fit(95e-15, 62e-15, 1000.0, "9.7 measured and 10.3 simulated at 2.5 GHz"),
+    SINGLE_ENDED: Fit(135e-15, 162e-15, 358.0, "6.6 at 1.6 GHz, measured and simulated",
+                      (("measured", 6.6, 1.6e9), ("simulated", 6.6, 1.6e9))),
+    DIFFERENTIAL: Fit(95e-15, 62e-15, 1000.0, "9.7 measured and 10.3 simulated at 2.5 GHz",
+                      (("measured", 9.7, 2.5e9), ("simulated", 10.3, 2.5e9))),
 }
 
 
@@ -39,7 +43,7 @@ def impedance(fit, freq):
     return inductor * parasitic / (inductor + parasitic)
 
 
-def peak(fit, low=0.1e9, high=10e9, points=2000):
+def peak(fit, low=SPAN[0], high=SPAN[1], points=2000):
     """Peak Q and its frequency, refined between the points of a log sweep."""
     freq = np.geomspace(low, high, points)
     k = int(np.clip(np.argmax(q_factor(impedance(fit, freq))), 1, points - 2))

@@ -19,12 +19,15 @@ make test   # runs the tests (pytest)
 `$PDK_ROOT` (the layer stack is read from
 `$PDK_ROOT/ihp-sg13g2/libs.tech/parasitics/itf/sg13g2_typ.itf`, and the PCells from the PDK's
 klayout folder). Every Python package named in pyproject.toml (numpy, scipy, scikit-rf,
-spicelib, jinja2, klayout and pytest) is installed from PyPI as named.
+spicelib, jinja2, klayout, pytest and matplotlib) is installed from PyPI as named. The plots alone
+need matplotlib, which is the optional extra plot (`pip install -e .[plot]`) and comes with the
+test extra.
 
 | Target | What it does |
 |---|---|
 | `make` | writes design/tank/params.toml and design/tank/spiral.spice, the model netlists in build/tank/ and build/tank/spiral.gds, and sizes the VCO into design/vco/ |
 | `make test` | pytest on tests/ |
+| `make doc` | the figures of doc/tank.rst, doc/figures/tank_q.png and doc/figures/table2_q.png |
 | `make rules` | the project's own layout checks (rules/lu_b.py for LU.b, rules/wide_space.py for M1.e, M1.f, Mn.e, Mn.f and TM2.bR) on every built cell |
 | `make signoff` | `signoff run signoff/tank.toml` and `signoff run signoff/vco.toml` |
 
@@ -49,7 +52,9 @@ elltank tank                                 # the two-port table of the sized s
 elltank tank --turns 2 --width 12 --inner 114.4 --corner slow_hot --freq 5.2
 elltank tank --s2p-out build/tank/spiral.s2p # also writes the model's S-parameters
 elltank tank --s2p-in FILE.s2p               # the same table for a two-port from EM or a measurement
+elltank tank --plot FILE.png                 # also draws Qse and Qd at the three corners
 elltank table2                               # the Table 2 model of the paper, beside the paper's peaks
+elltank table2 --plot FILE.png               # also draws its Qse and Qd with the paper's peaks
 elltank vco-size --out design/vco --limits signoff/vco.limits.toml --tank design/tank/params.toml
 elltank vco-views --params design/vco/params.toml --out design/vco
 ```
