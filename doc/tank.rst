@@ -380,4 +380,4 @@ spacing of 1.9 um in the spiral's own PCell call gives 30 TM2.b violations in dr
 
 The project's own checks rules/lu_b.py and rules/wide_space.py run on the cell with ``make
 rules`` and find it clean. The cell has no N+ area, so LU.b has nothing to measure, and the
-turns lie inside IND, where TM2.bR does not apply.
+turns lie inside IND, where TM2.bR does not apply. doc/rules.rst says what each check measures.

@@ -21,6 +21,15 @@ MISSES = {
                     "grown by 20 um, so it measures from the near edge (19.005 um) and passes it",
 }
 
+# The deck separates the metal from its own opened copy, which finds no pair when the facing
+# edge lies on the copy too or on the same polygon as the wide part.
+MISSES.update({case.name: f"the deck passes the two wide lines, while our wide_space reports "
+                          f"{case.rule}"
+               for case in CASES if "_both_wide_" in case.name and case.rule})
+MISSES.update({case.name: f"the deck passes the wide arm facing the narrow arm of its own polygon "
+                          f"across the notch, while our wide_space reports {case.rule}"
+               for case in CASES if "_notch_" in case.name})
+
 
 def check(script, gds, cell, environment=None):
     return subprocess.run([sys.executable, str(ROOT / "rules" / f"{script}.py"), str(gds), cell],
@@ -43,7 +52,7 @@ def test_past_the_limit_is_reported_in_place(case, tmp_path):
     result = check(case.check, write(case, tmp_path), case.name)
     assert result.returncode == 1, result.stdout + result.stderr
     found = places(result.stdout)
-    assert found, result.stdout
+    assert len(found) == 1, result.stdout
     for rule, box in found:
         assert rule == case.rule, result.stdout
         assert within(box, case.where), f"{box} is not in {case.where}"

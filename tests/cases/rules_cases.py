@@ -49,17 +49,57 @@ def wide_pair(name, rule, metal, width, narrow, space, run, extra):
     return Case(name, "wide_space", rule, shapes, gap if rule else None)
 
 
-def limit_cases(prefix, rule, metal, limits, clear, narrow, extra):
-    """Each of width, run and space just inside and just past its limit, the others clearly past."""
-    found = []
-    for index, quantity in enumerate(("width", "run", "space")):
-        inside, past = limits[index]
-        for side, value in (("inside", inside), ("past", past)):
+def wide_lines(name, rule, metal, width, space, run, extra):
+    """Two lines of the given width, each longer than the run by extra, facing over the run.
+
+    The right one is shifted up by extra, so each is wider than the limit along all its
+    length even where the run is just the limit and the limit is the width's.
+    """
+    length = run + extra
+    shapes = ((metal, (0.0, 0.0, width, length)),
+              (metal, (width + space, extra, 2 * width + space, extra + length)))
+    gap = (width, extra, width + space, length)
+    return Case(name, "wide_space", rule, shapes, gap if rule else None)
+
+
+def notch(name, rule, metal, width, narrow, space, run):
+    """A U of one polygon: a wide arm on the left facing a narrow one across a notch."""
+    right = width + space + narrow
+    shapes = ((metal, (0.0, 0.0, width, width + run)),
+              (metal, (0.0, 0.0, right, width)),
+              (metal, (width + space, 0.0, right, width + run)))
+    return Case(name, "wide_space", rule, shapes, (width, width, width + space, width + run))
+
+
+QUANTITIES = ("width", "run", "space")
+
+
+def just_inside_and_past(limits, clear, quantities=QUANTITIES):
+    """(quantity, side, width, run, space): each quantity just inside and just past its limit,
+    the others clearly past."""
+    for quantity in quantities:
+        index = QUANTITIES.index(quantity)
+        for side, value in zip(("inside", "past"), limits[index]):
             values = list(clear)
             values[index] = value
-            width, run, space = values
-            found.append(wide_pair(f"{prefix}_{quantity}_{side}", rule if side == "past" else None,
-                                   metal, width, narrow, space, run, extra))
+            yield (quantity, side, *values)
+
+
+def limit_cases(prefix, rule, metal, limits, clear, narrow, extra):
+    """A wide and a narrow line, with each of width, run and space just inside and just past."""
+    return [wide_pair(f"{prefix}_{quantity}_{side}", rule if side == "past" else None, metal,
+                      width, narrow, space, run, extra)
+            for quantity, side, width, run, space in just_inside_and_past(limits, clear)]
+
+
+def both_wide_cases(prefix, rule, metal, limits, clear, narrow, extra):
+    """Two wide lines with run and space just inside and just past, and a notch just past."""
+    found = [wide_lines(f"{prefix}_both_wide_{quantity}_{side}", rule if side == "past" else None,
+                        metal, width, space, run, extra)
+             for quantity, side, width, run, space in just_inside_and_past(limits, clear,
+                                                                            ("run", "space"))]
+    width, run, _ = clear
+    found.append(notch(f"{prefix}_notch_space_past", rule, metal, width, narrow, limits[2][1], run))
     return found
 
 
@@ -114,20 +154,32 @@ def lu_cases():
     return found
 
 
-# limits as (inside, past) for width, run and space, then the clearly past width, run and space
+# Limits as (inside, past) for width, run and space, then the clearly past width, run and
+# space, the narrow line's width and how far the lines reach past the run, per rule.
+E_LIMITS = ((0.39, 0.395), (1.0, 1.005), (0.24, 0.235))
+E_CLEAR = (0.6, 2.0, 0.22)
+F_LIMITS = ((10.0, 10.005), (10.0, 10.005), (0.6, 0.595))
+F_CLEAR = (12.0, 15.0, 0.4)
+LIMITS = [
+    ("m1e", "M1.e", "Metal1", ((0.30, 0.305), (1.0, 1.005), (0.22, 0.215)), (0.5, 2.0, 0.2),
+     0.2, 0.5),
+    ("m1f", "M1.f", "Metal1", F_LIMITS, F_CLEAR, 0.2, 1.0),
+]
+for number in range(2, 6):
+    LIMITS += [
+        (f"m{number}e", f"M{number}.e", f"Metal{number}", E_LIMITS, E_CLEAR, 0.2, 0.5),
+        (f"m{number}f", f"M{number}.f", f"Metal{number}", F_LIMITS, F_CLEAR, 0.2, 1.0),
+    ]
+LIMITS.append(("tm2br", "TM2.bR", "TopMetal2", ((5.0, 5.005), (50.0, 50.005), (5.0, 4.995)),
+               (8.0, 60.0, 3.0), 2.0, 5.0))
+
+# a wide and a narrow line on the rules that had them, and two wide lines on every rule
+LIMIT_PREFIXES = ("m1e", "m2e", "m1f", "m4f", "tm2br")
 CASES = (
-    limit_cases("m1e", "M1.e", "Metal1", ((0.30, 0.305), (1.0, 1.005), (0.22, 0.215)),
-                (0.5, 2.0, 0.2), 0.2, 0.5)
-    + limit_cases("m2e", "M2.e", "Metal2", ((0.39, 0.395), (1.0, 1.005), (0.24, 0.235)),
-                  (0.6, 2.0, 0.22), 0.2, 0.5)
-    + limit_cases("m1f", "M1.f", "Metal1", ((10.0, 10.005), (10.0, 10.005), (0.6, 0.595)),
-                  (12.0, 15.0, 0.4), 0.2, 1.0)
-    + limit_cases("m4f", "M4.f", "Metal4", ((10.0, 10.005), (10.0, 10.005), (0.6, 0.595)),
-                  (12.0, 15.0, 0.4), 0.2, 1.0)
-    + limit_cases("tm2br", "TM2.bR", "TopMetal2", ((5.0, 5.005), (50.0, 50.005), (5.0, 4.995)),
-                  (8.0, 60.0, 3.0), 2.0, 5.0)
+    [case for limits in LIMITS if limits[0] in LIMIT_PREFIXES for case in limit_cases(*limits)]
     + ind_cases()
     + widest_cases()
+    + [case for limits in LIMITS for case in both_wide_cases(*limits)]
     + lu_cases()
 )
 
