@@ -22,6 +22,7 @@ TOP_PINS = ("vdd", "vss", "en", "iref", "b0", "b1", "b2", "b3", "outp", "outn")
 BUFFER = ("@q.xdut.xcore.xqb1.qnpn13g2[ic]", "@q.xdut.xcore.xqb2.qnpn13g2[ic]",
           "@n.xdut.xcore.xmpb.nsg13_lv_pmos[ids]")
 TAIL = tuple(f"@n.xdut.xcore.xmt{k}.nsg13_lv_nmos[ids]" for k in (0, 2, 3))
+SWITCHES = tuple(f"XMSW{bit}" for bit in range(4))
 
 
 # inputs
@@ -50,7 +51,12 @@ def vector(net):
 
 
 # measures
-def code_figures(waves, npn, lv, path):
+def off_switches(code):
+    """The bank switches whose bit is low at a code."""
+    return [name for bit, name in enumerate(SWITCHES) if not (code >> bit) & 1]
+
+
+def code_figures(waves, npn, lv, path, off=()):
     time = column(waves, "time", path)
     diff = [p - n for p, n in zip(column(waves, "v(outp)", path), column(waves, "v(outn)", path))]
     figures = {"f_ghz": frequency(crossings(time, diff), CROSSINGS) / 1e9,
@@ -81,6 +87,18 @@ def code_figures(waves, npn, lv, path):
     figures["vcb_peak"] = greatest(vcb)
     figures["veb_peak"] = greatest(veb)
     figures["lv_stress"] = greatest(stress)
+
+    # off switches: drain and source against the gate, and how low they swing
+    oxide, lowest = [], []
+    for name, (d, g, s, _) in lv:
+        if name in off:
+            gate = net(g)
+            for terminal in (d, s):
+                values = net(terminal)
+                oxide.append((max(abs(x - y) for x, y in zip(values, gate)), name))
+                lowest.append((min(values), name))
+    figures["off_oxide"] = greatest(oxide) if oxide else None
+    figures["off_low"] = least(lowest) if lowest else None
     return figures
 
 
@@ -106,6 +124,13 @@ def summary(per_code):
         value, where = greatest([(per_code[c][key][0], (c, per_code[c][key][1])) for c in range(CODES)])
         lines.append((f"{key}_v", value))
         notes.append(f"tune: {key} at code {where[0]} on {where[1]}")
+    off = [c for c in range(CODES) if per_code[c]["off_oxide"] is not None]
+    value, where = greatest([(per_code[c]["off_oxide"][0], (c, per_code[c]["off_oxide"][1])) for c in off])
+    lines.append(("off_oxide_v", value))
+    notes.append(f"tune: off_oxide at code {where[0]} on {where[1]}")
+    value, where = least([(per_code[c]["off_low"][0], (c, per_code[c]["off_low"][1])) for c in off])
+    lines.append(("off_low_v", value))
+    notes.append(f"tune: off_low at code {where[0]} on {where[1]}")
     for code in range(CODES):
         lines.append((f"f_code{code:02d}_ghz", frequencies[code]))
         lines.append((f"tail_code{code:02d}_ma", per_code[code]["tail_ma"]))
@@ -127,7 +152,8 @@ def main(arguments):
             if not path.exists():
                 raise WaveformError(f"{path} is missing: the deck did not finish code {code}")
             try:
-                per_code[code] = code_figures(read_waves(path), npn, lv, path)
+                per_code[code] = code_figures(read_waves(path), npn, lv, path,
+                                              off_switches(code))
             except WaveformError as error:
                 failed.append(f"code {code}: {error}")
         if failed:

@@ -25,9 +25,9 @@ Findings of the first review
      - A follower (XMH) drives the tail gates from the reference, so that the 12 pF of gates
        slew in about 1 ns after en. The start stimulus is a trrandom current across the tank
        at 4kT/Rp for 600 ohm and 233 K. Start-up takes 4.59 ns at slow_hot code 15, and 2.28
-       to 2.50 ns over 5 mismatch samples at tt. The follower overshoots the gate voltage by
-       about 17 %, which XRH alone pulls back over more than 20 ns, and the peaks of that
-       interval are not measured yet.
+       to 2.50 ns over 5 mismatch samples at tt. The follower overshoots the gate voltage, and
+       XRH alone pulls it back. The overshoot and the peaks of that interval are not measured
+       yet.
      - The startup bench of `signoff run signoff/vco.toml` on the schematic (doc/vco.rst).
        Open on signoff/pending (vco:spec:startup, vco:spec:startup_mismatch) until extraction.
    * - 2
@@ -38,8 +38,7 @@ Findings of the first review
        predicts swing and the junction peaks at three corners and codes 0, 8 and 15 before
        any transient. On the schematic the window closes: least swing 440 mVpp at slow_hot,
        Vce peak 1.186 V at fast_cold, core current 3.28 mA at most. The pair is not kept out
-       of saturation at fast_cold, where its base-collector junction is forward biased by up
-       to 0.81 V at code 0. No row measures that.
+       of saturation at fast_cold. No bench prints its forward base-collector bias yet.
      - The tune bench of `signoff run signoff/vco.toml` on the schematic (doc/vco.rst). The
        rows stay open on signoff/pending (vco:spec:swing, vco:spec:vce_peak) until they are
        judged after extraction.
@@ -160,5 +159,29 @@ Cases of the second review
      - Not built yet. The rule for the pnoise bench: take the tail current's total noise at
        1 MHz from .noise, with the mirror reference and flicker, and add its phase noise
        through df/dI to the jitter result.
-     - Open on signoff/pending (vco:spec:pushing/schematic, whose reason names the rule for
-       the pnoise bench).
+     - Open on signoff/pending (vco:spec:phase_noise, whose reason names the rule for the
+       pnoise bench).
+
+Findings on the first landing
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 10 32 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - W1
+     - Two parallel Metal2 lines, both wider than 0.39 um, a little under 0.24 um apart over
+       several um, pass rules/wide_space.py and the kit's deck
+     - a rule that neither check measured
+     - rules/wide_space.py takes every pair of facing edges of the metal closer than the
+       space, between polygons and across notches, and keeps a pair when a wide part of
+       either edge faces the other over more than the run (doc/rules.rst). The kit's deck
+       still passes such pairs, and its verdict stays a listed miss of the deck.
+     - tests/test_rules.py in `make test`: for each of M1.e, M1.f, M2.e to M5.e, M2.f to M5.f
+       and TM2.bR, two wide lines with run and space each just inside and just past, and a
+       notch just past. The 33 cases that the deck passes are in MISSES with both verdicts.

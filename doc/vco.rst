@@ -390,9 +390,9 @@ The off switches stay within their oxide. At fast_cold code 0, where switches pu
 saw 1.68 to 1.77 V, the largest voltage from any terminal of an off switch
 to its gate is 0.90 V (0.94 V at slow_hot), and the drain never falls below 0.26 V.
 
-The pair is not kept out of saturation at fast_cold. Its base-collector junction is forward
-biased by up to 0.81 V at fast_cold code 0 (0.49 V at tt, 0.27 V at slow_hot). No row measures
-it, but it adds loss and noise.
+The pair is not kept out of saturation at fast_cold, where the collector swings below the base
+for part of each cycle. No bench prints the forward base-collector bias yet, and it adds loss
+and noise.
 
 Start-up
 --------
@@ -403,11 +403,10 @@ only stimulus is a differential trrandom current across the tank: a gaussian sam
 4kT/Rp at 233 K and 600 ohm, below the tank's own thermal noise at every corner and code. t_osc
 runs from the 50 % point of en to the end of the first cycle of 400 mVpp at the buffer.
 
-The follower slews the 12 pF of tail gates in about 1 ns and overshoots their final voltage by
-about 17 %. Only XRH pulls the gates back down, so 20 ns after en they are still a few percent
-high, and over the first 10 ns the supply current runs 30 to 45 % above its final value. The
-junction and lv peaks of that interval are not measured, because the tune bench starts from
-the settled operating point. The sizing's estimate takes the follower's square-law current
+The follower slews the 12 pF of tail gates in about 1 ns (bias_settle in the table below) and
+overshoots their final voltage. Only XRH pulls the gates back down. The startup bench prints
+neither the overshoot nor the supply current, and the junction and lv peaks of the start are
+not measured, because the tune bench starts from the settled operating point. The sizing's estimate takes the follower's square-law current
 from its operating point with its gate at vdd, and is two to three times slower than the bench.
 
 .. list-table:: Start-up, predicted by ``make`` and simulated by ``signoff run signoff/vco.toml``

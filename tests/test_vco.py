@@ -48,6 +48,40 @@ def test_junction_peak_picks_the_larger_device_in_both_orders(peaks):
     assert figures["lv_stress"][0] == pytest.approx(1.2)
 
 
+def waves_with_two_switches(first_low, second_low):
+    time = [index * 1e-11 for index in range(300)]
+    swing = [math.sin(2 * math.pi * 5e9 * t) for t in time]
+    waves = {"time": time, "v(outp)": [0.3 * s for s in swing], "v(outn)": [-0.3 * s for s in swing],
+             "i(vdd)": [-5e-3] * 300}
+    for name in vco_tune.BUFFER + vco_tune.TAIL:
+        waves[name] = [1e-3] * 300
+    # drains swing about 0.6 V down to their low point, gates held at 0
+    for bit, low in ((0, first_low), (1, second_low)):
+        waves[vco_tune.vector(f"bd{bit}")] = [0.6 + (0.6 - low) * s for s in swing]
+        waves[vco_tune.vector(f"bs{bit}")] = [0.6 - (0.6 - low) * s for s in swing]
+    for net in ("b0", "b1", "vss", "c", "b", "e"):
+        waves[vco_tune.vector(net)] = [0.0] * 300
+    return waves
+
+
+@pytest.mark.parametrize("lows", [(0.25, 0.30), (0.30, 0.25)])
+def test_off_switch_figures_pick_the_worse_switch_in_both_orders(lows):
+    npn = [("XQ", ["c", "b", "e"])]
+    lv = [("XMSW0", ["bd0", "b0", "bs0", "vss"]), ("XMSW1", ["bd1", "b1", "bs1", "vss"])]
+    waves = waves_with_two_switches(*lows)
+    figures = vco_tune.code_figures(waves, npn, lv, "synthetic", vco_tune.off_switches(0))
+    worse = "XMSW0" if lows[0] < lows[1] else "XMSW1"
+    # the lower swing reaches 0.6 + 0.35 = 0.95 V above its gate
+    assert figures["off_oxide"] == (pytest.approx(0.95, abs=2e-3), worse)
+    assert figures["off_low"] == (pytest.approx(0.25, abs=2e-3), worse)
+
+    # at code 1 only XMSW1 is off, and at code 15 none
+    figures = vco_tune.code_figures(waves, npn, lv, "synthetic", vco_tune.off_switches(1))
+    assert figures["off_low"] == (pytest.approx(lows[1], abs=2e-3), "XMSW1")
+    figures = vco_tune.code_figures(waves, npn, lv, "synthetic", vco_tune.off_switches(15))
+    assert figures["off_oxide"] is None and figures["off_low"] is None
+
+
 @pytest.mark.parametrize("frequencies, reversals, gap", [
     ([6.0, 5.9, 5.95, 5.5], 1, 0.45),
     ([5.5, 5.95, 5.9, 6.0], 2, 0.45),
@@ -145,7 +179,8 @@ def bench_two_codes(folder):
              body, ".control", "set wr_singlescale", "set wr_vecnames", *runs, ".endc", ".end", ""]
     spice.run_control("\n".join(lines), folder, "tune", spice.kit_osdi(), timeout=900)
     npn, lv = vco_tune.devices((ROOT / "design" / "vco" / "vco_core.spice").read_text())
-    return {code: vco_tune.code_figures(read_waves(folder / f"tune_{code:04b}"), npn, lv, code)
+    return {code: vco_tune.code_figures(read_waves(folder / f"tune_{code:04b}"), npn, lv, code,
+                                        vco_tune.off_switches(code))
             for code in (0, 15)}
 
 
