@@ -77,10 +77,10 @@ Findings of the first review
    * - 6
      - The off bank switch sees 1.68 to 1.77 V across its thin oxide at fast_cold code 0
      - reliability
-     - With the off bias at voff, the largest voltage from any terminal of an off switch to
-       its gate is 0.90 V at fast_cold code 0 (0.94 V at slow_hot), and the drain stays above
-       0.26 V. The largest on any lv device is 1.282 V, on an on switch whose gate sits at
-       vdd.
+     - With the off bias at voff, the largest voltage from the drain or source of an off switch
+       to its gate is 0.938 V (off_oxide_v, slow_hot code 0), and they stay above 0.257 V
+       (off_low_v, fast_cold code 4). The largest on any lv device is 1.282 V, on an on
+       switch whose gate sits at vdd.
      - The tune bench of `signoff run signoff/vco.toml` on the schematic, lv_stress row.
        Open on signoff/pending (vco:spec:lv_stress) until extraction.
    * - 7

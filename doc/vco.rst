@@ -386,9 +386,29 @@ holds Rp at code 15 to 123 ohm, so the tail needs about 3.2 mA there. The 1 um t
 keep the tail current nearly the same at the three corners (3.19, 2.91 and 3.13 mA at code 15),
 so the core current stays at or under 3.28 mA.
 
-The off switches stay within their oxide. At fast_cold code 0, where switches pulled to vdd
-saw 1.68 to 1.77 V, the largest voltage from any terminal of an off switch
-to its gate is 0.90 V (0.94 V at slow_hot), and the drain never falls below 0.26 V.
+The off switches stay within their oxide. Switches pulled to vdd would see 1.68 to 1.77 V at
+fast_cold code 0. With the pull to voff the tune bench prints off_oxide_v, the largest voltage
+from the drain or source of an off switch to its gate, and off_low_v, the lowest that drain or
+source reaches, over every code (``signoff sim signoff/vco.toml tune --schematic``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - off_oxide_v
+     - off_low_v
+   * - tt
+     - 0.865 V (code 4, XMSW3)
+     - 0.448 V (code 4, XMSW3)
+   * - slow_hot
+     - 0.938 V (code 0, XMSW3)
+     - 0.655 V (code 0, XMSW3)
+   * - fast_cold
+     - 0.920 V (code 12, XMSW1)
+     - 0.257 V (code 4, XMSW3)
+
+The junctions of the off switches stay reverse biased, since their drain and source never fall
+below vss.
 
 The pair is not kept out of saturation at fast_cold, where the collector swings below the base
 for part of each cycle. No bench prints the forward base-collector bias yet, and it adds loss
