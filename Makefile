@@ -54,11 +54,18 @@ doc: $(BIN)/elltank
 # own layout checks on every built cell, as GDS:TOPCELL
 RULE_CELLS := $(TANK_GDS):spiral
 
+# The guard ring check runs only on cells that hold the VCO's pair. The list stays empty until
+# the VCO layout draws build/vco/vco_core.gds, whose entry is then build/vco/vco_core.gds:vco_core.
+RULE_CELLS_PAIR :=
+
 rules: all
 	@for cell in $(RULE_CELLS); do \
 		for check in rules/lu_b.py rules/wide_space.py; do \
 			$(BIN)/python $$check $${cell%%:*} $${cell##*:} || exit 1; \
 		done; \
+	done
+	@for cell in $(RULE_CELLS_PAIR); do \
+		$(BIN)/python rules/guard_ring.py $${cell%%:*} $${cell##*:} || exit 1; \
 	done
 
 signoff: all

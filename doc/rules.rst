@@ -2,8 +2,9 @@ Layout checks
 =============
 
 ``make rules`` runs the project's own checks, rules/lu_b.py and rules/wide_space.py, on every
-built cell (today build/tank/spiral.gds, cell spiral). Each is run as ``python
-rules/CHECK.py GDS TOPCELL``, reads the layer numbers from the kit's
+built cell (today build/tank/spiral.gds, cell spiral), and rules/guard_ring.py on the cells
+that hold the VCO's cross-coupled pair (none yet, and vco_core once the VCO layout is drawn).
+Each is run as ``python rules/CHECK.py GDS TOPCELL``, reads the layer numbers from the kit's
 $PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp, prints one line per violation with its
 rule and its box in um, and exits 0 when the cell is clean, 1 on any violation and 2 when it
 cannot run (a missing or garbled GDS, no such cell, no layer map).
@@ -51,10 +52,75 @@ measured along the wide part only: a line that is wide for 0.5 um and narrow fur
 its neighbour over 0.5 um for M1.e. Each pair is reported once, with the box of the gap that
 faces the wide part, the space, and the run.
 
+guard_ring
+----------
+
+The two npn13G2 of the VCO's cross-coupled pair must sit in one closed ptap ring that is
+contacted to Metal1 all round. A ptap is Activ under pSD inside PWell, as the kit's LVS deck
+derives it, and PWell is everything outside NWell and PWell:block unless PWell:drawing says
+otherwise. The check merges the ptap and looks for one polygon whose holes hold both devices
+whole. A ring with a gap or a missing side has no hole, so it holds nothing, and a ring drawn
+in Metal1 alone has no ptap at all. Both cases are reported as guard.closed, with the box of the
+pair.
+
+The ring is contacted when every part of its ptap lies within 1 um in x and in y of a Cont that
+lies wholly on the ring and under Metal1. So no stretch of a side may go more than 2 um between
+contacts, and one row of contacts along the middle serves a ring up to 2.16 um wide. Each part
+of the ring beyond that reach is reported as guard.contact with its box. When several rings
+hold the pair, one contacted ring is enough. The check does not ask that the Metal1 over the
+contacts be one piece, since a ring's Metal1 may be cut to let a Metal1 line cross it.
+
+The pair is found by two texts on TEXT.drawing in the top cell, XQ1 and XQ2, each placed inside
+the TRANS marker of one npn13G2. An npn13G2 is recognised as the kit's LVS deck does: a TRANS
+polygon covering an emitter window, which is EmWind over Activ:mask and nSD:block, not over
+Activ or EmWiHV, and exactly 0.07 by 0.9 um. The drawn Activ under the emitter tells an
+npn13G2L apart, and EmWiHV an npn13G2V. The other npn13G2 of the core, the buffer's followers
+among them, carry no such text and need no ring. A text that is missing or repeated, that lies
+on no npn13G2, or both texts on one device stop the check with exit code 2.
+
+The kit's npn13G2 PCell draws, besides the device itself (EmWind, Activ:mask, nSD:block,
+HeatTrans, Cont, Metal1, Via1, Metal2 and its pins), an Activ ring under a pSD ring around its
+TRANS marker, with no contacts on it. That ring is a closed ptap around one device, so it never
+holds the pair. A guard ring drawn touching it merges with it, and then that ring must carry
+contacts too.
+
+tests/cases/guard_cases.py draws the cases in KLayout with the kit's npn13G2 PCell (Nx 2), two
+devices 12 um apart, and a ring 0.6 um wide 1 um outside them with contacts at a 0.36 um pitch
+under a Metal1 ring:
+
+===============================  ==============================================  =============
+Case                             Drawing                                         Result
+===============================  ==============================================  =============
+guard_closed                     closed contacted ring around both               clean
+guard_third_npn_outside          the same with a third, unlabelled npn13G2       clean
+                                 outside the ring
+guard_nested_contacted_outer     a bare ring inside a contacted one              clean
+guard_nested_contacted_inner     a contacted ring inside a bare one              clean
+guard_contact_gap_inside         contact edges 2.0 um apart on one side          clean
+guard_contact_gap_past           contact edges 2.005 um apart on one side        guard.contact
+guard_gap                        a 1 um gap in the right side's Activ            guard.closed
+guard_side_missing               no right side                                   guard.closed
+guard_around_xq1_only            the ring around XQ1, XQ2 outside                guard.closed
+guard_around_xq2_only            the ring around XQ2, XQ1 outside                guard.closed
+guard_metal1_only                the ring in Metal1 alone                        guard.closed
+guard_in_nwell                   the ring under an NWell ring                    guard.closed
+guard_no_contacts                Activ, pSD and Metal1, no Cont                  guard.contact
+guard_no_metal1                  Activ, pSD and Cont, no Metal1                  guard.contact
+guard_no_npn                     the ring and the texts, no device               exit 2
+guard_label_on_npn13g2l          XQ2 on an npn13G2L                              exit 2
+guard_label_missing              no XQ2                                          exit 2
+guard_label_twice                XQ1 twice                                       exit 2
+guard_labels_on_one_device       XQ1 and XQ2 on one device                       exit 2
+===============================  ==============================================  =============
+
+tests/test_guard_ring.py also runs the check on a missing and a garbled GDS, a missing cell and
+a missing layer map (exit 2 each), and runs the kit's deck (all rules but density) on
+guard_closed, which it passes with no marker, so the drawn ring meets every rule of the deck.
+
 Cases
 -----
 
-tests/cases/rules_cases.py draws the cases, one GDS cell each, with every limit just inside
+tests/cases/rules_cases.py draws the cases of lu_b and wide_space, one GDS cell each, with every limit just inside
 (at the limit, clean) and just past (5 nm past, a violation):
 
 - a wide line beside a narrow one, for M1.e, M2.e, M1.f, M4.f and TM2.bR: width, run and space

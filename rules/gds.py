@@ -64,6 +64,18 @@ def region(layout, cell, source):
     return db.Region(cell.begin_shapes_rec(layer)).merged()
 
 
+PWELL_LAYERS = ["NWell.drawing", "PWell.drawing", "PWell.block"]
+
+
+def in_pwell(layout, cell, layers, shapes):
+    """The part of shapes in PWell, which is NOT (NWell OR PWell:block) OR PWell:drawing."""
+    def shapes_of(name):
+        return region(layout, cell, layers[name])
+
+    outside = shapes - (shapes_of("NWell.drawing") + shapes_of("PWell.block"))
+    return (outside + (shapes & shapes_of("PWell.drawing"))).merged()
+
+
 def main(tool, arguments, usage, names, violations, describe, kind="violations"):
     """Run one check on GDS TOPCELL: exit 0 when clean, 1 on any violation, 2 when it cannot run.
 

@@ -13,7 +13,7 @@ import sys
 
 import klayout.db as db
 
-from gds import main, region
+from gds import PWELL_LAYERS, in_pwell, main, region
 
 USAGE = """usage: $PYTHON_EXE rules/lu_b.py GDS TOPCELL
 
@@ -22,8 +22,7 @@ $PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp. Prints one line per viol
 exits 0 when clean, 1 on any violation and 2 when the check cannot run."""
 
 REACH_UM = 20.0
-LAYERS = ["Activ.drawing", "pSD.drawing", "nSD.drawing", "nSD.block",
-          "NWell.drawing", "PWell.drawing", "PWell.block"]
+LAYERS = ["Activ.drawing", "pSD.drawing", "nSD.drawing", "nSD.block"] + PWELL_LAYERS
 
 # A 512-gon inscribed in the 20 um circle falls short of it by 0.4 nm at most, so the reach
 # is Euclidean to within one 1 nm grid step.
@@ -44,13 +43,9 @@ def violations(layout, cell, layers):
     activ = shapes_of("Activ.drawing")
     psd = shapes_of("pSD.drawing")
 
-    def in_pwell(shapes):
-        outside = shapes - (shapes_of("NWell.drawing") + shapes_of("PWell.block"))
-        return outside + (shapes & shapes_of("PWell.drawing"))
-
     nsd = (activ - (psd + shapes_of("nSD.block"))) + (activ & shapes_of("nSD.drawing"))
-    nplus = in_pwell(nsd).merged()
-    ties = in_pwell(activ & psd).merged()
+    nplus = in_pwell(layout, cell, layers, nsd)
+    ties = in_pwell(layout, cell, layers, activ & psd)
 
     # reach of the ties, piece by piece because the Minkowski sum wants convex polygons
     disc = circle(REACH_UM / layout.dbu)

@@ -1,18 +1,11 @@
-import os
-import re
-import subprocess
-import sys
-import time
-import xml.etree.ElementTree as ElementTree
-
 import pytest
 
-from cases.rules_cases import CASES, PLANTED, write, write_garbled, write_planted
-from conftest import ROOT, built, pdk_root
+from cases.rules_cases import CASES, PLANTED, write, write_planted
+from conftest import built
+from layout_checks import FAULTS, check, check_unusable, deck_markers, places, run_deck, within
 
 CHECKS = ("lu_b", "wide_space")
 RULES = {"LU.b", "M1.e", "M1.f", "TM2.bR"} | {f"M{n}.{k}" for n in range(2, 6) for k in "ef"}
-PLACE = re.compile(r"^(\S+) box \((-?[\d.]+), (-?[\d.]+)\)-\((-?[\d.]+), (-?[\d.]+)\) um")
 
 # Cases where the kit deck and our scripts disagree, with what each said.
 MISSES = {
@@ -29,21 +22,6 @@ MISSES.update({case.name: f"the deck passes the two wide lines, while our wide_s
 MISSES.update({case.name: f"the deck passes the wide arm facing the narrow arm of its own polygon "
                           f"across the notch, while our wide_space reports {case.rule}"
                for case in CASES if "_notch_" in case.name})
-
-
-def check(script, gds, cell, environment=None):
-    return subprocess.run([sys.executable, str(ROOT / "rules" / f"{script}.py"), str(gds), cell],
-                          capture_output=True, text=True, timeout=120, env=environment)
-
-
-def places(stdout):
-    return [(found[1], tuple(float(value) for value in found.groups()[1:]))
-            for found in map(PLACE.match, stdout.splitlines()) if found]
-
-
-def within(box, frame, slack=0.0005):
-    return (box[0] >= frame[0] - slack and box[1] >= frame[1] - slack
-            and box[2] <= frame[2] + slack and box[3] <= frame[3] + slack)
 
 
 # each case on its own
@@ -66,20 +44,11 @@ def test_inside_the_limit_is_clean(case, tmp_path):
 
 
 # inputs the checks cannot use
-@pytest.mark.parametrize("fault", ["missing", "garbled", "nocell", "nomap"])
+@pytest.mark.parametrize("fault", FAULTS)
 @pytest.mark.parametrize("script", CHECKS)
 def test_unusable_input_stops_the_check(script, fault, tmp_path):
     case = CASES[0]
-    gds, cell, environment = write(case, tmp_path), case.name, None
-    if fault == "missing":
-        gds = tmp_path / "absent.gds"
-    elif fault == "garbled":
-        gds = write_garbled(tmp_path)
-    elif fault == "nocell":
-        cell = "nocell"
-    else:
-        environment = dict(os.environ, PDK_ROOT=str(tmp_path))
-    result = check(script, gds, cell, environment)
+    result = check_unusable(script, fault, write(case, tmp_path), case.name, tmp_path)
     assert result.returncode == 2, result.stdout + result.stderr
     assert f"{script}: error:" in result.stderr
 
@@ -104,46 +73,13 @@ def assign(markers, frames):
     return found
 
 
-def deck_markers(report):
-    try:
-        root = ElementTree.parse(report).getroot()
-    except (OSError, ElementTree.ParseError) as error:
-        pytest.fail(f"cannot read the deck report {report}: {error}")
-    categories = {entry.findtext("name") for entry in root.iter("category")
-                  if entry.find("name") is not None}
-    if not RULES <= categories:
-        pytest.fail(f"the deck report lacks {sorted(RULES - categories)}")
-
-    markers = []
-    for item in root.find("items"):
-        rule = item.findtext("category").strip("'")
-        text = " ".join(value.text or "" for value in item.iter("value"))
-        numbers = [float(number) for number in re.findall(r"-?\d+(?:\.\d+)?", text)]
-        xs, ys = numbers[0::2], numbers[1::2]
-        if not xs:
-            pytest.fail(f"marker of {rule} without a place in {report}")
-        markers.append((rule, (min(xs), min(ys), max(xs), max(ys))))
-    return markers
-
-
 @pytest.fixture(scope="session")
 def planted(tmp_path_factory):
     folder = tmp_path_factory.mktemp("planted")
     gds, frames = write_planted(folder)
 
     # the whole deck but density, so the cases are also seen to meet every other rule
-    deck = pdk_root() / "ihp-sg13g2" / "libs.tech" / "klayout" / "tech" / "drc" / "run_drc.py"
-    python = os.environ.get("PYTHON_EXE", sys.executable)
-    start = time.monotonic()
-    run = subprocess.run([python, str(deck), f"--path={gds}", f"--topcell={PLANTED}",
-                          f"--run_dir={folder / 'drc'}", "--no_density", "--mp=1"],
-                         capture_output=True, text=True, timeout=900, cwd=folder)
-    print(f"kit deck on {len(frames)} planted cases: {time.monotonic() - start:.1f} s")
-    reports = sorted((folder / "drc").glob("*.lyrdb"))
-    if run.returncode not in (0, 1) or len(reports) != 1:
-        pytest.fail(f"the kit deck did not run (exit {run.returncode}):\n"
-                    f"{(run.stdout + run.stderr)[-3000:]}")
-    deck = deck_markers(reports[0])
+    deck = deck_markers(run_deck(gds, PLANTED, folder), RULES)
 
     ours = []
     for script in CHECKS:
