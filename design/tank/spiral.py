@@ -14,7 +14,7 @@ layout.dbu = 0.001
 top = layout.create_cell("spiral")
 library = pya.Library.library_by_name("SG13_dev", "sg13g2")
 if library is None:
-    raise SystemExit("SG13_dev library not found: is KLAYOUT_PATH the kit's klayout folder?")
+    raise RuntimeError("SG13_dev library not found: is KLAYOUT_PATH the kit's klayout folder?")
 
 
 def place(name, values, x=0.0, y=0.0):
