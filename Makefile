@@ -9,9 +9,9 @@ export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 TANK_DESIGN := design/tank/params.toml design/tank/spiral.spice
 TANK_VIEWS := build/tank/inductor3.spice build/tank/spiral.extracted.spice
 TANK_GDS := build/tank/spiral.gds
-VCO_DESIGN := design/vco/params.toml design/vco/vco_core.spice design/vco/vco.spice
+VCO_DESIGN := design/vco/params.toml design/vco/vco_core.spice design/vco/vco.spice design/vco/reference.spice
 
-.PHONY: all venv tank vco test rules signoff clean
+.PHONY: all venv tank vco test doc rules signoff clean
 
 all: tank vco
 
@@ -45,14 +45,27 @@ $(VCO_DESIGN) &: $(BIN)/elltank $(wildcard src/elltank/*.py src/elltank/template
 test: all
 	$(BIN)/pytest -q tests
 
+# figures of doc/tank.rst, drawn with the test extra's matplotlib
+doc: $(BIN)/elltank
+	mkdir -p doc/figures
+	$(BIN)/elltank tank --plot doc/figures/tank_q.png
+	$(BIN)/elltank table2 --plot doc/figures/table2_q.png
+
 # own layout checks on every built cell, as GDS:TOPCELL
 RULE_CELLS := $(TANK_GDS):spiral
+
+# The guard ring check runs only on cells that hold the VCO's pair. The list stays empty until
+# the VCO layout draws build/vco/vco_core.gds, whose entry is then build/vco/vco_core.gds:vco_core.
+RULE_CELLS_PAIR :=
 
 rules: all
 	@for cell in $(RULE_CELLS); do \
 		for check in rules/lu_b.py rules/wide_space.py; do \
 			$(BIN)/python $$check $${cell%%:*} $${cell##*:} || exit 1; \
 		done; \
+	done
+	@for cell in $(RULE_CELLS_PAIR); do \
+		$(BIN)/python rules/guard_ring.py $${cell%%:*} $${cell##*:} || exit 1; \
 	done
 
 signoff: all

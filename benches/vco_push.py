@@ -4,8 +4,9 @@ import os
 import sys
 from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
-from vco_tune import TuneError, column, drift, emit, greatest, read_waves  # noqa: E402
+from elltank.waveform import WaveformError, column, emit, greatest, read_waves
+
+from vco_tune import drift
 
 CODES = (0, 8, 15)
 STEP = 0.05
@@ -17,7 +18,7 @@ def pushing(first, second):
     """df/dVDD in Hz/V from two (vdd, frequency) points, in either order."""
     (v1, f1), (v2, f2) = first, second
     if v1 == v2:
-        raise TuneError("both points are at the same supply")
+        raise WaveformError("both points are at the same supply")
     return (f2 - f1) / (v2 - v1)
 
 
@@ -39,7 +40,7 @@ def main(arguments):
             for side, dv in ((1, -STEP), (2, STEP)):
                 path = folder / f"push_{side}_{code}"
                 if not path.exists():
-                    raise TuneError(f"{path} is missing: the deck did not finish code {code}")
+                    raise WaveformError(f"{path} is missing: the deck did not finish code {code}")
                 freq, moved = wave_frequency(path)
                 moves.append((abs(moved) / 1e6, (code, dv)))
                 lines.append((f"f_code{code:02d}_{'low' if dv < 0 else 'high'}_ghz", freq / 1e9))
@@ -59,7 +60,7 @@ def main(arguments):
             worst, code = greatest(slopes)
             lines.append(("pushing_mhz_per_v", worst))
             notes.append(f"push: largest at code {code}")
-    except TuneError as error:
+    except WaveformError as error:
         print(f"push: error: {error}", file=sys.stderr)
         return 1
     emit(notes, lines)

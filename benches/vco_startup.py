@@ -11,9 +11,10 @@ import os
 import sys
 from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
-from vco_tune import (PEAKS, SCHEMATIC, TAIL, TuneError, column, devices, emit, greatest,  # noqa: E402
-                      mean, peaks, read_waves)
+from elltank.waveform import (RISING, WaveformError, column, crossings, emit, greatest, mean,
+                              read_waves)
+
+from vco_tune import PEAKS, SCHEMATIC, TAIL, devices, peaks
 
 THRESHOLD = 0.4
 CODES = {"0": 0, "1": 15}
@@ -27,28 +28,18 @@ BIAS = "@n.xdut.xcore.xmg2.nsg13_lv_nmos[ids]"
 STRETCHES = ((0, 3), (3, 5), (5, 10), (10, 20), (20, 30), (30, 40))
 
 
-def rising(time, values, level=0.0):
-    """Times where values rise through level, by linear interpolation."""
-    found = []
-    for index in range(1, len(values)):
-        a, b = values[index - 1] - level, values[index] - level
-        if a < 0 <= b:
-            found.append(time[index - 1] + (time[index] - time[index - 1]) * a / (a - b))
-    return found
-
-
 def midpoint(time, enable):
     """The 50% point of the first rise of en."""
-    found = rising(time, enable, (min(enable) + max(enable)) / 2)
+    found = crossings(time, enable, (min(enable) + max(enable)) / 2, RISING)
     if not found or max(enable) - min(enable) < 0.5:
-        raise TuneError("en does not rise")
+        raise WaveformError("en does not rise")
     return found[0]
 
 
 def first_cycle(time, diff, threshold=THRESHOLD):
     """End of the first cycle, between rising zero crossings, whose peak-to-peak reaches
     threshold; None when no cycle does."""
-    edges = rising(time, diff)
+    edges = crossings(time, diff, direction=RISING)
     index = 0
     for start, end in zip(edges, edges[1:]):
         while index < len(time) and time[index] < start:
@@ -80,10 +71,10 @@ def settling(time, current, start):
     relative error from HOLD_FROM after start on, both on the trailing mean. The final value is
     the mean of the last FINAL of the record."""
     if time[-1] - start < HOLD_FROM + FINAL:
-        raise TuneError(f"the record ends {(time[-1] - start) * 1e9:.1f} ns after en")
+        raise WaveformError(f"the record ends {(time[-1] - start) * 1e9:.1f} ns after en")
     final = mean([i for t, i in zip(time, current) if t >= time[-1] - FINAL])
     if not final > 0:
-        raise TuneError(f"the bias current settles at {final!r} A")
+        raise WaveformError(f"the bias current settles at {final!r} A")
     smooth = trailing_mean(time, current)
     rise = next((t - start for t, i in zip(time, smooth) if t >= start and i >= RISE * final), None)
     error = max(abs(i / final - 1) for t, i in zip(time, smooth) if t >= start + HOLD_FROM)
@@ -97,7 +88,7 @@ def supply(time, current, start):
     drawn = [(t, -i) for t, i in zip(time, smooth) if t >= start]
     early = [-i for t, i in zip(time, current) if start <= t <= start + SUPPLY_WINDOW]
     if time[-1] < start + SUPPLY_WINDOW or not early:
-        raise TuneError("the record ends before the supply window")
+        raise WaveformError("the record ends before the supply window")
     return max(i for _, i in drawn), mean(early)
 
 
@@ -130,7 +121,7 @@ def timeline(time, diff, tail, waves, npn, lv, path, enable):
     for low, high in STRETCHES:
         picked = [i for i, t in enumerate(time) if enable + low * 1e-9 <= t < enable + high * 1e-9]
         if not picked:
-            raise TuneError(f"{path} holds nothing from {low} to {high} ns after en")
+            raise WaveformError(f"{path} holds nothing from {low} to {high} ns after en")
         part = {name: [values[i] for i in picked] for name, values in waves.items()}
         found = peaks(part, npn, lv, path)
         rows.append(dict(low=low, high=high, tail_low=min(smooth[i] for i in picked),
@@ -155,15 +146,15 @@ def main(arguments):
     lines, notes = [], []
     try:
         if not SCHEMATIC.exists():
-            raise TuneError(f"{SCHEMATIC} is missing: run `make` first")
+            raise WaveformError(f"{SCHEMATIC} is missing: run `make` first")
         npn, lv = devices(SCHEMATIC.read_text())
         figures = {}
         for bit, code in CODES.items():
             path = folder / f"startup_{bit}"
             if not path.exists():
-                raise TuneError(f"{path} is missing: the deck did not finish code {code}")
+                raise WaveformError(f"{path} is missing: the deck did not finish code {code}")
             figures[code] = code_figures(read_waves(path), path, npn, lv)
-    except TuneError as error:
+    except WaveformError as error:
         print(f"startup: error: {error}", file=sys.stderr)
         return 1
     for code, found in figures.items():

@@ -8,6 +8,9 @@ import os
 import sys
 from pathlib import Path
 
+from elltank.waveform import (WaveformError, column, crossings, emit, frequency, greatest, least,
+                              mean, read_waves)
+
 SCHEMATIC = Path("design/vco/vco_core.spice")
 CROSSINGS = 20
 CODES = 16
@@ -19,11 +22,8 @@ TOP_PINS = ("vdd", "vss", "en", "iref", "b0", "b1", "b2", "b3", "outp", "outn")
 BUFFER = ("@q.xdut.xcore.xqb1.qnpn13g2[ic]", "@q.xdut.xcore.xqb2.qnpn13g2[ic]",
           "@n.xdut.xcore.xmpb.nsg13_lv_pmos[ids]")
 TAIL = tuple(f"@n.xdut.xcore.xmt{k}.nsg13_lv_nmos[ids]" for k in (0, 2, 3))
+SWITCHES = tuple(f"XMSW{bit}" for bit in range(4))
 PEAKS = ("vce_peak", "vcb_peak", "veb_peak", "vbc_forward", "lv_stress")
-
-
-class TuneError(Exception):
-    pass
 
 
 # inputs
@@ -39,7 +39,7 @@ def devices(text):
         elif any(word.startswith("sg13_lv_") for word in words):
             lv.append((words[0], words[1:5]))
     if not npn or not lv:
-        raise TuneError("the schematic holds no npn13G2 or no sg13_lv device")
+        raise WaveformError("the schematic holds no npn13G2 or no sg13_lv device")
     return npn, lv
 
 
@@ -51,50 +51,10 @@ def vector(net):
     return f"v(xdut.xcore.{net})"
 
 
-def read_waves(path):
-    """Columns of one wrdata file (one time scale, names on the first line, # lines left out)."""
-    lines = [line for line in Path(path).read_text().splitlines() if not line.startswith("#")]
-    if len(lines) < 3:
-        raise TuneError(f"{path} holds no waveform")
-    names = lines[0].split()
-    columns = {name: [] for name in names}
-    for number, line in enumerate(lines[1:], start=2):
-        fields = line.split()
-        if len(fields) != len(names):
-            raise TuneError(f"{path} line {number}: {len(fields)} fields under {len(names)} names")
-        try:
-            for name, field in zip(names, fields):
-                columns[name].append(float(field))
-        except ValueError:
-            raise TuneError(f"{path} line {number}: not a number") from None
-    if "time" not in columns:
-        raise TuneError(f"{path} has no time column")
-    return columns
-
-
-def column(waves, name, path):
-    if name not in waves:
-        raise TuneError(f"{path} has no vector {name}")
-    return waves[name]
-
-
 # measures
-def crossings(time, values):
-    """Times where values cross zero, by linear interpolation, in either direction."""
-    found = []
-    for index in range(1, len(values)):
-        a, b = values[index - 1], values[index]
-        if (a < 0 <= b) or (a >= 0 > b):
-            found.append(time[index - 1] + (time[index] - time[index - 1]) * a / (a - b))
-    return found
-
-
-def frequency(times, count=CROSSINGS):
-    """From the last count + 1 zero crossings: count half periods."""
-    if len(times) < count + 1:
-        raise TuneError(f"{len(times)} zero crossings, {count + 1} needed")
-    last = times[-(count + 1):]
-    return count / (2 * (last[-1] - last[0]))
+def off_switches(code):
+    """The bank switches whose bit is low at a code."""
+    return [name for bit, name in enumerate(SWITCHES) if not (code >> bit) & 1]
 
 
 def drift(time, values, windows=2):
@@ -106,39 +66,16 @@ def drift(time, values, windows=2):
         low, high = time[0] + k * span, time[0] + (k + 1) * span
         inside = [t for t in crossings(time, values) if low <= t < high]
         if len(inside) < 2:
-            raise TuneError(f"{len(inside)} zero crossings from {low * 1e9:.2f} to {high * 1e9:.2f} ns")
+            raise WaveformError(f"{len(inside)} zero crossings from {low * 1e9:.2f} to "
+                                f"{high * 1e9:.2f} ns")
         found.append((len(inside) - 1) / (2 * (inside[-1] - inside[0])))
     return found[-1], found[-1] - found[-2]
 
 
-def _pick(pairs, better):
-    if not pairs:
-        raise TuneError("nothing to compare")
-    best = pairs[0]
-    for pair in pairs[1:]:
-        if better(pair[0], best[0]):
-            best = pair
-    return best
-
-
-def greatest(pairs):
-    """The largest (value, where) of a list; ties keep the first."""
-    return _pick(pairs, lambda a, b: a > b)
-
-
-def least(pairs):
-    """The smallest (value, where) of a list; ties keep the first."""
-    return _pick(pairs, lambda a, b: a < b)
-
-
-def mean(values):
-    return sum(values) / len(values)
-
-
-def code_figures(waves, npn, lv, path):
+def code_figures(waves, npn, lv, path, off=()):
     time = column(waves, "time", path)
     diff = [p - n for p, n in zip(column(waves, "v(outp)", path), column(waves, "v(outn)", path))]
-    figures = {"f_ghz": frequency(crossings(time, diff)) / 1e9,
+    figures = {"f_ghz": frequency(crossings(time, diff), CROSSINGS) / 1e9,
                "drift_mhz": drift(time, diff)[1] / 1e6,
                "swing_mvpp": (max(diff) - min(diff)) * 1e3}
 
@@ -149,6 +86,21 @@ def code_figures(waves, npn, lv, path):
     figures["tail_ma"] = sum(mean(column(waves, name, path)) for name in TAIL) * 1e3
 
     figures.update(peaks(waves, npn, lv, path))
+
+    def net(name):
+        return column(waves, vector(name), path)
+
+    # off switches: drain and source against the gate, and how low they swing
+    oxide, lowest = [], []
+    for name, (d, g, s, _) in lv:
+        if name in off:
+            gate = net(g)
+            for terminal in (d, s):
+                values = net(terminal)
+                oxide.append((max(abs(x - y) for x, y in zip(values, gate)), name))
+                lowest.append((min(values), name))
+    figures["off_oxide"] = greatest(oxide) if oxide else None
+    figures["off_low"] = least(lowest) if lowest else None
     return figures
 
 
@@ -158,7 +110,7 @@ def peaks(waves, npn, lv, path, start=None):
     time = column(waves, "time", path)
     first = 0 if start is None else next((i for i, t in enumerate(time) if t >= start), len(time))
     if first >= len(time):
-        raise TuneError(f"{path} ends before {start!r} s")
+        raise WaveformError(f"{path} ends before {start!r} s")
 
     def net(name):
         return column(waves, vector(name), path)[first:]
@@ -204,6 +156,13 @@ def summary(per_code):
         value, where = greatest([(per_code[c][key][0], (c, per_code[c][key][1])) for c in range(CODES)])
         lines.append((f"{key}_v", value))
         notes.append(f"tune: {key} at code {where[0]} on {where[1]}")
+    off = [c for c in range(CODES) if per_code[c]["off_oxide"] is not None]
+    value, where = greatest([(per_code[c]["off_oxide"][0], (c, per_code[c]["off_oxide"][1])) for c in off])
+    lines.append(("off_oxide_v", value))
+    notes.append(f"tune: off_oxide at code {where[0]} on {where[1]}")
+    value, where = least([(per_code[c]["off_low"][0], (c, per_code[c]["off_low"][1])) for c in off])
+    lines.append(("off_low_v", value))
+    notes.append(f"tune: off_low at code {where[0]} on {where[1]}")
     for code in range(CODES):
         lines.append((f"f_code{code:02d}_ghz", frequencies[code]))
         lines.append((f"tail_code{code:02d}_ma", per_code[code]["tail_ma"]))
@@ -213,33 +172,26 @@ def summary(per_code):
     return lines, notes
 
 
-def emit(notes, lines):
-    """The notes, then each figure as 'name = number' for signoff."""
-    for note in notes:
-        print(note)
-    for name, value in lines:
-        print(f"{name} = {value:.6g}")
-
-
 def main(arguments):
     folder = Path(arguments[0] if arguments else os.environ.get("SIGNOFF_DIR", "."))
     try:
         if not SCHEMATIC.exists():
-            raise TuneError(f"{SCHEMATIC} is missing: run `make` first")
+            raise WaveformError(f"{SCHEMATIC} is missing: run `make` first")
         npn, lv = devices(SCHEMATIC.read_text())
         per_code, failed = {}, []
         for code in range(CODES):
             path = folder / f"tune_{code:04b}"
             if not path.exists():
-                raise TuneError(f"{path} is missing: the deck did not finish code {code}")
+                raise WaveformError(f"{path} is missing: the deck did not finish code {code}")
             try:
-                per_code[code] = code_figures(read_waves(path), npn, lv, path)
-            except TuneError as error:
+                per_code[code] = code_figures(read_waves(path), npn, lv, path,
+                                              off_switches(code))
+            except WaveformError as error:
                 failed.append(f"code {code}: {error}")
         if failed:
-            raise TuneError("; ".join(failed))
+            raise WaveformError("; ".join(failed))
         lines, notes = summary(per_code)
-    except TuneError as error:
+    except WaveformError as error:
         print(f"tune: error: {error}", file=sys.stderr)
         return 1
     emit(notes, lines)

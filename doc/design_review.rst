@@ -25,9 +25,9 @@ Findings of the first review
      - A follower (XMH) drives the tail gates from the reference, so that the 12 pF of gates
        slew in about 1 ns after en. The start stimulus is a trrandom current across the tank
        at 4kT/Rp for 600 ohm and 233 K. Start-up takes 4.59 ns at slow_hot code 15, and 2.28
-       to 2.50 ns over 5 mismatch samples at tt. The follower overshoots the gate voltage by
-       about 17 %, which XRH alone pulls back over more than 20 ns, and the peaks of that
-       interval are not measured yet.
+       to 2.50 ns over 5 mismatch samples at tt. The follower overshoots the gate voltage, and
+       XRH alone pulls it back. The overshoot and the peaks of that interval are not measured
+       yet.
      - The startup bench of `signoff run signoff/vco.toml` on the schematic (doc/vco.rst).
        Open on signoff/pending (vco:spec:startup, vco:spec:startup_mismatch) until extraction.
    * - 2
@@ -38,8 +38,7 @@ Findings of the first review
        predicts swing and the junction peaks at three corners and codes 0, 8 and 15 before
        any transient. On the schematic the window closes: least swing 440 mVpp at slow_hot,
        Vce peak 1.186 V at fast_cold, core current 3.28 mA at most. The pair is not kept out
-       of saturation at fast_cold, where its base-collector junction is forward biased by up
-       to 0.81 V at code 0. No row measures that.
+       of saturation at fast_cold. No bench prints its forward base-collector bias yet.
      - The tune bench of `signoff run signoff/vco.toml` on the schematic (doc/vco.rst). The
        rows stay open on signoff/pending (vco:spec:swing, vco:spec:vce_peak) until they are
        judged after extraction.
@@ -78,10 +77,10 @@ Findings of the first review
    * - 6
      - The off bank switch sees 1.68 to 1.77 V across its thin oxide at fast_cold code 0
      - reliability
-     - With the off bias at voff, the largest voltage from any terminal of an off switch to
-       its gate is 0.90 V at fast_cold code 0 (0.94 V at slow_hot), and the drain stays above
-       0.26 V. The largest on any lv device is 1.282 V, on an on switch whose gate sits at
-       vdd.
+     - With the off bias at voff, the largest voltage from the drain or source of an off switch
+       to its gate is 0.938 V (off_oxide_v, slow_hot code 0), and they stay above 0.257 V
+       (off_low_v, fast_cold code 4). The largest on any lv device is 1.282 V, on an on
+       switch whose gate sits at vdd.
      - The tune bench of `signoff run signoff/vco.toml` on the schematic, lv_stress row.
        Open on signoff/pending (vco:spec:lv_stress) until extraction.
    * - 7
@@ -106,11 +105,12 @@ Findings of the first review
    * - 9
      - The CI budget rested on no count
      - risks the 60-minute limit
-     - The tank benches run one .ac sweep per corner. The VCO benches run 16 codes of 20 ns
-       (tune), 2 codes of 26 ns (startup) and 6 runs of 20 ns (push) at each of three corners,
-       and the startup bench 5 more times for mismatch at tt: 1,836 simulated ns, 124 s of
-       wall time on two cores for the spec check of `signoff run signoff/vco.toml`. The
-       band-select and phase-noise benches are not built yet.
+     - The tank benches run one .ac sweep per corner. Counted from the VCO decks, each of
+       the three corners runs 16 codes of 20 ns (tune, 960 ns in all), 2 codes of 26 ns
+       (startup, 156 ns) and 6 runs of 20 ns (push, 360 ns), and the startup bench runs 5 more
+       times for mismatch at tt (260 ns). That is 1,736 simulated ns, and the halved tail-HBT
+       fault adds the startup row again at the three corners (156 ns). The band-select and
+       phase-noise benches are not built yet.
      - The CI time in each closing note.
 
 Cases of the second review
@@ -159,5 +159,29 @@ Cases of the second review
      - Not built yet. The rule for the pnoise bench: take the tail current's total noise at
        1 MHz from .noise, with the mirror reference and flicker, and add its phase noise
        through df/dI to the jitter result.
-     - Open on signoff/pending (vco:spec:pushing/schematic, whose reason names the rule for
-       the pnoise bench).
+     - Open on signoff/pending (vco:spec:phase_noise, whose reason names the rule for the
+       pnoise bench).
+
+Findings on the first landing
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 10 32 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - W1
+     - Two parallel Metal2 lines, both wider than 0.39 um, a little under 0.24 um apart over
+       several um, pass rules/wide_space.py and the kit's deck
+     - a rule that neither check measured
+     - rules/wide_space.py takes every pair of facing edges of the metal closer than the
+       space, between polygons and across notches, and keeps a pair when a wide part of
+       either edge faces the other over more than the run (doc/rules.rst). The kit's deck
+       still passes such pairs, and its verdict stays a listed miss of the deck.
+     - tests/test_rules.py in `make test`: for each of M1.e, M1.f, M2.e to M5.e, M2.f to M5.f
+       and TM2.bR, two wide lines with run and space each just inside and just past, and a
+       notch just past. The 33 cases that the deck passes are in MISSES with both verdicts.

@@ -10,6 +10,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 import vco_push  # noqa: E402
 import vco_startup  # noqa: E402
 import vco_tune  # noqa: E402
+from elltank.waveform import WaveformError, read_waves  # noqa: E402
 
 BOLTZMANN = 1.380649e-23
 
@@ -50,14 +51,14 @@ def small_schematic(tmp_path, monkeypatch):
 
 
 def test_start_time_on_a_saved_envelope():
-    waves = vco_tune.read_waves(CASES / "startup_known")
+    waves = read_waves(CASES / "startup_known")
     found = vco_startup.code_figures(waves, "startup_known")
     # en passes 0.6 V at 1.05 ns; the first 500 mVpp cycle ends at the crossing at 5.2 ns
     assert found["t_osc"] == pytest.approx(5.2e-9 - 1.05e-9, abs=2e-12)
 
 
 def test_a_start_that_never_reaches_400_mvpp_gives_no_value(tmp_path, small_schematic, capsys):
-    waves = vco_tune.read_waves(CASES / "startup_never")
+    waves = read_waves(CASES / "startup_never")
     assert vco_startup.code_figures(waves, "startup_never")["t_osc"] is None
 
     as_record(CASES / "startup_known", tmp_path / "startup_0")
@@ -72,7 +73,7 @@ def test_a_start_that_never_reaches_400_mvpp_gives_no_value(tmp_path, small_sche
 def as_record(source, target, samples=0):
     """The saved envelope as a whole start record: the outputs samples later, held to 41 ns,
     with the bias, tail, supply and device nets that the post reads beside them."""
-    waves = vco_tune.read_waves(source)
+    waves = read_waves(source)
     for name in ("v(outp)", "v(outn)"):
         waves[name] = [waves[name][0]] * samples + waves[name][:len(waves[name]) - samples]
     step = waves["time"][1] - waves["time"][0]
@@ -117,7 +118,7 @@ def test_pushing_against_hand_calculation_in_both_orders(points):
 
 
 def test_pushing_needs_two_supplies():
-    with pytest.raises(vco_tune.TuneError, match="same supply"):
+    with pytest.raises(WaveformError, match="same supply"):
         vco_push.pushing((0.05, 5e9), (0.05, 5.1e9))
 
 
@@ -138,7 +139,7 @@ def test_pushing_post_on_saved_sines(tmp_path, capsys):
 
 
 def test_en_that_never_rises_fails():
-    with pytest.raises(vco_tune.TuneError, match="en does not rise"):
+    with pytest.raises(WaveformError, match="en does not rise"):
         vco_startup.midpoint([0.0, 1e-9, 2e-9], [0.0, 0.0, 0.0])
 
 
@@ -173,7 +174,7 @@ def synthetic_start(path, bias_step=1.5e-9, overshoot=0.0, supply_pulse=6e-3, ea
 
 def start_figures(path, devices):
     npn, lv = devices
-    return vco_startup.code_figures(vco_tune.read_waves(path), path, npn, lv)
+    return vco_startup.code_figures(read_waves(path), path, npn, lv)
 
 
 @pytest.mark.parametrize("overshoot, past", [(0.049, False), (0.051, True)])
@@ -237,7 +238,7 @@ def test_start_record_that_ends_early_fails(tmp_path, small_schematic):
     path = synthetic_start(tmp_path / "start")
     lines = path.read_text().splitlines()
     path.write_text("\n".join(lines[:2000]) + "\n")
-    with pytest.raises(vco_tune.TuneError):
+    with pytest.raises(WaveformError):
         start_figures(path, small_schematic)
 
 
@@ -262,7 +263,7 @@ def test_drift_between_windows_by_hand(moved):
 
 
 def test_drift_without_crossings_fails():
-    with pytest.raises(vco_tune.TuneError, match="zero crossings"):
+    with pytest.raises(WaveformError, match="zero crossings"):
         vco_tune.drift([index * 1e-11 for index in range(1000)], [0.1] * 1000)
 
 

@@ -1,3 +1,4 @@
+import dataclasses
 import math
 import re
 import subprocess
@@ -8,42 +9,13 @@ import pytest
 
 from conftest import CASES, ROOT, built
 from elltank import spice, vco
+from elltank.waveform import WaveformError, read_waves
 
 sys.path.insert(0, str(ROOT / "benches"))
 import vco_tune  # noqa: E402
 
 
 # tune bench figures
-def test_frequency_against_hand_calculation_on_saved_crossings():
-    lines = (CASES / "tune_crossings.txt").read_text().splitlines()
-    times = [float(line) for line in lines if not line.startswith("#")]
-    assert len(times) == 69
-    # the last 21 crossings, 18.22156 ns to 19.94683 ns, span 20 half periods
-    by_hand = 10 / (19.94683e-9 - 18.22156e-9)
-    assert by_hand == pytest.approx(5.7962e9, rel=1e-4)
-    assert vco_tune.frequency(times) == pytest.approx(by_hand, rel=1e-9)
-    # a factor of 2, or counting periods as crossings, is far outside
-    assert vco_tune.frequency(times[:-1]) == pytest.approx(by_hand, rel=0.01)
-
-
-def test_crossings_of_a_sampled_sine():
-    step = 2e-12
-    time = [index * step for index in range(3000)]
-    wave = [0.3 * math.sin(2 * math.pi * 5.1e9 * t + 0.4) for t in time]
-    assert vco_tune.frequency(vco_tune.crossings(time, wave)) == pytest.approx(5.1e9, rel=1e-4)
-
-
-def test_too_few_crossings_fail():
-    with pytest.raises(vco_tune.TuneError, match="zero crossings"):
-        vco_tune.frequency([index * 1e-10 for index in range(20)])
-
-
-@pytest.mark.parametrize("pairs", [[(1.0, "a"), (1.2, "b")], [(1.2, "b"), (1.0, "a")]])
-def test_greatest_and_least_in_both_orders(pairs):
-    assert vco_tune.greatest(pairs) == (1.2, "b")
-    assert vco_tune.least(pairs) == (1.0, "a")
-
-
 def waves_with_two_pairs(first_peak, second_peak):
     time = [index * 1e-11 for index in range(300)]
     swing = [math.sin(2 * math.pi * 5e9 * t) for t in time]
@@ -76,6 +48,40 @@ def test_junction_peak_picks_the_larger_device_in_both_orders(peaks):
     assert figures["lv_stress"][0] == pytest.approx(1.2)
 
 
+def waves_with_two_switches(first_low, second_low):
+    time = [index * 1e-11 for index in range(300)]
+    swing = [math.sin(2 * math.pi * 5e9 * t) for t in time]
+    waves = {"time": time, "v(outp)": [0.3 * s for s in swing], "v(outn)": [-0.3 * s for s in swing],
+             "i(vdd)": [-5e-3] * 300}
+    for name in vco_tune.BUFFER + vco_tune.TAIL:
+        waves[name] = [1e-3] * 300
+    # drains swing about 0.6 V down to their low point, gates held at 0
+    for bit, low in ((0, first_low), (1, second_low)):
+        waves[vco_tune.vector(f"bd{bit}")] = [0.6 + (0.6 - low) * s for s in swing]
+        waves[vco_tune.vector(f"bs{bit}")] = [0.6 - (0.6 - low) * s for s in swing]
+    for net in ("b0", "b1", "vss", "c", "b", "e"):
+        waves[vco_tune.vector(net)] = [0.0] * 300
+    return waves
+
+
+@pytest.mark.parametrize("lows", [(0.25, 0.30), (0.30, 0.25)])
+def test_off_switch_figures_pick_the_worse_switch_in_both_orders(lows):
+    npn = [("XQ", ["c", "b", "e"])]
+    lv = [("XMSW0", ["bd0", "b0", "bs0", "vss"]), ("XMSW1", ["bd1", "b1", "bs1", "vss"])]
+    waves = waves_with_two_switches(*lows)
+    figures = vco_tune.code_figures(waves, npn, lv, "synthetic", vco_tune.off_switches(0))
+    worse = "XMSW0" if lows[0] < lows[1] else "XMSW1"
+    # the lower swing reaches 0.6 + 0.35 = 0.95 V above its gate
+    assert figures["off_oxide"] == (pytest.approx(0.95, abs=2e-3), worse)
+    assert figures["off_low"] == (pytest.approx(0.25, abs=2e-3), worse)
+
+    # at code 1 only XMSW1 is off, and at code 15 none
+    figures = vco_tune.code_figures(waves, npn, lv, "synthetic", vco_tune.off_switches(1))
+    assert figures["off_low"] == (pytest.approx(lows[1], abs=2e-3), "XMSW1")
+    figures = vco_tune.code_figures(waves, npn, lv, "synthetic", vco_tune.off_switches(15))
+    assert figures["off_oxide"] is None and figures["off_low"] is None
+
+
 @pytest.mark.parametrize("frequencies, reversals, gap", [
     ([6.0, 5.9, 5.95, 5.5], 1, 0.45),
     ([5.5, 5.95, 5.9, 6.0], 2, 0.45),
@@ -87,14 +93,9 @@ def test_band_counts_reversals_and_largest_step(frequencies, reversals, gap):
     assert found[1] == pytest.approx(gap)
 
 
-def test_garbled_wave_file_fails():
-    with pytest.raises(vco_tune.TuneError, match="line 3"):
-        vco_tune.read_waves(CASES / "tune_garbled")
-
-
 def test_missing_vector_fails():
     waves = {"time": [0.0, 1e-12]}
-    with pytest.raises(vco_tune.TuneError, match="no vector v\\(outp\\)"):
+    with pytest.raises(WaveformError, match="no vector v\\(outp\\)"):
         vco_tune.code_figures(waves, [], [], "synthetic")
 
 
@@ -132,19 +133,36 @@ def test_band_that_the_bank_cannot_cover_stops_the_sizing(tmp_path):
 
 
 def test_design_files_say_what_wrote_them():
-    for name in ("params.toml", "vco_core.spice", "vco.spice"):
+    for name in ("params.toml", "vco_core.spice", "vco.spice", "reference.spice"):
         first = (ROOT / "design" / "vco" / name).read_text().splitlines()[0]
         assert "written by `elltank vco-size" in first
 
 
+@pytest.mark.parametrize("bench", ["vco_tune", "vco_startup", "vco_push"])
+def test_bench_reference_follows_the_design(bench, tmp_path):
+    # a design at 40 uA instead of 50 uA; each bench's own Iref line must drive 40 uA into 1 kohm
+    p, _ = vco.read_params(ROOT / "design" / "vco" / "params.toml")
+    vco.write_schematics(dataclasses.replace(p, iref=40e-6), tmp_path, "elltank vco-views")
+    deck = (ROOT / "benches" / f"{bench}.sp").read_text()
+    sources = [line for line in deck.splitlines() if line.split()[:1] == ["Iref"]]
+    assert len(sources) == 1, sources
+    text = spice.run_control("\n".join([
+        "* the bench's reference source alone", f".include {tmp_path / 'reference.spice'}",
+        sources[0], "Rload iref 0 1k", ".control", "op", "print v(iref)", ".endc", ".end", ""]),
+        tmp_path / "run")
+    assert spice.printed(text, ["v(iref)"])["v(iref)"] == pytest.approx(0.040, rel=1e-6)
+
+
 # the sizing against the tune bench
-def schematic_at_tt(corners):
-    """The models at tt, cload, and the schematics that signoff runs before the layout exists."""
-    return [vco.corner_header(corners["tt"]), f".param cload={vco.CLOAD!r}",
+def schematic_at(corners, corner="tt"):
+    """The models at a corner, cload, and the schematics that signoff runs before the layout
+    exists."""
+    return [vco.corner_header(corners[corner]), f".param cload={vco.CLOAD!r}",
             f".include {built('tank/inductor3.spice')}",
             f".include {ROOT / 'design' / 'tank' / 'spiral.spice'}",
             f".include {ROOT / 'design' / 'vco' / 'vco_core.spice'}",
-            f".include {ROOT / 'design' / 'vco' / 'vco.spice'}"]
+            f".include {ROOT / 'design' / 'vco' / 'vco.spice'}",
+            f".include {ROOT / 'design' / 'vco' / 'reference.spice'}"]
 
 
 def bench_two_codes(folder):
@@ -158,11 +176,12 @@ def bench_two_codes(folder):
         bits = [(code >> k) & 1 for k in range(4)]
         runs += [f"alterparam bit{k} = {bit}" for k, bit in enumerate(bits)]
         runs += ["reset", "tran 2p 20n 14n 2p", "linearize", f"wrdata tune_{code:04b} {wrdata}", "destroy all"]
-    lines = ["* tune bench, codes 0 and 15", *schematic_at_tt(corners),
+    lines = ["* tune bench, codes 0 and 15", *schematic_at(corners),
              body, ".control", "set wr_singlescale", "set wr_vecnames", *runs, ".endc", ".end", ""]
     spice.run_control("\n".join(lines), folder, "tune", spice.kit_osdi(), timeout=900)
     npn, lv = vco_tune.devices((ROOT / "design" / "vco" / "vco_core.spice").read_text())
-    return {code: vco_tune.code_figures(vco_tune.read_waves(folder / f"tune_{code:04b}"), npn, lv, code)
+    return {code: vco_tune.code_figures(read_waves(folder / f"tune_{code:04b}"), npn, lv, code,
+                                        vco_tune.off_switches(code))
             for code in (0, 15)}
 
 
@@ -229,45 +248,99 @@ def test_negative_feed_inductance_stops_the_sizing(tmp_path):
 
 
 # the sizing's start-up and pushing estimates against the benches
-def bench_deck(folder, name):
-    """A whole bench deck at tt on the schematic, as signoff runs it; the run's folder."""
+def bench_deck(folder, name, corner="tt"):
+    """A whole bench deck on the schematic, as signoff runs it; the run's folder."""
     limits, corners = vco.read_limits(ROOT / "signoff" / "vco.limits.toml")
     deck = (ROOT / "benches" / f"vco_{name}.sp").read_text()
-    lines = [f"* {name} bench at tt", *schematic_at_tt(corners), ".option seed=1",
+    lines = [f"* {name} bench at {corner}", *schematic_at(corners, corner), ".option seed=1",
              deck[deck.index("\n") + 1:]]
     spice.run_control("\n".join(lines), folder, name, spice.kit_osdi(), timeout=900)
     return folder
 
 
+# the pushing budget is compared where its swing term is largest
+PUSH_POINT = ("fast_cold", 0)
+
+
 @pytest.fixture(scope="module")
-def sizing_at_tt(tmp_path_factory):
+def sizing_estimates(tmp_path_factory):
     limits, corners = vco.read_limits(ROOT / "signoff" / "vco.limits.toml")
     p, _ = vco.read_params(ROOT / "design" / "vco" / "params.toml")
     sim = vco.Simulator(tmp_path_factory.mktemp("sizing"), ROOT / "design" / "tank" / "params.toml",
                         corners)
-    return vco.settling(sim, p, "tt"), vco.push_budget(sim, p, "tt", 0)
+    return vco.settling(sim, p, "tt"), vco.push_budget(sim, p, PUSH_POINT[0], PUSH_POINT[1])
 
 
 @pytest.mark.xfail(strict=True, reason="listed miss: the estimate is about 2.3 times the bench's "
                    "0.89 ns at tt, because the follower overshoots and passes 90 % of its final "
                    "value early, and the square law from its operating point underrates its "
                    "slewing current")
-def test_bias_settling_estimate_against_the_startup_bench(tmp_path, sizing_at_tt, capsys):
+def test_bias_settling_estimate_against_the_startup_bench(tmp_path, sizing_estimates, capsys):
     import vco_startup
     folder = bench_deck(tmp_path, "startup")
     assert vco_startup.main([str(folder)]) == 0
     found = dict(re.findall(r"^(\S+) = (\S+)$", capsys.readouterr().out, re.M))
-    settle, _ = sizing_at_tt
-    assert settle["settle_ns"] == pytest.approx(float(found["bias_settle_code15_ns"]), rel=0.4)
+    settle, _ = sizing_estimates
+    assert settle["settle_ns"] == pytest.approx(float(found["bias_rise_code15_ns"]), rel=0.4)
 
 
 @pytest.mark.xfail(strict=True, reason="listed miss: the budget is small signal and leaves out "
                    "the swing's own supply dependence, so at tt code 0 it gives 6.5 MHz/V where "
                    "the push bench gives 31 MHz/V")
-def test_pushing_budget_against_the_push_bench(tmp_path, sizing_at_tt, capsys):
+def test_pushing_budget_against_the_push_bench(tmp_path, sizing_estimates, capsys):
     import vco_push
-    folder = bench_deck(tmp_path, "push")
+    folder = bench_deck(tmp_path, "push", PUSH_POINT[0])
     assert vco_push.main([str(folder)]) == 0
     found = dict(re.findall(r"^(\S+) = (\S+)$", capsys.readouterr().out, re.M))
-    _, budget = sizing_at_tt
+    _, budget = sizing_estimates
     assert budget["total"] == pytest.approx(float(found["push_code00_mhz_per_v"]), rel=0.5)
+
+
+# the bias from a forced start
+FORCED = {
+    "zero": {"xdut.xcore.ng": 0.0, "xdut.xcore.nr": 0.0, "iref": 0.0, "xdut.xcore.nref": 0.0,
+             "xdut.xcore.tail": 0.0},
+    "latched": {"xdut.xcore.ng": 0.9, "xdut.xcore.nr": 0.9, "iref": 1.2, "xdut.xcore.vbias": 0.2,
+                "xdut.xcore.nref": 0.0, "xdut.xcore.nc": 0.0, "xdut.xcore.tail": 0.0},
+}
+
+
+def tail_at_operating_point(folder, corner, start=None, core=None):
+    """The tail current of the operating point at code 15, solved from the given node voltages."""
+    limits, corners = vco.read_limits(ROOT / "signoff" / "vco.limits.toml")
+    core = core or ROOT / "design" / "vco" / "vco_core.spice"
+    lines = [f"* operating point at {corner}", vco.corner_header(corners[corner]),
+             f".param cload={vco.CLOAD!r}", f".include {built('tank/inductor3.spice')}",
+             f".include {ROOT / 'design' / 'tank' / 'spiral.spice'}", f".include {core}",
+             f".include {ROOT / 'design' / 'vco' / 'vco.spice'}",
+             f".include {ROOT / 'design' / 'vco' / 'reference.spice'}",
+             "Xdut vdd vss en iref b0 b1 b2 b3 outp outn vco", "Vdd vdd 0 {vdd}", "Vss vss 0 0",
+             "Ven en 0 {vdd}", "Iref 0 iref {iref_design}",
+             *[f"Vb{k} b{k} 0 {{vdd}}" for k in range(4)], "Cp outp 0 {cload}", "Cn outn 0 {cload}"]
+    if start:
+        lines.append(".nodeset " + " ".join(f"v({net})={value!r}" for net, value in start.items()))
+    tail = " + ".join(f"@n.xdut.xcore.xmt{k}.nsg13_lv_nmos[ids]" for k in (0, 2, 3))
+    lines += [".control", "op", f"let itail = {tail}", "print itail", ".endc", ".end", ""]
+    text = spice.run_control("\n".join(lines), folder, "op", spice.kit_osdi())
+    return spice.printed(text, ["itail"])["itail"]
+
+
+@pytest.mark.parametrize("corner", ["slow_hot", "fast_cold"])
+@pytest.mark.parametrize("start", sorted(FORCED))
+def test_bias_leaves_a_forced_start(tmp_path, corner, start):
+    normal = tail_at_operating_point(tmp_path / "normal", corner)
+    forced = tail_at_operating_point(tmp_path / "forced", corner, FORCED[start])
+    assert normal > 2e-3
+    assert forced == pytest.approx(normal, rel=0.01)
+
+
+def test_bias_without_the_drop_limiter_latches(tmp_path):
+    # a copy with XMDS shorted finds the second state, with vbias low and no tail current
+    text = (ROOT / "design" / "vco" / "vco_core.spice").read_text()
+    line = next(line for line in text.splitlines() if line.startswith("XMDS "))
+    core = tmp_path / "vco_core.spice"
+    core.write_text(text.replace(line, "Vlimit md vss 0"))
+    forced = tail_at_operating_point(tmp_path / "forced", "slow_hot", FORCED["latched"], core)
+    normal = tail_at_operating_point(tmp_path / "normal", "slow_hot", None, core)
+    assert normal > 2e-3
+    assert forced < 0.1 * normal
