@@ -22,23 +22,23 @@ Findings of the first review
      - Start-up at slow_hot code 15 takes 21 to 32 ns, because only iref charges the
        mirror gates
      - blocks startup
-     - A follower (XMH) drives the tail gates from the reference, so that the 12 pF of gates
-       slew in about 1 ns after en. The start stimulus is a trrandom current across the tank
-       at 4kT/Rp for 600 ohm and 233 K. Start-up takes 4.59 ns at slow_hot code 15, and 2.28
-       to 2.50 ns over 5 mismatch samples at tt. The follower overshoots the gate voltage, and
-       XRH alone pulls it back. The overshoot and the peaks of that interval are not measured
-       yet.
+     - A follower with a diode load (XMH2, XMG2), a scaled copy of the reference loop's own,
+       drives the 1.5 pF of tail gates, so that the tail's bias reaches 90 % within 1.7 to
+       2.1 ns of en. The start stimulus is a trrandom current across the tank at 4kT/Rp for
+       600 ohm and 233 K. Start-up takes 7.94 ns at slow_hot code 15, and 3.33 to 3.68 ns over
+       5 mismatch samples at tt.
      - The startup bench of `signoff run signoff/vco.toml` on the schematic (doc/vco.rst).
        Open on signoff/pending (vco:spec:startup, vco:spec:startup_mismatch) until extraction.
    * - 2
      - No fixed tail current fits the swing window from slow_hot code 15 to fast_cold code 0
      - blocks swing, vce_peak
-     - The tail is three sg13_lv_nmos segments of 24, 8 and 14 units of 40/1 um, the last two
-       switched in by b2 and b3, and the bases sit a fixed drop below vdd. The sizing
+     - The tail is three sg13_lv_nmos segments of 36, 11 and 22 units of 5/0.5 um, the last
+       two switched in by b2 and b3, and the bases sit a fixed drop below vdd. The sizing
        predicts swing and the junction peaks at three corners and codes 0, 8 and 15 before
-       any transient. On the schematic the window closes: least swing 440 mVpp at slow_hot,
-       Vce peak 1.186 V at fast_cold, core current 3.28 mA at most. The pair is not kept out
-       of saturation at fast_cold. No bench prints its forward base-collector bias yet.
+       any transient. On the schematic the window closes: least swing 430 mVpp at slow_hot,
+       Vce peak 1.191 V at fast_cold, core current 3.92 mA at most. The pair is not kept out
+       of saturation at fast_cold, where its base-collector junction is forward biased by up
+       to 0.86 V (the stretch row vbc_forward, at 0.4 V).
      - The tune bench of `signoff run signoff/vco.toml` on the schematic (doc/vco.rst). The
        rows stay open on signoff/pending (vco:spec:swing, vco:spec:vce_peak) until they are
        judged after extraction.
@@ -47,21 +47,20 @@ Findings of the first review
      - blocks pushing
      - The off switches' drain and source are pulled through 20 kohm to voff, a diode voltage
        of 0.59 to 0.80 V made from iref, so it hardly follows vdd. At code 0 pushing is 46.0
-       MHz/V at slow_hot, where the off bias from a resistor gave 81. The row is still missed
-       at slow_hot, 63.1 MHz/V at code 15, because the swing follows vdd, mostly through the
-       base drop that follows vdd and moves the tail's drain voltage. A copy with the drop on a
-       fixed node gave 49.8 MHz/V at most.
+       MHz/V at slow_hot, where the off bias from a resistor gave 81. With the tail's
+       reference tracking the tail's drain through a replica and a capacitor on the tail node
+       (second review, V4), pushing is at most 19.4 MHz/V, at slow_hot code 15.
      - The push bench of `signoff run signoff/vco.toml` on the schematic, with the sizing's
-       small-signal budget beside it (doc/vco.rst). Open on signoff/pending
-       (vco:spec:pushing/schematic, with three attempts).
+       budget beside it (doc/vco.rst). Open on signoff/pending (vco:spec:pushing) until
+       extraction.
    * - 4
      - The tuning span leaves no margin at the band edges
      - blocks f_low, f_high
      - The sizing puts codes 0 and 15 at 6.05 and 4.40 GHz at tt in small signal with the
        spiral's shunt branches, wider than the plan's 4.45 to 6.0 GHz, because the schematic
        lacks those branches and runs 1 to 2 % higher, and the feed lines are still to come. On
-       the schematic f_low is 4.709 GHz at fast_cold (1.9 % inside) and f_high 5.849 GHz at
-       slow_hot (4.4 % inside).
+       the schematic f_low is 4.678 GHz at fast_cold (2.5 % inside) and f_high 5.823 GHz at
+       slow_hot (4.0 % inside).
      - The tune bench of `signoff run signoff/vco.toml` on the schematic. Open on
        signoff/pending (vco:spec:f_low, vco:spec:f_high) until extraction, and f_high also
        waits on the feed lines.
@@ -106,10 +105,11 @@ Findings of the first review
      - The CI budget rested on no count
      - risks the 60-minute limit
      - The tank benches run one .ac sweep per corner. Counted from the VCO decks, each of
-       the three corners runs 16 codes of 20 ns (tune, 960 ns in all), 2 codes of 26 ns
-       (startup, 156 ns) and 6 runs of 20 ns (push, 360 ns), and the startup bench runs 5 more
-       times for mismatch at tt (260 ns). That is 1,736 simulated ns, and the halved tail-HBT
-       fault adds the startup row again at the three corners (156 ns). The band-select and
+       the three corners runs 16 codes of 20 ns (tune, 960 ns in all), 2 codes of 41 ns
+       (startup, 246 ns) and 6 runs of 20 ns (push, 360 ns), and the startup bench runs 5 more
+       times for mismatch at tt (410 ns). That is 1,976 simulated ns, and the halved tail-HBT
+       fault adds the startup row again at the three corners (246 ns). `signoff run
+       signoff/vco.toml` takes 5 min 19 s on the shared 8-core machine. The band-select and
        phase-noise benches are not built yet.
      - The CI time in each closing note.
 
@@ -185,3 +185,44 @@ Findings on the first landing
      - tests/test_rules.py in `make test`: for each of M1.e, M1.f, M2.e to M5.e, M2.f to M5.f
        and TM2.bR, two wide lines with run and space each just inside and just past, and a
        notch just past. The 33 cases that the deck passes are in MISSES with both verdicts.
+   * - V1
+     - At en the tail-gate follower overshoots by about 17 % and only a resistor pulls it
+       back; Vce reaches 1.548 V at fast_cold code 15 and the supply 21.6 mA at tt
+     - blocks vce_peak, lv_stress
+     - The tail gates are driven by a scaled copy of the reference loop's follower with a
+       diode load, which pulls them down as hard as it pulls them up. The startup bench runs
+       40 ns from en and prints the junction and lv peaks from en on, the supply current and
+       the bias's settling. Over the start Vce is at most 1.158 V and lv stress 1.304 V, and
+       the supply draws at most 6.33 mA. The bias reaches 90 % within 2.12 ns, but the tail
+       node's rise at the onset of oscillation kicks the gates, and the bias departs from its
+       final value by up to 10.8 % after 3 ns against 5 % (doc/vco.rst, three attempts).
+     - The startup bench of `signoff run signoff/vco.toml` (own rows vce_peak_start,
+       vcb_peak_start, veb_peak_start, lv_stress_start, bias_rise, bias_error). bias_error is
+       open on signoff/pending (vco:spec:bias_error/schematic).
+   * - V4
+     - Pushing 63.1 MHz/V at slow_hot code 15, because the base drop follows vdd and moves
+       the tail's drain
+     - blocks pushing
+     - The reference's drain sits one Vbe of an npn13G2 replica under vbias, so it moves with
+       vdd as the tail's drain does, and XCT holds the tail node still through the cycle. The
+       loop has no state without current with en high. Pushing is at most 19.4 MHz/V. The
+       sizing's budget adds the swing's share and is 8.9 MHz/V at fast_cold code 0, where
+       the bench gives 12.5.
+     - The push bench of `signoff run signoff/vco.toml`; tests/test_vco.py
+       (test_pushing_budget_against_the_push_bench, test_bias_leaves_a_forced_start,
+       test_bias_recovers_from_a_forced_state_in_time).
+   * - P1
+     - Push and tune benches can measure before the frequency settles
+     - false pass or miss of pushing, f_high
+     - The push bench takes the frequency of each of two 5 ns windows after 10 ns, and the
+       tune bench of each half of its last 6 ns; each prints the largest difference as
+       drift_mhz, at most 0.5 MHz by the own rows push_settled and tune_settled. A push run
+       that has not settled gives no pushing. The windows agree within 0.06 MHz (push) and
+       0.11 MHz (tune).
+     - `signoff run signoff/vco.toml`; tests/test_startup.py (drift by hand, an unsettled
+       push run just past 0.5 MHz).
+   * - P5
+     - A base bias referred to vss raises vce_peak with vdd
+     - vce_peak at fast_cold
+     - Not taken: the replica keeps the pair's voltages referred to vdd (doc/vco.rst, Circuit).
+     - The tune and startup peaks of `signoff run signoff/vco.toml`.

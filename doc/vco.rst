@@ -5,8 +5,10 @@ The VCO is a cross-coupled npn13G2 pair on the tank's 1 nH spiral, tuned by a 4-
 cap_cmim capacitors with sg13_lv_nmos switches, and buffered by a pair of npn13G2 emitter
 followers. The pair's tail is an sg13_lv_nmos mirror of iref in three segments, two of which
 the bank bits b2 and b3 switch in, so that the current follows the tank's loss across the
-band. A follower drives the tail gates, so that the bias is up within about 1 ns of en. This is
-the datasheet's first form. The cell has no layout yet, so every figure below is from the
+band. The tail's reference sees the tail's own drain voltage through a replica of the pair's
+base-emitter drop, so that the tail current does not follow vdd, and a follower with a diode
+load drives the tail gates, so that the bias is up within about 2 ns of en without overshoot.
+This is the datasheet's second form. The cell has no layout yet, so every figure below is from the
 schematic.
 
 Unless a figure names another run, the predictions come from ``make`` (``elltank vco-size
@@ -28,10 +30,10 @@ Pins
      - 1.2 V from the LDO, and ground with the substrate
    * - en
      - input
-     - enables the bias; low pulls the mirror gates and the buffer's bias to vss
+     - enables the bias; low pulls iref, the mirror gates and the buffer's bias to vss
    * - iref
      - input
-     - 50 uA into the reference mirror
+     - 50 uA into the reference loop
    * - b0 to b3
      - input
      - bank code, 1.2 V logic, b3 the largest capacitor; b2 and b3 also add tail current
@@ -61,17 +63,24 @@ templates vco_core.spice.j2 and vco.spice.j2 in src/elltank/templates.
    * - Base bias
      - XRB1, XRB2 rppd from vbias
      - 0.5 x 9.6 um (about 5 kohm)
+   * - Tail capacitor
+     - XCT cap_cmim from the tail node to vss
+     - 30 x 30 um (about 1.4 pF)
    * - Base drop
-     - XRD rppd from vdd, XMD sinking a copy of iref
-     - 1 x 12 um at an eighth of iref, a drop of 20 to 75 mV over the corners
-   * - Reference
-     - XMR (40/1 um) under the diode XMC, and the follower XMH with its load XRH
-     - the follower drives ng, the gates of the tail, XMD and XMN1
+     - XRD rppd from vdd, XMD sinking a copy of iref, XMDS in series with XMD
+     - 1 x 12 um at an eighth of iref, a drop of 20 to 63 mV over the corners
+   * - Reference loop
+     - the replica XQR (npn13G2, Nx = 1) above XMR (5/0.5 um), switched by XMSC; the follower
+       XMH1 with its half-unit diode XMG1 drives nr, the gate of XMR
+     - iref into the replica's collector; the loop sets nr so that XMR sinks it
+   * - Tail gate drive
+     - XMH2 and XMG2, the loop's follower and diode scaled by 6 (3 tail units of diode)
+     - 150 uA; drives ng, the gates of the tail, XMD and XMN1
    * - Tail
-     - XMT0, XMT2, XMT3 sg13_lv_nmos, 40/1 um units
-     - 24, 8 and 14 units; XMT2 and XMT3 switched by b2 and b3 at their sources
+     - XMT0, XMT2, XMT3 sg13_lv_nmos, 5/0.5 um units
+     - 36, 11 and 22 units; XMT2 and XMT3 switched by b2 and b3 at their sources
    * - Off bias
-     - XMN1 (14/2 um) and the pmos mirror XMP1, XMP2 (40/2 um) into the diode XMOFF (1/2 um)
+     - XMN1 (3.5/2 um) and the pmos mirror XMP1, XMP2 (40/2 um) into the diode XMOFF (1/2 um)
      - voff of 0.59 to 0.80 V over the corners while oscillating
    * - Bank
      - unit cap_cmim on each side of an sg13_lv_nmos switch, 1, 2, 4 and 8 units for b0 to b3
@@ -81,14 +90,43 @@ templates vco_core.spice.j2 and vco.spice.j2 in src/elltank/templates.
      - 17.21 x 17.21 um
    * - Buffer
      - XQB1, XQB2 npn13G2 followers with sg13_lv_nmos sinks, biased by their own diode XMBR
-       fed from vdd through XRBR
+       fed from vdd through XRBR and the enable switch XMPB
      - Nx = 1, 80 units of 1/0.2 um (about 1 mA each)
 
 The bases sit a fixed drop below vdd, so that the base-collector bias does not follow the
-supply. XMC holds the reference's drain near the tail's drain voltage, which keeps the mirror
-ratio close at the three corners. An off bank switch has its drain and source pulled through
-20 kohm to voff, which is a diode voltage made from iref and so moves little with vdd. An on
-switch has them pulled to vss, and its gate is the bank bit itself.
+supply. The tail node then sits one Vbe below vbias and moves with vdd, so a plain mirror would
+see its output's drain move against its reference's and the tail current would follow vdd. The
+reference loop holds XMR's drain at nref, one Vbe of the replica XQR below vbias, so the
+reference's drain moves with vdd exactly as the tail's does and the mirror ratio stays put.
+iref flows into the replica's collector. The follower XMH1 raises nr until XMR sinks all of
+it, and XMH2 with XMG2, a scaled copy of XMH1 with XMG1, puts the same voltage on the tail
+gates. The copy is driven open loop, so its settling does not depend on the loop's stability,
+and the diode pulls ng down as hard as the follower pulls it up, which is the active pull-down
+that the first form lacked.
+
+XCT holds the tail node still at twice the oscillation frequency. Without it the tail node
+follows the higher base, the tail devices run out of drain voltage at the bottom of each
+swing, and the current they lose depends on vdd. That was most of the pushing left at
+slow_hot code 0 once the replica was in, as the Pushing section shows.
+
+The loop has no state without current with en high. While iref is held at vss by en low, XMSC
+opens the replica's collector so that vbias does not feed iref through the replica's
+base-collector junction. At en, iref charges the followers' gates, nr and ng rise, and the loop
+settles once XMR sinks iref. XMDS starves the drop if vbias sags, a guard against the state with
+vbias low and XMR in triode that an earlier replica bias settled in. tests/test_vco.py solves
+the operating point and runs 30 ns of transient from a state with every bias node at vss and
+from that latched state, and both end at the normal bias. A copy without XMDS ends there too,
+so the guard is not shown to be needed (a listed miss of that test).
+
+A base bias referred to vss also holds the tail current, since the tail node then stays put, but
+the collector-emitter peak and Vcb then rise with vdd by the whole supply spread, about 120 mV
+from slow_hot to fast_cold, where the pair is closest to its junction rows and furthest into
+saturation. The replica keeps every pair voltage referred to vdd, so it was chosen and the
+vss-referred base was not built.
+
+An off bank switch has its drain and source pulled through 20 kohm to voff, which is a diode
+voltage made from iref and so moves little with vdd. An on switch has them pulled to vss, and
+its gate is the bank bit itself.
 
 Sizing
 ------
@@ -101,7 +139,7 @@ tank's extracted spiral (with its shunt branches), one thread and one run folder
    with the unit area, which keeps R C of each unit. The span is wider than the first-cut 4.45
    to 6.0 GHz. On the schematic the spiral has no shunt branches, which puts the band 1 to
    2 % higher than the sizing sees, and the VCO's feed lines, about 38 pH for some 42 um of
-   feed, will lower it by about 1.9 % once they are drawn. The span keeps f_low 1.9 %
+   feed, will lower it by about 1.9 % once they are drawn. The span keeps f_low 2.5 %
    inside its row on the schematic and leaves room at f_high for both.
 2. The tail. The units of code 0 and of code 15 are scaled until the predicted swing at
    slow_hot is the swing row with 10 % margin. The prediction is (2/pi) I Rp at the tank, with
@@ -135,94 +173,94 @@ follows the higher base.
      - Core (mA)
    * - tt, 0
      - 6.050
-     - 354
+     - 353
+     - 1.92
+     - 749
+     - 1.082
+     - 0.437
+     - -0.435
+     - 1.200
      - 1.59
-     - 630
-     - 1.052
-     - 0.372
-     - -0.492
-     - 1.200
-     - 1.66
    * - tt, 8
-     - 4.977
-     - 237
-     - 2.45
-     - 664
-     - 1.057
-     - 0.384
-     - -0.503
+     - 4.978
+     - 236
+     - 2.94
+     - 790
+     - 1.088
+     - 0.450
+     - -0.446
      - 1.200
-     - 2.52
+     - 1.59
    * - tt, 15
-     - 4.400
-     - 188
-     - 2.92
-     - 635
-     - 1.048
-     - 0.366
-     - -0.531
+     - 4.401
+     - 187
+     - 3.45
+     - 746
+     - 1.073
+     - 0.424
+     - -0.483
      - 1.200
-     - 2.98
+     - 1.59
    * - slow_hot, 0
-     - 5.796
-     - 241
-     - 1.83
-     - 459
-     - 0.937
-     - 0.321
-     - -0.508
+     - 5.791
+     - 237
+     - 1.86
+     - 452
+     - 0.930
+     - 0.309
+     - -0.509
      - 1.140
-     - 1.90
+     - 1.31
    * - slow_hot, 8
-     - 4.717
-     - 157
-     - 2.77
-     - 474
-     - 0.937
-     - 0.331
-     - -0.544
-     - 1.140
+     - 4.716
+     - 155
      - 2.84
+     - 472
+     - 0.930
+     - 0.322
+     - -0.543
+     - 1.140
+     - 1.31
    * - slow_hot, 15
      - 4.145
-     - 123
-     - 3.28
-     - 448
-     - 0.927
-     - 0.320
-     - -0.578
+     - 121
+     - 3.32
+     - 444
+     - 0.920
+     - 0.307
+     - -0.579
      - 1.140
-     - 3.35
+     - 1.31
    * - fast_cold, 0
-     - 6.319
-     - 520
-     - 1.65
-     - 1002
-     - 1.193
-     - 0.543
-     - -0.367
+     - 6.323
+     - 521
+     - 2.00
+     - 1211
+     - 1.246
+     - 0.654
+     - -0.267
      - 1.260
-     - 1.72
+     - 2.04
    * - fast_cold, 8
-     - 5.253
+     - 5.255
      - 356
-     - 2.55
-     - 1078
-     - 1.210
-     - 0.574
-     - -0.352
+     - 3.08
+     - 1300
+     - 1.266
+     - 0.689
+     - -0.249
      - 1.260
-     - 2.62
+     - 2.04
    * - fast_cold, 15
-     - 4.669
+     - 4.670
      - 288
-     - 3.04
-     - 1044
-     - 1.199
-     - 0.553
-     - -0.379
+     - 3.62
+     - 1242
+     - 1.248
+     - 0.654
+     - -0.289
      - 1.260
-     - 3.11
+     - 2.04
 
 It also predicts the bias start and budgets pushing, below with the benches.
 
@@ -237,6 +275,10 @@ v(outp) - v(outn), the swing as its peak-to-peak, the mean currents, and the jun
 terminal peaks of every npn13G2 and sg13_lv device that design/vco/vco_core.spice lists. The
 core current is the supply current less the buffer's (its followers' collectors and its
 reference branch). A code that does not oscillate gives no frequency and fails the bench.
+The frequency of each half of those 6 ns is taken as well, and their largest difference over
+the codes is printed as drift_mhz, which the own row tune_settled holds to 0.5 MHz, so that a
+code measured before it settles fails. The largest forward base-collector voltage of any
+npn13G2 is printed as vbc_forward_v, a stretch row at 0.4 V.
 
 .. list-table:: Frequency (GHz), swing (mVpp) and tail current (mA) of every code, ``signoff run signoff/vco.toml``
    :header-rows: 1
@@ -246,69 +288,69 @@ reference branch). A code that does not oscillate gives no frequency and fails t
      - slow_hot
      - fast_cold
    * - 0
-     - 6.100, 754, 1.63
-     - 5.849, 530, 1.83
-     - 6.355, 1046, 1.75
+     - 6.086, 736, 1.96
+     - 5.823, 500, 1.84
+     - 6.326, 987, 2.07
    * - 1
-     - 5.934, 742, 1.62
-     - 5.680, 502, 1.82
-     - 6.197, 1052, 1.74
+     - 5.920, 736, 1.95
+     - 5.655, 479, 1.84
+     - 6.170, 995, 2.06
    * - 2
-     - 5.774, 724, 1.61
-     - 5.516, 470, 1.81
-     - 6.042, 1055, 1.73
+     - 5.758, 734, 1.94
+     - 5.493, 454, 1.83
+     - 6.017, 1001, 2.06
    * - 3
-     - 5.633, 705, 1.60
-     - 5.372, 440, 1.80
-     - 5.902, 1055, 1.71
+     - 5.617, 731, 1.93
+     - 5.351, 430, 1.82
+     - 5.882, 1008, 2.06
    * - 4
-     - 5.493, 816, 2.12
-     - 5.236, 548, 2.35
-     - 5.746, 1142, 2.26
+     - 5.473, 801, 2.50
+     - 5.209, 519, 2.34
+     - 5.717, 1079, 2.63
    * - 5
-     - 5.372, 804, 2.11
-     - 5.112, 522, 2.34
-     - 5.628, 1147, 2.26
+     - 5.351, 802, 2.49
+     - 5.087, 499, 2.33
+     - 5.600, 1087, 2.63
    * - 6
-     - 5.254, 786, 2.10
-     - 4.991, 493, 2.33
-     - 5.513, 1148, 2.25
+     - 5.232, 799, 2.47
+     - 4.967, 475, 2.32
+     - 5.485, 1093, 2.62
    * - 7
-     - 5.148, 768, 2.09
-     - 4.882, 466, 2.32
-     - 5.409, 1149, 2.25
+     - 5.126, 795, 2.46
+     - 4.860, 453, 2.31
+     - 5.381, 1099, 2.62
    * - 8
-     - 5.037, 839, 2.47
-     - 4.772, 525, 2.72
-     - 5.285, 1209, 2.65
+     - 5.011, 854, 2.98
+     - 4.749, 520, 2.77
+     - 5.254, 1157, 3.14
    * - 9
-     - 4.944, 823, 2.46
-     - 4.676, 499, 2.71
-     - 5.194, 1211, 2.64
+     - 4.918, 852, 2.97
+     - 4.655, 500, 2.76
+     - 5.162, 1164, 3.13
    * - 10
-     - 4.851, 802, 2.45
-     - 4.580, 472, 2.71
-     - 5.103, 1209, 2.64
+     - 4.826, 848, 2.95
+     - 4.561, 476, 2.76
+     - 5.071, 1170, 3.13
    * - 11
-     - 4.768, 782, 2.44
-     - 4.494, 448, 2.70
-     - 5.020, 1207, 2.63
+     - 4.742, 843, 2.94
+     - 4.477, 455, 2.75
+     - 4.989, 1175, 3.13
    * - 12
-     - 4.686, 879, 2.94
-     - 4.414, 523, 3.21
-     - 4.924, 1284, 3.15
+     - 4.656, 905, 3.50
+     - 4.394, 524, 3.24
+     - 4.893, 1233, 3.68
    * - 13
-     - 4.611, 862, 2.93
-     - 4.336, 499, 3.20
-     - 4.850, 1285, 3.14
+     - 4.582, 902, 3.49
+     - 4.318, 503, 3.23
+     - 4.819, 1239, 3.68
    * - 14
-     - 4.536, 839, 2.92
-     - 4.258, 473, 3.19
-     - 4.777, 1282, 3.14
+     - 4.508, 896, 3.48
+     - 4.242, 481, 3.22
+     - 4.745, 1244, 3.68
    * - 15
-     - 4.468, 818, 2.91
-     - 4.187, 451, 3.19
-     - 4.709, 1280, 3.13
+     - 4.440, 890, 3.47
+     - 4.173, 460, 3.22
+     - 4.678, 1249, 3.67
 
 .. list-table:: Tune rows, worst over the 16 codes, ``signoff run signoff/vco.toml``
    :header-rows: 1
@@ -320,14 +362,14 @@ reference branch). A code that does not oscillate gives no frequency and fails t
      - fast_cold
    * - f_low
      - at most 4.8 GHz
-     - 4.468
-     - 4.187
-     - 4.709
+     - 4.440
+     - 4.173
+     - 4.678
    * - f_high
      - at least 5.6 GHz
-     - 6.100
-     - 5.849
-     - 6.355
+     - 6.086
+     - 5.823
+     - 6.326
    * - reversals
      - none
      - 0
@@ -335,61 +377,72 @@ reference branch). A code that does not oscillate gives no frequency and fails t
      - 0
    * - gap_max (stretch)
      - at most 150 MHz
-     - 165.9, missed
-     - 169.1, missed
-     - 157.4, missed
+     - 166.8
+     - 167.8
+     - 164.9
    * - core_current
      - at most 4.0 mA
-     - 3.014
-     - 3.280
-     - 3.209
+     - 3.724
+     - 3.457
+     - 3.919
    * - buffer_current (stretch)
      - at most 4.0 mA
-     - 1.873
-     - 1.505
-     - 2.496
+     - 1.710
+     - 1.340
+     - 2.280
    * - swing
      - at least 400 mVpp
-     - 705 (code 3)
-     - 440 (code 3)
-     - 1046 (code 0)
+     - 731
+     - 430
+     - 987
    * - vce_peak
      - at most 1.4 V
-     - 1.065 (XQB2)
-     - 0.997 (XQ2)
-     - 1.186 (XQB1)
+     - 1.053 (XQB1, code 15)
+     - 0.992 (XQ2, code 12)
+     - 1.191 (XQ2, code 12)
    * - vcb_peak
      - at most 2.5 V
-     - 0.567
-     - 0.434
-     - 0.897
+     - 0.667 (XQ1, code 12)
+     - 0.422 (XQ1, code 12)
+     - 1.011 (XQ2, code 4)
    * - veb_peak
      - at most 0.5 V
-     - -0.393
-     - -0.494
-     - -0.145
+     - -0.307 (XQ1, code 0)
+     - -0.497 (XQ1, code 0)
+     - -0.099 (XQ1, code 0)
    * - lv_stress
      - at most 1.32 V
-     - 1.215
-     - 1.151
-     - 1.282 (XMSW3, on)
+     - 1.216 (XMSW3, code 12)
+     - 1.151 (XMSW3, code 8)
+     - 1.292 (XMSW3, code 12)
+   * - vbc_forward (stretch)
+     - at most 0.4 V
+     - 0.596 (XQ1, code 0)
+     - 0.281 (XQ2, code 0)
+     - 0.863 (XQ2, code 0)
+   * - tune_settled
+     - at most 0.5 MHz
+     - 0.109
+     - 0.028
+     - 0.083
 
 Every binding tune row is met on the schematic at the three corners. The rows stay open on
-signoff/pending until they are judged after extraction. The closest are f_low at fast_cold
-(1.9 % inside), lv_stress at fast_cold (2.9 %), where an on switch's gate sits at vdd while its
-drain and source swing a little about vss, and swing at slow_hot (10 %). The stretch row
-gap_max is missed at every corner, because the wide span puts 157 to 169 MHz between codes 0
-and 1.
+signoff/pending until they are judged after extraction. The closest are core_current at
+fast_cold (2.0 % inside), lv_stress at fast_cold (2.1 %), where an on switch's gate sits at vdd
+while its drain and source swing a little about vss, f_low at fast_cold (2.5 %) and swing at
+slow_hot (7.5 %). The stretch row gap_max is missed at every corner, because the wide span puts
+165 to 168 MHz between codes 0 and 1.
 
 The swing window closes because the tail follows the code. At slow_hot the spiral's Q of 5.9
-holds Rp at code 15 to 123 ohm, so the tail needs about 3.2 mA there. The 1 um tail devices
-keep the tail current nearly the same at the three corners (3.19, 2.91 and 3.13 mA at code 15),
-so the core current stays at or under 3.28 mA.
+holds Rp at code 15 to 121 ohm, so the tail needs about 3.3 mA there. The tail current at code
+15 is 3.47 mA at tt and 3.65 mA at fast_cold, where the larger swing lifts the tail node and the
+0.5 um tail devices pass a little more. That and the 175 uA of the reference loop and the tail
+gate drive put the core current at fast_cold within 2 % of its row.
 
 The off switches stay within their oxide. Switches pulled to vdd would see 1.68 to 1.77 V at
 fast_cold code 0. With the pull to voff the tune bench prints off_oxide_v, the largest voltage
 from the drain or source of an off switch to its gate, and off_low_v, the lowest that drain or
-source reaches, over every code (``signoff sim signoff/vco.toml tune --schematic``):
+source reaches, over every code (``signoff run signoff/vco.toml``):
 
 .. list-table::
    :header-rows: 1
@@ -398,84 +451,251 @@ source reaches, over every code (``signoff sim signoff/vco.toml tune --schematic
      - off_oxide_v
      - off_low_v
    * - tt
-     - 0.865 V (code 4, XMSW3)
-     - 0.448 V (code 4, XMSW3)
+     - 0.924 V (code 12, XMSW1)
+     - 0.431 V (code 0, XMSW3)
    * - slow_hot
-     - 0.938 V (code 0, XMSW3)
-     - 0.655 V (code 0, XMSW3)
+     - 0.905 V (code 0, XMSW3)
+     - 0.623 V (code 0, XMSW3)
    * - fast_cold
-     - 0.920 V (code 12, XMSW1)
-     - 0.257 V (code 4, XMSW3)
+     - 0.999 V (code 12, XMSW1)
+     - 0.254 V (code 4, XMSW3)
 
 The junctions of the off switches stay reverse biased, since their drain and source never fall
 below vss.
 
-The pair is not kept out of saturation at fast_cold, where the collector swings below the base
-for part of each cycle. No bench prints the forward base-collector bias yet, and it adds loss
-and noise.
+The pair is not kept out of saturation at fast_cold and tt, where the collector swings below
+the base for part of each cycle. vbc_forward is 0.86 V at fast_cold code 0 and 0.60 V at tt
+code 0 against the stretch row's 0.4 V, and 0.28 V at slow_hot. The base sits only the 20 to
+63 mV drop below vdd, and at fast_cold the swing is three times that of slow_hot for the same
+tail current, because Rp is. Where the junction is forward biased the pair's collector current
+falls and its base current rises for part of the cycle, which loads the tank, adds shot noise
+to the phase noise of the bench that follows, and ties the frequency to the swing: the swing
+term of the pushing budget is largest at fast_cold code 0 (11.4 MHz/V). A larger base drop
+would cut it, but it takes the tail's drain voltage at slow_hot (0.28 V at code 15), so the
+next step is an amplitude loop that holds the swing at fast_cold, as the plan foresees.
 
 Start-up
 --------
 
-benches/vco_startup.sp holds en low for 1 ns and raises it in 100 ps, at codes 0 and 15. The
-only stimulus is a differential trrandom current across the tank: a gaussian sample every
-10 ps with 1.036 uA deviation, whose density (2 sigma^2 times the step, 2.15e-23 A^2/Hz) is
-4kT/Rp at 233 K and 600 ohm, below the tank's own thermal noise at every corner and code. t_osc
-runs from the 50 % point of en to the end of the first cycle of 400 mVpp at the buffer.
+benches/vco_startup.sp holds en low for 1 ns and raises it in 100 ps, at codes 0 and 15, and
+runs 40 ns from en. The only stimulus is a differential trrandom current across the tank: a
+gaussian sample every 10 ps with 1.036 uA deviation, whose density (2 sigma^2 times the step,
+2.15e-23 A^2/Hz) is 4kT/Rp at 233 K and 600 ohm, below the tank's own thermal noise at every
+corner and code. t_osc runs from the 50 % point of en to the end of the first cycle of 400 mVpp
+at the buffer.
 
-The follower slews the 12 pF of tail gates in about 1 ns (bias_settle in the table below) and
-overshoots their final voltage. Only XRH pulls the gates back down. The startup bench prints
-neither the overshoot nor the supply current, and the junction and lv peaks of the start are
-not measured, because the tune bench starts from the settled operating point. The sizing's estimate takes the follower's square-law current
-from its operating point with its gate at vdd, and is two to three times slower than the bench.
+From the 50 % point of en to the end of the run, benches/vco_startup.py also prints the
+junction and lv peaks of every device under the names of the tune bench's (vce_peak_v,
+vcb_peak_v, veb_peak_v, lv_stress_v, vbc_forward_v), which the own rows vce_peak_start,
+vcb_peak_start, veb_peak_start and lv_stress_start hold to the binding rows' limits. It prints
+the supply current's peak and its mean over the first 10 ns (stretch rows at 8 mA, the sum of
+the core and buffer rows), and the settling of the tail's bias. The bias is read as the current
+of XMG2, a diode-connected set of tail units on the tail gates, since the tail's own current
+also moves with the tail node as the swing grows. bias_rise_ns is the time until its 0.5 ns
+trailing mean first reaches 90 % of the mean over the last 2 ns, at most 3 ns by the own row
+bias_rise, and bias_error_pct its largest departure from that final value from 3 ns on, at most
+5 % by the own row bias_error.
 
-.. list-table:: Start-up, predicted by ``make`` and simulated by ``signoff run signoff/vco.toml``
+.. list-table:: Start-up at codes 0 and 15, ``signoff run signoff/vco.toml``
    :header-rows: 1
 
    * - Corner
-     - Tail gates
-     - Follower current while slewing
-     - 90 % predicted
-     - 90 %, bench
-     - t_osc code 0
-     - t_osc code 15
+     - Bias to 90 % (ns)
+     - Bias error from 3 ns (%)
+     - t_osc (ns)
+     - Supply peak (mA)
+     - Supply, first 10 ns (mA)
    * - tt
-     - 12.02 pF
-     - 1.48 mA
-     - 2.05 ns
-     - 0.89 ns
-     - 2.27 ns
-     - 2.78 ns
+     - 1.71, 1.94
+     - 8.8, 4.3
+     - 3.42, 3.67
+     - 5.67
+     - 4.34
    * - slow_hot
-     - 12.17 pF
-     - 1.00 mA
-     - 3.12 ns
-     - 1.11 ns
-     - 3.21 ns
-     - 4.59 ns
+     - 1.80, 2.12
+     - 1.5, 4.1
+     - 5.12, 7.94
+     - 4.83
+     - 3.79
    * - fast_cold
-     - 12.43 pF
-     - 2.07 mA
-     - 1.47 ns
-     - 0.80 ns
-     - 1.72 ns
-     - 2.03 ns
+     - 1.68, 1.90
+     - 7.5, 10.8
+     - 2.50, 2.64
+     - 6.33
+     - 5.07
 
-The startup row is met at every corner with the largest t_osc 4.59 ns at slow_hot code 15, and
-startup_mismatch is met over its 5 samples at tt (2.28 to 2.50 ns).
+The sizing's estimate of the bias start (0.38, 0.63 and 0.25 ns to 90 % at tt, slow_hot and
+fast_cold) counts only the follower's slew of the 1.5 pF of tail gates, and not iref charging
+the followers' gates from vss nor the last approach through the diode's conductance, so it is
+four to five times faster than the bench. The comparison in tests/test_vco.py stays a listed
+miss.
+
+The drive itself settles without overshoot: nr, the loop's node, is within 1 mV of its final
+value from 1.5 ns after en on at tt and fast_cold. The bias_error row is missed at tt code 0
+(8.8 %) and at fast_cold code 15 (10.8 %). When the oscillation grows, the tail node rises by
+about 0.2 V to the top of the base swing and kicks the tail gates up by about 9 mV through the
+tail devices' gate-drain overlap, and the diode pulls them back within about 1 ns. The 0.5 ns
+mean of that kick depends only on the charge and on the conductance that removes it, not on
+the gates' own capacitance. Three attempts were run on copies of the schematic in plain
+ngspice runs of the startup deck, 40 ns at fast_cold code 15 and tt code 0, before the loop's
+diode was halved:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Bias to 90 %
+     - Bias error from 3 ns
+     - Cost
+   * - 4 diode units on ng (150 uA more than the design)
+     - 1.44 to 1.55 ns
+     - 6.8 to 8.9 %
+     - core current 3.99 mA at fast_cold
+   * - 4 diode units and 1.5 pF on ng
+     - 2.34 to 2.42 ns
+     - 4.2 to 5.6 %
+     - 1.2 ns more of rise
+   * - 6 diode units and 1 pF on ng
+     - 1.57 to 1.60 ns
+     - 4.1 to 5.8 %
+     - 100 uA more, over the core_current row at fast_cold
+
+None holds 5 % at both points inside the core_current row, so the design keeps 3 units and the
+row stays on signoff/pending with these figures. A cascode on the tail would shield the gates
+from the tail node, but the tail's drain sits at 0.28 V at slow_hot code 15, which leaves no
+room for one.
+
+Every junction and lv row holds over the whole start at the three corners. The supply draws at
+most 6.33 mA (0.5 ns mean) after en, against 21.6 mA at tt with the first form's overshoot.
+
+.. list-table:: Peaks from en to 40 ns after it, codes 0 and 15, ``signoff run signoff/vco.toml``
+   :header-rows: 1
+
+   * - Corner
+     - vce_peak (V)
+     - vcb_peak (V)
+     - veb_peak (V)
+     - lv_stress (V)
+     - vbc_forward (V)
+   * - tt
+     - 1.057 (XQB2)
+     - 0.644 (XQ1)
+     - -0.310 (XQ2)
+     - 1.231 (XMH1)
+     - 0.712 (XQR)
+   * - slow_hot
+     - 0.979 (XQ2)
+     - 0.398 (XQ2)
+     - -0.381 (XQB1)
+     - 1.195 (XMH1)
+     - 0.603 (XQR)
+   * - fast_cold
+     - 1.158 (XQB1)
+     - 0.983 (XQ2)
+     - -0.109 (XQ1)
+     - 1.304 (XMH1)
+     - 0.862 (XQ2)
+
+The lv peak of the start is 1.304 V at fast_cold on XMH1, whose source nr is pulled a little
+below vss by the falling enb through XMENR while its drain is at vdd, 16 mV inside the row.
+The forward base-collector peaks of the start are the replica's in the first nanosecond, when
+XMSC joins its collector to iref still near vss, and the pair's once it oscillates.
+
+The start at fast_cold code 15 against time, from the same run (the lines that
+benches/vco_startup.py prints for each stretch after en; the tail current is its 0.5 ns
+trailing mean):
+
+.. list-table:: fast_cold, code 15, after the 50 % point of en, ``signoff run signoff/vco.toml``
+   :header-rows: 1
+
+   * - ns
+     - Tail (mA)
+     - ng peak (V)
+     - Swing (mVpp)
+     - Vce (V)
+     - Vcb (V)
+     - Veb (V)
+     - Vbc forward (V)
+     - lv (V)
+   * - 0 to 3
+     - 0.000 to 3.853
+     - 0.440
+     - 772
+     - 1.055
+     - 0.710
+     - -0.344
+     - 0.794
+     - 1.304
+   * - 3 to 5
+     - 3.655 to 3.995
+     - 0.439
+     - 1220
+     - 1.151
+     - 0.907
+     - -0.222
+     - 0.803
+     - 1.290
+   * - 5 to 10
+     - 3.644 to 3.689
+     - 0.429
+     - 1246
+     - 1.158
+     - 0.930
+     - -0.211
+     - 0.801
+     - 1.289
+   * - 10 to 20
+     - 3.653 to 3.693
+     - 0.430
+     - 1247
+     - 1.157
+     - 0.938
+     - -0.208
+     - 0.795
+     - 1.288
+   * - 20 to 30
+     - 3.656 to 3.693
+     - 0.430
+     - 1248
+     - 1.155
+     - 0.938
+     - -0.207
+     - 0.794
+     - 1.288
+   * - 30 to 40
+     - 3.656 to 3.693
+     - 0.430
+     - 1248
+     - 1.154
+     - 0.938
+     - -0.207
+     - 0.794
+     - 1.287
+
+The startup row is met at every corner with the largest t_osc 7.94 ns at slow_hot code 15, and
+startup_mismatch is met over its 5 samples at tt (3.33 to 3.68 ns).
 
 With the pair cut from Nx 3 to Nx 1 in a copy (tests/faults/halve_tail_hbt.patch, run by the
-faults check), code 15 at slow_hot does not oscillate at all, so the startup row gives no value
-there and the fault is caught.
+faults check of ``signoff run signoff/vco.toml``), code 15 at slow_hot does not oscillate (0 mVpp
+in its last nanosecond), so the startup row gives no value there and the fault is caught.
 
 Pushing
 -------
 
 benches/vco_push.sp runs codes 0, 8 and 15 at vdd - 50 mV and vdd + 50 mV, with en and the bank
-bits at the same supply, and benches/vco_push.py prints the largest magnitude of df/dVDD. The
-sizing budgets each part in small signal, moving only that part's supply: the pair (its base
-drop, the reference follower and the centre tap), the bank (the off bias and the bits) and the
-buffer.
+bits at the same supply. Each run starts from the operating point with a 10 mV kick, runs
+20 ns, and benches/vco_push.py takes the frequency of each of the last two 5 ns windows from
+its own zero crossings. The later window's frequency counts, and the difference between the
+two is printed as drift_mhz, which the own row push_settled holds to 0.5 MHz. A run whose
+windows differ by more gives no pushing for its code, so pushing_mhz_per_v, the largest
+magnitude of df/dVDD, is not printed and the row fails. At 50 MHz/V the two supplies are 5 MHz
+apart, and the windows agree within 0.06 MHz at every corner.
+
+The sizing budgets each part in small signal, moving only that part's supply: the pair (its
+base drop, the reference loop, the tail gate drive and the centre tap), the bank (the off bias
+and the bits) and the buffer. It adds the swing's share, the tank swing's change with vdd from
+the closed-form prediction times the frequency's change with the tank swing, which it takes
+from two 20 ns transients with iref 10 % below and above its value.
 
 .. list-table:: Pushing (MHz/V): budget by ``make``, bench by ``signoff run signoff/vco.toml``
    :header-rows: 1
@@ -484,69 +704,87 @@ buffer.
      - Pair
      - Bank
      - Buffer
+     - Swing
      - Budget
      - Bench
    * - tt, 0
-     - -5.0
-     - 10.2
-     - 1.4
-     - 6.5
-     - 31.3
+     - -10.0
+     - 7.1
+     - 1.7
+     - -1.1
+     - -2.3
+     - 0.1
    * - tt, 8
-     - -0.1
-     - 1.9
-     - 0.6
-     - 2.4
-     - 25.7
-   * - tt, 15
-     - 2.7
-     - -0.7
-     - 0.3
-     - 2.4
-     - 29.5
-   * - slow_hot, 0
-     - -3.5
-     - 12.2
-     - 2.4
-     - 11.0
-     - 46.0
-   * - slow_hot, 8
-     - 1.6
-     - 1.4
+     - -2.1
+     - 1.1
+     - 0.7
+     - -0.0
+     - -0.3
      - 1.0
-     - 4.0
-     - 61.4
-   * - slow_hot, 15
-     - 4.8
-     - -1.5
-     - 0.6
-     - 4.0
-     - 63.1
-   * - fast_cold, 0
-     - -2.8
-     - 9.8
+   * - tt, 15
+     - 0.9
+     - -0.7
+     - 0.4
+     - 0.1
      - 0.8
-     - 7.7
-     - -38.8
-   * - fast_cold, 8
-     - 2.3
+     - 1.0
+   * - slow_hot, 0
+     - -11.4
+     - 8.0
+     - 2.7
+     - -2.8
+     - -3.6
+     - 2.1
+   * - slow_hot, 8
+     - -2.3
+     - 0.4
+     - 1.2
+     - -2.2
+     - -2.9
+     - 8.5
+   * - slow_hot, 15
      - 2.2
-     - 0.3
-     - 4.9
-     - -32.3
+     - -1.5
+     - 0.7
+     - -0.9
+     - 0.5
+     - 19.4
+   * - fast_cold, 0
+     - -10.4
+     - 6.9
+     - 0.9
+     - 11.4
+     - 8.9
+     - 12.5
+   * - fast_cold, 8
+     - -2.2
+     - 1.5
+     - 0.4
+     - 3.7
+     - 3.3
+     - 3.5
    * - fast_cold, 15
-     - 4.9
+     - 0.8
      - -0.3
      - 0.2
-     - 4.8
-     - -18.5
+     - 1.5
+     - 2.3
+     - 2.5
 
-The pushing row is missed at slow_hot: 63.1 MHz/V at code 15 against 50. The small-signal
-budget stays under 12 MHz/V, so the rest is large-signal. At slow_hot the swing moves by about
-15 % for 100 mV of vdd, because the tail's drain follows vdd through the base drop and the
-buffer's reference is fed from vdd through a resistor, and the swing moves the frequency
-through the pair's and the bank's nonlinear capacitance. Three attempts were run at slow_hot
-with ``signoff sim signoff/vco.toml push --corner slow_hot --schematic``:
+The pushing row is met at every corner and code, with 19.4 MHz/V at slow_hot code 15 the
+largest. The budget follows the bench at fast_cold, where the swing's share is largest:
+tests/test_vco.py compares them at fast_cold code 0 (8.9 against 12.5 MHz/V), within 40 %, so a
+factor of 2 or a swapped sign fails, and the budget without the swing's share has the wrong
+sign there. At slow_hot code 8 and 15 the bench gives 8.5 and 19.4 MHz/V where the budget
+stays under 3. A split of slow_hot code 15 by part, each part's supply moved alone in 20 ns
+transients of the schematic, puts 16.4 MHz/V on the pair's supply, 1.7 on the bank's and 1.1
+on the buffer's. There the tail node sits at 0.24 V at vdd - 50 mV and 0.34 V at vdd + 50 mV
+while the VCO runs, close to the edge of saturation of the 0.5 um tail devices, so the tail
+current still moves with vdd. The budget takes the tail current from the operating point
+without the swing and misses it.
+
+The first form missed the row at slow_hot. Its attempts, with ``signoff sim signoff/vco.toml
+push --corner slow_hot --schematic`` on copies of the first form's schematic:
 
 .. list-table::
    :header-rows: 1
@@ -559,23 +797,20 @@ with ``signoff sim signoff/vco.toml push --corner slow_hot --schematic``:
      - 63.8 MHz/V
    * - 2 um tail devices, voff from a resistor
      - 58.0 MHz/V, with 34 pF of tail gates that the follower takes 8 ns to slew
-   * - 1 um tail devices, voff from a diode (the design)
+   * - 1 um tail devices, voff from a diode (the first form)
      - 63.1 MHz/V, and 46.0 MHz/V at code 0 where the resistor gave 81
+   * - the base drop XRD hung on a fixed 1.14 V node
+     - 49.8 MHz/V at code 0
 
-Two more runs of the same command on copies of the schematic split the cause. With the
-buffer's reference hung on a fixed 1.14 V node, slow_hot pushing is 44.7, 60.8 and 62.9 MHz/V
-at codes 0, 8 and 15, so the buffer's part is small. With the base drop XRD hung on that fixed
-node instead, it is 49.8, 32.7 and 26.3 MHz/V. The base bias that follows vdd, chosen to hold
-the base-collector bias, moves the tail's drain and so the tail current and the
-swing. A third copy held the reference's drain one Vbe under vbias with an npn replica in place of
-XMC, so that the reference follows vdd as the tail does. Its slow_hot pushing was -8.8, 11.2
-and 15.5 MHz/V, but at a smaller tail current (218 mVpp of swing, before the units were sized
-again). In the sizing's runs with en already high the operating point either did not
-converge or settled in a second state, with vbias pulled to 0.2 V through the replica and no
-tail current, so the replica needs a start-up circuit and is not in the design. The next step
-is that replica with its start-up, or a base bias that follows vdd only in part, with the
-saturation at fast_cold checked beside it, and a term for the swing's supply dependence in
-the sizing's budget.
+The base bias that follows vdd moved the tail's drain and so the tail current, the swing and,
+through the pair's and the bank's nonlinear capacitance, the frequency. With the replica loop
+of this form, the same bench on the schematic without XCT, sized by ``make``, gave 46.1, 4.5 and
+-10.4 MHz/V at slow_hot codes 0, 8 and 15. A split of slow_hot code 0 by part, each part's
+supply moved alone in 20 ns transients of that schematic, put 35.3 MHz/V on the pair's supply
+and 7.4 MHz/V on the bank's, while the tail current moved by 1 %. The tail node follows the
+higher base, so the tail devices ran short of drain voltage at the bottom of each swing by an
+amount that follows vdd. With XCT of 25, 30 and 40 um sides, that code gave 9.4, 6.0 and
+2.9 MHz/V. 30 um was kept, since f_high at slow_hot falls by about 80 MHz with it.
 
 Sizing against the bench
 ------------------------
@@ -583,7 +818,7 @@ Sizing against the bench
 The sizing's predictions are small-signal, so they are compared once with the tune bench at
 tt (tests/test_vco.py, which runs codes 0 and 15 of the same deck on the schematic).
 
-.. list-table:: Codes 0 and 15 at tt
+.. list-table:: Codes 0 and 15 at tt, ``make`` and ``signoff run signoff/vco.toml``
    :header-rows: 1
 
    * - Figure
@@ -591,27 +826,27 @@ tt (tests/test_vco.py, which runs codes 0 and 15 of the same deck on the schemat
      - Tune bench
      - Difference
    * - f, code 0
-     - 6.050 GHz
-     - 6.100 GHz
-     - +0.8 %
+     - 6.051 GHz
+     - 6.086 GHz
+     - +0.6 %
    * - f, code 15
-     - 4.400 GHz
-     - 4.468 GHz
-     - +1.5 %
+     - 4.401 GHz
+     - 4.440 GHz
+     - +0.9 %
    * - Tail current, code 0
-     - 1.59 mA
-     - 1.63 mA
-     - +2.3 %
+     - 1.92 mA
+     - 1.96 mA
+     - +2.5 %
    * - Tail current, code 15
-     - 2.92 mA
-     - 2.91 mA
-     - -0.2 %
+     - 3.45 mA
+     - 3.47 mA
+     - +0.4 %
 
 Most of the frequency difference is the spiral's shunt branches, which the sizing includes and
 the schematic does not. The test allows 3 % on frequency and 5 % on the tail current, so a
 factor of 2 or a swapped code order fails it. The swing formula is only a guide: the bench
-swings 754 mVpp at tt code 0 against 630 mVpp predicted, and at slow_hot code 15 it swings 451 mVpp
-against 448 mVpp predicted. The bench is what the rows judge.
+swings 736 mVpp at tt code 0 against 749 mVpp predicted, and at slow_hot code 15 it swings
+460 mVpp against 444 mVpp predicted. The bench is what the rows judge.
 
 Not built yet
 -------------

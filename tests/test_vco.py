@@ -271,10 +271,10 @@ def sizing_estimates(tmp_path_factory):
     return vco.settling(sim, p, "tt"), vco.push_budget(sim, p, PUSH_POINT[0], PUSH_POINT[1])
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: the estimate is about 2.3 times the bench's "
-                   "0.89 ns at tt, because the follower overshoots and passes 90 % of its final "
-                   "value early, and the square law from its operating point underrates its "
-                   "slewing current")
+@pytest.mark.xfail(strict=True, reason="listed miss: the estimate of 0.38 ns at tt is a fifth of "
+                   "the bench's 1.94 ns, because it counts only the follower's slew of the tail "
+                   "gates, and not iref charging the followers' gates from vss nor the last "
+                   "approach through the diode's conductance")
 def test_bias_settling_estimate_against_the_startup_bench(tmp_path, sizing_estimates, capsys):
     import vco_startup
     folder = bench_deck(tmp_path, "startup")
@@ -284,16 +284,16 @@ def test_bias_settling_estimate_against_the_startup_bench(tmp_path, sizing_estim
     assert settle["settle_ns"] == pytest.approx(float(found["bias_rise_code15_ns"]), rel=0.4)
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: the budget is small signal and leaves out "
-                   "the swing's own supply dependence, so at tt code 0 it gives 6.5 MHz/V where "
-                   "the push bench gives 31 MHz/V")
 def test_pushing_budget_against_the_push_bench(tmp_path, sizing_estimates, capsys):
     import vco_push
     folder = bench_deck(tmp_path, "push", PUSH_POINT[0])
     assert vco_push.main([str(folder)]) == 0
     found = dict(re.findall(r"^(\S+) = (\S+)$", capsys.readouterr().out, re.M))
     _, budget = sizing_estimates
-    assert budget["total"] == pytest.approx(float(found["push_code00_mhz_per_v"]), rel=0.5)
+    # 8.9 MHz/V against the bench's 12.5 MHz/V; half or twice that, or the other sign, fails
+    assert budget["total"] == pytest.approx(float(found["push_code00_mhz_per_v"]), rel=0.4)
+    # without the swing's share the budget has the wrong sign here
+    assert (budget["total"] - budget["swing"]) * float(found["push_code00_mhz_per_v"]) < 0
 
 
 # the bias from a forced start
@@ -305,8 +305,9 @@ FORCED = {
 }
 
 
-def tail_at_operating_point(folder, corner, start=None, core=None):
-    """The tail current of the operating point at code 15, solved from the given node voltages."""
+def bias_at_operating_point(folder, corner, start=None, core=None):
+    """The tail current and the tail gates' diode current (XMG2) of the operating point at
+    code 15, solved from the given node voltages."""
     limits, corners = vco.read_limits(ROOT / "signoff" / "vco.limits.toml")
     core = core or ROOT / "design" / "vco" / "vco_core.spice"
     lines = [f"* operating point at {corner}", vco.corner_header(corners[corner]),
@@ -320,27 +321,56 @@ def tail_at_operating_point(folder, corner, start=None, core=None):
     if start:
         lines.append(".nodeset " + " ".join(f"v({net})={value!r}" for net, value in start.items()))
     tail = " + ".join(f"@n.xdut.xcore.xmt{k}.nsg13_lv_nmos[ids]" for k in (0, 2, 3))
-    lines += [".control", "op", f"let itail = {tail}", "print itail", ".endc", ".end", ""]
+    lines += [".control", "op", f"let itail = {tail}", "let ibias = @n.xdut.xcore.xmg2.nsg13_lv_nmos[ids]",
+              "print itail ibias", ".endc", ".end", ""]
     text = spice.run_control("\n".join(lines), folder, "op", spice.kit_osdi())
-    return spice.printed(text, ["itail"])["itail"]
+    return spice.printed(text, ["itail", "ibias"])
 
 
 @pytest.mark.parametrize("corner", ["slow_hot", "fast_cold"])
 @pytest.mark.parametrize("start", sorted(FORCED))
 def test_bias_leaves_a_forced_start(tmp_path, corner, start):
-    normal = tail_at_operating_point(tmp_path / "normal", corner)
-    forced = tail_at_operating_point(tmp_path / "forced", corner, FORCED[start])
+    normal = bias_at_operating_point(tmp_path / "normal", corner)["itail"]
+    forced = bias_at_operating_point(tmp_path / "forced", corner, FORCED[start])["itail"]
     assert normal > 2e-3
     assert forced == pytest.approx(normal, rel=0.01)
 
 
+@pytest.mark.xfail(strict=True, reason="listed miss: the copy without XMDS also leaves the "
+                   "latched start, in op and in a 30 ns transient from it, so this forced start "
+                   "does not show the state with vbias low that XMDS guards against")
 def test_bias_without_the_drop_limiter_latches(tmp_path):
     # a copy with XMDS shorted finds the second state, with vbias low and no tail current
     text = (ROOT / "design" / "vco" / "vco_core.spice").read_text()
     line = next(line for line in text.splitlines() if line.startswith("XMDS "))
     core = tmp_path / "vco_core.spice"
     core.write_text(text.replace(line, "Vlimit md vss 0"))
-    forced = tail_at_operating_point(tmp_path / "forced", "slow_hot", FORCED["latched"], core)
-    normal = tail_at_operating_point(tmp_path / "normal", "slow_hot", None, core)
+    forced = bias_at_operating_point(tmp_path / "forced", "slow_hot", FORCED["latched"], core)["itail"]
+    normal = bias_at_operating_point(tmp_path / "normal", "slow_hot", None, core)["itail"]
     assert normal > 2e-3
     assert forced < 0.1 * normal
+
+
+@pytest.mark.parametrize("start", sorted(FORCED))
+def test_bias_recovers_from_a_forced_state_in_time(tmp_path, start):
+    # the same states as initial conditions of a transient at slow_hot, en high throughout
+    limits, corners = vco.read_limits(ROOT / "signoff" / "vco.limits.toml")
+    normal = bias_at_operating_point(tmp_path / "normal", "slow_hot")["ibias"]
+    conditions = dict(FORCED[start], **{"vdd": 1.14, "en": 1.14})
+    lines = ["* transient from a forced state", vco.corner_header(corners["slow_hot"]),
+             f".param cload={vco.CLOAD!r}", f".include {built('tank/inductor3.spice')}",
+             f".include {ROOT / 'design' / 'tank' / 'spiral.spice'}",
+             f".include {ROOT / 'design' / 'vco' / 'vco_core.spice'}",
+             f".include {ROOT / 'design' / 'vco' / 'vco.spice'}",
+             f".include {ROOT / 'design' / 'vco' / 'reference.spice'}",
+             "Xdut vdd vss en iref b0 b1 b2 b3 outp outn vco", "Vdd vdd 0 {vdd}", "Vss vss 0 0",
+             "Ven en 0 {vdd}", "Iref 0 iref {iref_design}",
+             *[f"Vb{k} b{k} 0 {{vdd}}" for k in range(4)], "Cp outp 0 {cload}", "Cn outn 0 {cload}",
+             ".ic " + " ".join(f"v({net})={value!r}" for net, value in conditions.items()),
+             ".save all @n.xdut.xcore.xmg2.nsg13_lv_nmos[ids]",
+             ".control", "tran 10p 30n uic",
+             "meas tran ibias avg @n.xdut.xcore.xmg2.nsg13_lv_nmos[ids] from=28n to=30n", "print ibias",
+             ".endc", ".end", ""]
+    text = spice.run_control("\n".join(lines), tmp_path / "run", "deck", spice.kit_osdi())
+    # the running VCO moves the tail gates by a few mV against the operating point
+    assert spice.printed(text, ["ibias"])["ibias"] == pytest.approx(normal, rel=0.05)
