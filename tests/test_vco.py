@@ -374,3 +374,31 @@ def test_bias_recovers_from_a_forced_state_in_time(tmp_path, start):
     text = spice.run_control("\n".join(lines), tmp_path / "run", "deck", spice.kit_osdi())
     # the running VCO moves the tail gates by a few mV against the operating point
     assert spice.printed(text, ["ibias"])["ibias"] == pytest.approx(normal, rel=0.05)
+
+
+# the swing's share of the pushing budget
+class SwingStub:
+    """A sizing simulator whose transients give set frequencies and tank swings."""
+
+    def __init__(self, runs):
+        self.corners = {"tt": {"name": "tt", "vdd": 1.2}}
+        self.runs = list(runs)
+
+    def oscillate(self, p, corner, code):
+        return self.runs.pop(0)
+
+
+def test_swing_term_by_hand(monkeypatch):
+    # the tank swing grows 0.2 V per V of vdd, and the frequency falls 10 MHz per 0.1 V of swing
+    monkeypatch.setattr(vco, "predict", lambda sim, p, corner, code: {
+        "tank_v": 0.5 + 0.2 * (sim.corners[corner]["vdd"] - 1.2)})
+    sim = SwingStub([{"fosc": 5.000e9, "tank": 0.45}, {"fosc": 4.990e9, "tank": 0.55}])
+    assert vco.swing_term(sim, vco.Params(), "tt", 0) == pytest.approx(0.2 * -100.0, rel=1e-6)
+    assert list(sim.corners) == ["tt"]
+
+
+def test_swing_term_needs_a_swing_that_grows_with_the_tail(monkeypatch):
+    monkeypatch.setattr(vco, "predict", lambda sim, p, corner, code: {"tank_v": 0.5})
+    sim = SwingStub([{"fosc": 5.0e9, "tank": 0.5}, {"fosc": 5.0e9, "tank": 0.5}])
+    with pytest.raises(vco.SizingError, match="does not grow"):
+        vco.swing_term(sim, vco.Params(), "tt", 0)

@@ -146,7 +146,7 @@ def vco_netlist(header):
 
 
 class Simulator(spice.Simulator):
-    """Operating point and .ac decks of vco_core with the tank's model."""
+    """Operating point, .ac and transient decks of vco_core with the tank's model."""
 
     def __init__(self, folder, tank_params, corners, feed=0.0):
         if feed < 0:
