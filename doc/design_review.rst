@@ -185,3 +185,24 @@ Findings on the first landing
      - tests/test_rules.py in `make test`: for each of M1.e, M1.f, M2.e to M5.e, M2.f to M5.f
        and TM2.bR, two wide lines with run and space each just inside and just past, and a
        notch just past. The 33 cases that the deck passes are in MISSES with both verdicts.
+   * - C1
+     - ``elltank tank --turns 3 --width 15`` printed the 2-turn, 8 um cell, ``--turns 0`` ran
+       as 2, a Touchstone file with one row out of order gave a table from 2 of 401 points,
+       and a binary stack file, a missing output folder and a closed pipe each ended in a
+       traceback
+     - user trust
+     - Every numeric option refuses zero, negative and non-finite values. Geometry options
+       without ``--inner`` or ``--outer`` size the inner diameter for the target, and a target
+       out of reach is refused with the smallest and largest inductance that inductor3 draws.
+       ``elltank tank-size`` takes the target, the geometry and the frequency. A Touchstone
+       file is checked line by line before scikit-rf reads it. Frequencies past the series
+       resonance are refused. Any conductor of the stack file can carry the winding or the
+       underpass, with its own RPSQ at tt. Generated files carry a first line that names no
+       path, so ``elltank vco-views`` writes the committed schematics. Every refusal is one
+       ``elltank: error:`` line with status 2, and a closed pipe ends quietly.
+     - tests/test_cli.py in ``make test``, one test per case of the finding (geometry
+       options, numeric options with values just past each limit, the frequency list,
+       Touchstone rows out of order, repeated, short, non-finite or at zero, binary inputs,
+       the sweep, a missing folder, a closed pipe, the first lines of the generated files,
+       ``tank-size`` options, renamed layers, the substrate thickness and the help text),
+       and ``git diff --exit-code -- design`` after ``make``.

@@ -219,7 +219,7 @@ The differential self-resonance is near 60 GHz, far above the 11.2 GHz that the 
 asks for. The tank bench sweeps up to 100 GHz to find it.
 
 ``elltank tank --plot FILE.png`` draws Qse and Qd from 0.1 to 50 GHz at the three corners, for
-the cell of the parameter file or for the geometry given with ``--inner`` or ``--outer``. Each
+the cell of the parameter file or for the geometry given on the command line. Each
 peak is marked where ``elltank tank --corner C`` reports it, and a test holds the two equal. The
 plot needs matplotlib, the optional extra plot (``pip install -e .[plot]``). Without it elltank
 runs as before and refuses only ``--plot``.

@@ -36,7 +36,7 @@ def test_narrow_spacing_exits_2(tmp_path, capsys):
 def test_sizing_hits_the_target(tmp_path, capsys):
     assert cli.main(["tank-size", "--out", str(tmp_path)]) == 0
     text = (tmp_path / "params.toml").read_text()
-    assert text.startswith("# written by `elltank tank-size")
+    assert text.startswith("# written by `elltank tank-size` (elltank 0.1.0)\n")
     assert "inner_um = 109.9" in text
     assert "inner diameter 109.9 um" in capsys.readouterr().out
 

@@ -47,7 +47,7 @@ def test_extracted_shunt_branches_are_numbers(tank_model):
     values = {name: float(value) for name, value in elements}
     assert values["Coxa"] == pytest.approx(tank_model.cox)
     assert values["Rsib"] == pytest.approx(tank_model.rsi)
-    assert text.splitlines()[0].startswith("* written by `elltank")
+    assert text.splitlines()[0] == "* written from the tank parameters (elltank 0.1.0)"
 
 
 def test_ngspice_error_is_raised(tmp_path):

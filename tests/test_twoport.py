@@ -173,8 +173,8 @@ def test_tank_command_refuses_one_port(capsys):
 
 
 def test_tank_command_refuses_unknown_layer(capsys):
-    assert cli.main(["tank", "--winding", "Metal5"]) == 2
-    assert "winding layer 'Metal5'" in capsys.readouterr().err
+    assert cli.main(["tank", "--winding", "Metal9"]) == 2
+    assert "unknown layer 'Metal9'" in capsys.readouterr().err
 
 
 def test_tank_command_refuses_both_sizes(capsys):

@@ -133,16 +133,18 @@ def test_band_that_the_bank_cannot_cover_stops_the_sizing(tmp_path):
 
 
 def test_design_files_say_what_wrote_them():
-    for name in ("params.toml", "vco_core.spice", "vco.spice", "reference.spice"):
+    first = (ROOT / "design" / "vco" / "params.toml").read_text().splitlines()[0]
+    assert first == "# written by `elltank vco-size` (elltank 0.1.0)"
+    for name in ("vco_core.spice", "vco.spice", "reference.spice"):
         first = (ROOT / "design" / "vco" / name).read_text().splitlines()[0]
-        assert "written by `elltank vco-size" in first
+        assert first == "* written from the VCO parameters (elltank 0.1.0)"
 
 
 @pytest.mark.parametrize("bench", ["vco_tune", "vco_startup", "vco_push"])
 def test_bench_reference_follows_the_design(bench, tmp_path):
     # a design at 40 uA instead of 50 uA; each bench's own Iref line must drive 40 uA into 1 kohm
     p, _ = vco.read_params(ROOT / "design" / "vco" / "params.toml")
-    vco.write_schematics(dataclasses.replace(p, iref=40e-6), tmp_path, "elltank vco-views")
+    vco.write_schematics(dataclasses.replace(p, iref=40e-6), tmp_path)
     deck = (ROOT / "benches" / f"{bench}.sp").read_text()
     sources = [line for line in deck.splitlines() if line.split()[:1] == ["Iref"]]
     assert len(sources) == 1, sources

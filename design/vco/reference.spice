@@ -1,3 +1,3 @@
-* written by `elltank vco-size --out design/vco --limits signoff/vco.limits.toml --tank design/tank/params.toml`
+* written from the VCO parameters (elltank 0.1.0)
 * the reference current that the VCO is sized for, drawn by every bench
 .param iref_design = 5e-05

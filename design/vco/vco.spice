@@ -1,4 +1,4 @@
-* written by `elltank vco-size --out design/vco --limits signoff/vco.limits.toml --tank design/tank/params.toml`
+* written from the VCO parameters (elltank 0.1.0)
 * vco: vco_core with the tank's spiral cell, centre tap at vdd
 .subckt vco vdd vss en iref b0 b1 b2 b3 outp outn
 XCORE la lb vdd vss en iref b0 b1 b2 b3 outp outn vco_core

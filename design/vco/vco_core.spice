@@ -1,4 +1,4 @@
-* written by `elltank vco-size --out design/vco --limits signoff/vco.limits.toml --tank design/tank/params.toml`
+* written from the VCO parameters (elltank 0.1.0)
 * vco_core: cross-coupled npn13G2 pair, sg13_lv_nmos tail in segments, bias, 4-bit bank and
 * emitter-follower buffer; la and lb go to the spiral, whose centre tap is at vdd
 .subckt vco_core la lb vdd vss en iref b0 b1 b2 b3 outp outn

@@ -1,3 +1,12 @@
 """elltank: LC tank, VCO and LDO sizing for IHP SG13G2."""
 
 __version__ = "0.1.0"
+
+
+def stamp(text):
+    """First line of a generated file.
+
+    It names the command or the parameters alone, never the paths or the spelling of the
+    options, so `make` and a command typed by hand write the same file.
+    """
+    return f"{text} (elltank {__version__})"

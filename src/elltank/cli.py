@@ -1,72 +1,168 @@
 """Command line of elltank."""
 
 import argparse
+import math
+import os
 import shlex
 import sys
+from pathlib import Path
 
 import numpy as np
 
-from . import plot, spiral, table2, tank, twoport, vco
+from . import plot, spiral, stamp, table2, tank, twoport, vco
 from .stack import SUBSTRATE_OHM_CM, StackError, read as read_stack
 from .spice import SimulationError
 
+FREQS = "0.5,1,2,5.2,10,12"
+SWEEP = (0.1, 100.0, 401)
+ERRORS = (StackError, spiral.GeometryError, twoport.TwoPortError, SimulationError,
+          vco.SizingError, plot.PlotError)
 
+
+class Parser(argparse.ArgumentParser):
+    """Every refusal, the parser's own included, reads `elltank: error: ...` with status 2."""
+
+    def error(self, message):
+        self.exit(2, f"elltank: error: {message} (see {self.prog} --help)\n")
+
+
+class Help(argparse.HelpFormatter):
+    """Shows the default of every option that has one."""
+
+    def _get_help_string(self, action):
+        text = action.help or ""
+        if action.default not in (None, argparse.SUPPRESS) and action.option_strings \
+                and "%(default)" not in text and action.nargs != 0:
+            text += " (default: %(default)s)"
+        return text
+
+
+# option values
+def _number(text):
+    try:
+        value = float(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"'{text}' is not a number") from None
+    if not math.isfinite(value):
+        raise argparse.ArgumentTypeError(f"'{text}' is not a finite number")
+    return value
+
+
+def positive(text):
+    value = _number(text)
+    if not value > 0:
+        raise argparse.ArgumentTypeError(f"{text} must be positive")
+    return value
+
+
+def not_negative(text):
+    value = _number(text)
+    if value < 0:
+        raise argparse.ArgumentTypeError(f"{text} must not be negative")
+    return value
+
+
+def whole(text):
+    value = _number(text)
+    if value != int(value) or value < 1:
+        raise argparse.ArgumentTypeError(f"{text} must be a positive whole number")
+    return int(value)
+
+
+def ghz(text):
+    return positive(text) * 1e9
+
+
+def ghz_list(text):
+    items = [item for item in text.split(",") if item.strip()]
+    if not items:
+        raise argparse.ArgumentTypeError(f"'{text}' is not a comma-separated list of GHz")
+    return [ghz(item) for item in items]
+
+
+def canonical(command, options):
+    """The command with its non-default values in one spelling, and no paths."""
+    words = [f"elltank {command}"]
+    for option, value, default in options:
+        if value != default:
+            shown = value if isinstance(value, (list, tuple)) else [value]
+            words.append(" ".join([option, *(f"{item:g}" for item in shown)]))
+    return f"written by `{' '.join(words)}`"
+
+
+# layer stack, geometry and metals
 def _stack(args):
     return read_stack(getattr(args, "stack", None),
-                         getattr(args, "substrate", SUBSTRATE_OHM_CM))
+                      getattr(args, "substrate", SUBSTRATE_OHM_CM),
+                      getattr(args, "substrate_um", None) or math.inf)
 
 
-def cmd_tank_size(args):
-    stack = _stack(args)
-    g = tank.write_design(args.out, f"elltank tank-size --out {args.out}", stack)
-    print(f"inner diameter {g.inner} um, outer {g.outer:.2f} um, keep-out {g.footprint:.2f} um")
-    print(f"{'corner':10} {'L nH':>7} {'Ld@f nH':>8} {'r_dc':>6} {'r@f':>6} {'Qse':>6} {'Qd':>6}")
-    for row in tank.corner_table(g, stack):
-        print(f"{row['corner']:10} {row['l_nh']:7.4f} {row['l_diff_nh']:8.4f} {row['r_dc']:6.3f} "
-              f"{row['r']:6.3f} {row['q_se']:6.2f} {row['q_diff']:6.2f}")
-    return 0
+def _layers(args):
+    return spiral.Layers(args.winding, args.underpass)
 
 
-def cmd_tank_views(args):
-    stack = _stack(args)
-    written = tank.write_views(args.params, args.out,
-                               f"elltank tank-views --params {args.params} --out {args.out}", stack)
-    for path in written.values():
-        print(path)
-    return 0
-
-
-def _ghz_list(text):
-    try:
-        return [float(item) * 1e9 for item in text.split(",") if item.strip()]
-    except ValueError:
-        raise argparse.ArgumentTypeError(f"'{text}' is not a comma-separated list of GHz") from None
-
-
-def _geometry(args):
-    if args.inner is None and args.outer is None:
-        g, _ = tank.read_params(args.params)
-        return g
+def _geometry(args, stack, layers):
+    """The spiral to analyse and a line saying how it was found, or None for the cell."""
+    cell, _ = tank.read_params(args.params)
     if args.inner is not None and args.outer is not None:
         raise spiral.GeometryError("give the inner diameter or the outer size, not both")
-    turns, width = args.turns or 2, args.width or 8.0
-    spacing, shape = args.spacing or 2.1, args.shape or "octagon"
+    sizing = [option for option, value in (("--turns", args.turns), ("--width", args.width),
+                                           ("--spacing", args.spacing), ("--shape", args.shape),
+                                           ("--target-nh", args.target_nh))
+              if value is not None]
+    turns = cell.turns if args.turns is None else args.turns
+    width = cell.width if args.width is None else args.width
+    spacing = cell.spacing if args.spacing is None else args.spacing
+    shape = args.shape or cell.shape
+
+    if args.target_nh is not None and (args.inner is not None or args.outer is not None):
+        raise spiral.GeometryError("--target-nh sizes the inner diameter, so it takes no "
+                                   "--inner or --outer")
     if args.outer is not None:
-        return spiral.Geometry.from_outer(args.outer, turns, width, spacing, shape)
-    return spiral.Geometry(turns, width, spacing, args.inner, shape)
+        return spiral.Geometry.from_outer(args.outer, turns, width, spacing, shape), None
+    if args.inner is not None:
+        return spiral.Geometry(turns, width, spacing, args.inner, shape), None
+    if not sizing:
+        return cell, None
+
+    target = (tank.read_target(args.params)[0] if args.target_nh is None
+              else args.target_nh * 1e-9)
+    g = tank.size(stack, target, args.at, turns, width, spacing, shape, layers=layers)
+    return g, (f"inner diameter sized to {g.inner:g} um for Ld {target * 1e9:g} nH at "
+               f"{args.at / 1e9:g} GHz (typical corner), as no --inner or --outer was given")
 
 
-def _metals(args):
+def _metals(args, stack, layers):
+    used = {layers.winding, layers.underpass}
+    for option, value, name in (("--rs-tm2", args.rs_tm2, "TopMetal2"),
+                                ("--rs-tm1", args.rs_tm1, "TopMetal1")):
+        if value is not None and name not in used:
+            raise spiral.GeometryError(f"{option} sets {name}, which is neither the winding nor "
+                                       "the underpass")
+    others = sorted(used - set(spiral.LAYER_SHEETS))
+    if others and args.corner != "tt":
+        raise spiral.GeometryError(
+            f"the kit gives {args.corner} sheet resistances for "
+            f"{' and '.join(spiral.LAYER_SHEETS)} only, so {' and '.join(others)} can be "
+            "modelled at tt alone, with the stack file's RPSQ")
+
+    # at tt the stack file's own RPSQ, elsewhere the corner tables
     corner = spiral.CORNERS[args.corner]
-    return spiral.Metals(corner.rs_tm2 if args.rs_tm2 is None else args.rs_tm2,
-                         corner.rs_tm1 if args.rs_tm1 is None else args.rs_tm1,
+    sheets = {}
+    for name, field in spiral.LAYER_SHEETS.items():
+        sheets[field] = getattr(corner, field)
+        if args.corner == "tt" and name in stack.conductors:
+            sheets[field] = stack.conductors[name].rpsq
+    return spiral.Metals(sheets["rs_tm2"] if args.rs_tm2 is None else args.rs_tm2,
+                         sheets["rs_tm1"] if args.rs_tm1 is None else args.rs_tm1,
                          corner.temp if args.temp is None else args.temp)
 
 
 def tank_chart(args):
     """The figure of `elltank tank --plot`, the same spiral at every corner."""
-    return plot.tank_chart(_geometry(args), spiral.Layers(args.winding, args.underpass),
-                           _stack(args), args.at)
+    stack, layers = _stack(args), _layers(args)
+    g, _ = _geometry(args, stack, layers)
+    return plot.tank_chart(g, layers, stack, args.at)
 
 
 def _write_plot(chart, args):
@@ -74,46 +170,125 @@ def _write_plot(chart, args):
     print(f"wrote {args.plot}")
 
 
+def _output(path, suffix, what):
+    path = Path(path)
+    if path.suffix.lower() != suffix:
+        raise twoport.TwoPortError(f"{path}: {what} is written with a name ending in {suffix}")
+    if not path.parent.is_dir():
+        raise twoport.TwoPortError(f"cannot write {path}: there is no folder {path.parent}")
+    return path
+
+
+def _sweep(args):
+    start, stop, points = args.sweep
+    if not stop > start:
+        raise twoport.TwoPortError(f"--sweep {start:g} {stop:g}: the stop must lie above the start")
+    if points != int(points) or points < 2:
+        raise twoport.TwoPortError(f"--sweep needs a whole number of at least 2 points, "
+                                   f"not {points:g}")
+    return np.geomspace(start * 1e9, stop * 1e9, int(points))
+
+
+def _given(args, options):
+    """The options of the list that the command line set to other than their defaults."""
+    given = []
+    for option in options:
+        name = option.lstrip("-").replace("-", "_")
+        if getattr(args, name) != args.defaults.get(name):
+            given.append(option)
+    return given
+
+
 def cmd_tank(args):
     if args.plot:
-        given = [option for option, value in (("--s2p-in", args.s2p_in), ("--rs-tm2", args.rs_tm2),
-                                              ("--rs-tm1", args.rs_tm1), ("--temp", args.temp))
-                 if value is not None]
+        given = _given(args, ("--s2p-in", "--rs-tm2", "--rs-tm1", "--temp"))
         if given:
             raise plot.PlotError(f"--plot draws the model at the three corners, so it takes "
                                  f"no {', '.join(given)}")
         plot.check(args.plot)
     freqs = twoport.frequencies(args.freq)
+    points = np.union1d(freqs, [args.at])
+    if args.s2p_out:
+        _output(args.s2p_out, ".s2p", "a two-port Touchstone file")
+        sweep = _sweep(args)
+
     if args.s2p_in:
+        given = _given(args, ("--shape", "--turns", "--width", "--spacing", "--inner", "--outer",
+                              "--target-nh", "--stack", "--winding", "--underpass",
+                              "--substrate", "--substrate-um", "--corner", "--rs-tm2",
+                              "--rs-tm1", "--temp", "--s2p-out"))
+        if given:
+            raise twoport.TwoPortError(f"--s2p-in analyses the file as it is, so it takes no "
+                                       f"{', '.join(given)}")
         data = twoport.read_touchstone(args.s2p_in)
+        data.at(points)
+        twoport.check_inductive(points, twoport.data_resonance(data))
+        text = twoport.report(data, freqs, args.at, twoport.data_landmarks(data))
         print(f"{args.s2p_in}: {data.freq.size} points, {data.freq[0] / 1e9:g} to "
               f"{data.freq[-1] / 1e9:g} GHz")
-        print(twoport.report(data, freqs, args.at, twoport.data_landmarks(data)))
+        print(text)
         return 0
 
-    stack = _stack(args)
-    g = _geometry(args)
-    layers = spiral.Layers(args.winding, args.underpass)
-    model = spiral.layered_model(g, layers, stack, _metals(args), args.at)
-    print(f"{g.shape}, {g.turns} turns, w {g.width} um, s {g.spacing} um, d {g.inner} um, "
+    stack, layers = _stack(args), _layers(args)
+    metals = _metals(args, stack, layers)
+    if args.plot and set(spiral.LAYER_SHEETS) != {layers.winding, layers.underpass}:
+        raise plot.PlotError(f"--plot draws the three corners, which the kit gives for "
+                             f"{' and '.join(spiral.LAYER_SHEETS)} only")
+    g, sized = _geometry(args, stack, layers)
+    model = spiral.layered_model(g, layers, stack, metals, args.at)
+    twoport.check_inductive(points, twoport.series_resonance(model))
+    text = twoport.report(twoport.TwoPort.from_model(model, points), freqs, args.at,
+                          twoport.model_landmarks(model))
+
+    if sized:
+        print(sized)
+    if g.shape != "octagon":
+        print(f"{g.shape} is the model's own shape; inductor3 draws octagons only")
+    sheet_winding = layers.sheet(layers.winding, metals, stack)
+    sheet_underpass = layers.sheet(layers.underpass, metals, stack)
+    print(f"{g.shape}, {g.turns} turns, w {g.width:g} um, s {g.spacing:g} um, d {g.inner:g} um, "
           f"outer {g.outer:.2f} um; {layers.winding} over {layers.underpass}; "
-          f"{stack.substrate_ohm_cm:g} ohm cm; rs_tm2 {model.metals.rs_tm2}, "
-          f"rs_tm1 {model.metals.rs_tm1}, {model.metals.temp:g} C")
+          f"{stack.substrate_ohm_cm:g} ohm cm; {layers.winding} {sheet_winding:.4g}, "
+          f"{layers.underpass} {sheet_underpass:.4g} ohm/sq at {metals.temp:g} C")
     print(f"L {model.l * 1e9:.4f} nH, r {model.r:.3f} ohm at {args.at / 1e9:g} GHz, "
           f"Cs {model.cs * 1e15:.2f} fF, Cox {model.cox * 1e15:.2f} fF, "
           f"Rsi {model.rsi:.0f} ohm, Csi {model.csi * 1e15:.2f} fF per port")
-    print(twoport.report(twoport.TwoPort.from_model(model, freqs), freqs, args.at,
-                         twoport.model_landmarks(model)))
+    print(text)
     if args.s2p_out:
-        start, stop, points = args.sweep
-        sweep = twoport.TwoPort.from_model(model, np.geomspace(start * 1e9, stop * 1e9,
-                                                               int(points)))
-        twoport.write_touchstone(args.s2p_out, sweep, f"written by `elltank tank` for "
-                                 f"{g.shape} {g.turns} turns w {g.width} s {g.spacing} "
-                                 f"d {g.inner} um")
+        written = twoport.TwoPort.from_model(model, sweep)
+        twoport.write_touchstone(args.s2p_out, written, f"written by `elltank tank` for "
+                                 f"{g.shape} {g.turns} turns w {g.width:g} s {g.spacing:g} "
+                                 f"d {g.inner:g} um")
         print(f"wrote {args.s2p_out}")
     if args.plot:
-        _write_plot(tank_chart(args), args)
+        _write_plot(plot.tank_chart(g, layers, stack, args.at), args)
+    return 0
+
+
+def cmd_tank_size(args):
+    stack = _stack(args)
+    header = canonical("tank-size", [
+        ("--target-nh", args.target_nh, tank.TARGET_L * 1e9), ("--turns", args.turns, 2),
+        ("--width", args.width, 8.0), ("--spacing", args.spacing, 2.1),
+        ("--freq", args.freq / 1e9, tank.TARGET_FREQ / 1e9),
+        ("--substrate", args.substrate, SUBSTRATE_OHM_CM),
+        ("--substrate-um", args.substrate_um, None)])
+    g = tank.write_design(args.out, stamp(header), stack, args.target_nh * 1e-9, args.freq,
+                          turns=args.turns, width=args.width, spacing=args.spacing)
+    print(f"inner diameter {g.inner:g} um, outer {g.outer:.2f} um, keep-out {g.footprint:.2f} um")
+    print(f"{'corner':10} {'L nH':>7} {'Ld@f nH':>8} {'r_dc':>6} {'r@f':>6} {'Qse':>6} {'Qd':>6}")
+    for row in tank.corner_table(g, stack, args.freq):
+        print(f"{row['corner']:10} {row['l_nh']:7.4f} {row['l_diff_nh']:8.4f} {row['r_dc']:6.3f} "
+              f"{row['r']:6.3f} {row['q_se']:6.2f} {row['q_diff']:6.2f}")
+    return 0
+
+
+def cmd_tank_views(args):
+    stack = _stack(args)
+    written = tank.write_views(args.params, args.out, stamp("written from the tank parameters"),
+                               stack)
+    for path in written.values():
+        print(path)
     return 0
 
 
@@ -132,12 +307,15 @@ def cmd_table2(args):
 
 
 def cmd_vco_size(args):
-    command = (f"elltank vco-size --out {args.out} --limits {args.limits} --tank {args.tank}"
-               + (f" --iref {args.iref!r}" if args.iref != vco.IREF else "")
-               + (f" --feed-ph {args.feed_ph!r}" if args.feed_ph else ""))
-    span = (args.span[0] * 1e9, args.span[1] * 1e9)
+    low, high = args.span
+    if not high > low:
+        raise vco.SizingError(f"--span {low:g} {high:g}: the high end must lie above the low end")
+    header = canonical("vco-size", [("--iref", args.iref, vco.IREF),
+                                    ("--span", list(args.span), [vco.SPAN[0] / 1e9,
+                                                                 vco.SPAN[1] / 1e9]),
+                                    ("--feed-ph", args.feed_ph, 0.0)])
     p, (table, settle, push), misses, limits, runs = vco.size(args.limits, args.tank, args.work,
-                                                              args.iref, span,
+                                                              args.iref, (low * 1e9, high * 1e9),
                                                               feed=args.feed_ph * 1e-12)
     print(f"pair Nx {p.pair_nx}, tail units {list(p.tail_units)} of {p.iref * 1e6:g} uA, "
           f"bank unit {p.unit_side} um, fixed {p.fixed_side} um, {runs} ngspice runs")
@@ -148,98 +326,162 @@ def cmd_vco_size(args):
         for miss in misses:
             print(f"  {miss}", file=sys.stderr)
         return 2
-    vco.write_design(p, table, args.out, command)
+    vco.write_design(p, table, args.out, stamp(header))
     return 0
 
 
 def cmd_vco_views(args):
     p, _ = vco.read_params(args.params)
-    vco.write_schematics(p, args.out, f"elltank vco-views --params {args.params} --out {args.out}")
+    vco.write_schematics(p, args.out)
     return 0
 
 
+# parser
+def _stack_options(command):
+    command.add_argument("--stack", help="ITF layer-stack file (default: the kit's "
+                         "sg13g2_typ.itf under $PDK_ROOT)")
+    command.add_argument("--substrate", type=positive, default=SUBSTRATE_OHM_CM,
+                         help="substrate resistivity, ohm cm")
+    command.add_argument("--substrate-um", type=positive,
+                         help="substrate thickness, um, which caps the depth of Rsi and Csi "
+                              "(default: thick, the spreading depth alone)")
+
+
+def _add(commands, name, text):
+    return commands.add_parser(name, help=text, description=text, formatter_class=Help)
+
+
 def build_parser():
-    parser = argparse.ArgumentParser(prog="elltank")
+    parser = Parser(prog="elltank", formatter_class=Help)
     commands = parser.add_subparsers(dest="command", required=True)
 
-    size = commands.add_parser("tank-size", help="size the spiral and write its design files")
-    size.add_argument("--out", default="design/tank")
-    size.add_argument("--stack", help="ITF layer-stack file (default: the kit's)")
+    size = _add(commands, "tank-size", "size the spiral for a differential inductance and "
+                "write its design files")
+    size.add_argument("--out", default="design/tank", help="folder of params.toml and "
+                      "spiral.spice")
+    size.add_argument("--target-nh", type=positive, default=tank.TARGET_L * 1e9,
+                      help="differential inductance Ld, nH")
+    size.add_argument("--freq", type=ghz, default=str(tank.TARGET_FREQ / 1e9),
+                      help="frequency of the target, GHz")
+    size.add_argument("--turns", type=whole, default=2, help="turns of inductor3")
+    size.add_argument("--width", type=positive, default=8.0, help="line width, um")
+    size.add_argument("--spacing", type=positive, default=2.1, help="line spacing, um")
+    _stack_options(size)
     size.set_defaults(run=cmd_tank_size)
 
-    views = commands.add_parser("tank-views", help="write the model netlists of the spiral")
-    views.add_argument("--params", default="design/tank/params.toml")
-    views.add_argument("--out", default="build/tank")
-    views.add_argument("--stack", help="ITF layer-stack file (default: the kit's)")
+    views = _add(commands, "tank-views", "write the model netlists of the spiral")
+    views.add_argument("--params", default="design/tank/params.toml", help="spiral parameters")
+    views.add_argument("--out", default="build/tank", help="folder of the netlists")
+    _stack_options(views)
     views.set_defaults(run=cmd_tank_views)
 
-    analysis = commands.add_parser("tank", help="two-port analysis of a spiral or a Touchstone "
-                                   "two-port: L, r, Qse, Qd, the excitation choice")
+    analysis = _add(commands, "tank", "two-port analysis of a spiral or a Touchstone two-port: "
+                    "L, r, Qse, Qd, the excitation choice")
     analysis.add_argument("--params", default="design/tank/params.toml",
-                          help="geometry when neither --inner nor --outer is given")
-    analysis.add_argument("--shape", choices=spiral.SHAPES)
-    analysis.add_argument("--turns", type=int)
-    analysis.add_argument("--width", type=float, help="um")
-    analysis.add_argument("--spacing", type=float, help="um")
-    analysis.add_argument("--inner", type=float, help="inner diameter d of the PCell, um")
-    analysis.add_argument("--outer", type=float, help="outer size, um")
-    analysis.add_argument("--stack", help="ITF layer-stack file (default: the kit's)")
-    analysis.add_argument("--winding", default="TopMetal2")
-    analysis.add_argument("--underpass", default="TopMetal1")
-    analysis.add_argument("--substrate", type=float, default=SUBSTRATE_OHM_CM,
-                          help="substrate resistivity, ohm cm")
+                          help="the cell, whose geometry and target are the defaults below")
+    analysis.add_argument("--shape", choices=spiral.SHAPES,
+                          help="octagon, as inductor3 draws it, or square, the model's own "
+                               "shape, which the PCell does not draw (default: the cell's)")
+    analysis.add_argument("--turns", type=whole, help="turns (default: the cell's)")
+    analysis.add_argument("--width", type=positive, help="line width, um (default: the cell's)")
+    analysis.add_argument("--spacing", type=positive,
+                          help="line spacing, um (default: the cell's)")
+    analysis.add_argument("--inner", type=positive,
+                          help="inner diameter d of the PCell, um (default: the cell's, or "
+                               "sized for --target-nh when --shape, --turns, --width or "
+                               "--spacing is given)")
+    analysis.add_argument("--outer", type=positive,
+                          help="outer size, um, which sets the inner diameter instead "
+                               "(default: none)")
+    analysis.add_argument("--target-nh", type=positive,
+                          help="differential inductance at --at that sizes the inner diameter, "
+                               "nH (default: the cell's target)")
+    _stack_options(analysis)
+    analysis.add_argument("--winding", default="TopMetal2",
+                          help="conductor of the stack file that carries the turns")
+    analysis.add_argument("--underpass", default="TopMetal1",
+                          help="conductor of the stack file that carries the crossings and "
+                               "the leads")
     analysis.add_argument("--corner", choices=list(spiral.CORNERS), default="tt",
-                          help="sheet resistances and temperature")
-    analysis.add_argument("--rs-tm2", type=float, help="ohm/sq, overrides the corner")
-    analysis.add_argument("--rs-tm1", type=float, help="ohm/sq, overrides the corner")
-    analysis.add_argument("--temp", type=float, help="C, overrides the corner")
-    analysis.add_argument("--freq", type=_ghz_list, default=_ghz_list("0.5,1,2,5.2,10,12"),
-                          help="table frequencies, GHz, comma-separated")
-    analysis.add_argument("--at", type=lambda text: float(text) * 1e9, default=5.2e9,
+                          help="sheet resistances and temperature of the thick metals; tt "
+                               "takes the stack file's RPSQ")
+    for layer, field in spiral.LAYER_SHEETS.items():
+        analysis.add_argument(f"--{field.replace('_', '-')}", type=positive,
+                              help=f"{layer} sheet resistance at 27 C, ohm/sq (default: the "
+                                   "corner's)")
+    analysis.add_argument("--temp", type=_number, help="temperature, C (default: the corner's)")
+    analysis.add_argument("--freq", type=ghz_list, default=FREQS,
+                          help="table frequencies, GHz, comma-separated and rising")
+    analysis.add_argument("--at", type=ghz, default="5.2",
                           help="operating frequency, GHz (also where r takes its skin effect)")
-    analysis.add_argument("--s2p-out", help="write the model's S parameters here")
-    analysis.add_argument("--sweep", type=float, nargs=3, default=(0.1, 100.0, 401),
+    analysis.add_argument("--s2p-out", metavar="FILE.s2p",
+                          help="write the model's S parameters here")
+    analysis.add_argument("--sweep", type=positive, nargs=3, default=SWEEP,
                           metavar=("START", "STOP", "POINTS"),
                           help="log sweep of the written file, GHz")
-    analysis.add_argument("--s2p-in", help="analyse this Touchstone two-port instead")
+    analysis.add_argument("--s2p-in", metavar="FILE.s2p",
+                          help="analyse this Touchstone two-port instead of the model")
     analysis.add_argument("--plot", metavar="FILE.png",
                           help="also draw Qse and Qd against frequency at the three corners")
     analysis.set_defaults(run=cmd_tank)
 
-    sizing = commands.add_parser("vco-size", help="size the VCO around the tank and write its schematics")
-    sizing.add_argument("--out", default="design/vco")
-    sizing.add_argument("--limits", default="signoff/vco.limits.toml")
-    sizing.add_argument("--tank", default="design/tank/params.toml")
-    sizing.add_argument("--iref", type=float, default=vco.IREF, help="reference current, A")
-    sizing.add_argument("--span", type=float, nargs=2, default=[vco.SPAN[0] / 1e9, vco.SPAN[1] / 1e9],
+    sizing = _add(commands, "vco-size", "size the VCO around the tank and write its schematics")
+    sizing.add_argument("--out", default="design/vco", help="folder of the design files")
+    sizing.add_argument("--limits", default="signoff/vco.limits.toml",
+                        help="specification whose rows the sizing meets")
+    sizing.add_argument("--tank", default="design/tank/params.toml", help="spiral parameters")
+    sizing.add_argument("--iref", type=positive, default=vco.IREF, help="reference current, A")
+    sizing.add_argument("--span", type=positive, nargs=2,
+                        default=[vco.SPAN[0] / 1e9, vco.SPAN[1] / 1e9],
                         metavar=("LOW", "HIGH"), help="nominal band at tt, GHz")
-    sizing.add_argument("--feed-ph", type=float, default=0.0,
-                        help="loop inductance of the feed lines to the spiral, pH (none until drawn)")
+    sizing.add_argument("--feed-ph", type=not_negative, default=0.0,
+                        help="loop inductance of the feed lines to the spiral, pH (0 until they "
+                             "are drawn)")
     sizing.add_argument("--work", default="build/vco/sizing", help="folder of the ngspice runs")
     sizing.set_defaults(run=cmd_vco_size)
 
-    views = commands.add_parser("vco-views", help="write the VCO schematics from its parameter file")
-    views.add_argument("--params", default="design/vco/params.toml")
-    views.add_argument("--out", default="design/vco")
+    views = _add(commands, "vco-views", "write the VCO schematics from its parameter file")
+    views.add_argument("--params", default="design/vco/params.toml", help="VCO parameters")
+    views.add_argument("--out", default="design/vco", help="folder of the schematics")
     views.set_defaults(run=cmd_vco_views)
 
-    paper = commands.add_parser("table2", help="peak Q of the paper's Table 2 model")
+    paper = _add(commands, "table2", "peak Q of the paper's Table 2 model")
     paper.add_argument("--plot", metavar="FILE.png",
                        help="also draw Qse and Qd against frequency with the paper's peaks")
     paper.set_defaults(run=cmd_table2)
     return parser
 
 
+def _quiet_stdout():
+    # the reader has gone: send what is left to /dev/null so that the exit flush stays silent
+    devnull = os.open(os.devnull, os.O_WRONLY)
+    os.dup2(devnull, sys.stdout.fileno())
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else list(argv)
-    args = build_parser().parse_args(argv)
-    args.command_line = shlex.join(["elltank", *argv])
+    parser = build_parser()
     try:
-        return args.run(args)
-    except (StackError, spiral.GeometryError, twoport.TwoPortError,
-            SimulationError, vco.SizingError, plot.PlotError) as error:
-        print(f"elltank: error: {error}", file=sys.stderr)
-        return 2
+        args = parser.parse_args(argv)
+    except SystemExit as stop:
+        return stop.code
+    args.command_line = shlex.join(["elltank", *argv])
+    args.defaults = vars(parser.parse_args([args.command]))
+    try:
+        code = args.run(args)
+        sys.stdout.flush()
+        return code
+    except BrokenPipeError:
+        _quiet_stdout()
+        return 0
+    except ERRORS as error:
+        message = str(error)
+    except OSError as error:
+        message = f"{error.filename}: {error.strerror}" if error.filename else str(error)
+    except UnicodeDecodeError as error:
+        message = f"a file is not text ({error.reason})"
+    print(f"elltank: error: {message}", file=sys.stderr)
+    return 2
 
 
 if __name__ == "__main__":

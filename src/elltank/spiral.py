@@ -213,25 +213,25 @@ class Metals:
 # winding and underpass layers
 @dataclass(frozen=True)
 class Layers:
-    """The winding and the underpass (with the leads) of the spiral.
+    """The winding and the underpass (with the leads) of the spiral, by the stack's names.
 
-    Only the thick metals carry corner sheet resistances and temperature coefficients,
-    so any other layer is refused rather than given made-up values.
+    The kit gives corner sheet resistances and temperature coefficients for the thick metals
+    alone, so any other conductor takes its stack file's RPSQ and is modelled at T0 only.
     """
     winding: str = "TopMetal2"
     underpass: str = "TopMetal1"
 
     def __post_init__(self):
-        for role in ("winding", "underpass"):
-            name = getattr(self, role)
-            if name not in LAYER_SHEETS:
-                raise GeometryError(f"{role} layer '{name}' has no corner sheet resistance "
-                                    f"in the model (known: {', '.join(LAYER_SHEETS)})")
         if self.winding == self.underpass:
             raise GeometryError(f"winding and underpass are both on {self.winding}")
 
-    def sheet(self, name, metals):
-        return sheet_at(getattr(metals, LAYER_SHEETS[name]), TEMPCO[name], metals.temp)
+    def sheet(self, name, metals, stack):
+        if name in LAYER_SHEETS:
+            return sheet_at(getattr(metals, LAYER_SHEETS[name]), TEMPCO[name], metals.temp)
+        if metals.temp != T0:
+            raise GeometryError(f"{name} has no temperature coefficient in the kit, so it is "
+                                f"modelled at {T0:g} C only, not at {metals.temp:g} C")
+        return stack.conductor(name).rpsq
 
 
 LAYER_SHEETS = {"TopMetal2": "rs_tm2", "TopMetal1": "rs_tm1"}
@@ -268,8 +268,8 @@ def _resistance_parts(g, stack, metals, freq, layers):
     underpass = stack.conductor(layers.underpass)
     lower, upper = sorted((winding, underpass), key=lambda layer: layer.bottom)
     via = stack.via_between(lower.name, upper.name)
-    sheet_winding = layers.sheet(layers.winding, metals)
-    sheet_underpass = layers.sheet(layers.underpass, metals)
+    sheet_winding = layers.sheet(layers.winding, metals, stack)
+    sheet_underpass = layers.sheet(layers.underpass, metals, stack)
     return (sheet_winding * g.tm2_length / g.width
             * skin_factor(sheet_winding, winding.thickness, freq),
             sheet_underpass * g.tm1_length / g.width
@@ -318,7 +318,7 @@ def substrate(g, stack):
     """Rsi and Csi of one port: half the metal area over an equivalent depth of silicon."""
     area = g.width * (g.tm2_length + g.tm1_length)
     radius = math.sqrt(area / math.pi)
-    depth = math.pi * radius / 4      # spreading resistance of a disk, rho / 4a
+    depth = min(math.pi * radius / 4, stack.substrate_um)  # spreading from a disk, rho / 4a
     rho = stack.substrate_ohm_cm * 1e4  # ohm um
     rsi = rho * depth / (area / 2)
     csi = EPS0 * EPS_SI * (area / 2) / depth

@@ -1,5 +1,6 @@
 """Layer stack of the kit, read from its ITF file."""
 
+import math
 import os
 import re
 from dataclasses import dataclass, field
@@ -55,6 +56,7 @@ class Stack:
     conductors: dict = field(default_factory=dict)
     vias: dict = field(default_factory=dict)
     substrate_ohm_cm: float = SUBSTRATE_OHM_CM
+    substrate_um: float = math.inf
 
     def conductor(self, name):
         if name not in self.conductors:
@@ -107,17 +109,21 @@ def _number(path, number, values, key):
         raise StackError(f"{path}:{number}: {key}={values[key]} is not a number") from None
 
 
-def read(path=None, substrate_ohm_cm=SUBSTRATE_OHM_CM):
+def read(path=None, substrate_ohm_cm=SUBSTRATE_OHM_CM, substrate_um=math.inf):
     """Read an ITF file. Layers are listed top first; heights count up from the substrate."""
     path = Path(path) if path else default_path()
     try:
         text = path.read_text()
     except OSError as error:
         raise StackError(f"cannot read layer stack {path}: {error.strerror}") from None
-    if substrate_ohm_cm <= 0:
+    except UnicodeDecodeError:
+        raise StackError(f"{path}: not a layer-stack file (not text)") from None
+    if not (substrate_ohm_cm > 0 and math.isfinite(substrate_ohm_cm)):
         raise StackError(f"substrate resistivity {substrate_ohm_cm} ohm cm is not physical")
+    if not substrate_um > 0:
+        raise StackError(f"substrate thickness {substrate_um} um is not physical")
 
-    stack = Stack(str(path), substrate_ohm_cm=substrate_ohm_cm)
+    stack = Stack(str(path), substrate_ohm_cm=substrate_ohm_cm, substrate_um=substrate_um)
     order = []
     for number, raw in enumerate(text.splitlines(), 1):
         line = raw.split("$", 1)[0].strip()

@@ -13,38 +13,66 @@ TARGET_L = 1.0e-9
 TARGET_FREQ = 5.2e9
 ROUND = 0.1  # um, for the inner diameter
 
+# Above the largest inner diameter, or where the differential self-resonance falls under
+# SRF_MARGIN times the target frequency, L rises steeply with frequency and the target means
+# little, so the sizing goes no further.
+INNER_MAX = 2000.0  # um
+SRF_MARGIN = 2.0
+
 
 def differential_l(model, freq):
     return zd_from_z(model.z_matrix([freq])[0]).imag / (2 * math.pi * freq)
 
 
+def differential_reactance(model, freq):
+    return zd_from_z(model.z_matrix([freq])[0]).imag
+
+
 def size(stack, target=TARGET_L, freq=TARGET_FREQ, turns=2, width=8.0, spacing=2.1,
-         shape="octagon", metals=None):
+         shape="octagon", metals=None, layers=spiral.DRAWN):
     """Inner diameter for the target differential inductance at freq, at the typical corner."""
-    if not target > 0:
+    if not (target > 0 and math.isfinite(target)):
         raise spiral.GeometryError(f"target inductance {target} H must be positive")
+    if not (freq > 0 and math.isfinite(freq)):
+        raise spiral.GeometryError(f"target frequency {freq} Hz must be positive")
     metals = metals or spiral.CORNERS["tt"]
     least = spiral.minimum_inner(width, spacing, turns)
+    spiral.Geometry(turns, width, spacing, least, shape)
+
+    def geometry(inner):
+        return spiral.Geometry(turns, width, spacing, round(inner / spiral.GRID) * spiral.GRID,
+                               shape)
+
+    def model(inner):
+        return spiral.layered_model(geometry(inner), layers, stack, metals, freq)
 
     def error(inner):
-        g = spiral.Geometry(turns, width, spacing, round(inner / spiral.GRID) * spiral.GRID, shape)
-        return differential_l(spiral.model(g, stack, metals, freq), freq) - target
+        return differential_l(model(inner), freq) - target
 
-    high = least
-    while error(high) < 0:
-        high *= 1.5
-        if high > 2000:
-            raise spiral.GeometryError(f"{target * 1e9:.3g} nH needs an inner diameter above 2 mm")
-    if error(least) > 0:
-        raise spiral.GeometryError(f"{target * 1e9:.3g} nH is below the smallest drawable spiral "
-                                   f"of {turns} turns (d = {least} um)")
-    inner = brentq(error, least, high, xtol=1e-4)
-    inner = max(least, round(inner / ROUND) * ROUND)
+    # largest spiral: inner diameter capped, differential self-resonance kept above SRF_MARGIN f
+    def margin(inner):
+        return differential_reactance(model(inner), SRF_MARGIN * freq)
+
+    most = INNER_MAX
+    if margin(least) <= 0:
+        most = least
+    elif margin(most) <= 0:
+        most = brentq(margin, least, most, xtol=1e-3)
+        most = max(least, math.floor(most / ROUND) * ROUND)
+    lowest = differential_l(model(least), freq)
+    highest = differential_l(model(most), freq)
+    if not lowest <= target <= highest:
+        raise spiral.GeometryError(
+            f"{target * 1e9:.4g} nH at {freq / 1e9:g} GHz cannot be drawn with {turns} turns of "
+            f"{width:g} um at {spacing:g} um spacing: inductor3 reaches {lowest * 1e9:.4g} nH "
+            f"(d = {least:g} um) to {highest * 1e9:.4g} nH (d = {most:g} um)")
+    inner = brentq(error, least, most, xtol=1e-4)
+    inner = min(most, max(least, round(inner / ROUND) * ROUND))
     return spiral.Geometry(turns, width, spacing, round(inner, 3), shape)
 
 
-def params_text(g, command, target=TARGET_L, freq=TARGET_FREQ):
-    return (f"# written by `{command}`\n"
+def params_text(g, header, target=TARGET_L, freq=TARGET_FREQ):
+    return (f"# {header}\n"
             "[spiral]\n"
             f'shape = "{g.shape}"\n'
             f"turns = {g.turns}\n"
@@ -74,20 +102,33 @@ def read_params(path):
     return g, freq
 
 
-def write_design(folder, command, stack):
+def read_target(path):
+    """Target differential inductance in H and its frequency in Hz of a parameter file."""
+    path = Path(path)
+    try:
+        block = tomllib.loads(path.read_text()).get("target", {})
+        return (float(block.get("l_diff_nh", TARGET_L * 1e9)) * 1e-9,
+                float(block.get("freq_ghz", TARGET_FREQ / 1e9)) * 1e9)
+    except OSError as error:
+        raise spiral.GeometryError(f"cannot read {path}: {error.strerror}") from None
+    except (tomllib.TOMLDecodeError, AttributeError, TypeError, ValueError) as error:
+        raise spiral.GeometryError(f"{path}: not a spiral parameter file ({error})") from None
+
+
+def write_design(folder, header, stack, target=TARGET_L, freq=TARGET_FREQ, **geometry):
     folder = Path(folder)
+    g = size(stack, target, freq, **geometry)
     folder.mkdir(parents=True, exist_ok=True)
-    g = size(stack)
-    (folder / "params.toml").write_text(params_text(g, command))
+    (folder / "params.toml").write_text(params_text(g, header, target, freq))
     model = spiral.model(g, stack)
-    (folder / "spiral.spice").write_text(spice.schematic(model, f"written by `{command}`"))
+    (folder / "spiral.spice").write_text(spice.schematic(model, header))
     return g
 
 
-def write_views(params, folder, command, stack):
+def write_views(params, folder, header, stack):
     g, freq = read_params(params)
     model = spiral.model(g, stack, spiral.CORNERS["tt"], freq)
-    return spice.write_tank_views(model, stack, folder, f"written by `{command}`")
+    return spice.write_tank_views(model, stack, folder, header)
 
 
 def corner_table(g, stack, freq=TARGET_FREQ):

@@ -2,6 +2,7 @@
 
 import math
 import re
+import warnings
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -227,6 +228,20 @@ def series_resonance(model):
     return math.sqrt(square) / (2 * math.pi) if square > 0 else 0.0
 
 
+def data_resonance(twoport):
+    """Where the series branch of the data first stops being inductive, Hz (inf if never)."""
+    found = crossings(twoport.freq, twoport.series.imag, direction=FALLING)
+    return found[0] if found else math.inf
+
+
+def check_inductive(freqs, resonance):
+    """Refuse frequencies at or above the series branch's resonance, where L turns negative."""
+    past = np.asarray(freqs)[np.asarray(freqs) >= resonance]
+    if past.size:
+        raise TwoPortError(f"{past[0] / 1e9:g} GHz is past {resonance / 1e9:.4g} GHz, where the "
+                           "series branch stops being inductive and L turns negative")
+
+
 # Touchstone
 def write_touchstone(path, twoport, comment):
     network = skrf.Network(frequency=skrf.Frequency.from_f(twoport.freq, unit="hz"),
@@ -236,6 +251,7 @@ def write_touchstone(path, twoport, comment):
     return Path(path)
 
 
+ROW = 9  # frequency and four complex S values
 _OPTION = re.compile(r"^#\s*(?:(?:[kmg]?hz)\s*|s\s*|ri\s*|ma\s*|db\s*|r\s+[-+0-9.eE]+\s*)*$", re.I)
 
 
@@ -253,9 +269,14 @@ def read_touchstone(path):
     except OSError as error:
         raise TwoPortError(f"cannot read {path}: {error.strerror}") from None
 
-    # check every line first, because the reader's own errors give no line number
-    count = 0
+    if "\0" in text:
+        raise TwoPortError(f"{path}: not a Touchstone file (not text)")
+
+    # check every line first, because the reader's own errors give no line number and it
+    # silently drops points that are out of order
+    rows = 0
     options = 0
+    last = None
     for number, raw in enumerate(text.splitlines(), 1):
         line = raw.split("!", 1)[0].strip()
         if not line:
@@ -272,24 +293,40 @@ def read_touchstone(path):
                 raise TwoPortError(f"{path}:{number}: {keyword.group(1)} ports, but a two-port "
                                    "is needed")
             continue
-        for token in line.split():
-            try:
-                float(token)
-            except ValueError:
-                raise TwoPortError(f"{path}:{number}: cannot read '{raw.strip()}'") from None
-        count += len(line.split())
+
+        tokens = line.split()
+        try:
+            values = [float(token) for token in tokens]
+        except ValueError:
+            raise TwoPortError(f"{path}:{number}: cannot read '{raw.strip()}'") from None
+        if len(values) != ROW:
+            raise TwoPortError(f"{path}:{number}: {len(values)} numbers, but a two-port row "
+                               f"holds {ROW} (frequency and four complex S values)")
+        for token, value in zip(tokens, values):
+            if not math.isfinite(value):
+                raise TwoPortError(f"{path}:{number}: '{token}' is not a finite number")
+        if not values[0] > 0:
+            raise TwoPortError(f"{path}:{number}: frequency {tokens[0]} is not positive")
+        if last is not None and values[0] <= last:
+            raise TwoPortError(f"{path}:{number}: frequency {tokens[0]} does not rise above "
+                               f"the {last:g} before it")
+        last = values[0]
+        rows += 1
     if options != 1:
         raise TwoPortError(f"{path}: {options} option lines ('# ...'), exactly one is needed")
-    if count == 0 or count % 9:
-        raise TwoPortError(f"{path}: {count} numbers, not whole two-port rows of 9 "
-                           "(frequency and four complex S values)")
+    if rows == 0:
+        raise TwoPortError(f"{path}: no data rows")
 
     try:
-        network = skrf.Network(str(path))
+        with warnings.catch_warnings():
+            warnings.simplefilter("ignore")
+            network = skrf.Network(str(path))
     except Exception as error:
         raise TwoPortError(f"{path}: {error}") from None
     if network.nports != 2:
         raise TwoPortError(f"{path}: {network.nports} ports, but a two-port is needed")
+    if network.f.size != rows:
+        raise TwoPortError(f"{path}: scikit-rf read {network.f.size} of {rows} points")
     if not np.allclose(network.z0, Z0):
         network.renormalize(Z0)
     return TwoPort.from_s(network.f, network.s)

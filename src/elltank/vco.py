@@ -6,7 +6,7 @@ import os
 import tomllib
 from pathlib import Path
 
-from . import spice, spiral, tank
+from . import spice, spiral, stamp, tank
 from .stack import read as read_stack
 
 IREF = 50e-6
@@ -97,8 +97,8 @@ def read_limits(path):
         data = tomllib.loads(path.read_text())
     except OSError as error:
         raise SizingError(f"cannot read {path}: {error.strerror}") from None
-    except tomllib.TOMLDecodeError as error:
-        raise SizingError(f"{path}: {error}") from None
+    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
+        raise SizingError(f"{path}: not a limits file ({error})") from None
     rows = {row.get("name"): row for row in data.get("spec", [])}
     limits = {}
     for name, side in ROWS.items():
@@ -495,8 +495,8 @@ def report(table, limits):
     return "\n".join(lines)
 
 
-def params_text(p, table, command):
-    lines = [f"# written by `{command}`", "[vco]"]
+def params_text(p, table, header):
+    lines = [f"# {header}", "[vco]"]
     for field in dataclasses.fields(p):
         value = getattr(p, field.name)
         lines.append(f"{field.name} = {list(value) if isinstance(value, tuple) else value!r}")
@@ -515,7 +515,7 @@ def read_params(path):
         block = dict(data["vco"])
     except OSError as error:
         raise SizingError(f"cannot read {path}: {error.strerror}") from None
-    except (tomllib.TOMLDecodeError, KeyError) as error:
+    except (tomllib.TOMLDecodeError, UnicodeDecodeError, KeyError, TypeError) as error:
         raise SizingError(f"{path}: not a VCO parameter file ({error})") from None
     for key, value in block.items():
         if isinstance(value, list):
@@ -526,10 +526,10 @@ def read_params(path):
         raise SizingError(f"{path}: {error}") from None
 
 
-def write_schematics(p, folder, command):
+def write_schematics(p, folder):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    header = f"* written by `{command}`"
+    header = f"* {stamp('written from the VCO parameters')}"
     (folder / "vco_core.spice").write_text(core_netlist(p, header))
     (folder / "vco.spice").write_text(vco_netlist(header))
     (folder / "reference.spice").write_text(
@@ -537,8 +537,8 @@ def write_schematics(p, folder, command):
         f".param iref_design = {p.iref!r}\n")
 
 
-def write_design(p, table, folder, command):
+def write_design(p, table, folder, header):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "params.toml").write_text(params_text(p, table, command))
-    write_schematics(p, folder, command)
+    (folder / "params.toml").write_text(params_text(p, table, header))
+    write_schematics(p, folder)

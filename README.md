@@ -47,9 +47,11 @@ configuration and prints signoff/pending.
 
 ```
 elltank tank-size --out design/tank          # size the spiral for 1 nH at 5.2 GHz
+elltank tank-size --out DIR --target-nh 2 --turns 3 --width 10   # another target and geometry
 elltank tank-views --params design/tank/params.toml --out build/tank
 elltank tank                                 # the two-port table of the sized spiral (design/tank/params.toml)
 elltank tank --turns 2 --width 12 --inner 114.4 --corner slow_hot --freq 5.2
+elltank tank --turns 3 --width 15 --target-nh 6   # sizes the inner diameter for 6 nH at --at
 elltank tank --s2p-out build/tank/spiral.s2p # also writes the model's S-parameters
 elltank tank --s2p-in FILE.s2p               # the same table for a two-port from EM or a measurement
 elltank tank --plot FILE.png                 # also draws Qse and Qd at the three corners
@@ -58,6 +60,36 @@ elltank table2 --plot FILE.png               # also draws its Qse and Qd with th
 elltank vco-size --out design/vco --limits signoff/vco.limits.toml --tank design/tank/params.toml
 elltank vco-views --params design/vco/params.toml --out design/vco
 ```
+
+`elltank tank-size` finds the inner diameter that gives the target differential inductance
+(`--target-nh`, 1 nH) at `--freq` (5.2 GHz) for the given turns, width and spacing (2, 8 um and
+2.1 um), and writes params.toml and spiral.spice. With its defaults it writes exactly the
+committed design/tank files. A target that inductor3 cannot reach with that geometry is
+refused, and the message gives the smallest and the largest inductance that it can draw. The
+largest spiral is the one whose differential self-resonance lies at twice the target frequency,
+or an inner diameter of 2 mm if that comes first.
+
+`elltank tank` prints L, r, Qse, Qd and the gain 100 (Qd - Qse) / Qse at the frequencies of
+`--freq` (GHz), the excitation with the higher Q at `--at` (5.2 GHz), the peak of each Q with
+its frequency and the self-resonances. The spiral is the cell of `--params` unless the command
+line gives another one. With `--inner` or `--outer` it is drawn as given. With `--turns`,
+`--width`, `--spacing` or `--shape` alone, the inner diameter is sized for `--target-nh` (the
+cell's target) at `--at`, and the first line of the output says so. `--shape square` is the
+model's own shape, which inductor3 does not draw. A frequency at or above the point where the
+series branch stops being inductive is refused with that frequency, because L turns negative
+there.
+
+The winding and the underpass can be any two conductors of the layer-stack file that a via
+joins (`--winding`, `--underpass`, TopMetal2 and TopMetal1 by default). At tt every layer
+takes its sheet resistance (RPSQ) from the stack file. The kit gives slow_hot and fast_cold
+values and temperature coefficients for TopMetal2 and TopMetal1 only, so other layers are
+modelled at tt. `--substrate` sets the substrate resistivity (50 ohm cm), and
+`--substrate-um` the substrate thickness, which caps the depth of Rsi and Csi under a large
+spiral. `elltank tank --help` lists every option with its default.
+
+A Touchstone file for `--s2p-in` is checked line by line before scikit-rf reads it: one option
+line, two ports, nine finite numbers in every row and rising positive frequencies. `--at` and
+every frequency of `--freq` must lie inside the file's span.
 
 `elltank vco-size` sizes the VCO around the tank with small-signal ngspice runs (in
 build/vco/sizing), prints the predicted frequency, Rp, swing, junction peaks, lv stress and
@@ -73,12 +105,15 @@ with the tank's thermal noise as the only stimulus) and benches/vco_push.sp (vdd
 minus 50 mV). Each writes its waveforms into its run folder, and the script of the same name
 (benches/vco_tune.py, vco_startup.py, vco_push.py) prints the figures that signoff judges.
 
-`elltank tank` prints L, r, Qse, Qd and the gain 100 (Qd - Qse) / Qse at the frequencies of
-`--freq` (GHz), the excitation with the higher Q at `--at` (5.2 GHz), the peak of each Q with
-its frequency and the self-resonances. `elltank tank --help` lists the geometry, layer-stack,
-metal, substrate and temperature options; each defaults to the kit's value.
+The first line of every generated file names the command in one canonical form (with the
+values that differ from the defaults, and no paths) or the parameters it was written from,
+together with the elltank version. `make` and the commands above therefore write the same
+files.
 
-Bad input (a missing or garbled layer-stack file, an unknown layer, a geometry that the PCell
-cannot draw) gives `elltank: error: ...` and exit status 2.
+Bad input gives `elltank: error: ...` on one line and exit status 2. This covers a missing,
+garbled or binary input file, an output folder that does not exist, an unknown layer, a
+geometry that the PCell cannot draw, and a zero, negative or non-finite value of a numeric
+option (`--temp` takes any finite temperature, and `--feed-ph` takes zero). Output into a
+closed pipe, as in `elltank tank | head -1`, ends quietly.
 
 The datasheets are in doc/.
