@@ -316,6 +316,24 @@ def test_closed_pipe_ends_quietly():
     assert err == ""
 
 
+def test_closed_pipe_still_lets_the_sizing_write_its_files(tmp_path):
+    process = subprocess.Popen([str(ELLTANK), "tank-size", "--out", str(tmp_path)],
+                               stdout=subprocess.PIPE, stderr=subprocess.PIPE, cwd=ROOT)
+    process.stdout.close()
+    err = process.stderr.read().decode()
+    assert process.wait(timeout=120) == 0 and err == ""
+    assert (tmp_path / "params.toml").read_text() == \
+        (ROOT / "design" / "tank" / "params.toml").read_text()
+
+
+def test_help_into_a_closed_pipe_ends_quietly():
+    process = subprocess.Popen([str(ELLTANK), "tank", "--help"], stdout=subprocess.PIPE,
+                               stderr=subprocess.PIPE, cwd=ROOT)
+    process.stdout.close()
+    assert process.stderr.read().decode() == ""
+    assert process.wait(timeout=120) == 0
+
+
 def test_closed_pipe_after_the_first_line_ends_quietly():
     result = subprocess.run(f"{ELLTANK} tank | head -1", shell=True, capture_output=True,
                             text=True, cwd=ROOT, timeout=120)
@@ -404,6 +422,14 @@ def test_kit_names_in_another_stack_file_take_its_rpsq_at_tt(capsys):
     out = run(capsys, ["tank", "--stack", str(CASES / "stack_thick_metals_other_rpsq.itf"),
                        "--freq", "5.2"])
     assert "TopMetal2 0.013, TopMetal1 0.021 ohm/sq at 27 C" in out
+
+
+def test_typical_corner_takes_the_stack_file_rpsq(kit_stack):
+    from elltank import stack
+    other = tank.corner_metals(stack.read(CASES / "stack_thick_metals_other_rpsq.itf"))
+    assert (other["tt"].rs_tm2, other["tt"].rs_tm1) == (0.013, 0.021)
+    assert other["slow_hot"] == spiral.CORNERS["slow_hot"]
+    assert tank.corner_metals(kit_stack) == spiral.CORNERS
 
 
 @pytest.mark.parametrize("corner", ["slow_hot", "fast_cold"])

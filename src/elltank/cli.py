@@ -92,9 +92,7 @@ def canonical(command, options):
 
 # layer stack, geometry and metals
 def _stack(args):
-    return read_stack(getattr(args, "stack", None),
-                      getattr(args, "substrate", SUBSTRATE_OHM_CM),
-                      getattr(args, "substrate_um", None) or math.inf)
+    return read_stack(args.stack, args.substrate, args.substrate_um or math.inf)
 
 
 def _layers(args):
@@ -106,10 +104,6 @@ def _geometry(args, stack, layers):
     cell, _ = tank.read_params(args.params)
     if args.inner is not None and args.outer is not None:
         raise spiral.GeometryError("give the inner diameter or the outer size, not both")
-    sizing = [option for option, value in (("--turns", args.turns), ("--width", args.width),
-                                           ("--spacing", args.spacing), ("--shape", args.shape),
-                                           ("--target-nh", args.target_nh))
-              if value is not None]
     turns = cell.turns if args.turns is None else args.turns
     width = cell.width if args.width is None else args.width
     spacing = cell.spacing if args.spacing is None else args.spacing
@@ -122,7 +116,8 @@ def _geometry(args, stack, layers):
         return spiral.Geometry.from_outer(args.outer, turns, width, spacing, shape), None
     if args.inner is not None:
         return spiral.Geometry(turns, width, spacing, args.inner, shape), None
-    if not sizing:
+    if all(value is None for value in (args.turns, args.width, args.spacing, args.shape,
+                                       args.target_nh)):
         return cell, None
 
     target = (tank.read_target(args.params)[0] if args.target_nh is None
@@ -146,15 +141,9 @@ def _metals(args, stack, layers):
             f"{' and '.join(spiral.LAYER_SHEETS)} only, so {' and '.join(others)} can be "
             "modelled at tt alone, with the stack file's RPSQ")
 
-    # at tt the stack file's own RPSQ, elsewhere the corner tables
-    corner = spiral.CORNERS[args.corner]
-    sheets = {}
-    for name, field in spiral.LAYER_SHEETS.items():
-        sheets[field] = getattr(corner, field)
-        if args.corner == "tt" and name in stack.conductors:
-            sheets[field] = stack.conductors[name].rpsq
-    return spiral.Metals(sheets["rs_tm2"] if args.rs_tm2 is None else args.rs_tm2,
-                         sheets["rs_tm1"] if args.rs_tm1 is None else args.rs_tm1,
+    corner = tank.corner_metals(stack)[args.corner]
+    return spiral.Metals(corner.rs_tm2 if args.rs_tm2 is None else args.rs_tm2,
+                         corner.rs_tm1 if args.rs_tm1 is None else args.rs_tm1,
                          corner.temp if args.temp is None else args.temp)
 
 
@@ -170,13 +159,12 @@ def _write_plot(chart, args):
     print(f"wrote {args.plot}")
 
 
-def _output(path, suffix, what):
+def _writable(path, suffix, what):
     path = Path(path)
     if path.suffix.lower() != suffix:
         raise twoport.TwoPortError(f"{path}: {what} is written with a name ending in {suffix}")
     if not path.parent.is_dir():
         raise twoport.TwoPortError(f"cannot write {path}: there is no folder {path.parent}")
-    return path
 
 
 def _sweep(args):
@@ -209,7 +197,7 @@ def cmd_tank(args):
     freqs = twoport.frequencies(args.freq)
     points = np.union1d(freqs, [args.at])
     if args.s2p_out:
-        _output(args.s2p_out, ".s2p", "a two-port Touchstone file")
+        _writable(args.s2p_out, ".s2p", "a two-port Touchstone file")
         sweep = _sweep(args)
 
     if args.s2p_in:
@@ -452,15 +440,39 @@ def build_parser():
     return parser
 
 
-def _quiet_stdout():
-    # the reader has gone: send what is left to /dev/null so that the exit flush stays silent
-    devnull = os.open(os.devnull, os.O_WRONLY)
-    os.dup2(devnull, sys.stdout.fileno())
+class Output:
+    """Standard output that goes quiet once its reader has gone.
+
+    The command still runs to its end and writes its files, as `elltank vco-size | head -3`
+    would otherwise lose the design behind a broken pipe.
+    """
+
+    def __init__(self, stream):
+        self.stream = stream
+
+    def _silence(self):
+        devnull = os.open(os.devnull, os.O_WRONLY)
+        os.dup2(devnull, self.stream.fileno())
+        os.close(devnull)
+
+    def write(self, text):
+        try:
+            return self.stream.write(text)
+        except BrokenPipeError:
+            self._silence()
+            return len(text)
+
+    def flush(self):
+        try:
+            self.stream.flush()
+        except BrokenPipeError:
+            self._silence()
+
+    def __getattr__(self, name):
+        return getattr(self.stream, name)
 
 
-def main(argv=None):
-    argv = sys.argv[1:] if argv is None else list(argv)
-    parser = build_parser()
+def run(parser, argv):
     try:
         args = parser.parse_args(argv)
     except SystemExit as stop:
@@ -468,12 +480,7 @@ def main(argv=None):
     args.command_line = shlex.join(["elltank", *argv])
     args.defaults = vars(parser.parse_args([args.command]))
     try:
-        code = args.run(args)
-        sys.stdout.flush()
-        return code
-    except BrokenPipeError:
-        _quiet_stdout()
-        return 0
+        return args.run(args)
     except ERRORS as error:
         message = str(error)
     except OSError as error:
@@ -482,6 +489,18 @@ def main(argv=None):
         message = f"a file is not text ({error.reason})"
     print(f"elltank: error: {message}", file=sys.stderr)
     return 2
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else list(argv)
+    stdout = sys.stdout
+    sys.stdout = Output(stdout)
+    try:
+        code = run(build_parser(), argv)
+        sys.stdout.flush()
+        return code
+    finally:
+        sys.stdout = stdout
 
 
 if __name__ == "__main__":

@@ -20,12 +20,21 @@ INNER_MAX = 2000.0  # um
 SRF_MARGIN = 2.0
 
 
-def differential_l(model, freq):
-    return zd_from_z(model.z_matrix([freq])[0]).imag / (2 * math.pi * freq)
+def corner_metals(stack):
+    """The corners of the thick metals, with the stack file's own RPSQ at tt."""
+    corners = dict(spiral.CORNERS)
+    typical = {field: stack.conductors[name].rpsq if name in stack.conductors
+               else getattr(corners["tt"], field) for name, field in spiral.LAYER_SHEETS.items()}
+    corners["tt"] = spiral.Metals(**typical, temp=corners["tt"].temp)
+    return corners
 
 
 def differential_reactance(model, freq):
     return zd_from_z(model.z_matrix([freq])[0]).imag
+
+
+def differential_l(model, freq):
+    return differential_reactance(model, freq) / (2 * math.pi * freq)
 
 
 def size(stack, target=TARGET_L, freq=TARGET_FREQ, turns=2, width=8.0, spacing=2.1,
@@ -35,7 +44,7 @@ def size(stack, target=TARGET_L, freq=TARGET_FREQ, turns=2, width=8.0, spacing=2
         raise spiral.GeometryError(f"target inductance {target} H must be positive")
     if not (freq > 0 and math.isfinite(freq)):
         raise spiral.GeometryError(f"target frequency {freq} Hz must be positive")
-    metals = metals or spiral.CORNERS["tt"]
+    metals = metals or corner_metals(stack)["tt"]
     least = spiral.minimum_inner(width, spacing, turns)
     spiral.Geometry(turns, width, spacing, least, shape)
 
@@ -127,13 +136,13 @@ def write_design(folder, header, stack, target=TARGET_L, freq=TARGET_FREQ, **geo
 
 def write_views(params, folder, header, stack):
     g, freq = read_params(params)
-    model = spiral.model(g, stack, spiral.CORNERS["tt"], freq)
+    model = spiral.model(g, stack, corner_metals(stack)["tt"], freq)
     return spice.write_tank_views(model, stack, folder, header)
 
 
 def corner_table(g, stack, freq=TARGET_FREQ):
     rows = []
-    for name, metals in spiral.CORNERS.items():
+    for name, metals in corner_metals(stack).items():
         m = spiral.model(g, stack, metals, freq)
         z = m.z_matrix([freq])[0]
         zd = zd_from_z(z)
