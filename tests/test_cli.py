@@ -1,6 +1,6 @@
 import math
-import os
 import re
+import shlex
 import subprocess
 
 import numpy as np
@@ -515,3 +515,29 @@ def test_square_says_the_pcell_does_not_draw_it(capsys):
 
 def test_unknown_option_is_refused(capsys):
     refused(capsys, ["tank", "--bogus"], "unrecognized arguments: --bogus")
+
+
+# the README's commands
+def readme_commands():
+    text = (ROOT / "README.md").read_text()
+    block = text[text.index("## Command line"):].split("```")[1]
+    return [shlex.split(line.split("#")[0])[1:] for line in block.splitlines()
+            if line.startswith("elltank ")]
+
+
+def test_readme_lists_every_command():
+    assert {argv[0] for argv in readme_commands()} == set(
+        cli.build_parser()._subparsers._group_actions[0].choices)
+
+
+@pytest.mark.parametrize("argv", [argv for argv in readme_commands() if argv[0] != "vco-size"],
+                         ids=" ".join)
+def test_readme_command_runs(capsys, tmp_path, argv):
+    # outputs go to the test's own folder; vco-size runs under `make` with these very options
+    twoport.write_touchstone(tmp_path / "given.s2p", twoport.TwoPort.from_model(
+        spiral.model(tank.read_params(ROOT / "design" / "tank" / "params.toml")[0]),
+        np.geomspace(0.1e9, 100e9, 401)), "for the README's commands")
+    places = {"--out": str(tmp_path / "out"), "--s2p-out": str(tmp_path / "written.s2p"),
+              "--plot": str(tmp_path / "q.png"), "--s2p-in": str(tmp_path / "given.s2p")}
+    argv = [places.get(before, word) for before, word in zip(["", *argv], argv)]
+    run(capsys, argv)

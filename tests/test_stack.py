@@ -68,3 +68,20 @@ def test_substrate_resistivity(kit_stack):
     assert kit_stack.substrate_ohm_cm == 50.0
     with pytest.raises(stack.StackError, match="not physical"):
         stack.read(CASES / "stack_two_metals.itf", substrate_ohm_cm=0.0)
+
+
+@pytest.mark.parametrize("thickness", [0.0, -1.0, float("nan")])
+def test_substrate_thickness_must_be_positive(thickness):
+    with pytest.raises(stack.StackError, match="substrate thickness"):
+        stack.read(CASES / "stack_two_metals.itf", substrate_um=thickness)
+
+
+def test_thin_substrate_is_read():
+    assert stack.read(CASES / "stack_two_metals.itf", substrate_um=1e-3).substrate_um == 1e-3
+
+
+def test_binary_file_fails(tmp_path):
+    path = tmp_path / "binary.itf"
+    path.write_bytes(bytes(range(256)))
+    with pytest.raises(stack.StackError, match="not a layer-stack file"):
+        stack.read(path)

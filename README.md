@@ -47,7 +47,7 @@ configuration and prints signoff/pending.
 
 ```
 elltank tank-size --out design/tank          # size the spiral for 1 nH at 5.2 GHz
-elltank tank-size --out DIR --target-nh 2 --turns 3 --width 10   # another target and geometry
+elltank tank-size --out DIR --target-nh 4 --turns 3 --width 10   # another target and geometry
 elltank tank-views --params design/tank/params.toml --out build/tank
 elltank tank                                 # the two-port table of the sized spiral (design/tank/params.toml)
 elltank tank --turns 2 --width 12 --inner 114.4 --corner slow_hot --freq 5.2
