@@ -39,8 +39,7 @@ def cell_model(tank_geometry, kit_stack):
 def sweep_file(tmp_path, cell_model):
     """The cell's model from 1 to 20 GHz in 401 points, one row a line."""
     sweep = twoport.TwoPort.from_model(cell_model, np.geomspace(1e9, 20e9, 401))
-    path = twoport.write_touchstone(tmp_path / "cell.s2p", sweep, "sweep for the tests")
-    return path
+    return twoport.write_touchstone(tmp_path / "cell.s2p", sweep, "sweep for the tests")
 
 
 def data_lines(path):
@@ -362,15 +361,17 @@ def test_first_line_does_not_depend_on_the_spelling(tmp_path, capsys):
     run(capsys, ["tank-size", f"--out={tmp_path}/./b/", "--target-nh=5.0", "--turns=3",
                  "--width=1.2e1", "--spacing", "2.10", "--freq", "5.2"])
     for name in ("params.toml", "spiral.spice"):
-        first = (tmp_path / "a" / name).read_text()
-        assert first == (tmp_path / "b" / name).read_text()
-        assert first.splitlines()[0].endswith(
+        text = (tmp_path / "a" / name).read_text()
+        assert text == (tmp_path / "b" / name).read_text()
+        assert text.splitlines()[0].endswith(
             "written by `elltank tank-size --target-nh 5 --turns 3 --width 12` (elltank 0.1.0)")
 
 
 def test_tank_views_first_line_names_no_path(tmp_path, capsys):
-    cli.main(["tank-views", "--out", str(tmp_path)])
-    for path in tmp_path.glob("*.spice"):
+    run(capsys, ["tank-views", "--out", str(tmp_path)])
+    written = sorted(tmp_path.glob("*.spice"))
+    assert [path.name for path in written] == ["inductor3.spice", "spiral.extracted.spice"]
+    for path in written:
         assert path.read_text().splitlines()[0] == \
             "* written from the tank parameters (elltank 0.1.0)"
 
