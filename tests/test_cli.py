@@ -95,6 +95,32 @@ def test_largest_spiral_keeps_the_self_resonance_above_twice_the_target(kit_stac
         assert (reactance > 0) == inductive, d
 
 
+@pytest.mark.parametrize("freq", ["40", "100"])
+def test_target_frequency_near_the_self_resonance_is_refused(capsys, tmp_path, freq):
+    refused(capsys, ["tank-size", "--out", str(tmp_path), "--freq", freq],
+            f"no spiral of 2 turns of 8 um at 2.1 um spacing keeps its differential "
+            f"self-resonance above {2 * float(freq):g} GHz")
+
+
+@pytest.mark.parametrize("scale, refused_here", [(0.99, False), (1.01, True)])
+def test_smallest_spiral_just_inside_and_past_the_self_resonance_limit(kit_stack, scale,
+                                                                       refused_here):
+    from scipy.optimize import brentq
+    g = spiral.Geometry(2, 8.0, 2.1, spiral.minimum_inner(8.0, 2.1, 2))
+
+    def margin(freq):
+        return tank.differential_reactance(spiral.model(g, kit_stack, freq=freq),
+                                           tank.SRF_MARGIN * freq)
+
+    edge = brentq(margin, 10e9, 100e9)
+    try:
+        tank.size(kit_stack, 0.7e-9, edge * scale)
+        message = ""
+    except spiral.GeometryError as error:
+        message = str(error)
+    assert ("keeps its differential self-resonance" in message) == refused_here, message
+
+
 def test_target_takes_no_inner_diameter(capsys):
     refused(capsys, ["tank", "--inner", "120", "--target-nh", "1.2"], "takes no --inner")
 

@@ -62,10 +62,13 @@ def size(stack, target=TARGET_L, freq=TARGET_FREQ, turns=2, width=8.0, spacing=2
     def margin(inner):
         return differential_reactance(model(inner), SRF_MARGIN * freq)
 
-    most = INNER_MAX
     if margin(least) <= 0:
-        most = least
-    elif margin(most) <= 0:
+        raise spiral.GeometryError(
+            f"no spiral of {turns} turns of {width:g} um at {spacing:g} um spacing keeps its "
+            f"differential self-resonance above {SRF_MARGIN * freq / 1e9:g} GHz, "
+            f"{SRF_MARGIN:g} times the target frequency")
+    most = INNER_MAX
+    if margin(most) <= 0:
         most = brentq(margin, least, most, xtol=1e-3)
         most = max(least, math.floor(most / ROUND) * ROUND)
     lowest = differential_l(model(least), freq)

@@ -67,7 +67,8 @@ elltank vco-views --params design/vco/params.toml --out design/vco
 committed design/tank files. A target that inductor3 cannot reach with that geometry is
 refused, and the message gives the smallest and the largest inductance that it can draw. The
 largest spiral is the one whose differential self-resonance lies at twice the target frequency,
-or an inner diameter of 2 mm if that comes first.
+or an inner diameter of 2 mm if that comes first. When even the smallest spiral resonates below
+twice the target frequency, the target frequency is refused.
 
 `elltank tank` prints L, r, Qse, Qd and the gain 100 (Qd - Qse) / Qse at the frequencies of
 `--freq` (GHz), the excitation with the higher Q at `--at` (5.2 GHz), the peak of each Q with
