@@ -294,6 +294,38 @@ def test_binary_input_is_refused(capsys, tmp_path, argv, name, text):
     assert not (tmp_path / "out").exists()
 
 
+@pytest.mark.parametrize("line, changed, text", [
+    ("pair_nx = 3", 'pair_nx = "x"', "pair_nx = 'x' is not a positive whole number"),
+    ("pair_nx = 3", "pair_nx = 0", "pair_nx = 0 is not a positive whole number"),
+    ("pair_nx = 3", "pair_nx = 1.5", "pair_nx = 1.5 is not a positive whole number"),
+    ("couple_side = 14.0", "couple_side = -14.0", "couple_side = -14.0 is not a positive"),
+    ("couple_side = 14.0", "couple_side = nan", "couple_side = nan is not a positive"),
+    ("tail_units = [24, 8, 14]", "tail_units = 3", "tail_units = 3 is not a list of 3"),
+    ("tail_units = [24, 8, 14]", "tail_units = [24, 8]", "is not a list of 3"),
+])
+def test_garbled_vco_params_are_refused(capsys, tmp_path, line, changed, text):
+    given = (ROOT / "design" / "vco" / "params.toml").read_text()
+    assert line in given
+    (tmp_path / "params.toml").write_text(given.replace(line, changed))
+    refused(capsys, ["vco-views", "--params", str(tmp_path / "params.toml"), "--out",
+                     str(tmp_path / "out")], text)
+    assert not (tmp_path / "out").exists()
+
+
+def test_smallest_pair_is_written(capsys, tmp_path):
+    given = (ROOT / "design" / "vco" / "params.toml").read_text()
+    (tmp_path / "params.toml").write_text(given.replace("pair_nx = 3", "pair_nx = 1"))
+    run(capsys, ["vco-views", "--params", str(tmp_path / "params.toml"), "--out", str(tmp_path)])
+    assert "XQ1 la base1 tail vss npn13G2 Nx=1\n" in (tmp_path / "vco_core.spice").read_text()
+
+
+@pytest.mark.parametrize("turns", ["2.5", "true", '"2"'])
+def test_garbled_turns_in_the_spiral_parameters_are_refused(capsys, tmp_path, turns):
+    given = (ROOT / "design" / "tank" / "params.toml").read_text()
+    (tmp_path / "params.toml").write_text(given.replace("turns = 2", f"turns = {turns}"))
+    refused(capsys, ["tank", "--params", str(tmp_path / "params.toml")], "is not a whole number")
+
+
 def test_missing_vco_params_is_refused(capsys, tmp_path):
     refused(capsys, ["vco-views", "--params", str(tmp_path / "none.toml"), "--out",
                      str(tmp_path)], "cannot read")

@@ -101,7 +101,10 @@ def read_params(path):
     try:
         data = tomllib.loads(path.read_text())
         block = data["spiral"]
-        g = spiral.Geometry(int(block["turns"]), float(block["width_um"]),
+        if isinstance(block["turns"], bool) or not isinstance(block["turns"], int):
+            raise spiral.GeometryError(f"{path}: turns = {block['turns']!r} is not a whole "
+                                       "number")
+        g = spiral.Geometry(block["turns"], float(block["width_um"]),
                             float(block["spacing_um"]), float(block["inner_um"]),
                             block.get("shape", "octagon"))
         freq = float(data.get("target", {}).get("freq_ghz", TARGET_FREQ / 1e9)) * 1e9

@@ -520,10 +520,28 @@ def read_params(path):
     for key, value in block.items():
         if isinstance(value, list):
             block[key] = tuple(value)
+    for field in dataclasses.fields(Params):
+        if field.name in block:
+            _check_value(path, field.name, block[field.name], field.default)
     try:
         return Params(**block), data.get("predicted", {})
     except TypeError as error:
         raise SizingError(f"{path}: {error}") from None
+
+
+def _check_value(path, name, value, default):
+    """Refuse a parameter of another kind than its default, or one that is not positive."""
+    if isinstance(default, tuple):
+        if not isinstance(value, tuple) or len(value) != len(default):
+            raise SizingError(f"{path}: {name} = {value!r} is not a list of {len(default)}")
+        for item, first in zip(value, default):
+            _check_value(path, name, item, first)
+        return
+    kinds = int if isinstance(default, int) else (int, float)
+    if isinstance(value, bool) or not isinstance(value, kinds) \
+            or not (math.isfinite(value) and value > 0):
+        kind = "whole number" if kinds is int else "number"
+        raise SizingError(f"{path}: {name} = {value!r} is not a positive {kind}")
 
 
 def write_schematics(p, folder):
