@@ -312,6 +312,16 @@ def test_garbled_vco_params_are_refused(capsys, tmp_path, line, changed, text):
     assert not (tmp_path / "out").exists()
 
 
+def test_garbled_limit_is_refused_before_any_run(capsys, tmp_path):
+    given = (ROOT / "signoff" / "vco.limits.toml").read_text()
+    assert "max = 4.8\n" in given
+    (tmp_path / "limits.toml").write_text(given.replace("max = 4.8\n", 'max = "4.8 GHz"\n'))
+    refused(capsys, ["vco-size", "--limits", str(tmp_path / "limits.toml"), "--out",
+                     str(tmp_path / "out"), "--work", str(tmp_path / "work")],
+            "row f_low has max = '4.8 GHz', not a number")
+    assert not (tmp_path / "out").exists()
+
+
 def test_smallest_pair_is_written(capsys, tmp_path):
     given = (ROOT / "design" / "vco" / "params.toml").read_text()
     (tmp_path / "params.toml").write_text(given.replace("pair_nx = 3", "pair_nx = 1"))

@@ -105,7 +105,11 @@ def read_limits(path):
         row = rows.get(name)
         if row is None or side not in row:
             raise SizingError(f"{path} has no row {name} with a {side} limit")
-        limits[name] = float(row[side])
+        try:
+            limits[name] = float(row[side])
+        except (TypeError, ValueError):
+            raise SizingError(f"{path}: row {name} has {side} = {row[side]!r}, not a number") \
+                from None
     corners = {corner.get("name"): corner for corner in data.get("corner", [])}
     missing = [name for name in CORNER_NAMES if name not in corners]
     if missing:
