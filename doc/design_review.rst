@@ -203,6 +203,7 @@ Findings on the first landing
      - tests/test_cli.py in ``make test``, one test per case of the finding (geometry
        options, numeric options with values just past each limit, the frequency list,
        Touchstone rows out of order, repeated, short, non-finite or at zero, binary inputs,
-       garbled parameter and limit files, the sweep, a missing folder, a closed pipe, the first lines of the generated files,
-       ``tank-size`` options, renamed layers, the substrate thickness and the help text),
-       and ``git diff --exit-code -- design`` after ``make``.
+       garbled parameter and limit files, the sweep, a missing folder, a closed pipe, the
+       first lines of the generated files, ``tank-size`` options, renamed layers, the
+       substrate thickness, the help text and the README's commands), and
+       ``git diff --exit-code -- design`` after ``make``.
