@@ -132,7 +132,7 @@ Cases of the second review
      - Not built yet. The rule for the LDO: en is a vin-level input, and when it is low the
        start-up path is disabled and the pass gate is tied to vin. The start bench holds en
        low with vin up before raising en, and lv_stress_v covers that phase.
-     - Open on signoff/pending (ldo:spec:*, whose reason names the case).
+     - Open on signoff/pending (``ldo:spec:*``, whose reason names the case).
    * - 2
      - When the VCO turns off, the 8 mA that the pass device still delivers lifts vout past
        1.32 V within about 1.5 ns
@@ -140,7 +140,7 @@ Cases of the second review
      - Not built yet. The rule for the LDO: an output clamp or a fast pull-down, and a start
        bench that releases the load from 8 mA to none in 1 ns inside lv_stress_v at every
        corner.
-     - Open on signoff/pending (ldo:spec:*, whose reason names the case).
+     - Open on signoff/pending (``ldo:spec:*``, whose reason names the case).
    * - 3
      - Feed-line inductance is missing from the netlist, and 38 pH uses up the f_high margin
        at slow_hot
