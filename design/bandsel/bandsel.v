@@ -1,12 +1,12 @@
 // Band-select logic of the VCO.
 //
-// Finds the bank code for a target count by a binary search of the four bits from the MSB.
+// Finds the bank code whose VCO count is nearest a target count, by a binary search from the MSB.
 // Each trial code is held for SETTLE reference cycles before the VCO's edges are counted over
-// WINDOW reference cycles, and a bit stays set when the count is above the target, since more
-// capacitance lowers the frequency. The counter runs on the VCO clock and takes the window
-// through a two-flop synchronizer that hands it back the same way, so the count is read only
-// once it has stopped. A target outside the band ends the search at code 0 or 15 with above or
-// below set.
+// WINDOW reference cycles, and its bit stays set when the count is above the target, since more
+// capacitance lowers the frequency. The counts of the two codes around the target, both met on
+// the way, then pick the nearer one, and a target outside the band ends at code 0 or 15 with
+// above or below set. The counter runs on the VCO clock and takes the window through a two-flop
+// synchronizer that hands it back the same way, so the count is read only once it has stopped.
 
 `default_nettype none
 
@@ -55,10 +55,18 @@ module bandsel #(
     reg       zero_trial;
     reg [1:0] bit_index;
     reg [7:0] timer;
+    reg [COUNT_BITS-1:0] count_kept;
+    reg [COUNT_BITS-1:0] count_cleared;
 
-    wire       counted = !returned[1];
-    wire       high = seen && vco_count > target;
-    wire [3:0] kept = high ? code : code & ~(4'b1 << bit_index);
+    // A window that never came back means no VCO clock, so the count reads as zero.
+    wire                  counted = !returned[1];
+    wire [COUNT_BITS-1:0] measured = seen ? vco_count : {COUNT_BITS{1'b0}};
+    wire                  high = measured > target;
+    wire [3:0]            kept = high ? code : code & ~(4'b1 << bit_index);
+
+    // the nearer of codes c and c + 1, whose counts lie either side of the target
+    wire [COUNT_BITS:0] pair_sum = {1'b0, high ? measured : count_kept} + {1'b0, high ? count_cleared : measured};
+    wire                next_nearer = pair_sum > {target, 1'b0};
 
     always @(posedge clk) begin
         if (rst) begin
@@ -81,6 +89,8 @@ module bandsel #(
             above <= 1'b0;
             below <= 1'b0;
             count <= {COUNT_BITS{1'b0}};
+            count_kept <= {COUNT_BITS{1'b0}};
+            count_cleared <= {COUNT_BITS{1'b0}};
         end else begin
             case (state)
                 IDLE: if (start) begin
@@ -114,11 +124,15 @@ module bandsel #(
                     end
                 end
 
-                // A window that never came back means no VCO clock, so the count reads as zero.
                 DRAINING: if (counted) begin
-                    count <= seen ? vco_count : {COUNT_BITS{1'b0}};
+                    count <= measured;
+                    if (high)
+                        count_kept <= measured;
+                    else
+                        count_cleared <= measured;
                     timer <= SETTLE_LAST;
                     if (zero_trial) begin
+                        code <= {3'b000, high && next_nearer};
                         above <= !high;
                         done <= 1'b1;
                         state <= IDLE;
@@ -130,9 +144,13 @@ module bandsel #(
                         code <= 4'd0;
                         zero_trial <= 1'b1;
                         state <= SETTLING;
+                    end else if (kept == 4'd15) begin
+                        code <= 4'd15;
+                        below <= 1'b1;
+                        done <= 1'b1;
+                        state <= IDLE;
                     end else begin
-                        code <= kept;
-                        below <= kept == 4'd15;
+                        code <= kept + {3'b000, next_nearer};
                         done <= 1'b1;
                         state <= IDLE;
                     end

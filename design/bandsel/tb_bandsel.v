@@ -96,27 +96,63 @@ module tb_bandsel;
         target_count = $rtoi($floor(ghz * WINDOW_NS + 0.5));
     endfunction
 
-    // Every code that the search can end on, as a mask. A count is floor or ceil of f times
-    // the window, so a comparison that those two straddle follows both ways.
-    function [15:0] expected_codes(input integer m);
-        integer b, c, next_bit;
-        reg [15:0] trial, next;
+    // One search by hand, as the logic makes it, with trial k counting the ceiling of f times the
+    // window where bit k of choice is set and its floor where it is clear. The outcome is
+    // code * 4 + above * 2 + below.
+    function integer search_by_hand(input integer m, input integer choice);
+        integer c, b, trial, measured, kept_count, cleared_count, outcome;
+        reg high, finished;
         begin
-            trial = 16'd0;
-            trial[8] = 1'b1;
-            for (b = 3; b >= 0; b = b - 1) begin
-                next = 16'd0;
-                next_bit = b > 0 ? 1 << (b - 1) : 0;
-                for (c = 0; c < 16; c = c + 1)
-                    if (trial[c]) begin
-                        if (counts_high(c) > m)
-                            next[c | next_bit] = 1'b1;
-                        if (counts_low(c) <= m)
-                            next[(c & ~(1 << b)) | next_bit] = 1'b1;
+            c = 8;
+            b = 3;
+            trial = 0;
+            finished = 1'b0;
+            kept_count = 0;
+            cleared_count = 0;
+            outcome = 0;
+            while (!finished) begin
+                measured = (choice >> trial) & 1 ? counts_high(c) : counts_low(c);
+                high = measured > m;
+                if (high)
+                    kept_count = measured;
+                else
+                    cleared_count = measured;
+
+                if (b < 0) begin
+                    outcome = high ? (kept_count + cleared_count > 2 * m ? 4 : 0) : 2;
+                    finished = 1'b1;
+                end else begin
+                    if (!high)
+                        c = c & ~(1 << b);
+                    if (b > 0) begin
+                        c = c | (1 << (b - 1));
+                        b = b - 1;
+                    end else if (c == 0) begin
+                        b = -1;
+                    end else if (c == 15) begin
+                        outcome = 15 * 4 + 1;
+                        finished = 1'b1;
+                    end else begin
+                        outcome = (kept_count + cleared_count > 2 * m ? c + 1 : c) * 4;
+                        finished = 1'b1;
                     end
-                trial = next;
+                end
+                trial = trial + 1;
             end
-            expected_codes = trial;
+            search_by_hand = outcome;
+        end
+    endfunction
+
+    // Every outcome of the search over all choices of floor and ceiling, as a mask. A count is
+    // either, depending on the VCO's phase when the window opens.
+    function [63:0] expected_outcomes(input integer m);
+        integer choice;
+        reg [63:0] mask;
+        begin
+            mask = 64'd0;
+            for (choice = 0; choice < 32; choice = choice + 1)
+                mask[search_by_hand(m, choice)] = 1'b1;
+            expected_outcomes = mask;
         end
     endfunction
 
@@ -135,13 +171,13 @@ module tb_bandsel;
         end
     endfunction
 
-    function string listed(input [15:0] mask);
+    function string listed(input [63:0] outcomes);
         integer c;
         string text;
         begin
             text = "";
             for (c = 0; c < 16; c = c + 1)
-                if (mask[c])
+                if (outcomes[4 * c +: 4] != 4'd0)
                     text = {text, text == "" ? "" : " or ", $sformatf("%0d", c)};
             listed = text;
         end
@@ -172,21 +208,16 @@ module tb_bandsel;
         end
     endtask
 
-    // The flags follow from the code: below with 15, and above with 0 when code 0 counts
-    // no more than the target, which a straddled comparison leaves open.
     task check(input string name, input real ghz, input integer wanted_flag);
-        integer m, above_low, above_high;
-        reg [15:0] allowed;
+        integer m;
+        reg [63:0] allowed;
         reg ok;
         begin
             cases = cases + 1;
             m = target_count(ghz);
-            allowed = expected_codes(m);
+            allowed = expected_outcomes(m);
             run_search(m);
-            above_low = code == 0 && counts_high(0) <= m;
-            above_high = code == 0 && counts_low(0) <= m;
-            ok = done && allowed[code] && below == (code == 15) && above >= above_low && above <= above_high
-                 && (wanted_flag != 1 || above) && (wanted_flag != 2 || below);
+            ok = done && allowed[4 * code + 2 * above + below] && (wanted_flag != 1 || above) && (wanted_flag != 2 || below);
             if (!ok)
                 failures = failures + 1;
             $display("%0s %-20s %.4f GHz  target %3d  expected %-8s nearest %2d  found %2d  above %0d  below %0d%0s",
