@@ -30,9 +30,9 @@ Vt0 t0_a 0 {mtarget - 2*floor(mtarget/2)}
 
 * comparator on the differential output, and the logic's other inputs
 Acmp [%vd(outp outn)] [vco_d] comparator
-.model comparator adc_bridge in_low=0 in_high=0
+.model comparator adc_bridge in_low=0 in_high=0 rise_delay=10p fall_delay=10p
 Ain [clk_a rst_a start_a t8_a t7_a t6_a t5_a t4_a t3_a t2_a t1_a t0_a] [clk_d rst_d start_d t8_d t7_d t6_d t5_d t4_d t3_d t2_d t1_d t0_d] logic_in
-.model logic_in adc_bridge in_low=0.5 in_high=0.5
+.model logic_in adc_bridge in_low=0.5 in_high=0.5 rise_delay=10p fall_delay=10p
 
 * Verilator orders the clocks first, so the inputs are clk, vco, rst, start and target from its MSB.
 Adut [clk_d vco_d rst_d start_d t8_d t7_d t6_d t5_d t4_d t3_d t2_d t1_d t0_d] [b3_d b2_d b1_d b0_d done_d above_d below_d c8_d c7_d c6_d c5_d c4_d c3_d c2_d c1_d c0_d] bandsel
