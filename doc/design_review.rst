@@ -185,3 +185,17 @@ Findings on the first landing
      - tests/test_rules.py in `make test`: for each of M1.e, M1.f, M2.e to M5.e, M2.f to M5.f
        and TM2.bR, two wide lines with run and space each just inside and just past, and a
        notch just past. The 33 cases that the deck passes are in MISSES with both verdicts.
+   * - P2
+     - Code steps shrink as f cubed, so the smallest is 68 MHz between codes 14 and 15 at tt,
+       and a window of 20 ns makes one count more than half of it
+     - code_error
+     - The window is 8 reference cycles of 4 ns, 32 ns of VCO cycles, so one count is
+       31.25 MHz against a half step of 34.2 MHz. A divide-by-N prescaler in front needs WINDOW
+       = 8N. The two codes around the target are both counted during the search, and the
+       logic ends on the nearer (Band-select logic, sections Operation and Window and
+       resolution).
+     - The Icarus bench in `make test` (tests/test_bandsel.py), with every target between two
+       codes and on a code of the tune table, and the window one cycle short and long, which
+       fail. The bandsel bench of `signoff sim signoff/vco.toml bandsel --corner tt
+       --schematic`: code_error 0, 1 and 0 at 4.9, 5.2 and 5.5 GHz. Open on signoff/pending
+       (vco:spec:band_search) until extraction.

@@ -1,0 +1,246 @@
+Band-select logic
+=================
+
+The band-select logic finds the VCO's bank code for a target frequency. For each trial code of
+a binary search from the MSB it counts the VCO's cycles over a window of reference-clock
+cycles, and a bit stays set when the count is above the target, because more capacitance
+lowers the frequency. The counts of the two codes around the target are both measured on the
+way, and the logic ends on the nearer of them. design/bandsel/bandsel.v is synchronous to the
+reference clock, apart from the counter, which runs on the VCO clock. The logic is not laid out
+in this scope.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Width
+     - Use
+   * - clk
+     - input
+     - 1
+     - reference clock, 250 MHz in both benches
+   * - rst
+     - input
+     - 1
+     - synchronous reset, active high
+   * - start
+     - input
+     - 1
+     - high on a clk edge while idle starts a search
+   * - vco
+     - input
+     - 1
+     - the counted VCO clock, from a comparator on outp and outn and, where one is needed, a
+       prescaler
+   * - target
+     - input
+     - 9
+     - target count, the target frequency times the window, rounded
+   * - code
+     - output
+     - 4
+     - bank code, b3 the MSB; the trial code during a search and the result after it
+   * - done
+     - output
+     - 1
+     - high from the end of a search until the next start or reset
+   * - above
+     - output
+     - 1
+     - with done, the target lies above the band and the code is 0
+   * - below
+     - output
+     - 1
+     - with done, the target lies below the band and the code is 15
+   * - count
+     - output
+     - 9
+     - the count of the last trial
+
+.. list-table:: Parameters
+   :header-rows: 1
+
+   * - Parameter
+     - Default
+     - Use
+   * - SETTLE
+     - 6
+     - reference cycles between a new trial code and its window
+   * - WINDOW
+     - 8
+     - reference cycles of the counting window
+   * - COUNT_BITS
+     - 9
+     - width of the counter, the target and the count
+
+Operation
+---------
+
+A start loads code 8 (b3 set). Each trial holds its code for SETTLE cycles, opens the window for
+WINDOW cycles, and waits until the counter has stopped. A trial keeps its bit when its count is
+above the target and clears it otherwise, and sets the next lower bit for the next trial. After
+the trial of b0, the code c that the search has reached counts above the target and c + 1
+counts at or below it. Both were trial codes: c is the last trial whose bit was kept and c + 1
+the last whose bit was cleared. The logic moves to c + 1 when count(c) + count(c + 1) is more
+than twice the target, that is when the target is nearer c + 1, and raises done. A tie keeps c.
+
+Two searches end at the edge of the band. When every bit was cleared, one more trial counts
+code 0. If that count is above the target the nearer of codes 0 and 1 is taken as before,
+otherwise the search ends at 0 with above set. When code 15 counts above the target, the
+search ends at 15 with below set. A reset ends any search at once, closes the window, and
+clears the code, done and both flags.
+
+The window crosses into the VCO clock domain through two flip-flops. The counter restarts on
+the first VCO edge of the synchronized window and counts while it is high, so the count is the
+number of VCO edges in exactly WINDOW reference cycles, the floor or the ceiling of f times
+the window. The synchronized window comes back through two flip-flops on clk, and the logic
+reads the count only when the returned window has fallen, after which the counter no longer
+moves. The 9-bit count therefore crosses as a static value, without a Gray code. A window that
+never came back during the count means that the VCO clock is missing, and the count then reads
+as zero, so such a search ends at code 0 with above set.
+
+.. list-table:: One search, reference cycles of 4 ns, from the clk edge that samples start
+   :header-rows: 1
+
+   * - Step
+     - Cycles
+     - Time (ns)
+   * - Settle after the trial code
+     - 6
+     - 24
+   * - Window
+     - 8
+     - 32
+   * - Window returned, count read, next code
+     - 3
+     - 12
+   * - One trial
+     - 17
+     - 68
+   * - Four trials, done
+     - 68
+     - 272
+   * - Trial of code 0, only when every bit was cleared
+     - 17
+     - 68
+
+Window and resolution
+---------------------
+
+Code steps shrink as f cubed, so the smallest is at the bottom of the band, 68.3 MHz between
+codes 14 and 15 at tt in design/bandsel/codes_tt.txt. One count of a 32 ns window is 31.25 MHz,
+under half of that step (34.2 MHz), and the step is 2.19 counts. A count is off by at most one
+and the rounded target by half a count, so the code that the logic ends on is at most one away
+from the nearest. The settle wait of 24 ns is the 20 ns that the step bench's settle_ns row
+allows, with 4 ns of margin. Nine bits hold 511 counts, 16 GHz over the window.
+
+Both benches count the VCO directly. A divide-by-N prescaler in front keeps the same resolution
+with WINDOW set to 8N, which makes a search 4 (6 + 8N + 3) cycles long. Whether the first
+counter stage can toggle at 6.1 GHz in the kit's standard cells is not checked here, since the
+logic is not laid out.
+
+Icarus bench
+------------
+
+design/bandsel/tb_bandsel.v runs the logic on a behavioural VCO whose frequency for each code
+comes from design/bandsel/codes_tt.txt, the f_code00_ghz to f_code15_ghz figures of the tune
+bench at tt. For every case the bench computes by hand, from f times the window, every
+outcome that the logic may give. Each count is the floor or the ceiling of f times the window,
+depending on the VCO's phase when the window opens, so the bench follows both along the search
+and accepts any code and flags that one of those choices gives. It also checks every counted
+trial against f times the window. A table that is missing, lacks a code, holds a garbled line
+or does not fall from code to code stops the bench with a failure. tests/test_bandsel.py runs it
+in ``make test`` with ``iverilog -g2012`` and ``vvp``, and also runs it with the logic's window
+one cycle short and one cycle long, which must fail.
+
+.. list-table:: ``make test`` (tests/test_bandsel.py), design/bandsel/codes_tt.txt
+   :header-rows: 1
+
+   * - Cases
+     - Targets
+     - Result
+   * - Between neighbouring codes
+     - the mean of the two frequencies, codes 0 to 15
+     - 15 passed
+   * - On a code
+     - each of the 16 frequencies
+     - 16 passed, 15 of them on that code and "on 13" on 12, which the counts allow
+   * - The band_search row
+     - 4.9, 5.2 and 5.5 GHz
+     - codes 9, 7 and 4, each the nearest
+   * - Outside the band
+     - 200 MHz above code 0 and below code 15
+     - code 0 with above, code 15 with below
+   * - Reset in mid-search
+     - reset in the second trial's window, then a new search
+     - code 0, done low, window closed, and the new search right
+   * - No VCO clock
+     - the frequency of code 8
+     - code 0 with above
+   * - Counted trials
+     - every trial of the cases above
+     - 153 counts, each the floor or the ceiling of f times 32 ns
+
+A target on a code counts the same as that code to within one, so the search may end on either
+side of it. The bench's own hand check at one point is code 15 of the table, 4.46773 GHz over
+32 ns, which is 142.97 counts, and every trial at code 15 counted 142 or 143.
+
+d_cosim bench
+-------------
+
+benches/vco_bandsel.sp runs the VCO schematic with the logic at tt, cload = 100 fF. ``make``
+builds the Verilator model build/bandsel/bandsel.so with ngspice's vlnggen, and d_cosim loads
+it. An adc_bridge with both thresholds at 0 V is the comparator on outp - outn, and dac_bridges
+drive b0 to b3 from the code with 50 ps edges. The VCO starts from its operating point with the
+tune bench's kick at code 0. Reset covers the first clock edge, and start is sampled at 10 ns.
+The target count is ftarget times 32 ns, rounded, with ftarget set by the band_search row.
+benches/vco_bandsel.py reads the code once done has risen and prints code_error, the distance
+to the code whose frequency in design/bandsel/codes_tt.txt is nearest ftarget, with the code,
+that nearest code and search_ns. A search that has not finished by the end of the 290 ns run
+gives no figure and fails the bench.
+
+.. list-table:: ``signoff sim signoff/vco.toml bandsel --corner tt --schematic``
+   :header-rows: 1
+
+   * - Target (GHz)
+     - Trials, code and count (f times the window from the table)
+     - Code
+     - Nearest
+     - code_error
+   * - 4.9
+     - 8: 161 (161.17), 12: 150 (149.94), 10: 154 (155.24), 9: 157 (158.20)
+     - 9
+     - 9
+     - 0
+   * - 5.2
+     - 8: 161 (161.17), 4: 174 (175.78), 6: 167 (168.12), 7: 164 (164.73)
+     - 6
+     - 7
+     - 1
+   * - 5.5
+     - 8: 161 (161.17), 4: 174 (175.78), 2: 182 (184.77), 3: 179 (180.26)
+     - 4
+     - 4
+     - 0
+
+Done rises at 282.05 ns in every run, the 272 ns of four trials after start. 5.2 GHz lies
+1.5 MHz from the middle of codes 6 and 7 (52.2 MHz above code 7 and 53.7 MHz below code 6),
+which no count of 31.25 MHz can tell apart, and the row allows the one code of difference.
+
+The counts fall below the tune table once a trial has turned a bit off. Code 4 after 8
+counts 174 against 175.78, code 2 after 4 counts 182 against 184.77 and code 10 after 12
+counts 154 against 155.24, and the trials after them stay 0.7 to 1.3 counts low, while the first two trials of the 4.9 GHz search, before any bit
+turned off, agree to within 0.2. The tune bench measures each code from its own operating
+point, whereas here the bank nodes of a switch that has just turned off are still recovering
+through their 20 kohm bias when the window opens 24 ns after the code change. The step bench's
+settle_ns row is to judge that recovery. Until it holds, a count may be off by more than one,
+and the bound of one code in the section Window and resolution rests on the VCO rather than on the
+logic.
+
+One target runs 290 ns of transient in about 90 s of one ngspice thread, 0.31 s per simulated
+ns (``signoff sim signoff/vco.toml bandsel --corner tt --schematic --at ftarget=5.2e9 -j 1``),
+and the three targets take about 3.3 minutes of wall time on two cores.
