@@ -212,35 +212,39 @@ gives no figure and fails the bench.
      - Nearest
      - code_error
    * - 4.9
-     - 8: 161 (161.17), 12: 150 (149.94), 10: 154 (155.24), 9: 157 (158.20)
+     - 8: 162 (161.17), 12: 150 (149.94), 10: 155 (155.24), 9: 157 (158.20)
      - 9
      - 9
      - 0
    * - 5.2
-     - 8: 161 (161.17), 4: 174 (175.78), 6: 167 (168.12), 7: 164 (164.73)
+     - 8: 162 (161.17), 4: 174 (175.78), 6: 167 (168.12), 7: 164 (164.73)
      - 6
      - 7
      - 1
    * - 5.5
-     - 8: 161 (161.17), 4: 174 (175.78), 2: 182 (184.77), 3: 179 (180.26)
+     - 8: 162 (161.17), 4: 174 (175.78), 2: 182 (184.77), 3: 178 (180.26)
+     - 3
      - 4
-     - 4
-     - 0
+     - 1
 
-Done rises at 282.05 ns in every run, the 272 ns of four trials after start. 5.2 GHz lies
+Done rises at 282.06 ns in every run, the 272 ns of four trials after start. 5.2 GHz lies
 1.5 MHz from the middle of codes 6 and 7 (52.2 MHz above code 7 and 53.7 MHz below code 6),
-which no count of 31.25 MHz can tell apart, and the row allows the one code of difference.
+which no count of 31.25 MHz can tell apart. At 5.5 GHz the counts of codes 3 and 4, 178 and
+174, add up to exactly twice the target of 176, and the tie keeps code 3. With the counts that
+the tune table gives, 180.26 and 175.78, the logic would have taken code 4. Both errors are
+within the row's one code.
 
-The counts fall below the tune table once a trial has turned a bit off. Code 4 after 8
-counts 174 against 175.78, code 2 after 4 counts 182 against 184.77 and code 10 after 12
-counts 154 against 155.24, and the trials after them stay 0.7 to 1.3 counts low, while the first two trials of the 4.9 GHz search, before any bit
-turned off, agree to within 0.2. The tune bench measures each code from its own operating
+The counts fall below the tune table once a trial has turned a bit off. Code 4 after 8 counts
+174 against 175.78 and code 2 after 4 counts 182 against 184.77, and every trial from the first
+that turned a bit off counts 0.2 to 2.8 below the table. Code 8, the first trial of every
+search, and code 12 at 4.9 GHz, before any bit turned off, agree with it to within 0.9. The tune bench measures each code from its own operating
 point, whereas here the bank nodes of a switch that has just turned off are still recovering
 through their 20 kohm bias when the window opens 24 ns after the code change. The step bench's
 settle_ns row is to judge that recovery. Until it holds, a count may be off by more than one,
-and the bound of one code in the section Window and resolution rests on the VCO rather than on the
-logic.
+and the bound of one code in the section Window and resolution rests on the VCO rather than
+on the logic.
 
-One target runs 290 ns of transient in about 90 s of one ngspice thread, 0.31 s per simulated
-ns (``signoff sim signoff/vco.toml bandsel --corner tt --schematic --at ftarget=5.2e9 -j 1``),
-and the three targets take about 3.3 minutes of wall time on two cores.
+One target runs 290 ns of transient in 98 s of wall time on one ngspice thread, 0.34 s per
+simulated ns, on a shared machine (``signoff sim signoff/vco.toml bandsel --corner tt
+--schematic --at ftarget=5.2e9 -j 1``). The three targets took 3 minutes 39 s of wall time on
+two cores.

@@ -197,5 +197,5 @@ Findings on the first landing
      - The Icarus bench in `make test` (tests/test_bandsel.py), with every target between two
        codes and on a code of the tune table, and the window one cycle short and long, which
        fail. The bandsel bench of `signoff sim signoff/vco.toml bandsel --corner tt
-       --schematic`: code_error 0, 1 and 0 at 4.9, 5.2 and 5.5 GHz. Open on signoff/pending
+       --schematic`: code_error 0, 1 and 1 at 4.9, 5.2 and 5.5 GHz. Open on signoff/pending
        (vco:spec:band_search) until extraction.

@@ -15,7 +15,8 @@ make        # creates .venv, installs elltank into it, sizes the tank and builds
 make test   # runs the tests (pytest)
 ```
 
-`make` needs Python 3.11, KLayout and ngspice on the PATH and the IHP SG13G2 PDK under
+`make` needs Python 3.11, KLayout, ngspice and Verilator on the PATH (`make test` also Icarus Verilog,
+for the band-select logic's bench) and the IHP SG13G2 PDK under
 `$PDK_ROOT` (the layer stack is read from
 `$PDK_ROOT/ihp-sg13g2/libs.tech/parasitics/itf/sg13g2_typ.itf`, and the PCells from the PDK's
 klayout folder). Every Python package named in pyproject.toml (numpy, scipy, scikit-rf,
@@ -25,7 +26,7 @@ test extra.
 
 | Target | What it does |
 |---|---|
-| `make` | writes design/tank/params.toml and design/tank/spiral.spice, the model netlists in build/tank/ and build/tank/spiral.gds, and sizes the VCO into design/vco/ |
+| `make` | writes design/tank/params.toml and design/tank/spiral.spice, the model netlists in build/tank/ and build/tank/spiral.gds, sizes the VCO into design/vco/, and builds the band-select logic's Verilator model build/bandsel/bandsel.so with ngspice's vlnggen |
 | `make test` | pytest on tests/ |
 | `make doc` | the figures of doc/tank.rst, doc/figures/tank_q.png and doc/figures/table2_q.png |
 | `make rules` | the project's own layout checks (rules/lu_b.py for LU.b, rules/wide_space.py for M1.e, M1.f, Mn.e, Mn.f and TM2.bR) on every built cell |
