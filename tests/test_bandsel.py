@@ -58,17 +58,26 @@ def test_a_missing_table_fails(tmp_path):
     assert "cannot open" in printed
 
 
-@pytest.mark.parametrize("change, message", [
-    (lambda lines: [line.replace("= 5.14779", "= 5.14779 GHz") for line in lines], "is not f_codeNN_ghz"),
-    (lambda lines: [line.replace("= 4.8514", "= four") for line in lines], "is not f_codeNN_ghz"),
-    (lambda lines: [line for line in lines if not line.startswith("f_code09")], "lacks some of the 16 codes"),
-    (lambda lines: lines + ["f_code03_ghz = 5.63308"], "is not f_codeNN_ghz"),
-    (lambda lines: [line.replace("= 5.49326", "= 5.7") for line in lines], "does not fall from code 3 to 4"),
-])
-def test_a_garbled_table_fails(tmp_path, change, message):
-    garbled = tmp_path / "codes.txt"
-    garbled.write_text("\n".join(change(CODES.read_text().splitlines())) + "\n")
-    status, printed = run_bench(tmp_path, codes=garbled)
+# Each garbled table with what the bench and the figures say of it
+GARBLED = [
+    (lambda lines: [line.replace("= 5.14779", "= 5.14779 GHz") for line in lines], "is not f_codeNN_ghz", "line 9 is not"),
+    (lambda lines: [line.replace("= 4.8514", "= four") for line in lines], "is not f_codeNN_ghz", "line 12 is not"),
+    (lambda lines: [line for line in lines if not line.startswith("f_code09")], "lacks some of the 16 codes", "lacks codes [9]"),
+    (lambda lines: lines + ["f_code03_ghz = 5.63308"], "is not f_codeNN_ghz", "line 18 is not"),
+    (lambda lines: [line.replace("= 5.49326", "= 5.7") for line in lines], "does not fall from code 3 to 4",
+     "does not fall from code 3 to 4"),
+]
+
+
+def garbled_table(folder, change):
+    path = folder / "codes.txt"
+    path.write_text("\n".join(change(CODES.read_text().splitlines())) + "\n")
+    return path
+
+
+@pytest.mark.parametrize("change, message, _", GARBLED)
+def test_a_garbled_table_fails(tmp_path, change, message, _):
+    status, printed = run_bench(tmp_path, codes=garbled_table(tmp_path, change))
     assert status != 0
     assert message in printed
 
@@ -161,17 +170,13 @@ def test_missing_or_garbled_waves_fail(tmp_path, capsys):
     assert "not a number" in capsys.readouterr().err
 
 
-@pytest.mark.parametrize("change, message", [
-    (lambda lines: [line.replace("= 5.14779", "= 5.14779 GHz") for line in lines], "line 9 is not"),
-    (lambda lines: [line for line in lines if not line.startswith("f_code09")], "lacks codes [9]"),
-    (lambda lines: lines + ["f_code03_ghz = 5.63308"], "line 18 is not"),
-    (lambda lines: [line.replace("= 5.49326", "= 5.7") for line in lines], "does not fall from code 3 to 4"),
-])
-def test_a_garbled_table_fails_in_the_figures(tmp_path, change, message):
-    garbled = tmp_path / "codes.txt"
-    garbled.write_text("\n".join(change(CODES.read_text().splitlines())) + "\n")
+@pytest.mark.parametrize("change, _, message", GARBLED)
+def test_a_garbled_table_fails_in_the_figures(tmp_path, change, _, message):
     with pytest.raises(vco_bandsel.WaveformError, match=re.escape(message)):
-        vco_bandsel.read_codes(garbled)
+        vco_bandsel.read_codes(garbled_table(tmp_path, change))
+
+
+def test_a_missing_table_fails_in_the_figures(tmp_path):
     with pytest.raises(vco_bandsel.WaveformError, match="cannot be read"):
         vco_bandsel.read_codes(tmp_path / "absent.txt")
 
