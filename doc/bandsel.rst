@@ -154,8 +154,9 @@ depending on the VCO's phase when the window opens, so the bench follows both al
 and accepts any code and flags that one of those choices gives. It also checks every counted
 trial against f times the window. A table that is missing, lacks a code, holds a garbled line
 or does not fall from code to code stops the bench with a failure. tests/test_bandsel.py runs it
-in ``make test`` with ``iverilog -g2012`` and ``vvp``, and also runs it with the logic's window
-one cycle short and one cycle long, which must fail.
+in ``make test`` with ``iverilog -g2012`` and ``vvp``. It also runs the bench with the logic's
+window one cycle short and one cycle long, and with the VCO 1.4 % faster and slower than the
+table, about two counts, and each of those must fail.
 
 .. list-table:: ``make test`` (tests/test_bandsel.py), design/bandsel/codes_tt.txt
    :header-rows: 1

@@ -51,6 +51,15 @@ def test_a_window_one_cycle_off_fails(tmp_path, window):
     assert "FAIL: code" in printed
 
 
+# A VCO 1.4 % off the table counts at least 2 more or fewer than f times the window at every
+# code, the least that is past both the floor and the ceiling for any phase.
+@pytest.mark.parametrize("scale", [1.014, 0.986])
+def test_a_vco_off_the_table_fails(tmp_path, scale):
+    status, printed = run_bench(tmp_path, VCO_SCALE=scale)
+    assert status != 0
+    assert "FAIL: code" in printed
+
+
 # inputs that must fail
 def test_a_missing_table_fails(tmp_path):
     status, printed = run_bench(tmp_path, codes=tmp_path / "absent.txt")

@@ -9,6 +9,7 @@ module tb_bandsel;
     parameter integer WINDOW = 8;
     parameter integer DUT_WINDOW = WINDOW;
     parameter real REF_NS = 4.0;
+    parameter real VCO_SCALE = 1.0;
 
     localparam real WINDOW_NS = REF_NS * WINDOW;
     localparam integer TRIAL_CYCLES = SETTLE + WINDOW + 3;
@@ -43,7 +44,7 @@ module tb_bandsel;
         wait (vco_running);
         forever begin
             if (vco_running)
-                #(0.5 / freq[code]) vco = ~vco;
+                #(0.5 / (freq[code] * VCO_SCALE)) vco = ~vco;
             else
                 @(vco_running);
         end
