@@ -43,7 +43,7 @@ Ports
    * - code
      - output
      - 4
-     - bank code, b3 the MSB; the trial code during a search and the result after it
+     - bank code with b3 as the MSB, the trial code during a search and the result after it
    * - done
      - output
      - 1
@@ -84,7 +84,7 @@ A start loads code 8 (b3 set). Each trial holds its code for SETTLE cycles, open
 WINDOW cycles, and waits until the counter has stopped. A trial keeps its bit when its count is
 above the target and clears it otherwise, and sets the next lower bit for the next trial. After
 the trial of b0, the code c that the search has reached counts above the target and c + 1
-counts at or below it. Both were trial codes: c is the last trial whose bit was kept and c + 1
+counts at or below it. Both were trial codes, c the last trial whose bit was kept and c + 1
 the last whose bit was cleared. The logic moves to c + 1 when count(c) + count(c + 1) is more
 than twice the target, that is when the target is nearer c + 1, and raises done. A tie keeps c.
 
@@ -204,29 +204,98 @@ to the code whose frequency in design/bandsel/codes_tt.txt is nearest ftarget, w
 that nearest code and search_ns. A search that has not finished by the end of the 290 ns run
 gives no figure and fails the bench.
 
-.. list-table:: ``signoff sim signoff/vco.toml bandsel --corner tt --schematic``
+.. list-table:: Results, ``signoff sim signoff/vco.toml bandsel --corner tt --schematic``
    :header-rows: 1
 
    * - Target (GHz)
-     - Trials, code and count (f times the window from the table)
+     - Target count
      - Code
-     - Nearest
+     - Nearest code
      - code_error
    * - 4.9
-     - 8: 162 (161.17), 12: 150 (149.94), 10: 155 (155.24), 9: 157 (158.20)
+     - 157
      - 9
      - 9
      - 0
    * - 5.2
-     - 8: 162 (161.17), 4: 174 (175.78), 6: 167 (168.12), 7: 164 (164.73)
+     - 166
      - 6
      - 7
      - 1
    * - 5.5
-     - 8: 162 (161.17), 4: 174 (175.78), 2: 182 (184.77), 3: 178 (180.26)
+     - 176
      - 3
      - 4
      - 1
+
+.. list-table:: Trials of the same runs, with f times the window from design/bandsel/codes_tt.txt
+   :header-rows: 1
+
+   * - Target (GHz)
+     - Trial
+     - Code
+     - Count
+     - f times 32 ns
+   * - 4.9
+     - 1
+     - 8
+     - 162
+     - 161.17
+   * - 4.9
+     - 2
+     - 12
+     - 150
+     - 149.94
+   * - 4.9
+     - 3
+     - 10
+     - 155
+     - 155.24
+   * - 4.9
+     - 4
+     - 9
+     - 157
+     - 158.20
+   * - 5.2
+     - 1
+     - 8
+     - 162
+     - 161.17
+   * - 5.2
+     - 2
+     - 4
+     - 174
+     - 175.78
+   * - 5.2
+     - 3
+     - 6
+     - 167
+     - 168.12
+   * - 5.2
+     - 4
+     - 7
+     - 164
+     - 164.73
+   * - 5.5
+     - 1
+     - 8
+     - 162
+     - 161.17
+   * - 5.5
+     - 2
+     - 4
+     - 174
+     - 175.78
+   * - 5.5
+     - 3
+     - 2
+     - 182
+     - 184.77
+   * - 5.5
+     - 4
+     - 3
+     - 178
+     - 180.26
 
 Done rises at 282.06 ns in every run, the 272 ns of four trials after start. 5.2 GHz lies
 1.5 MHz from the middle of codes 6 and 7 (52.2 MHz above code 7 and 53.7 MHz below code 6),
