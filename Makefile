@@ -10,7 +10,6 @@ TANK_DESIGN := design/tank/params.toml design/tank/spiral.spice
 TANK_VIEWS := build/tank/inductor3.spice build/tank/spiral.extracted.spice
 TANK_GDS := build/tank/spiral.gds
 VCO_DESIGN := design/vco/params.toml design/vco/vco_core.spice design/vco/vco.spice design/vco/reference.spice
-BANDSEL_MODEL := build/bandsel/bandsel.so
 
 .PHONY: all venv tank vco bandsel test doc rules signoff clean
 
@@ -43,16 +42,18 @@ vco: $(VCO_DESIGN)
 $(VCO_DESIGN) &: $(BIN)/elltank $(wildcard src/elltank/*.py src/elltank/templates/*.j2) design/tank/params.toml signoff/vco.limits.toml
 	$(BIN)/elltank vco-size --out design/vco --limits signoff/vco.limits.toml --tank design/tank/params.toml
 
+test: all
+	$(BIN)/pytest -q tests
+
 # bandsel: the Verilator model that d_cosim loads in benches/vco_bandsel.sp, built by ngspice's vlnggen
+BANDSEL_MODEL := build/bandsel/bandsel.so
+
 bandsel: $(BANDSEL_MODEL)
 
 $(BANDSEL_MODEL): design/bandsel/bandsel.v
 	mkdir -p build/bandsel && rm -f $@
 	cd build/bandsel && ngspice vlnggen ../../design/bandsel/bandsel.v > vlnggen.log 2>&1 || { cat vlnggen.log; exit 1; }
 	test -f $@ || { cat build/bandsel/vlnggen.log; exit 1; }
-
-test: all
-	$(BIN)/pytest -q tests
 
 # figures of doc/tank.rst, drawn with the test extra's matplotlib
 doc: $(BIN)/elltank
