@@ -132,7 +132,7 @@ Cases of the second review
      - Not built yet. The rule for the LDO: en is a vin-level input, and when it is low the
        start-up path is disabled and the pass gate is tied to vin. The start bench holds en
        low with vin up before raising en, and lv_stress_v covers that phase.
-     - Open on signoff/pending (ldo:spec:*, whose reason names the case).
+     - Open on signoff/pending (``ldo:spec:*``, whose reason names the case).
    * - 2
      - When the VCO turns off, the 8 mA that the pass device still delivers lifts vout past
        1.32 V within about 1.5 ns
@@ -140,7 +140,7 @@ Cases of the second review
      - Not built yet. The rule for the LDO: an output clamp or a fast pull-down, and a start
        bench that releases the load from 8 mA to none in 1 ns inside lv_stress_v at every
        corner.
-     - Open on signoff/pending (ldo:spec:*, whose reason names the case).
+     - Open on signoff/pending (``ldo:spec:*``, whose reason names the case).
    * - 3
      - Feed-line inductance is missing from the netlist, and 38 pH uses up the f_high margin
        at slow_hot
@@ -185,6 +185,42 @@ Findings on the first landing
      - tests/test_rules.py in `make test`: for each of M1.e, M1.f, M2.e to M5.e, M2.f to M5.f
        and TM2.bR, two wide lines with run and space each just inside and just past, and a
        notch just past. The 33 cases that the deck passes are in MISSES with both verdicts.
+   * - C1
+     - ``elltank tank --turns 3 --width 15`` printed the 2-turn, 8 um cell, ``--turns 0`` ran
+       as 2, a Touchstone file with one row out of order gave a table from 2 of 401 points,
+       and a binary stack file, a missing output folder and a closed pipe each ended in a
+       traceback
+     - user trust
+     - Every numeric option refuses zero, negative and non-finite values. Geometry options
+       without ``--inner`` or ``--outer`` size the inner diameter for the target, and a target
+       out of reach is refused with the smallest and largest inductance that inductor3 draws.
+       ``elltank tank-size`` takes the target, the geometry and the frequency. A Touchstone
+       file is checked line by line before scikit-rf reads it. Frequencies past the series
+       resonance are refused. Any conductor of the stack file can carry the winding or the
+       underpass, with its own RPSQ at tt. Generated files carry a first line that names no
+       path, so ``elltank vco-views`` writes the committed schematics. Every refusal is one
+       ``elltank: error:`` line with status 2, and a closed pipe ends quietly.
+     - tests/test_cli.py in ``make test``, one test per case of the finding (geometry
+       options, numeric options with values just past each limit, the frequency list,
+       Touchstone rows out of order, repeated, short, non-finite or at zero, binary inputs,
+       garbled parameter and limit files, the sweep, a missing folder, a closed pipe, the
+       first lines of the generated files, ``tank-size`` options, renamed layers, the
+       substrate thickness, the help text and the README's commands), and
+       ``git diff --exit-code -- design`` after ``make``.
+   * - P2
+     - Code steps shrink as f cubed, so the smallest is 68 MHz between codes 14 and 15 at tt,
+       and a window of 20 ns makes one count more than half of it
+     - code_error
+     - The window is 8 reference cycles of 4 ns, 32 ns of VCO cycles, so one count is
+       31.25 MHz against a half step of 34.2 MHz. A divide-by-N prescaler in front needs WINDOW
+       = 8N. The two codes around the target are both counted during the search, and the
+       logic ends on the nearer (Band-select logic, sections Operation and Window and
+       resolution).
+     - The Icarus bench in `make test` (tests/test_bandsel.py), with every target between two
+       codes and on a code of the tune table, and the window one cycle short and long, which
+       fail. The bandsel bench of `signoff sim signoff/vco.toml bandsel --corner tt
+       --schematic`: code_error 0, 1 and 1 at 4.9, 5.2 and 5.5 GHz. Open on signoff/pending
+       (vco:spec:band_search) until extraction.
    * - V1
      - At en the tail-gate follower overshoots by about 17 % and only a resistor pulls it
        back; Vce reaches 1.548 V at fast_cold code 15 and the supply 21.6 mA at tt

@@ -6,7 +6,7 @@ import os
 import tomllib
 from pathlib import Path
 
-from . import spice, spiral, tank
+from . import spice, spiral, stamp, tank
 from .stack import read as read_stack
 
 IREF = 50e-6
@@ -98,15 +98,19 @@ def read_limits(path):
         data = tomllib.loads(path.read_text())
     except OSError as error:
         raise SizingError(f"cannot read {path}: {error.strerror}") from None
-    except tomllib.TOMLDecodeError as error:
-        raise SizingError(f"{path}: {error}") from None
+    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
+        raise SizingError(f"{path}: not a limits file ({error})") from None
     rows = {row.get("name"): row for row in data.get("spec", [])}
     limits = {}
     for name, side in ROWS.items():
         row = rows.get(name)
         if row is None or side not in row:
             raise SizingError(f"{path} has no row {name} with a {side} limit")
-        limits[name] = float(row[side])
+        try:
+            limits[name] = float(row[side])
+        except (TypeError, ValueError):
+            raise SizingError(f"{path}: row {name} has {side} = {row[side]!r}, not a number") \
+                from None
     corners = {corner.get("name"): corner for corner in data.get("corner", [])}
     missing = [name for name in CORNER_NAMES if name not in corners]
     if missing:
@@ -533,8 +537,8 @@ def report(table, limits):
     return "\n".join(lines)
 
 
-def params_text(p, table, command):
-    lines = [f"# written by `{command}`", "[vco]"]
+def params_text(p, table, header):
+    lines = [f"# {header}", "[vco]"]
     for field in dataclasses.fields(p):
         value = getattr(p, field.name)
         lines.append(f"{field.name} = {list(value) if isinstance(value, tuple) else value!r}")
@@ -553,21 +557,39 @@ def read_params(path):
         block = dict(data["vco"])
     except OSError as error:
         raise SizingError(f"cannot read {path}: {error.strerror}") from None
-    except (tomllib.TOMLDecodeError, KeyError) as error:
+    except (tomllib.TOMLDecodeError, UnicodeDecodeError, KeyError, TypeError) as error:
         raise SizingError(f"{path}: not a VCO parameter file ({error})") from None
     for key, value in block.items():
         if isinstance(value, list):
             block[key] = tuple(value)
+    for field in dataclasses.fields(Params):
+        if field.name in block:
+            _check_value(path, field.name, block[field.name], field.default)
     try:
         return Params(**block), data.get("predicted", {})
     except TypeError as error:
         raise SizingError(f"{path}: {error}") from None
 
 
-def write_schematics(p, folder, command):
+def _check_value(path, name, value, default):
+    """Refuse a parameter of another kind than its default, or one that is not positive."""
+    if isinstance(default, tuple):
+        if not isinstance(value, tuple) or len(value) != len(default):
+            raise SizingError(f"{path}: {name} = {value!r} is not a list of {len(default)}")
+        for item, first in zip(value, default):
+            _check_value(path, name, item, first)
+        return
+    kinds = int if isinstance(default, int) else (int, float)
+    if isinstance(value, bool) or not isinstance(value, kinds) \
+            or not (math.isfinite(value) and value > 0):
+        kind = "whole number" if kinds is int else "number"
+        raise SizingError(f"{path}: {name} = {value!r} is not a positive {kind}")
+
+
+def write_schematics(p, folder):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    header = f"* written by `{command}`"
+    header = f"* {stamp('written from the VCO parameters')}"
     (folder / "vco_core.spice").write_text(core_netlist(p, header))
     (folder / "vco.spice").write_text(vco_netlist(header))
     (folder / "reference.spice").write_text(
@@ -575,8 +597,8 @@ def write_schematics(p, folder, command):
         f".param iref_design = {p.iref!r}\n")
 
 
-def write_design(p, table, folder, command):
+def write_design(p, table, folder, header):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "params.toml").write_text(params_text(p, table, command))
-    write_schematics(p, folder, command)
+    (folder / "params.toml").write_text(params_text(p, table, header))
+    write_schematics(p, folder)
