@@ -151,7 +151,7 @@ tank's extracted spiral (with its shunt branches), one thread and one run folder
 The feed lines between the spiral and the core are not drawn yet. ``--feed-ph`` puts their
 loop inductance in series with the spiral, half in each lead, and the band is centred with it.
 With ``--feed-ph 38`` (some 42 um of feed) the bank comes out at 8.345 um units and a
-17 um fixed capacitor, and the window still closes.
+16.885 um fixed capacitor, and the window still closes.
 
 It prints the table below and stops with exit status 2 when a predicted figure misses its
 row. The peaks are closed-form formulas on the operating point: the collector swings by half the

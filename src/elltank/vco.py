@@ -41,7 +41,6 @@ def snap(value):
 class Params:
     pair_nx: int = 2
     couple_side: float = 14.0
-    tail_cap_side: float = 30.0
     rb_width: float = 0.5
     rb_length: float = 9.6
     drop_width: float = 1.0
@@ -57,6 +56,7 @@ class Params:
     mirror_length: float = 0.5
     decap_side: float = 20.0
     off_decap_side: float = 8.0
+    tail_cap_side: float = 30.0
     replica_nx: int = 1
     follower_width: float = 2.0
     pulldown_units: int = 3
