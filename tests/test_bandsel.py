@@ -5,11 +5,13 @@ import sys
 
 import pytest
 
-from conftest import ROOT, built
+from conftest import CASES, ROOT, built
 
 RTL = ROOT / "design" / "bandsel" / "bandsel.v"
 BENCH = ROOT / "design" / "bandsel" / "tb_bandsel.v"
 CODES = ROOT / "design" / "bandsel" / "codes_tt.txt"
+# the first form's table, on which the hand figures of the inputs and the search below are worked
+FIRST = CASES / "codes_tt_first.txt"
 
 
 def run_bench(folder, codes=CODES, **parameters):
@@ -36,11 +38,12 @@ def test_every_case_finds_an_expected_code(tmp_path):
 
 
 def test_counts_against_f_times_the_window_by_hand(tmp_path):
-    # code 15 at 4.46773 GHz over 32 ns is 142.97 counts, so each of its trials counts 142 or 143
+    # code 15 at 4.43989 GHz over 32 ns is 142.08 counts, so each of its trials counts 142 or 143;
+    # 200 MHz below it, 4.23989 GHz over 32 ns is 135.68, so the target is 136
     status, printed = run_bench(tmp_path)
     assert status == 0
     assert "window 32.0 ns (8 reference cycles), settle 24.0 ns, one count 31.25 MHz" in printed
-    assert "PASS below the band       4.2677 GHz  target 137  expected 15" in printed
+    assert "PASS below the band       4.2399 GHz  target 136  expected 15" in printed
 
 
 # windows just past the bench's own
@@ -80,7 +83,7 @@ GARBLED = [
 
 def garbled_table(folder, change):
     path = folder / "codes.txt"
-    path.write_text("\n".join(change(CODES.read_text().splitlines())) + "\n")
+    path.write_text("\n".join(change(FIRST.read_text().splitlines())) + "\n")
     return path
 
 
@@ -95,7 +98,7 @@ def test_a_garbled_table_fails(tmp_path, change, message, _):
 sys.path.insert(0, str(ROOT / "benches"))
 import vco_bandsel  # noqa: E402
 
-FREQUENCIES = vco_bandsel.read_codes(CODES)
+FREQUENCIES = vco_bandsel.read_codes(FIRST)
 
 
 def test_nearest_code_either_side_of_the_midpoint():
@@ -139,7 +142,8 @@ SEARCH = dict(codes=[(10e-9, 8), (78e-9, 4), (146e-9, 6), (214e-9, 7), (282e-9, 
               counts=[(78e-9, 161), (146e-9, 176), (214e-9, 168), (282e-9, 164)])
 
 
-def test_a_finished_search(tmp_path, capsys):
+def test_a_finished_search(tmp_path, capsys, monkeypatch):
+    monkeypatch.setattr(vco_bandsel, "CODES", FIRST)
     waves_file(tmp_path / "bandsel", 282e-9, **SEARCH)
     assert vco_bandsel.main([str(tmp_path)], {"SIGNOFF_FTARGET": "5.2e9"}) == 0
     printed = capsys.readouterr().out
