@@ -131,9 +131,9 @@ as zero, so such a search ends at code 0 with above set.
 Window and resolution
 ---------------------
 
-Code steps shrink as f cubed, so the smallest is at the bottom of the band, 68.3 MHz between
+Code steps shrink as f cubed, so the smallest is at the bottom of the band, 67.7 MHz between
 codes 14 and 15 at tt in design/bandsel/codes_tt.txt. One count of a 32 ns window is 31.25 MHz,
-under half of that step (34.2 MHz), and the step is 2.19 counts. A count is off by at most one
+under half of that step (33.8 MHz), and the step is 2.17 counts. A count is off by at most one
 and the rounded target by half a count, so the code that the logic ends on is at most one away
 from the nearest. The settle wait of 24 ns is the 20 ns that the step bench's settle_ns row
 allows, with 4 ns of margin. Nine bits hold 511 counts, 16 GHz over the window.
@@ -169,10 +169,10 @@ table, about two counts, and each of those must fail.
      - 15 passed
    * - On a code
      - each of the 16 frequencies
-     - 16 passed, 15 of them on that code and "on 13" on 12, which the counts allow
+     - 16 passed, each on that code
    * - The band_search row
      - 4.9, 5.2 and 5.5 GHz
-     - codes 9, 7 and 4, each the nearest
+     - codes 9, 6 and 4, each the nearest; at 5.2 GHz the counts allow code 6 or 7
    * - Outside the band
      - 200 MHz above code 0 and below code 15
      - code 0 with above, code 15 with below
@@ -184,11 +184,11 @@ table, about two counts, and each of those must fail.
      - code 0 with above
    * - Counted trials
      - every trial of the cases above
-     - 153 counts, each the floor or the ceiling of f times 32 ns
+     - 152 counts, each the floor or the ceiling of f times 32 ns
 
 A target on a code counts the same as that code to within one, so the search may end on either
-side of it. The bench's own hand check at one point is code 15 of the table, 4.46773 GHz over
-32 ns, which is 142.97 counts, and every trial at code 15 counted 142 or 143.
+side of it. The bench's own hand check at one point is code 15 of the table, 4.43989 GHz over
+32 ns, which is 142.08 counts, and every trial at code 15 counted 142 or 143.
 
 d_cosim bench
 -------------
@@ -204,7 +204,7 @@ to the code whose frequency in design/bandsel/codes_tt.txt is nearest ftarget, w
 that nearest code and search_ns. A search that has not finished by the end of the 290 ns run
 gives no figure and fails the bench.
 
-.. list-table:: Results, ``signoff sim signoff/vco.toml bandsel --corner tt --schematic``
+.. list-table:: Results, ``signoff run signoff/vco.toml``
    :header-rows: 1
 
    * - Target (GHz)
@@ -220,8 +220,8 @@ gives no figure and fails the bench.
    * - 5.2
      - 166
      - 6
-     - 7
-     - 1
+     - 6
+     - 0
    * - 5.5
      - 176
      - 3
@@ -239,75 +239,74 @@ gives no figure and fails the bench.
    * - 4.9
      - 1
      - 8
-     - 162
-     - 161.17
+     - 161
+     - 160.36
    * - 4.9
      - 2
      - 12
-     - 150
-     - 149.94
+     - 149
+     - 149.00
    * - 4.9
      - 3
      - 10
-     - 155
-     - 155.24
+     - 154
+     - 154.42
    * - 4.9
      - 4
      - 9
-     - 157
-     - 158.20
+     - 156
+     - 157.38
    * - 5.2
      - 1
      - 8
-     - 162
-     - 161.17
+     - 161
+     - 160.36
    * - 5.2
      - 2
      - 4
      - 174
-     - 175.78
+     - 175.12
    * - 5.2
      - 3
      - 6
-     - 167
-     - 168.12
+     - 166
+     - 167.42
    * - 5.2
      - 4
-     - 7
-     - 164
-     - 164.73
+     - 5
+     - 170
+     - 171.24
    * - 5.5
      - 1
      - 8
-     - 162
-     - 161.17
+     - 161
+     - 160.36
    * - 5.5
      - 2
      - 4
      - 174
-     - 175.78
+     - 175.12
    * - 5.5
      - 3
      - 2
      - 182
-     - 184.77
+     - 184.27
    * - 5.5
      - 4
      - 3
      - 178
-     - 180.26
+     - 179.73
 
-Done rises at 282.06 ns in every run, the 272 ns of four trials after start. 5.2 GHz lies
-1.5 MHz from the middle of codes 6 and 7 (52.2 MHz above code 7 and 53.7 MHz below code 6),
-which no count of 31.25 MHz can tell apart. At 5.5 GHz the counts of codes 3 and 4, 178 and
-174, add up to exactly twice the target of 176, and the tie keeps code 3. With the counts that
-the tune table gives, 180.26 and 175.78, the logic would have taken code 4. Both errors are
-within the row's one code.
+Done rises at 282.06 ns in every run, the 272 ns of four trials after start. At 4.9 and 5.2 GHz
+the search ends on the nearest code. At 5.5 GHz the counts of codes 3 and 4, 178 and 174, add
+up to exactly twice the target of 176, and the tie keeps code 3. With the counts that the tune
+table gives, 179.73 and 175.12, the logic would have taken code 4. The error is within the
+row's one code.
 
 The counts fall below the tune table once a trial has turned a bit off. Code 4 after 8 counts
-174 against 175.78 and code 2 after 4 counts 182 against 184.77, and every trial from the first
-that turned a bit off counts 0.2 to 2.8 below the table. Code 8, the first trial of every
-search, and code 12 at 4.9 GHz, before any bit turned off, agree with it to within 0.9. The tune bench measures each code from its own operating
+174 against 175.12 and code 2 after 4 counts 182 against 184.27, and every trial from the first
+that turned a bit off counts 0.4 to 2.3 below the table. Code 8, the first trial of every
+search, and code 12 at 4.9 GHz, before any bit turned off, agree with it to within 0.7. The tune bench measures each code from its own operating
 point, whereas here the bank nodes of a switch that has just turned off are still recovering
 through their 20 kohm bias when the window opens 24 ns after the code change. The step bench's
 settle_ns row is to judge that recovery. Until it holds, a count may be off by more than one,

@@ -107,10 +107,10 @@ Findings of the first review
      - The tank benches run one .ac sweep per corner. Counted from the VCO decks, each of
        the three corners runs 16 codes of 20 ns (tune, 960 ns in all), 2 codes of 41 ns
        (startup, 246 ns) and 6 runs of 20 ns (push, 360 ns), and the startup bench runs 5 more
-       times for mismatch at tt (410 ns). That is 1,976 simulated ns, and the halved tail-HBT
-       fault adds the startup row again at the three corners (246 ns). `signoff run
-       signoff/vco.toml` takes 5 min 19 s on the shared 8-core machine. The band-select and
-       phase-noise benches are not built yet.
+       times for mismatch at tt (410 ns). The band-select bench runs 3 targets of 290 ns at tt
+       (870 ns). That is 2,846 simulated ns, and the halved tail-HBT fault adds the startup
+       row again at the three corners (246 ns). `signoff run signoff/vco.toml` takes 6 min
+       55 s on the shared 8-core machine. The phase-noise bench is not built yet.
      - The CI time in each closing note.
 
 Cases of the second review
@@ -212,14 +212,14 @@ Findings on the first landing
        and a window of 20 ns makes one count more than half of it
      - code_error
      - The window is 8 reference cycles of 4 ns, 32 ns of VCO cycles, so one count is
-       31.25 MHz against a half step of 34.2 MHz. A divide-by-N prescaler in front needs WINDOW
+       31.25 MHz against a half step of 33.8 MHz. A divide-by-N prescaler in front needs WINDOW
        = 8N. The two codes around the target are both counted during the search, and the
        logic ends on the nearer (Band-select logic, sections Operation and Window and
        resolution).
      - The Icarus bench in `make test` (tests/test_bandsel.py), with every target between two
        codes and on a code of the tune table, and the window one cycle short and long, which
        fail. The bandsel bench of `signoff sim signoff/vco.toml bandsel --corner tt
-       --schematic`: code_error 0, 1 and 1 at 4.9, 5.2 and 5.5 GHz. Open on signoff/pending
+       --schematic`: code_error 0, 0 and 1 at 4.9, 5.2 and 5.5 GHz. Open on signoff/pending
        (vco:spec:band_search) until extraction.
    * - V1
      - At en the tail-gate follower overshoots by about 17 % and only a resistor pulls it

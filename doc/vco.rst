@@ -851,7 +851,9 @@ swings 736 mVpp at tt code 0 against 749 mVpp predicted, and at slow_hot code 15
 Not built yet
 -------------
 
-The band-select logic and its bench, the phase-noise bench, the layout of vco and vco_core,
-and rules/guard_ring.py. The shorted bank switch and the dropped guard ring are faults of the
+The phase-noise bench, the step bench of a code change with its settle_ns row, the off bias's
+precharge at en, the layout of vco and vco_core, and rules/guard_ring.py. The band-select logic
+and its bench are described in the Band-select logic document. The shorted bank switch and the dropped guard ring are faults of the
 layout and wait on it. signoff counts no drc, lvs or pex item for a cell without layout, and
 no faults row without a planted fault, so the layout shows on signoff/pending in the area row.
+The bias_error row stays open on signoff/pending with the attempts of the Start-up section.
