@@ -105,9 +105,9 @@ and the diode pulls ng down as hard as the follower pulls it up, which is the ac
 that the first form lacked.
 
 XCT holds the tail node still at twice the oscillation frequency. Without it the tail node
-follows the higher base, the tail devices run out of drain voltage at the bottom of each
-swing, and the current they lose depends on vdd. That was most of the pushing left at
-slow_hot code 0 once the replica was in, as the Pushing section shows.
+follows the higher base, and the tail devices come close to running out of drain voltage at
+the bottom of each swing, by an amount that follows vdd. We read that as most of the pushing
+left at slow_hot code 0 once the replica was in, since XCT removed it (Pushing section).
 
 The loop has no state without current with en high. While iref is held at vss by en low, XMSC
 opens the replica's collector so that vbias does not feed iref through the replica's
@@ -779,9 +779,9 @@ sign there. At slow_hot code 8 and 15 the bench gives 8.5 and 19.4 MHz/V where t
 stays under 3. A split of slow_hot code 15 by part, each part's supply moved alone in 20 ns
 transients of the schematic, puts 16.4 MHz/V on the pair's supply, 1.7 on the bank's and 1.1
 on the buffer's. There the tail node sits at 0.24 V at vdd - 50 mV and 0.34 V at vdd + 50 mV
-while the VCO runs, close to the edge of saturation of the 0.5 um tail devices, so the tail
-current still moves with vdd. The budget takes the tail current from the operating point
-without the swing and misses it.
+while the VCO runs, close to the edge of saturation of the 0.5 um tail devices, which we take
+for the cause. The budget takes the tail current from the operating point without the swing,
+so it cannot see that.
 
 The first form missed the row at slow_hot. Its attempts, with ``signoff sim signoff/vco.toml
 push --corner slow_hot --schematic`` on copies of the first form's schematic:
@@ -804,13 +804,12 @@ push --corner slow_hot --schematic`` on copies of the first form's schematic:
 
 The base bias that follows vdd moved the tail's drain and so the tail current, the swing and,
 through the pair's and the bank's nonlinear capacitance, the frequency. With the replica loop
-of this form, the same bench on the schematic without XCT, sized by ``make``, gave 46.1, 4.5 and
--10.4 MHz/V at slow_hot codes 0, 8 and 15. A split of slow_hot code 0 by part, each part's
+of this form on 10/1 um tail units and without XCT, an earlier sizing by ``make``, the same
+bench gave 46.1, 4.5 and -10.4 MHz/V at slow_hot codes 0, 8 and 15. A split of slow_hot code 0 by part, each part's
 supply moved alone in 20 ns transients of that schematic, put 35.3 MHz/V on the pair's supply
-and 7.4 MHz/V on the bank's, while the tail current moved by 1 %. The tail node follows the
-higher base, so the tail devices ran short of drain voltage at the bottom of each swing by an
-amount that follows vdd. With XCT of 25, 30 and 40 um sides, that code gave 9.4, 6.0 and
-2.9 MHz/V. 30 um was kept, since f_high at slow_hot falls by about 80 MHz with it.
+and 7.4 MHz/V on the bank's. With XCT of 25, 30 and 40 um sides on the tail node, that code
+gave 9.4, 6.0 and 2.9 MHz/V, and at fast_cold code 0 with 30 um the tail current moved by 1 %
+over the 100 mV. 30 um was kept, since f_high at slow_hot falls by about 80 MHz with it.
 
 Sizing against the bench
 ------------------------
