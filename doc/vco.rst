@@ -78,7 +78,7 @@ templates vco_core.spice.j2 and vco.spice.j2 in src/elltank/templates.
      - 150 uA; drives ng, the gates of the tail, XMD and XMN1
    * - Tail
      - XMT0, XMT2, XMT3 sg13_lv_nmos, 5/0.5 um units
-     - 36, 11 and 22 units; XMT2 and XMT3 switched by b2 and b3 at their sources
+     - 37, 11 and 21 units; XMT2 and XMT3 switched by b2 and b3 at their sources
    * - Off bias
      - XMN1 (3.5/2 um) and the pmos mirror XMP1, XMP2 (40/2 um) into the diode XMOFF (1/2 um)
      - voff of 0.59 to 0.80 V over the corners while oscillating
