@@ -8,8 +8,9 @@ from pathlib import Path
 import jinja2
 import numpy as np
 
+from . import spiral
 from .stack import TEMPCO
-from .spiral import MU0, T0
+from .spiral import T0
 
 _ENV = jinja2.Environment(
     loader=jinja2.PackageLoader("elltank", "templates"),
@@ -24,17 +25,30 @@ def render(template, **context):
     return _ENV.get_template(template).render(**context)
 
 
+def _half_ladders(model, side):
+    """Element lines of one half of the series branch, from port l{side} to node n{side}:
+    each metal's ladder at half its impedance, then half the via arrays."""
+    lines, node, count = [], f"l{side}", 0
+    for metal, ladder in (("tm2", model.winding), ("tm1", model.underpass)):
+        for k, (r, l) in enumerate(((ladder.r0, None),) + ladder.sections):
+            count += 1
+            following = f"{side}{count}"
+            lines.append(f"R{side}_{metal}_{k} {node} {following} {{k_{metal} * {r / 2!r}}}")
+            if l is not None:
+                lines.append(f"L{side}_{metal}_{k} {node} {following} {l / 2!r}")
+            node = following
+    lines.append(f"R{side}_via {node} n{side} {model.r_via / 2!r}")
+    return lines
+
+
 def model_context(model, stack, header):
-    g = model.geometry
-    tm2 = stack.conductor("TopMetal2")
-    tm1 = stack.conductor("TopMetal1")
-    via = stack.via_between("TopMetal1", "TopMetal2")
+    reference = spiral.CORNERS[spiral.REFERENCE]
     return dict(
-        header=header, g=g, m=model, stack=stack, t0=T0, pi=repr(math.pi), mu0=repr(MU0),
+        header=header, g=model.geometry, m=model, stack=stack, t0=T0,
         tempco_tm2=repr(TEMPCO["TopMetal2"]), tempco_tm1=repr(TEMPCO["TopMetal1"]),
-        thickness_tm2=repr(tm2.thickness * 1e-6), thickness_tm1=repr(tm1.thickness * 1e-6),
-        squares_tm2=repr(g.tm2_length / g.width), squares_tm1=repr(g.tm1_length / g.width),
-        rvia=repr(g.via_arrays * via.rpv / g.vias_per_array))
+        reference_tm2=repr(spiral.DRAWN.sheet("TopMetal2", reference)),
+        reference_tm1=repr(spiral.DRAWN.sheet("TopMetal1", reference)),
+        half_a=_half_ladders(model, "a"), half_b=_half_ladders(model, "b"))
 
 
 def write_tank_views(model, stack, folder, header):

@@ -1,13 +1,14 @@
 """Symmetric spiral (SG13_dev inductor3) to its lumped two-port model."""
 
 import math
-
-import numpy as np
 from dataclasses import dataclass
 
+import numpy as np
+
+from . import section
 from .stack import EPS0, EPS_SI, TEMPCO, read as read_stack
 
-MU0 = 4e-7 * math.pi          # H/m
+MU0 = section.MU0
 MU0_PH_PER_UM = 4e-1 * math.pi  # pH/um
 T0 = 27.0                     # process spec measurement temperature, C
 
@@ -249,36 +250,123 @@ def sheet_at(rs, tempco, temp):
     return rs * (1 + tempco * (temp - T0))
 
 
-def skin_factor(rs, thickness_um, freq):
-    """R(f) / R(DC) of a strip, with the Yue-Wong effective thickness delta (1 - exp(-t/delta))."""
-    if freq <= 0:
-        return 1.0
-    thickness = thickness_um * 1e-6
-    delta = math.sqrt(rs * thickness / (math.pi * freq * MU0))
-    return thickness / (delta * (1 - math.exp(-thickness / delta)))
+def resistivity(layers, name, stack, metals):
+    """Corner resistivity of a layer, ohm m."""
+    return layers.sheet(name, metals) * stack.conductor(name).thickness * 1e-6
+
+
+def turn_lengths(g):
+    """TopMetal2 length of each turn, inner first, um; the underpass gaps are shared out."""
+    perimeters = np.array([g.perimeter_factor * (g.inner + g.width + 2 * k * g.pitch)
+                           for k in range(g.turns)])
+    return perimeters * g.tm2_length / perimeters.sum()
+
+
+def sections(g, stack, metals, layers=DRAWN):
+    """The winding cut through the spiral's centre, and the pair of underpass leads."""
+    winding = section.winding(g.turns, g.width, g.pitch, g.inner,
+                              stack.conductor(layers.winding).thickness,
+                              resistivity(layers, layers.winding, stack, metals))
+    leads = section.lead_pair(g.width, 2 * (g.width + g.spacing),
+                              stack.conductor(layers.underpass).thickness,
+                              resistivity(layers, layers.underpass, stack, metals))
+    return winding, leads
+
+
+def via_resistance(g, stack, layers=DRAWN):
+    lower, upper = sorted((stack.conductor(layers.winding), stack.conductor(layers.underpass)),
+                          key=lambda layer: layer.bottom)
+    return g.via_arrays * stack.via_between(lower.name, upper.name).rpv / g.vias_per_array
+
+
+@dataclass(frozen=True)
+class Response:
+    """r(f) in ohm and the change of internal inductance from DC in H of one layer's path."""
+    freq: np.ndarray
+    r: np.ndarray
+    dl: np.ndarray
+    r_dc: float
+
+
+def solved(g, stack, metals, freqs, layers=DRAWN):
+    """The winding and the underpass by the filament solve, each over its drawn length."""
+    winding, leads = sections(g, stack, metals, layers)
+    responses = []
+    for part, lengths in ((winding, turn_lengths(g)), (leads, np.array([g.tm1_length]))):
+        solution = section.solve(part, freqs)
+        metres = lengths * 1e-6
+        responses.append(Response(solution.freq, solution.r @ metres,
+                                  (solution.l - solution.l_dc) @ metres,
+                                  float(solution.r_dc @ metres)))
+    return tuple(responses)
+
+
+def closed_form(g, stack, metals, freqs, layers=DRAWN):
+    """The same r(f) from the strip factor and the crowding term; dl is not given (NaN)."""
+    winding, leads = sections(g, stack, metals, layers)
+    freqs = np.asarray(freqs, dtype=float)
+    responses = []
+    for part, lengths in ((winding, turn_lengths(g)), (leads, np.array([g.tm1_length]))):
+        r_dc = part.resistivity * float(lengths.sum()) / (part.thickness * g.width * 1e-6)
+        factor = section.crowding(part, lengths).factor(freqs)
+        responses.append(Response(freqs, r_dc * factor, np.full(freqs.shape, np.nan), r_dc))
+    return tuple(responses)
 
 
 def resistance_parts(g, stack, metals, freq=0.0):
-    """Series resistance of TopMetal2, TopMetal1 and the TopVia2 arrays, ohm."""
-    return _resistance_parts(g, stack, metals, freq, DRAWN)
-
-
-def _resistance_parts(g, stack, metals, freq, layers):
-    winding = stack.conductor(layers.winding)
-    underpass = stack.conductor(layers.underpass)
-    lower, upper = sorted((winding, underpass), key=lambda layer: layer.bottom)
-    via = stack.via_between(lower.name, upper.name)
-    sheet_winding = layers.sheet(layers.winding, metals)
-    sheet_underpass = layers.sheet(layers.underpass, metals)
-    return (sheet_winding * g.tm2_length / g.width
-            * skin_factor(sheet_winding, winding.thickness, freq),
-            sheet_underpass * g.tm1_length / g.width
-            * skin_factor(sheet_underpass, underpass.thickness, freq),
-            g.via_arrays * via.rpv / g.vias_per_array)
+    """Series resistance of TopMetal2, TopMetal1 and the TopVia2 arrays at freq, ohm,
+    from the closed form."""
+    winding, underpass = closed_form(g, stack, metals, [freq])
+    return float(winding.r[0]), float(underpass.r[0]), via_resistance(g, stack)
 
 
 def resistance(g, stack, metals, freq=0.0):
     return sum(resistance_parts(g, stack, metals, freq))
+
+
+# wideband ladder of the series branch
+LADDER_SPAN = (0.05e9, 50e9, 25)   # Hz, wide enough for every corner's scaling
+LADDER_POLES = np.geomspace(0.1e9, 200e9, 7)
+
+
+@dataclass(frozen=True)
+class Ladder:
+    """r0 in series with parallel R-L sections. The offset (negative) is the inductance that
+    takes the sections' DC inductance back out, and it joins the coupled halves."""
+    r0: float
+    sections: tuple   # (r, l) pairs
+    offset: float
+
+    def impedance(self, freq, scale=1.0):
+        """Scale multiplies every resistance, which is how the ladder follows the sheet."""
+        s = 2j * math.pi * np.asarray(freq, dtype=float)
+        z = scale * self.r0 + 0 * s
+        for r, l in self.sections:
+            z = z + scale * r * s * l / (scale * r + s * l)
+        return z
+
+
+def fit_ladder(response, poles=LADDER_POLES):
+    """Section inductances (none negative) for fixed poles r / l, by least squares on the
+    impedance relative to r(f); the inductance part is left out where dl is not given."""
+    from scipy.optimize import lsq_linear
+
+    omega = 2 * math.pi * response.freq
+    pole = 2 * math.pi * np.asarray(poles)
+    s = 1j * omega[:, None]
+    # per unit section inductance, less the unit of offset that keeps DC at zero
+    basis = s * pole / (pole + s) - s
+    weight = 1 / response.r
+    rows = [basis.real * weight[:, None]]
+    values = [(response.r - response.r_dc) * weight]
+    if np.all(np.isfinite(response.dl)):
+        rows.append(basis.imag * weight[:, None])
+        values.append(omega * response.dl * weight)
+    inductances = lsq_linear(np.vstack(rows), np.concatenate(values), bounds=(0, np.inf)).x
+    # sections the fit leaves near zero are dropped from the netlist
+    least = 1e-6 * inductances.sum()
+    kept = tuple((float(l * p), float(l)) for l, p in zip(inductances, pole) if l > least)
+    return Ladder(response.r_dc, kept, -sum(l for _, l in kept))
 
 
 # capacitance
@@ -287,18 +375,30 @@ def line_to_ground(width, thickness, height, er):
     return EPS0 * er * (1.15 * width / height + 2.80 * (thickness / height) ** 0.222)
 
 
+def winding_to_ground(turns, width, spacing, thickness, height, er):
+    """Turns side by side as one line from the inner edge to the outer one, F/um.
+
+    The gaps are far narrower than the oxide below, so the neighbours share their fringe
+    field and only the outer edges of the winding keep theirs.
+    """
+    span = turns * width + (turns - 1) * spacing
+    return line_to_ground(span, thickness, height, er)
+
+
 def oxide_capacitance(g, stack):
     """Capacitance of the whole spiral to the substrate surface, F."""
     return _oxide_capacitance(g, stack, DRAWN)
 
 
 def _oxide_capacitance(g, stack, layers):
-    total = 0.0
-    for name, length in ((layers.winding, g.tm2_length), (layers.underpass, g.tm1_length)):
-        layer = stack.conductor(name)
-        height, er = stack.dielectric_between(0.0, layer.bottom)
-        total += line_to_ground(g.width, layer.thickness, height, er) * length
-    return total
+    winding = stack.conductor(layers.winding)
+    underpass = stack.conductor(layers.underpass)
+    height, er = stack.dielectric_between(0.0, winding.bottom)
+    per_turn = g.tm2_length / g.turns
+    total = winding_to_ground(g.turns, g.width, g.pitch - g.width, winding.thickness,
+                              height, er) * per_turn
+    height, er = stack.dielectric_between(0.0, underpass.bottom)
+    return total + line_to_ground(g.width, underpass.thickness, height, er) * g.tm1_length
 
 
 def crossing_capacitance(g, stack):
@@ -327,27 +427,55 @@ def substrate(g, stack):
 
 @dataclass
 class Model:
-    """Lumped two-port of Fig. 1, SI units; the shunt values are per port."""
+    """Lumped two-port of Fig. 1, SI units; the shunt values are per port.
+
+    The series branch is the two ladders (at the reference sheets, scaled to the corner's),
+    the via arrays and the coupled inductance, with Cs across them.
+    """
     geometry: Geometry
     metals: Metals
     freq: float
     l: float
-    r: float
-    r_dc: float
     cs: float
     cox: float
     rsi: float
     csi: float
+    winding: Ladder
+    underpass: Ladder
+    scales: tuple
+    r_via: float
     coupling: float = HALF_COUPLING
 
     @property
+    def l_coupled(self):
+        return self.l + self.winding.offset + self.underpass.offset
+
+    @property
     def l_half(self):
-        return self.l / (2 * (1 + self.coupling))
+        return self.l_coupled / (2 * (1 + self.coupling))
+
+    def conductor(self, freq):
+        """r and L of the series branch without Cs, as one impedance."""
+        omega = 2 * math.pi * np.asarray(freq, dtype=float)
+        return (self.winding.impedance(freq, self.scales[0])
+                + self.underpass.impedance(freq, self.scales[1])
+                + self.r_via + 1j * omega * self.l_coupled)
+
+    def resistance(self, freq):
+        return self.conductor(freq).real
+
+    @property
+    def r(self):
+        return float(self.resistance(self.freq))
+
+    @property
+    def r_dc(self):
+        return self.scales[0] * self.winding.r0 + self.scales[1] * self.underpass.r0 + self.r_via
 
     def series(self, freq):
-        """Z_B: L and r in series, with Cs across them."""
+        """Z_B: the conductor with Cs across it."""
         omega = 2 * math.pi * np.asarray(freq, dtype=float)
-        return 1 / (1 / (self.r + 1j * omega * self.l) + 1j * omega * self.cs)
+        return 1 / (1 / self.conductor(freq) + 1j * omega * self.cs)
 
     def shunt(self, freq):
         """Z_A of one port: Cox in series with Rsi parallel to Csi."""
@@ -366,21 +494,47 @@ class Model:
         return np.linalg.inv(self.y_matrix(freq))
 
 
-def model(g, stack=None, metals=None, freq=5.2e9):
-    """The lumped model; r is taken at freq (the skin effect), the other elements are fixed."""
-    return layered_model(g, DRAWN, stack, metals, freq)
+REFERENCE = "tt"
+SOLVE = "solve"
+CLOSED = "closed"
+ROUTES = (SOLVE, CLOSED)
 
 
-def layered_model(g, layers, stack=None, metals=None, freq=5.2e9):
+def ladders(g, stack, layers, route):
+    """The two ladders at the reference corner, fitted to the solve or to the closed form."""
+    if route not in ROUTES:
+        raise GeometryError(f"route '{route}' is not one of {', '.join(ROUTES)}")
+    # the fit depends on the stack only through the two thicknesses
+    key = (g, layers, route) + tuple(stack.conductor(name).thickness
+                                     for name in (layers.winding, layers.underpass))
+    if key not in _LADDERS:
+        response = solved if route == SOLVE else closed_form
+        freqs = np.geomspace(*LADDER_SPAN)
+        _LADDERS[key] = tuple(fit_ladder(part) for part in
+                              response(g, stack, CORNERS[REFERENCE], freqs, layers))
+    return _LADDERS[key]
+
+
+_LADDERS = {}
+
+
+def model(g, stack=None, metals=None, freq=5.2e9, route=SOLVE):
+    """The lumped model; freq is the operating point where r is reported."""
+    return layered_model(g, DRAWN, stack, metals, freq, route)
+
+
+def layered_model(g, layers, stack=None, metals=None, freq=5.2e9, route=SOLVE):
     """The lumped model with the winding and the underpass on the given layers."""
     stack = stack or read_stack()
     metals = metals or CORNERS["tt"]
     if not freq > 0:
         raise GeometryError(f"model frequency {freq} Hz must be positive")
+    reference = CORNERS[REFERENCE]
+    scales = tuple(layers.sheet(name, metals) / layers.sheet(name, reference)
+                   for name in (layers.winding, layers.underpass))
+    winding, underpass = ladders(g, stack, layers, route)
     inductance = (l_current_sheet(g) + _feed_loop(g, stack, layers)) * 1e-9
     rsi, csi = substrate(g, stack)
-    return Model(g, metals, freq, inductance,
-                 sum(_resistance_parts(g, stack, metals, freq, layers)),
-                 sum(_resistance_parts(g, stack, metals, 0.0, layers)),
-                 _crossing_capacitance(g, stack, layers),
-                 _oxide_capacitance(g, stack, layers) / 2, rsi, csi)
+    return Model(g, metals, freq, inductance, _crossing_capacitance(g, stack, layers),
+                 _oxide_capacitance(g, stack, layers) / 2, rsi, csi, winding, underpass,
+                 scales, via_resistance(g, stack, layers))

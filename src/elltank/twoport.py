@@ -222,9 +222,15 @@ def model_landmarks(model):
 
 
 def series_resonance(model):
-    """Where the series branch (L and r with Cs across) stops being inductive, Hz."""
-    square = 1 / (model.l * model.cs) - (model.r / model.l) ** 2
-    return math.sqrt(square) / (2 * math.pi) if square > 0 else 0.0
+    """Where the series branch (the ladder and L with Cs across) stops being inductive, Hz;
+    zero when it never is."""
+    grid = np.geomspace(*SEARCH)
+    reactance = model.series(grid).imag
+    found = crossings(grid, reactance, direction=FALLING)
+    if not found:
+        return 0.0 if reactance[0] <= 0 else math.inf
+    k = int(np.searchsorted(grid, found[0])) - 1
+    return brentq(lambda f: model.series(f).imag, grid[k], grid[k + 1], xtol=1e-3, rtol=1e-12)
 
 
 # Touchstone
