@@ -1,7 +1,11 @@
 import os
 from pathlib import Path
 
-import pytest
+# one thread for numpy, set before any test module imports it
+for name in ("OPENBLAS_NUM_THREADS", "OMP_NUM_THREADS", "MKL_NUM_THREADS"):
+    os.environ.setdefault(name, "1")
+
+import pytest  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"

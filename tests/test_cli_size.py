@@ -37,8 +37,8 @@ def test_sizing_hits_the_target(tmp_path, capsys):
     assert cli.main(["tank-size", "--out", str(tmp_path)]) == 0
     text = (tmp_path / "params.toml").read_text()
     assert text.startswith("# written by `elltank tank-size")
-    assert "inner_um = 109.9" in text
-    assert "inner diameter 109.9 um" in capsys.readouterr().out
+    assert "inner_um = 112.3" in text
+    assert "inner diameter 112.3 um" in capsys.readouterr().out
 
 
 def column_ends(line):

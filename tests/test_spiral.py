@@ -3,7 +3,7 @@ import subprocess
 
 import pytest
 
-from elltank import spiral
+from elltank import section, spiral
 from conftest import built, pdk_root
 
 
@@ -117,13 +117,18 @@ def test_dc_resistance_at_125c(tank_geometry, kit_stack):
     assert r == pytest.approx(1.53579 + 0.38243 + 0.275, rel=1e-4)
 
 
-def test_skin_factor_limits():
-    assert spiral.skin_factor(0.011, 3.0, 0.0) == 1.0
-    assert spiral.skin_factor(0.011, 3.0, 1e3) == pytest.approx(1.0, abs=1e-3)
-    # far above: the effective thickness tends to one skin depth
-    rs, thickness, freq = 0.011, 3.0, 1e12
-    delta = math.sqrt(rs * 3e-6 / (math.pi * freq * spiral.MU0))
-    assert spiral.skin_factor(rs, thickness, freq) == pytest.approx(3e-6 / delta, rel=1e-6)
+def test_strip_factor_limits():
+    # exact slab with the field on both faces: 1 + x / 180 for small x = (t / delta)^4,
+    # and t / 2 delta far above
+    assert section.strip_factor(0.1, 1.0) == pytest.approx(1 + 1e-4 / 180, rel=1e-9)
+    assert section.strip_factor(40.0, 1.0) == pytest.approx(20.0, rel=1e-9)
+
+
+def test_resistance_rises_with_frequency(tank_geometry, kit_stack):
+    metals = spiral.CORNERS["tt"]
+    low = spiral.resistance(tank_geometry, kit_stack, metals, 1e9)
+    high = spiral.resistance(tank_geometry, kit_stack, metals, 5.2e9)
+    assert spiral.resistance(tank_geometry, kit_stack, metals) < low < high
 
 
 def test_unphysical_metals_refused():

@@ -47,14 +47,14 @@ def test_cross_check_q_is_not_degenerate(tank_model):
 def test_q_against_admittance_form(tank_model):
     m, freq = tank_model, 5.2e9
     omega = 2 * math.pi * freq
-    y_b = 1 / (m.r + 1j * omega * m.l) + 1j * omega * m.cs
+    y_b = 1 / m.conductor(freq) + 1j * omega * m.cs
     y_a = 1 / (1 / (1j * omega * m.cox) + m.rsi / (1 + 1j * omega * m.rsi * m.csi))
     z_se, z_d = 1 / (y_b + y_a), 1 / (y_b + y_a / 2)
     points = twoport.TwoPort.from_model(m, [freq])
     assert points.q_se[0] == pytest.approx(z_se.imag / z_se.real, rel=1e-9)
     assert points.q_d[0] == pytest.approx(z_d.imag / z_d.real, rel=1e-9)
-    assert points.q_se[0] == pytest.approx(8.25, abs=0.005)
-    assert points.q_d[0] == pytest.approx(8.44, abs=0.005)
+    assert points.q_se[0] == pytest.approx(13.17, abs=0.005)
+    assert points.q_d[0] == pytest.approx(13.59, abs=0.005)
 
 
 # differential Q never below single-ended Q
@@ -74,7 +74,8 @@ def random_geometries(count, seed=20261225):
         g = spiral.Geometry(turns, round(width, 3), round(spacing, 3), round(inner, 3), shape)
         stack = stacks[list(stacks)[int(rng.integers(len(stacks)))]]
         metals = corners[int(rng.integers(len(corners)))]
-        drawn.append(spiral.model(g, stack, metals, float(rng.uniform(1e9, 20e9))))
+        drawn.append(spiral.model(g, stack, metals, float(rng.uniform(1e9, 20e9)),
+                                  spiral.CLOSED))
     return drawn
 
 
@@ -82,7 +83,10 @@ def test_never_below():
     for model in random_geometries(200):
         top = twoport.series_resonance(model)
         assert top > 0.1e9, model.geometry
-        sweep = twoport.TwoPort.from_model(model, np.geomspace(0.1e9, top * 0.999, 300))
+        freqs = np.geomspace(0.1e9, top * 0.999, 300)
+        # the argument needs a series branch of no negative conductance, which the ladder keeps
+        assert np.all((1 / model.series(freqs)).real >= 0), model.geometry
+        sweep = twoport.TwoPort.from_model(model, freqs)
         below = np.flatnonzero(sweep.q_d < sweep.q_se)
         if below.size:
             k = below[0]
@@ -161,8 +165,8 @@ def test_tank_command_reports_the_choice(tmp_path, capsys):
     assert cli.main(["tank", "--freq", "5.2", "--s2p-out", str(out),
                      "--sweep", "0.1", "100", "201"]) == 0
     text = capsys.readouterr().out
-    assert "excitation at 5.2 GHz: differential (Qse 8.25, Qd 8.44, gain +2.38 %)" in text
-    assert "self-resonance differential: 59.83 GHz" in text
+    assert "excitation at 5.2 GHz: differential (Qse 13.17, Qd 13.59, gain +3.14 %)" in text
+    assert "self-resonance differential: 61.66 GHz" in text
     assert cli.main(["tank", "--freq", "5.2", "--s2p-in", str(out)]) == 0
     assert "excitation at 5.2 GHz: differential" in capsys.readouterr().out
 

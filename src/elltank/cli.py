@@ -99,8 +99,8 @@ def cmd_tank(args):
           f"outer {g.outer:.2f} um; {layers.winding} over {layers.underpass}; "
           f"{stack.substrate_ohm_cm:g} ohm cm; rs_tm2 {model.metals.rs_tm2}, "
           f"rs_tm1 {model.metals.rs_tm1}, {model.metals.temp:g} C")
-    print(f"L {model.l * 1e9:.4f} nH, r {model.r:.3f} ohm at {args.at / 1e9:g} GHz, "
-          f"Cs {model.cs * 1e15:.2f} fF, Cox {model.cox * 1e15:.2f} fF, "
+    print(f"L {model.l * 1e9:.4f} nH at DC, r {model.r_dc:.3f} ohm at DC and {model.r:.3f} ohm "
+          f"at {args.at / 1e9:g} GHz, Cs {model.cs * 1e15:.2f} fF, Cox {model.cox * 1e15:.2f} fF, "
           f"Rsi {model.rsi:.0f} ohm, Csi {model.csi * 1e15:.2f} fF per port")
     print(twoport.report(twoport.TwoPort.from_model(model, freqs), freqs, args.at,
                          twoport.model_landmarks(model)))
@@ -196,7 +196,7 @@ def build_parser():
     analysis.add_argument("--freq", type=_ghz_list, default=_ghz_list("0.5,1,2,5.2,10,12"),
                           help="table frequencies, GHz, comma-separated")
     analysis.add_argument("--at", type=lambda text: float(text) * 1e9, default=5.2e9,
-                          help="operating frequency, GHz (also where r takes its skin effect)")
+                          help="operating frequency, GHz, of the excitation choice and the summary line")
     analysis.add_argument("--s2p-out", help="write the model's S parameters here")
     analysis.add_argument("--sweep", type=float, nargs=3, default=(0.1, 100.0, 401),
                           metavar=("START", "STOP", "POINTS"),

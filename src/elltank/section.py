@@ -272,3 +272,51 @@ def crowding(section, weights, thickness_cells=4, width_cells=8):
                         "pole; the closed form does not hold for it")
     corner = math.sqrt(-first / second) / (2 * math.pi)
     return Crowding(thickness, section.resistivity, -first ** 2 / second, corner)
+
+
+# capacitance to the substrate, a second opinion on the closed form
+PANELS = (24, 8)  # along the width and the thickness of every strip
+
+
+def _segment_log(u, v, length):
+    """Integral of ln r over a segment of the given length, for a point at u along it and v off."""
+    def primitive(a):
+        r2 = a * a + v * v
+        log = np.where(r2 > 0, 0.5 * np.log(np.where(r2 > 0, r2, 1.0)), 0.0)
+        angle = np.where(v > 0, v * np.arctan(a / np.where(v > 0, v, 1.0)), 0.0)
+        return a * log - a + angle
+    return primitive(length - u) - primitive(-u)
+
+
+def capacitance(section, height, er, panels=PANELS):
+    """Capacitance per um of the strips, all at one potential, to a plane height um below them,
+    in one dielectric; charge panels on every face and the plane as an image, F/um."""
+    from .stack import EPS0
+
+    if not height > 0:
+        raise MeshError(f"height {height} um over the substrate cannot be meshed")
+    starts, ends = [], []
+    for left, right in section.strips:
+        bottom, top = height, height + section.thickness
+        corners = [(left, bottom), (right, bottom), (right, top), (left, top), (left, bottom)]
+        for (xa, ya), (xb, yb), count in zip(corners, corners[1:], panels * 2):
+            cuts = cosine_edges(1.0, count)
+            for c0, c1 in zip(cuts, cuts[1:]):
+                starts.append((xa + (xb - xa) * c0, ya + (yb - ya) * c0))
+                ends.append((xa + (xb - xa) * c1, ya + (yb - ya) * c1))
+    starts, ends = np.array(starts), np.array(ends)
+    lengths = np.hypot(*(ends - starts).T)
+    direction = (ends - starts) / lengths[:, None]
+    middle = (starts + ends) / 2
+
+    def logs(mirror):
+        sign = np.array([1.0, -1.0 if mirror else 1.0])
+        origin, along = starts * sign, direction * sign
+        offset = middle[:, None, :] - origin[None, :, :]
+        u = offset[..., 0] * along[None, :, 0] + offset[..., 1] * along[None, :, 1]
+        v = np.abs(offset[..., 0] * along[None, :, 1] - offset[..., 1] * along[None, :, 0])
+        return _segment_log(u, v, lengths[None, :])
+
+    potential = (logs(True) - logs(False)) / (2 * math.pi * EPS0 * er)
+    charge = np.linalg.solve(potential, np.ones(lengths.size))
+    return float(charge @ lengths)

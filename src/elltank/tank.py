@@ -26,9 +26,10 @@ def size(stack, target=TARGET_L, freq=TARGET_FREQ, turns=2, width=8.0, spacing=2
     metals = metals or spiral.CORNERS["tt"]
     least = spiral.minimum_inner(width, spacing, turns)
 
+    # the closed form keeps every step of the search to milliseconds
     def error(inner):
         g = spiral.Geometry(turns, width, spacing, round(inner / spiral.GRID) * spiral.GRID, shape)
-        return differential_l(spiral.model(g, stack, metals, freq), freq) - target
+        return differential_l(spiral.model(g, stack, metals, freq, spiral.CLOSED), freq) - target
 
     high = least
     while error(high) < 0:
