@@ -1,4 +1,4 @@
 * written by `elltank tank-size --out design/tank`
 .subckt spiral la lc lb vss
-XL1 la lc lb vss inductor3 w=8.0u s=2.1u d=109.9u nr_r=2
+XL1 la lc lb vss inductor3 w=8.0u s=2.1u d=112.3u nr_r=2
 .ends spiral
