@@ -99,8 +99,9 @@ Findings of the first review
      - blocks tank pex
      - The shunt branches (Cox, Rsi and Csi of each port) are top-level elements of
        build/tank/spiral.extracted.spice, and the series branch is the inductor3 subcircuit
-       in spice.include. The netlist holds 2 x 51.2 fF of Cox against Magic's 123.1 fF of
-       wiring capacitance.
+       in spice.include. With the fringe shared between the turns (finding T1) the netlist
+       holds 2 x 37.8 fF of Cox and 2 x 10.4 fF of Csi, 96.3 fF in all, against the 123.1 fF
+       of wiring capacitance that Magic found on the first landing's cell.
      - pex and lvs of `signoff run signoff/tank.toml`, both passing.
    * - 9
      - The CI budget rested on no count
@@ -185,3 +186,23 @@ Findings on the first landing
      - tests/test_rules.py in `make test`: for each of M1.e, M1.f, M2.e to M5.e, M2.f to M5.f
        and TM2.bR, two wide lines with run and space each just inside and just past, and a
        notch just past. The 33 cases that the deck passes are in MISSES with both verdicts.
+   * - T1
+     - Run on a published five-turn spiral, the tank model put r at 0.5 GHz 37 % above the
+       measured value and both peak Q values 35 to 40 % below, with L within a few percent
+     - trust in every VCO figure
+     - r(f) and the internal L(f) come from a quasi-static solve of the winding's
+       cross-section, with skin and proximity together at each corner's sheet resistance and
+       temperature. A closed form held to the solve serves the sizing's search. Cox lets
+       neighbouring turns share their fringe field, and each metal's r(f) and L(f) is an R-L
+       ladder in both the netlist and the Python model (doc/tank.rst). At tt the cell's r at
+       5.2 GHz is now 1.36 times r at DC instead of 2.23, Qd at 5.2 GHz is 13.59 instead of
+       8.44, and the sizing moved d to 112.3 um. The closed form misses by more than 5 % on
+       15 um and 5 um turns and on the TopMetal1 leads at 10 GHz, and those stay listed
+       misses. The published spiral stays with the review as a held-out comparison.
+     - tests/test_section.py in `make test`: the solve against an isolated bar and a thin
+       strip and its mesh convergence, the closed form within 5 % of the solve at 1, 5.2 and
+       10 GHz for the cell and five turns with the one-face expression past it, Cox within
+       15 % of a 2-D capacitance solve with the sum over lone turns past it, the ladder within
+       3 % of the solve from 0.1 to 20 GHz at every corner, and refused stacks and meshes.
+       tests/test_twoport.py and tests/test_spice.py hold ngspice .ac to the model to 1e-4 and
+       Qd >= Qse with the ladder. pex and spec of `signoff run signoff/tank.toml`.

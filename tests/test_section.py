@@ -15,6 +15,8 @@ WIDE = spiral.Geometry(3, 15.0, 2.1, 250.0)
 MISSES = {
     "wide": "the one-pole crowding term puts r of 15 um turns 15 % under the solve at 5.2 "
             "and 10 GHz; the closed form holds for turns up to about three thicknesses wide",
+    "narrow": "the one-pole crowding term puts r of 5 um turns 6.9 % over the solve at 10 GHz, "
+              "where the turn is under twice its thickness wide",
     "leads": "the one-pole crowding term puts r of the two TopMetal1 leads 6.9 % under the "
              "solve at 10 GHz, where the facing edges of the pair still draw current",
 }
@@ -75,9 +77,11 @@ def test_closed_form_against_solve(case, tank_geometry, kit_stack):
 
 
 def closed_and_solved(case, stack):
-    """r of one part by both routes: the winding of the wide spiral, or the cell's leads."""
+    """r of one part by both routes: the winding of a wide or a narrow spiral, or the cell's
+    leads."""
     metals = spiral.CORNERS["tt"]
-    g, part = (WIDE, 0) if case == "wide" else (spiral.Geometry(2, 8.0, 2.1, 112.3), 1)
+    g, part = {"wide": (WIDE, 0), "narrow": (spiral.Geometry(3, 5.0, 2.1, 100.0), 0),
+               "leads": (spiral.Geometry(2, 8.0, 2.1, 112.3), 1)}[case]
     return (spiral.closed_form(g, stack, metals, CHECK_FREQS)[part].r,
             spiral.solved(g, stack, metals, CHECK_FREQS)[part].r)
 

@@ -103,18 +103,19 @@ def test_drawn_lengths_against_gds(tank_geometry):
 
 
 def test_dc_resistance_against_squares(tank_geometry, kit_stack):
-    # TopMetal2 813.86 um / 8 um = 101.73 sq x 0.011 = 1.11905 ohm
+    # TopMetal2 829.76 um / 8 um = 103.72 sq x 0.011 = 1.14093 ohm
     # TopMetal1 124.74 um / 8 um = 15.592 sq x 0.018 = 0.28066 ohm
     # four TopVia2 arrays of 16 at 1.1 ohm = 0.275 ohm
+    assert tank_geometry.inner == 112.3
     r = spiral.resistance(tank_geometry, kit_stack, spiral.Metals(0.011, 0.018, 27.0))
-    assert r == pytest.approx(1.11905 + 0.28066 + 0.275, rel=1e-4)
+    assert r == pytest.approx(1.14093 + 0.28066 + 0.275, rel=1e-4)
 
 
 def test_dc_resistance_at_125c(tank_geometry, kit_stack):
     # sheets at 125 C: 0.011 (1 + 3.8e-3 x 98) = 0.0150964, 0.018 (1 + 3.7e-3 x 98) = 0.0245268
-    # 101.73 sq x 0.0150964 + 15.592 sq x 0.0245268 + 0.275 = 1.53579 + 0.38243 + 0.275
+    # 103.72 sq x 0.0150964 + 15.592 sq x 0.0245268 + 0.275 = 1.56580 + 0.38243 + 0.275
     r = spiral.resistance(tank_geometry, kit_stack, spiral.Metals(0.011, 0.018, 125.0))
-    assert r == pytest.approx(1.53579 + 0.38243 + 0.275, rel=1e-4)
+    assert r == pytest.approx(1.56580 + 0.38243 + 0.275, rel=1e-4)
 
 
 def test_strip_factor_limits():

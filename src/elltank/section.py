@@ -268,8 +268,13 @@ def crowding(section, weights, thickness_cells=4, width_cells=8):
     first = alpha - q / 180
     second = beta + q ** 2 / 75600 - q / 180 * first
     if not (first > 0 and second < 0):
-        raise MeshError(f"the section's moments ({alpha:.3g}, {beta:.3g}) give no crowding "
-                        "pole; the closed form does not hold for it")
+        # a turn about as wide as it is thick: the field wraps round every face, so the strip
+        # factor alone is taken, of the thickness that gives the section's own first moment
+        if not alpha > 0:
+            raise MeshError(f"the section's first moment {alpha:.3g} s^2 is not positive, "
+                            "so no closed form holds for it")
+        thickness = math.sqrt(2 * section.resistivity * math.sqrt(180 * alpha) / MU0)
+        return Crowding(thickness, section.resistivity, 0.0, math.inf)
     corner = math.sqrt(-first / second) / (2 * math.pi)
     return Crowding(thickness, section.resistivity, -first ** 2 / second, corner)
 
