@@ -523,7 +523,7 @@ Sign-off
 
 ``signoff run signoff/tank.toml`` passes drc, lvs and pex on the spiral cell and runs the ac
 bench (benches/tank_ac.sp) on its extracted netlist at the three corners. Its last line is
-SIGNOFF PASS, in 19 s on two cores.
+SIGNOFF PASS, in about 50 s on two cores, most of it in the two planted faults.
 
 .. list-table:: ``signoff run signoff/tank.toml``
    :header-rows: 1
@@ -534,23 +534,24 @@ SIGNOFF PASS, in 19 s on two cores.
      - Range over the corners
    * - q_gain_min
      - at least 0
-     - 0.00048 at tt
-     - 0.00048 to 0.00055
+     - 0.00044 at slow_hot
+     - 0.00044 to 0.00116
    * - q_diff_5g2 (stretch)
      - at least 15
-     - 5.94 at slow_hot, missed
-     - 5.94 to 11.93
+     - 9.52 at slow_hot, missed
+     - 9.52 to 18.82
    * - q_gain_5g2_pct (stretch)
      - none
-     - 1.84 %
-     - 1.84 to 3.14 %
+     - 2.37 %
+     - 2.37 to 4.13 %
    * - srf_diff (stretch)
      - at least 11.2 GHz
-     - 59.83 GHz
-     - 59.83 GHz
+     - 61.48 GHz
+     - 61.48 to 61.81 GHz
 
-q_gain_min is least at 0.5 GHz, the bottom of its range, where both Q values are under 1. Magic
-finds 123.1 fF of wiring capacitance, against the 2 x 51.2 fF of Cox in the extracted netlist.
+q_gain_min is least at 0.5 GHz, the bottom of its range, where both Q values are under 2. The
+extracted netlist holds 96.3 fF, 2 x 37.8 fF of Cox and 2 x 10.4 fF of Csi, and pex passes,
+which needs at least half of Magic's wiring capacitance (123.1 fF on the first landing's cell).
 The planted faults are both caught. The eq. (3) and (4) swap fails the never-below test, and a
 spacing of 1.9 um in the spiral's own PCell call gives 30 TM2.b violations in drc.
 
