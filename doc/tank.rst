@@ -99,7 +99,7 @@ Resistance and internal inductance
 
 r(f) and the internal inductance come from a quasi-static solve of the winding's cross-section
 (elltank.section), the method of FastHenry in two dimensions. The cut runs through the spiral's
-centre. Each turn of the near side is split into 8 by 16 cells, finest at the faces where skin
+centre. Each turn of the near side is split into 10 by 24 cells, finest at the faces where skin
 and crowding put the current, and the far side is the mirror image with the opposite current.
 The partial inductance of two cells is the exact mean of ln r over both rectangles, and every
 turn carries the same series current while its cells share one voltage drop per length. Each
@@ -125,15 +125,15 @@ fast_cold, where the skin depth is least).
      - 1.888
      - 2.623
      - 3.796
-   * - 8 x 16 (used)
+   * - 8 x 16
      - 1.161
      - 1.922
      - 2.643
      - 3.726
-   * - 12 x 24
+   * - 10 x 24 (used)
      - 1.162
-     - 1.929
-     - 2.650
+     - 1.927
+     - 2.648
      - 3.727
    * - 20 x 48
      - 1.163
@@ -141,7 +141,7 @@ fast_cold, where the skin depth is least).
      - 2.653
      - 3.729
 
-The mesh in use is within 0.6 % of the finest. It solves the cell at 25 frequencies in 0.5 s
+The mesh in use is within 0.3 % of the finest. It solves the cell at 25 frequencies in 0.5 s
 and five turns in 4.3 s on one thread.
 
 Against the solve, the expression that the model used before (current on one face, effective

@@ -55,11 +55,11 @@ def test_thin_strip_below_skin_depth_has_almost_no_rise():
 
 
 def test_solve_converges(tank_geometry, kit_stack):
-    # the default mesh of 8 x 16 cells against 12 x 24 at the top of the ladder's range
+    # the default mesh of 10 x 24 cells against 14 x 32 where the skin depth is least
     winding, _ = spiral.sections(tank_geometry, kit_stack, spiral.CORNERS["fast_cold"])
-    coarse = section.solve(winding, [20e9])
-    fine = section.solve(winding, [20e9], 12, 24)
-    assert relative(coarse.r, fine.r) < 0.01
+    coarse = section.solve(winding, [5.2e9, 20e9])
+    fine = section.solve(winding, [5.2e9, 20e9], 14, 32)
+    assert relative(coarse.r, fine.r) < 0.005
 
 
 # the closed form against the solve
@@ -131,7 +131,6 @@ def test_cox_against_capacitance_solve(case, tank_geometry, kit_stack):
 
 
 def test_capacitance_solve_of_one_line_against_sakurai(kit_stack):
-    solve, shared, alone = cox_cases(spiral.Geometry(2, 8.0, 2.1, 120.0), kit_stack)
     layer = kit_stack.conductor("TopMetal2")
     height, er = kit_stack.dielectric_between(0.0, layer.bottom)
     line = section.capacitance(section.Section(((100.0, 108.0),), 3.0, 1.0), height, er)

@@ -6,7 +6,7 @@ import sys
 
 import numpy as np
 
-from . import plot, spiral, table2, tank, twoport, vco
+from . import plot, section, spiral, table2, tank, twoport, vco
 from .stack import SUBSTRATE_OHM_CM, StackError, read as read_stack
 from .spice import SimulationError
 
@@ -236,7 +236,7 @@ def main(argv=None):
     args.command_line = shlex.join(["elltank", *argv])
     try:
         return args.run(args)
-    except (StackError, spiral.GeometryError, twoport.TwoPortError,
+    except (StackError, spiral.GeometryError, section.MeshError, twoport.TwoPortError,
             SimulationError, vco.SizingError, plot.PlotError) as error:
         print(f"elltank: error: {error}", file=sys.stderr)
         return 2

@@ -1,6 +1,5 @@
 """Netlists from templates, and ngspice runs through spicelib."""
 
-import math
 import os
 import re
 from pathlib import Path

@@ -340,7 +340,7 @@ class Ladder:
     def impedance(self, freq, scale=1.0):
         """Scale multiplies every resistance, which is how the ladder follows the sheet."""
         s = 2j * math.pi * np.asarray(freq, dtype=float)
-        z = scale * self.r0 + 0 * s
+        z = np.full(s.shape, scale * self.r0, dtype=complex)
         for r, l in self.sections:
             z = z + scale * r * s * l / (scale * r + s * l)
         return z
