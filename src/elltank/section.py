@@ -244,7 +244,8 @@ class Crowding:
     """R(f) / R(DC) = strip factor of the thickness times 1 + height u / (1 + u), u = (f / corner)^2.
 
     The two constants are the first two low-frequency moments of the section once the strip
-    factor's own are divided out, so the one-pole term is their Pade form.
+    factor's own are divided out, so the one-pole term is their Pade form (tank datasheet,
+    section Closed form).
     """
     thickness: float   # m
     resistivity: float

@@ -371,7 +371,8 @@ def fit_ladder(response, poles=LADDER_POLES):
 
 # capacitance
 def line_to_ground(width, thickness, height, er):
-    """Capacitance of a line over a plane per um, area and fringe terms (Sakurai-Tamaru), F/um."""
+    """Capacitance of a line over a plane per um, area and fringe terms, F/um (Simple Formulas
+    for Two- and Three-Dimensional Capacitances, Sakurai and Tamaru)."""
     return EPS0 * er * (1.15 * width / height + 2.80 * (thickness / height) ** 0.222)
 
 
