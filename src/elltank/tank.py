@@ -55,8 +55,10 @@ def size(stack, target=TARGET_L, freq=TARGET_FREQ, turns=2, width=8.0, spacing=2
     def model(inner):
         return spiral.layered_model(geometry(inner), layers, stack, metals, freq)
 
+    # the closed form keeps every step of the search to milliseconds
     def error(inner):
-        return differential_l(model(inner), freq) - target
+        g = spiral.Geometry(turns, width, spacing, round(inner / spiral.GRID) * spiral.GRID, shape)
+        return differential_l(spiral.model(g, stack, metals, freq, spiral.CLOSED), freq) - target
 
     # largest spiral: inner diameter capped, differential self-resonance kept above SRF_MARGIN f
     def margin(inner):
