@@ -10,6 +10,8 @@ TANK_DESIGN := design/tank/params.toml design/tank/spiral.spice
 TANK_VIEWS := build/tank/inductor3.spice build/tank/spiral.extracted.spice
 TANK_GDS := build/tank/spiral.gds
 VCO_DESIGN := design/vco/params.toml design/vco/vco_core.spice design/vco/vco.spice design/vco/reference.spice
+VCO_GDS := build/vco/vco_core.gds
+VCO_FLOORPLAN := doc/figures/vco_core.png
 
 .PHONY: all venv tank vco test doc rules signoff clean
 
@@ -37,10 +39,15 @@ $(TANK_GDS): design/tank/spiral.py design/tank/params.toml
 	$(KLAYOUT) -zz -rd params=design/tank/params.toml -rd out=$@ -r design/tank/spiral.py
 
 # vco: the sizing runs ngspice on the core and the tank's model
-vco: $(VCO_DESIGN)
+vco: $(VCO_DESIGN) $(VCO_GDS)
 
 $(VCO_DESIGN) &: $(BIN)/elltank $(wildcard src/elltank/*.py src/elltank/templates/*.j2) design/tank/params.toml signoff/vco.limits.toml
 	$(BIN)/elltank vco-size --out design/vco --limits signoff/vco.limits.toml --tank design/tank/params.toml
+
+# the core's layout and its floorplan figure, drawn from the core's schematic
+$(VCO_GDS) $(VCO_FLOORPLAN) &: design/vco/layout.py design/vco/vco_core.spice
+	mkdir -p build/vco doc/figures
+	$(KLAYOUT) -zz -rd netlist=design/vco/vco_core.spice -rd out=$(VCO_GDS) -rd png=$(VCO_FLOORPLAN) -r design/vco/layout.py
 
 test: all
 	$(BIN)/pytest -q tests
@@ -52,11 +59,10 @@ doc: $(BIN)/elltank
 	$(BIN)/elltank table2 --plot doc/figures/table2_q.png
 
 # own layout checks on every built cell, as GDS:TOPCELL
-RULE_CELLS := $(TANK_GDS):spiral
+RULE_CELLS := $(TANK_GDS):spiral $(VCO_GDS):vco_core
 
-# The guard ring check runs only on cells that hold the VCO's pair. The list stays empty until
-# the VCO layout draws build/vco/vco_core.gds, whose entry is then build/vco/vco_core.gds:vco_core.
-RULE_CELLS_PAIR :=
+# the guard ring check, only on cells that hold the VCO's pair
+RULE_CELLS_PAIR := $(VCO_GDS):vco_core
 
 rules: all
 	@for cell in $(RULE_CELLS); do \
