@@ -371,18 +371,8 @@ BUILDERS = {"sg13_lv_nmos": mos, "sg13_lv_pmos": mos, "npn13G2": npn, "cap_cmim"
             "rppd": resistor}
 
 
-def ring(name, inner):
-    """Blocks side by side in one closed, contacted ptap ring."""
-    block = Block(name)
-    x = 0.0
-    for each in inner:
-        bbox = each.bbox()
-        offset = snap(x - bbox.left)
-        block.cell.insert(pya.DCellInstArray(each.cell.cell_index(), pya.DTrans(offset, -bbox.bottom)))
-        block.pins += [(net, px + offset, py - bbox.bottom, width) for net, px, py, width in each.pins]
-        block.texts += [(text, tx + offset, ty - bbox.bottom) for text, tx, ty in each.texts]
-        x += bbox.width() + BLOCK_GAP
-    inside = block.bbox().enlarged(1.0, 1.0)
+def guard(block, inside):
+    """A closed ptap ring around a box of the block, contacted all round, tied to vss."""
     outside = inside.enlarged(TIE, TIE)
     frame = pya.Region(pya.Box(um(outside.left), um(outside.bottom), um(outside.right), um(outside.top)))
     frame -= pya.Region(pya.Box(um(inside.left), um(inside.bottom), um(inside.right), um(inside.top)))
@@ -403,6 +393,20 @@ def ring(name, inner):
             cy = snap(middle.bottom + i * middle.height() / steps)
             box(block.cell, CONT, x - 0.08, cy - 0.08, x + 0.08, cy + 0.08)
     via1_pin(block, "vss", middle.left + 0.3, middle.top)
+
+
+def ring(name, inner):
+    """Blocks side by side in one guard ring."""
+    block = Block(name)
+    x = 0.0
+    for each in inner:
+        bbox = each.bbox()
+        offset = snap(x - bbox.left)
+        block.cell.insert(pya.DCellInstArray(each.cell.cell_index(), pya.DTrans(offset, -bbox.bottom)))
+        block.pins += [(net, px + offset, py - bbox.bottom, width) for net, px, py, width in each.pins]
+        block.texts += [(text, tx + offset, ty - bbox.bottom) for text, tx, ty in each.texts]
+        x += bbox.width() + BLOCK_GAP
+    guard(block, block.bbox().enlarged(1.0, 1.0))
     return block
 
 
