@@ -524,7 +524,7 @@ def net_width(net):
 # rows from the bottom, each with its channel of Metal3 tracks above it
 channels = []
 y = 0.0
-extent = 0.0
+extent = [0.0, 0.0]
 for blocks in reversed(floor):
     pins, texts, channel_bottom, (left, right) = place_row(blocks, y)
     check_columns(pins)
@@ -537,10 +537,12 @@ for blocks in reversed(floor):
         tracks[net] = (cursor, cursor + net_width(net))
         cursor += net_width(net) + TRACK_SPACE
     channels.append((pins, tracks))
-    extent = max(extent, right, max(pin[1] + pin[3] / 2 for pin in pins))
+    extent = [min(extent[0], left, min(pin[1] - pin[3] / 2 for pin in pins)),
+              max(extent[1], right, max(pin[1] + pin[3] / 2 for pin in pins))]
     y = cursor + 1.0
 
-# spines of Metal4 right of the rows, for ports and for nets of more than one channel
+# Metal4 spines beside the rows, for ports and for nets of more than one channel, each on the
+# side where most of its columns lie, so that la and lb mirror each other
 rows_of = {}
 for index, (pins, tracks) in enumerate(channels):
     for net in tracks:
@@ -551,12 +553,13 @@ missing = [net for net in ports if net not in rows_of]
 if missing:
     raise RuntimeError(f"ports {', '.join(missing)} reach no device")
 spines = {}
-x = snap(extent + 3.0)
+edges = {-1: snap(extent[0] - 3.0), 1: snap(extent[1] + 3.0)}
 for net in spine_nets:
+    columns = [pin[1] for pins, tracks in channels for pin in pins if pin[0] == net]
+    side = -1 if sum(columns) < 0 else 1
     width = max(SPINE, net_width(net))
-    spines[net] = x + width / 2
-    x += width + SPINE_SPACE
-
+    spines[net] = edges[side] + side * width / 2
+    edges[side] += side * (width + SPINE_SPACE)
 
 def landings(pins, net):
     """The x spans where the columns of a net meet its track, columns less than 0.6 um apart
@@ -585,7 +588,8 @@ for pins, tracks in channels:
         right = max(x + w / 2 for x, w in zip(xs, widths)) + 0.1
         if net in spines:
             half = max(SPINE, net_width(net)) / 2
-            right = spines[net] + half
+            left = min(left, spines[net] - half)
+            right = max(right, spines[net] + half)
             via_array(top, VIA3, spines[net] - half, bottom, spines[net] + half, top_)
         box(top, METAL3, left, bottom, right, top_)
 
