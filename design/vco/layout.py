@@ -115,8 +115,8 @@ def count(device, key):
 
 def length(device, key):
     """A size in um from a value such as 0.13u."""
-    text = device.values[key]
-    match = re.fullmatch(r"([-+0-9.eE]+)([a-z]*)", text)
+    text = device.values.get(key)
+    match = re.fullmatch(r"(\d+\.?\d*(?:[eE][-+]?\d+)?)([unm]?)", text or "")
     if not match:
         raise ValueError(f"{device.name}: cannot read {key}={text}")
     scale = {"": 1e6, "u": 1.0, "n": 1e-3, "m": 1e3}[match.group(2)]

@@ -1,0 +1,102 @@
+import re
+import subprocess
+
+import klayout.db as db
+
+from conftest import ROOT, pdk_root
+
+SCHEMATIC = ROOT / "design" / "vco" / "vco_core.spice"
+METAL4_TEXT = (50, 25)
+TEXT = (63, 0)
+
+
+def draw(tmp_path, netlist):
+    gds = tmp_path / "vco_core.gds"
+    kit = pdk_root() / "ihp-sg13g2" / "libs.tech" / "klayout"
+    environment = {"KLAYOUT_PATH": str(kit), "PATH": "/usr/local/bin:/usr/bin:/bin",
+                   "HOME": str(tmp_path)}
+    drawn = subprocess.run(["klayout", "-zz", "-rd", f"netlist={netlist}", "-rd", f"out={gds}",
+                            "-r", "design/vco/layout.py"], env=environment, cwd=ROOT,
+                           capture_output=True, text=True, timeout=300)
+    return drawn, gds
+
+
+def read(gds):
+    layout = db.Layout()
+    layout.read(str(gds))
+    return layout, layout.cell("vco_core")
+
+
+def texts(layout, cell, source):
+    index = layout.find_layer(*source)
+    if index is None:
+        return []
+    return [shape.text.string for shape in cell.shapes(index).each(db.Shapes.STexts)]
+
+
+def schematic_with(tmp_path, change):
+    netlist = tmp_path / "vco_core.spice"
+    netlist.write_text(change(SCHEMATIC.read_text()))
+    return netlist
+
+
+def ports():
+    return re.search(r"^\.subckt vco_core (.*)$", SCHEMATIC.read_text(), re.M).group(1).split()
+
+
+# drawn from the schematic
+def test_every_port_is_labelled_once_on_metal(tmp_path):
+    drawn, gds = draw(tmp_path, SCHEMATIC)
+    assert drawn.returncode == 0, drawn.stdout + drawn.stderr
+    layout, cell = read(gds)
+    assert sorted(texts(layout, cell, METAL4_TEXT)) == sorted(ports())
+    assert {"XQ1", "XQ2"} <= set(texts(layout, cell, TEXT))
+
+
+def test_a_device_added_to_the_schematic_is_drawn(tmp_path):
+    netlist = schematic_with(tmp_path, lambda text: text.replace(
+        ".ends vco_core",
+        "XMADD voff b0 vss vss sg13_lv_nmos w=3u l=0.5u ng=2 m=1\n"
+        "XCADD b1 vss cap_cmim w=7u l=7u\n.ends vco_core"))
+    drawn, gds = draw(tmp_path, netlist)
+    assert drawn.returncode == 0, drawn.stdout + drawn.stderr
+    layout, _ = read(gds)
+    assert layout.cell("XMADD") is not None and layout.cell("XCADD") is not None
+
+
+def test_a_device_removed_from_the_schematic_is_not_drawn(tmp_path):
+    netlist = schematic_with(tmp_path, lambda text: re.sub(r"^XMENB .*\n", "", text, flags=re.M))
+    drawn, gds = draw(tmp_path, netlist)
+    assert drawn.returncode == 0, drawn.stdout + drawn.stderr
+    layout, _ = read(gds)
+    assert layout.cell("XMENB") is None and layout.cell("XMENG") is not None
+
+
+# inputs that cannot be drawn
+def test_a_model_without_layout_fails(tmp_path):
+    netlist = schematic_with(tmp_path, lambda text: text.replace(
+        ".ends vco_core", "XDADD b0 vss dantenna w=1u l=1u\n.ends vco_core"))
+    drawn, gds = draw(tmp_path, netlist)
+    assert drawn.returncode != 0
+    assert "no layout for the models of XDADD" in drawn.stdout + drawn.stderr
+
+
+def test_a_garbled_size_fails(tmp_path):
+    netlist = schematic_with(tmp_path, lambda text: text.replace(
+        "XMD vbias ng vss vss sg13_lv_nmos w=5u", "XMD vbias ng vss vss sg13_lv_nmos w=5q"))
+    drawn, _ = draw(tmp_path, netlist)
+    assert drawn.returncode != 0
+    assert "cannot read w=5q" in drawn.stdout + drawn.stderr
+
+
+def test_a_missing_netlist_fails(tmp_path):
+    drawn, gds = draw(tmp_path, tmp_path / "none.spice")
+    assert drawn.returncode != 0
+    assert not gds.exists()
+
+
+def test_a_netlist_without_the_core_fails(tmp_path):
+    netlist = schematic_with(tmp_path, lambda text: text.replace("vco_core", "other"))
+    drawn, gds = draw(tmp_path, netlist)
+    assert drawn.returncode != 0
+    assert "has no subcircuit vco_core" in drawn.stdout + drawn.stderr
