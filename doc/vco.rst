@@ -613,6 +613,129 @@ factor of 2 or a swapped code order fails it. The swing formula is only a guide:
 swings 754 mVpp at tt code 0 against 630 mVpp predicted, and at slow_hot code 15 it swings 451 mVpp
 against 448 mVpp predicted. The bench is what the rows judge.
 
+Layout
+------
+
+vco_core is drawn by design/vco/layout.py, which ``make`` runs as ``klayout -zz -rd
+netlist=design/vco/vco_core.spice -rd out=build/vco/vco_core.gds -rd
+png=doc/figures/vco_core.png -r design/vco/layout.py`` with KLAYOUT_PATH at the kit's klayout
+folder. The script reads the core's subcircuit from the schematic and places one of the kit's
+SG13_dev PCells for every instance (npn13G2, nmos and pmos with the sg13_lv models, cmim for
+cap_cmim, rppd, ptap1 and ntap1), so a device that the sizing adds or drops is drawn or left
+out on the next ``make``. An instance with m greater than one is drawn as one PCell with m
+times the fingers, and no finger is wider than 20 um. The vco top cell, with the spiral and
+its feeds, is not drawn yet.
+
+.. figure:: figures/vco_core.png
+   :alt: Floorplan of vco_core, rows of devices with their routing channels
+
+   vco_core as drawn by ``make`` from design/vco/vco_core.spice, in the kit's layer colours.
+   The pair with its ring is at the top, the Metal4 spines at both sides.
+
+Placement
+~~~~~~~~~
+
+The devices stand in rows, each centred on the cell's vertical axis and each between two
+ptap strips of the kit's ptap1, which keep every N+ area within reach of a tie (LU.b). From
+the top:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Devices
+   * - Pair
+     - XRB1, XCC1, then XQ1 and XQ2 side by side in one closed ptap ring, then XCC2, XRB2
+   * - Bank capacitors
+     - Three rows, side A (XCA) on the left and side B (XCB) mirrored on the right, the fixed
+       capacitor XCF in the middle of the first row
+   * - Bank switches
+     - XMSW0 to XMSW3
+   * - Bank bias
+     - The pull resistors XRBD and XRBS and the bit inverters XMBN and XMBP
+   * - Tail
+     - XMT0, XMT2, XMT3 and the segment switches XMS2, XMS3
+   * - Bias
+     - Base drop, reference and follower, enable, off-bias mirror and diode, with their
+       capacitors
+   * - Buffer
+     - The followers XQB1, XQB2, their sinks and their reference branch
+
+An instance that no row names goes to a last row of its own. A pmos carries an ntap1 in its
+own well, tied to its body net, and keeps 0.8 um more room to its neighbours than other
+devices, so that wells and the ntap's buried layer of different nets stay apart (NW.b1,
+NBL.c). The ring around the pair is Activ under pSD, 1 um wide and 1 um outside both
+devices, with a row of contacts along its middle under a Metal1 ring. The texts XQ1 and
+XQ2 on TEXT.drawing mark the pair for rules/guard_ring.py.
+
+Routing
+~~~~~~~
+
+Every pin leaves its device upwards on a Metal2 column. A MOS has a Via1 at the top of every
+source and drain strip and one gate contact bar below its active, whose Metal1 ends in a
+Via1 left of the device. An npn13G2 gives its collector and emitter each half of the width
+of its collector bar and takes its base out to the left. A capacitor reaches Metal2 through
+a via stack from a Metal5 tab of its bottom plate and, for its top plate, from a TopMetal1
+strip through TopVia1 to a Metal5 island. Above each row lies a channel with one horizontal
+Metal3 track per net of the row, where each column ends on its own net's track with Via2.
+Nets that leave the row and every port run on vertical Metal4 spines beside the rows, each on
+the side where most of its columns lie, so la runs on the left and lb on the right. The
+ports are labelled on their spines.
+
+The wiring is correct by construction, since a track, a column and a spine each carry one
+net and vias are placed only where a net meets itself. The script stops when two columns of
+different nets in one row come closer than the Metal2 space. la, lb, tail, vdd and vss carry
+milliamps, so their tracks and spines are 3 um wide and the pair's collector and emitter
+columns 2.475 um.
+
+Results
+~~~~~~~
+
+.. list-table:: vco_core, from ``make`` and ``signoff run signoff/vco.toml --only drc,lvs,faults``
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - Size
+     - 213.78 x 414.725 um
+   * - vco_core.area_um2
+     - 88660 um2
+   * - drc, the kit's deck without density
+     - no violation
+   * - lvs
+     - 86 devices and 12 ports match, parallel fingers merged
+   * - ``make rules``: lu_b, wide_space, guard_ring
+     - clean
+   * - Fault short_bank_switch
+     - caught by lvs
+   * - Fault drop_guard_ring
+     - caught, rules/guard_ring.py reports guard.closed
+
+``signoff extract signoff/vco.toml vco_core`` writes the extracted netlist. Magic extracts
+every finger as a device of its own, so the netlist holds 418 device instances against 86
+in the schematic, with 323 coupling capacitors. Each rppd also leaves a floating node
+in the netlist, tied to ground through 1e15 ohm. ``.venv/bin/python
+benches/vco_core_speed.py NETLIST`` times a 5 ns transient of a core netlist with the tank's
+spiral at tt, code 15, on one ngspice thread. The spread is that of repeated runs on a
+shared machine:
+
+.. list-table:: 5 ns transient at tt, code 15, ``benches/vco_core_speed.py``
+   :header-rows: 1
+
+   * - Netlist
+     - Devices
+     - s per simulated ns
+   * - design/vco/vco_core.spice
+     - 86
+     - 0.29 to 0.41
+   * - build/extracted/vco_core.spice
+     - 418
+     - 2.4 to 3.3
+
+The extracted netlist is about eight times slower. The tune bench's 320 ns per corner would
+take about 13 to 18 minutes of one thread on it, so the bench lengths are set from the joined
+netlist, whose parallel fingers are merged, and not from this one.
+
 Not built yet
 -------------
 
