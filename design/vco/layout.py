@@ -216,6 +216,7 @@ class Block:
         self.cell = layout.create_cell(name)
         self.pins = []
         self.texts = []
+        self.halo = None
 
     def pin(self, net, x, y, width=COLUMN):
         self.pins.append((net, x, y, width))
@@ -231,13 +232,10 @@ def via1_pin(block, net, x, y, width=COLUMN):
     block.pin(net, x, y - 0.145, width)
 
 
-def stack_pin(block, net, x, y, width, lowest=METAL5):
-    """A via stack from Metal5 (or Metal4) down to Metal2 at (x, y), and the column above it."""
+def stack_pin(block, net, x, y, width):
+    """A via stack from Metal5 down to Metal2 at (x, y), and the column above it."""
     half = max(width, 0.7) / 2
-    layers = [(VIA4, METAL4), (VIA3, METAL3), (VIA2, METAL2)]
-    if lowest == METAL4:
-        layers = layers[1:]
-    for via, metal in layers:
+    for via, metal in [(VIA4, METAL4), (VIA3, METAL3), (VIA2, METAL2)]:
         via_array(block.cell, via, x - half, y - half, x + half, y + half)
         box(block.cell, metal, x - half, y - half, x + half, y + half)
     block.pin(net, x, y - half, width)
@@ -250,7 +248,10 @@ def mos(device):
     total = length(device, "w") * count(device, "m")
     if total / fingers > MAX_FINGER:
         fingers = math.ceil(total / MAX_FINGER)
-    finger = round(total / fingers / 0.005) * 0.005
+
+    # The PCell draws no contacts on a finger under 0.3 um that is off the 10 nm grid.
+    step = 0.01 if total / fingers < 0.3 else 0.005
+    finger = round(total / fingers / step) * step
     block = Block(device.name)
     cell = pcell(block.cell, "pmos" if "pmos" in device.model else "nmos", {
         "model": device.model,
@@ -291,8 +292,7 @@ def mos(device):
         via1_pin(block, body, tap_x + 0.5, tap_height - 0.3)
 
         # well to well of another net, and the tap's buried layer to others (NW.b1, NBL.c)
-        halo = block.bbox().enlarged(0.8, 0.8)
-        block.halo = halo
+        block.halo = block.bbox().enlarged(0.8, 0.8)
     return block
 
 
@@ -478,7 +478,7 @@ for group, names in rows:
 
 def place_row(blocks, y):
     """Blocks centred on x = 0 between two ptap strips, with their pins in top coordinates."""
-    halos = [getattr(each, "halo", each.bbox()) for each in blocks]
+    halos = [each.halo or each.bbox() for each in blocks]
     total = sum(halo.width() for halo in halos) + BLOCK_GAP * (len(blocks) - 1)
     x = snap(-total / 2)
     height = max(each.bbox().height() for each in blocks)
