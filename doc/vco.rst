@@ -622,8 +622,9 @@ png=doc/figures/vco_core.png -r design/vco/layout.py`` with KLAYOUT_PATH at the 
 folder. The script reads the core's subcircuit from the schematic and places one of the kit's
 SG13_dev PCells for every instance (npn13G2, nmos and pmos with the sg13_lv models, cmim for
 cap_cmim, rppd, ptap1 and ntap1), so a device that the sizing adds or drops is drawn or left
-out on the next ``make``. An instance with m greater than one is drawn as one PCell with m
-times the fingers, and no finger is wider than 20 um. The vco top cell, with the spiral and
+out on the next ``make``. A MOS instance with m greater than one is drawn as one PCell with m
+times the fingers, and no finger is wider than 20 um. The other kinds are drawn with m of one
+only, and the script stops on any other m. The vco top cell, with the spiral and
 its feeds, is not drawn yet.
 
 .. figure:: figures/vco_core.png
@@ -635,7 +636,7 @@ its feeds, is not drawn yet.
 Placement
 ~~~~~~~~~
 
-The devices stand in rows, each centred on the cell's vertical axis and each between two
+The devices stand in rows, each centred on one vertical axis and each between two
 ptap strips of the kit's ptap1, which keep every N+ area within reach of a tie (LU.b). From
 the top:
 
@@ -684,9 +685,15 @@ ports are labelled on their spines.
 
 The wiring is correct by construction, since a track, a column and a spine each carry one
 net and vias are placed only where a net meets itself. The script stops when two columns of
-different nets in one row come closer than the Metal2 space. la, lb, tail, vdd and vss carry
+different nets in one row come closer than the Metal2 space, on a model that it cannot draw,
+on a size that it cannot read and on a port that reaches no device. la, lb, tail, vdd and vss carry
 milliamps, so their tracks and spines are 3 um wide and the pair's collector and emitter
 columns 2.475 um.
+
+tests/test_vco_layout.py draws the core from the schematic, where every port must be labelled
+once, and from copies with a device added and a device removed, which must be drawn and left
+out. Copies with a model that has no layout, a garbled size or finger count, a capacitor with
+m of two and no core subcircuit, and a missing file, must fail.
 
 Results
 ~~~~~~~
@@ -733,8 +740,9 @@ shared machine:
      - 2.4 to 3.3
 
 The extracted netlist is about eight times slower. The tune bench's 320 ns per corner would
-take about 13 to 18 minutes of one thread on it, so the bench lengths are set from the joined
-netlist, whose parallel fingers are merged, and not from this one.
+take about 13 to 18 minutes of one thread on it. The joined netlist of the whole VCO, which is
+not written yet, merges parallel fingers into one instance each, so the bench lengths are to be
+fixed on it rather than on this netlist.
 
 Not built yet
 -------------

@@ -89,6 +89,23 @@ def test_a_garbled_size_fails(tmp_path):
     assert "cannot read w=5q" in drawn.stdout + drawn.stderr
 
 
+def test_a_multiplied_capacitor_fails(tmp_path):
+    netlist = schematic_with(tmp_path, lambda text: text.replace(
+        "XCF la lb cap_cmim w=17.21u l=17.21u", "XCF la lb cap_cmim w=17.21u l=17.21u m=2"))
+    drawn, _ = draw(tmp_path, netlist)
+    assert drawn.returncode != 0
+    assert "XCF: m=2 is drawn only for a MOS" in drawn.stdout + drawn.stderr
+
+
+def test_a_garbled_finger_count_fails(tmp_path):
+    netlist = schematic_with(tmp_path, lambda text: text.replace(
+        "XMD vbias ng vss vss sg13_lv_nmos w=5u l=1u ng=1",
+        "XMD vbias ng vss vss sg13_lv_nmos w=5u l=1u ng=x"))
+    drawn, _ = draw(tmp_path, netlist)
+    assert drawn.returncode != 0
+    assert "XMD: cannot read ng=x" in drawn.stdout + drawn.stderr
+
+
 def test_a_missing_netlist_fails(tmp_path):
     drawn, gds = draw(tmp_path, tmp_path / "none.spice")
     assert drawn.returncode != 0

@@ -110,7 +110,10 @@ def read_subckt(path, name):
 
 
 def count(device, key):
-    return int(device.values.get(key, "1"))
+    text = device.values.get(key, "1")
+    if not text.isdigit():
+        raise ValueError(f"{device.name}: cannot read {key}={text}")
+    return int(text)
 
 
 def length(device, key):
@@ -142,7 +145,8 @@ def via_array(cell, layer, left, bottom, right, top_, size=VIA, space=VIA_SPACE,
               margin=VIA_MARGIN, margin_y=0.05):
     """Vias filling a box, each at least margin inside it; at least one must fit."""
     if right - left - 2 * margin < size - 1e-6 or top_ - bottom - 2 * margin_y < size - 1e-6:
-        raise RuntimeError(f"no {layer} via fits in ({left:.3f}, {bottom:.3f}, {right:.3f}, {top_:.3f})")
+        raise RuntimeError(f"no {layer} via fits in ({left:.3f}, {bottom:.3f}, {right:.3f}, "
+                           f"{top_:.3f})")
 
     def fit(extent, edge, gap):
         return int((extent - 2 * edge - size) / (size + gap) + 1e-6) + 1
@@ -288,7 +292,8 @@ def mos(device):
         tap_height = max(1.0, min(2.0, finger))
         pcell(block.cell, "ntap1", {"w": "1u", "l": f"{tap_height:.3f}u"}, tap_x, 0.0)
         well = shapes_of(cell, NWELL)[0]
-        box(block.cell, NWELL, well.left, well.bottom, tap_x + 1.24, max(well.top, tap_height + 0.24))
+        box(block.cell, NWELL, well.left, well.bottom, tap_x + 1.24,
+            max(well.top, tap_height + 0.24))
         via1_pin(block, body, tap_x + 0.5, tap_height - 0.3)
 
         # well to well of another net, and the tap's buried layer to others (NW.b1, NBL.c)
@@ -367,15 +372,23 @@ def resistor(device):
     return block
 
 
-BUILDERS = {"sg13_lv_nmos": mos, "sg13_lv_pmos": mos, "npn13G2": npn, "cap_cmim": mim,
-            "rppd": resistor}
+def single(build):
+    """A builder for kinds that are drawn with m of one only."""
+    def checked(device):
+        if count(device, "m") != 1:
+            raise RuntimeError(f"{device.name}: m={device.values['m']} is drawn only for a MOS")
+        return build(device)
+    return checked
+
+
+BUILDERS = {"sg13_lv_nmos": mos, "sg13_lv_pmos": mos, "npn13G2": single(npn),
+            "cap_cmim": single(mim), "rppd": single(resistor)}
 
 
 def guard(block, inside):
     """A closed ptap ring around a box of the block, contacted all round, tied to vss."""
     outside = inside.enlarged(TIE, TIE)
-    frame = pya.Region(pya.Box(um(outside.left), um(outside.bottom), um(outside.right), um(outside.top)))
-    frame -= pya.Region(pya.Box(um(inside.left), um(inside.bottom), um(inside.right), um(inside.top)))
+    frame = pya.Region(outside.to_itype(layout.dbu)) - pya.Region(inside.to_itype(layout.dbu))
     block.cell.shapes(layout.layer(*ACTIV)).insert(frame)
     block.cell.shapes(layout.layer(*METAL1)).insert(frame.sized(-um(0.05)))
     block.cell.shapes(layout.layer(*PSD)).insert(frame.sized(um(0.2)))
