@@ -65,6 +65,9 @@ ROWS = [
 ]
 BANK_ROW_UNITS = 5
 
+# left of the axis in descending order, so that the bank's bias mirrors about it
+DESCENDING = {r"XRBD\d+$"}
+
 layout = pya.Layout()
 layout.technology_name = "sg13g2"
 layout.dbu = 0.001
@@ -431,12 +434,17 @@ if unknown:
     raise RuntimeError(f"no layout for the models of {', '.join(unknown)}")
 
 rows, placed = [], set()
+
+
+def natural(name):
+    return [int(part) if part.isdigit() else part for part in re.split(r"(\d+)", name)]
+
+
 for group, patterns in ROWS:
     names = []
     for pattern in patterns:
-        names += sorted((name for name in by_name if re.match(pattern, name) and name not in placed),
-                        key=lambda name: [int(part) if part.isdigit() else part
-                                          for part in re.split(r"(\d+)", name)])
+        found = [name for name in by_name if re.match(pattern, name) and name not in placed]
+        names += sorted(found, key=natural, reverse=pattern in DESCENDING)
         placed.update(names)
     rows.append((group, names))
 rest = [device.name for device in devices if device.name not in placed]
