@@ -25,7 +25,7 @@ test extra.
 
 | Target | What it does |
 |---|---|
-| `make` | writes design/tank/params.toml and design/tank/spiral.spice, the model netlists in build/tank/ and build/tank/spiral.gds, and sizes the VCO into design/vco/ |
+| `make` | writes design/tank/params.toml and design/tank/spiral.spice, the model netlists in build/tank/ and build/tank/spiral.gds, sizes the VCO into design/vco/, and draws the VCO core's layout build/vco/vco_core.gds from its schematic, with its floorplan doc/figures/vco_core.png |
 | `make test` | pytest on tests/ |
 | `make doc` | the figures of doc/tank.rst, doc/figures/tank_q.png and doc/figures/table2_q.png |
 | `make rules` | the project's own layout checks (rules/lu_b.py for LU.b, rules/wide_space.py for M1.e, M1.f, Mn.e, Mn.f and TM2.bR) on every built cell, and rules/guard_ring.py on the cells that hold the VCO's pair |
