@@ -720,7 +720,7 @@ Results
 
 ``signoff extract signoff/vco.toml vco_core`` writes the extracted netlist. Magic extracts
 every finger as a device of its own, so the netlist holds 418 device instances against 86
-in the schematic, with 323 coupling capacitors. Each rppd also leaves a floating node
+in the schematic, with 319 coupling capacitors. Each rppd also leaves a floating node
 in the netlist, tied to ground through 1e15 ohm. ``.venv/bin/python
 benches/vco_core_speed.py NETLIST`` times a 5 ns transient of a core netlist with the tank's
 spiral at tt, code 15, on one ngspice thread. The spread is that of repeated runs on a
