@@ -737,7 +737,7 @@ shared machine:
      - 0.29 to 0.41
    * - build/extracted/vco_core.spice
      - 418
-     - 2.4 to 3.3
+     - 2.3 to 3.3
 
 The extracted netlist is about eight times slower. The tune bench's 320 ns per corner would
 take about 13 to 18 minutes of one thread on it. The joined netlist of the whole VCO, which is
