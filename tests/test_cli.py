@@ -62,7 +62,7 @@ def test_geometry_options_size_the_inner_diameter(capsys, kit_stack):
 def test_geometry_options_refuse_a_target_out_of_reach(capsys):
     refused(capsys, ["tank", "--turns", "3", "--width", "15", "--freq", "5.2"],
             "1 nH at 5.2 GHz cannot be drawn with 3 turns of 15 um at 2.1 um spacing",
-            "inductor3 reaches 4.707 nH (d = 215.465 um) to 9.289 nH (d = 346.3 um)")
+            "inductor3 reaches 4.528 nH (d = 215.465 um) to 9.474 nH (d = 359 um)")
 
 
 @pytest.fixture(scope="module")
@@ -95,7 +95,7 @@ def test_largest_spiral_keeps_the_self_resonance_above_twice_the_target(kit_stac
         assert (reactance > 0) == inductive, d
 
 
-@pytest.mark.parametrize("freq", ["40", "100"])
+@pytest.mark.parametrize("freq", ["50", "100"])
 def test_target_frequency_near_the_self_resonance_is_refused(capsys, tmp_path, freq):
     refused(capsys, ["tank-size", "--out", str(tmp_path), "--freq", freq],
             f"no spiral of 2 turns of 8 um at 2.1 um spacing keeps its differential "
@@ -210,7 +210,7 @@ def test_frequencies_must_rise(capsys):
 def test_touchstone_from_the_model_is_read(capsys, sweep_file):
     out = run(capsys, ["tank", "--s2p-in", str(sweep_file), "--freq", "5.2"])
     assert "401 points, 1 to 20 GHz" in out
-    assert "excitation at 5.2 GHz: differential (Qse 8.25, Qd 8.44" in out
+    assert "excitation at 5.2 GHz: differential (Qse 13.17, Qd 13.59" in out
 
 
 @pytest.mark.parametrize("swap", [1, 200, 399])
@@ -459,7 +459,7 @@ def test_tank_size_takes_the_geometry_and_the_target(tmp_path, capsys, kit_stack
 
 def test_tank_size_refuses_a_target_out_of_reach(tmp_path, capsys):
     refused(capsys, ["tank-size", "--out", str(tmp_path), "--target-nh", "50"],
-            "50 nH at 5.2 GHz cannot be drawn with 2 turns of 8 um", "inductor3 reaches 0.6583 nH")
+            "50 nH at 5.2 GHz cannot be drawn with 2 turns of 8 um", "inductor3 reaches 0.6402 nH")
     assert not any(tmp_path.iterdir())
 
 

@@ -9,14 +9,14 @@ from pathlib import Path
 
 import numpy as np
 
-from . import plot, spiral, stamp, table2, tank, twoport, vco
+from . import plot, section, spiral, stamp, table2, tank, twoport, vco
 from .stack import SUBSTRATE_OHM_CM, StackError, read as read_stack
 from .spice import SimulationError
 
 FREQS = "0.5,1,2,5.2,10,12"
 SWEEP = (0.1, 100.0, 401)
 ERRORS = (StackError, spiral.GeometryError, twoport.TwoPortError, SimulationError,
-          vco.SizingError, plot.PlotError)
+          vco.SizingError, plot.PlotError, section.MeshError)
 
 
 class Parser(argparse.ArgumentParser):
@@ -238,8 +238,8 @@ def cmd_tank(args):
           f"outer {g.outer:.2f} um; {layers.winding} over {layers.underpass}; "
           f"{stack.substrate_ohm_cm:g} ohm cm; {layers.winding} {sheet_winding:.4g}, "
           f"{layers.underpass} {sheet_underpass:.4g} ohm/sq at {metals.temp:g} C")
-    print(f"L {model.l * 1e9:.4f} nH, r {model.r:.3f} ohm at {args.at / 1e9:g} GHz, "
-          f"Cs {model.cs * 1e15:.2f} fF, Cox {model.cox * 1e15:.2f} fF, "
+    print(f"L {model.l * 1e9:.4f} nH at DC, r {model.r_dc:.3f} ohm at DC and {model.r:.3f} ohm "
+          f"at {args.at / 1e9:g} GHz, Cs {model.cs * 1e15:.2f} fF, Cox {model.cox * 1e15:.2f} fF, "
           f"Rsi {model.rsi:.0f} ohm, Csi {model.csi * 1e15:.2f} fF per port")
     print(text)
     if args.s2p_out:
@@ -401,7 +401,7 @@ def build_parser():
     analysis.add_argument("--freq", type=ghz_list, default=FREQS,
                           help="table frequencies, GHz, comma-separated and rising")
     analysis.add_argument("--at", type=ghz, default="5.2",
-                          help="operating frequency, GHz (also where r takes its skin effect)")
+                          help="operating frequency, GHz, of the excitation choice and the summary line")
     analysis.add_argument("--s2p-out", metavar="FILE.s2p",
                           help="write the model's S parameters here")
     analysis.add_argument("--sweep", type=positive, nargs=3, default=SWEEP,
