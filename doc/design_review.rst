@@ -32,7 +32,7 @@ Findings of the first review
    * - 2
      - No fixed tail current fits the swing window from slow_hot code 15 to fast_cold code 0
      - blocks swing, vce_peak
-     - The tail is three sg13_lv_nmos segments of 37, 11 and 21 units of 5/0.5 um, the last
+     - The tail is three sg13_lv_nmos segments of 24, 7 and 12 units of 5/0.5 um, the last
        two switched in by b2 and b3, and the bases sit a fixed drop below vdd. The sizing
        predicts swing and the junction peaks at three corners and codes 0, 8 and 15 before
        any transient. On the schematic the window closes: least swing 430 mVpp at slow_hot,

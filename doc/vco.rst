@@ -56,7 +56,7 @@ templates vco_core.spice.j2 and vco.spice.j2 in src/elltank/templates.
      - Size
    * - Pair
      - XQ1, XQ2 npn13G2
-     - Nx = 3
+     - Nx = 2
    * - Coupling
      - XCC1, XCC2 cap_cmim
      - 14 x 14 um
@@ -78,16 +78,16 @@ templates vco_core.spice.j2 and vco.spice.j2 in src/elltank/templates.
      - 150 uA; drives ng, the gates of the tail, XMD and XMN1
    * - Tail
      - XMT0, XMT2, XMT3 sg13_lv_nmos, 5/0.5 um units
-     - 37, 11 and 21 units; XMT2 and XMT3 switched by b2 and b3 at their sources
+     - 24, 7 and 12 units; XMT2 and XMT3 switched by b2 and b3 at their sources
    * - Off bias
      - XMN1 (3.5/2 um) and the pmos mirror XMP1, XMP2 (40/2 um) into the diode XMOFF (1/2 um)
      - voff of 0.59 to 0.80 V over the corners while oscillating
    * - Bank
      - unit cap_cmim on each side of an sg13_lv_nmos switch, 1, 2, 4 and 8 units for b0 to b3
-     - 8.495 x 8.495 um units, 67.655 um of switch for each unit
+     - 8.54 x 8.54 um units, 68.375 um of switch for each unit
    * - Fixed capacitance
      - XCF cap_cmim across the tank
-     - 17.21 x 17.21 um
+     - 17.375 x 17.375 um
    * - Buffer
      - XQB1, XQB2 npn13G2 followers with sg13_lv_nmos sinks, biased by their own diode XMBR
        fed from vdd through XRBR and the enable switch XMPB
@@ -146,7 +146,7 @@ tank's extracted spiral (with its shunt branches), one thread and one run folder
    Rp from a run with the pair off, the buffer's small-signal gain, and the tail current that
    the swing itself raises through the tail's output conductance.
 3. The pair. Nx goes up from 2 until the pair's negative conductance is 1.4 times the tank's
-   loss at slow_hot code 15 (Nx 2 gives 1.24, Nx 3 gives 1.46).
+   loss at slow_hot code 15 (Nx 2 gives 1.55).
 
 The feed lines between the spiral and the core are not drawn yet. ``--feed-ph`` puts their
 loop inductance in series with the spiral, half in each lead, and the band is centred with it.

@@ -300,8 +300,8 @@ def test_binary_input_is_refused(capsys, tmp_path, argv, name, text):
     ("pair_nx = 3", "pair_nx = 1.5", "pair_nx = 1.5 is not a positive whole number"),
     ("couple_side = 14.0", "couple_side = -14.0", "couple_side = -14.0 is not a positive"),
     ("couple_side = 14.0", "couple_side = nan", "couple_side = nan is not a positive"),
-    ("tail_units = [37, 11, 21]", "tail_units = 3", "tail_units = 3 is not a list of 3"),
-    ("tail_units = [37, 11, 21]", "tail_units = [24, 8]", "is not a list of 3"),
+    ("tail_units = [24, 7, 12]", "tail_units = 3", "tail_units = 3 is not a list of 3"),
+    ("tail_units = [24, 7, 12]", "tail_units = [24, 8]", "is not a list of 3"),
 ])
 def test_garbled_vco_params_are_refused(capsys, tmp_path, line, changed, text):
     given = (ROOT / "design" / "vco" / "params.toml").read_text()

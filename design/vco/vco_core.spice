@@ -31,8 +31,8 @@ XMG1 nr nr vss vss sg13_lv_nmos w=2.5u l=0.5u ng=1 m=1
 
 * tail gate drive, the loop's follower and half-unit diode scaled up; the diode pulls
 * ng down as hard as the follower pulls it up, so the gates settle without overshoot
-XMH2 vdd iref ng vss sg13_lv_nmos w=12u l=0.13u ng=6 m=1
-XMG2 ng ng vss vss sg13_lv_nmos w=5u l=0.5u ng=2 m=3
+XMH2 vdd iref ng vss sg13_lv_nmos w=32u l=0.13u ng=16 m=1
+XMG2 ng ng vss vss sg13_lv_nmos w=5u l=0.5u ng=2 m=8
 
 * the buffer's own reference, fed from vdd through a resistor; the switch sits below the
 * resistor, so that its drain never follows the falling enb below vss

@@ -59,7 +59,7 @@ class Params:
     tail_cap_side: float = 30.0
     replica_nx: int = 1
     follower_width: float = 2.0
-    pulldown_units: int = 3
+    pulldown_units: int = 8
     tail_units: tuple = (40, 10, 20)
     tail_switch_width: tuple = (80.0, 160.0)
     tail_switch_fingers: tuple = (8, 16)
