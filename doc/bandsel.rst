@@ -131,9 +131,9 @@ as zero, so such a search ends at code 0 with above set.
 Window and resolution
 ---------------------
 
-Code steps shrink as f cubed, so the smallest is at the bottom of the band, 67.7 MHz between
+Code steps shrink as f cubed, so the smallest is at the bottom of the band, 68.3 MHz between
 codes 14 and 15 at tt in design/bandsel/codes_tt.txt. One count of a 32 ns window is 31.25 MHz,
-under half of that step (33.8 MHz), and the step is 2.17 counts. A count is off by at most one
+under half of that step (34.2 MHz), and the step is 2.19 counts. A count is off by at most one
 and the rounded target by half a count, so the code that the logic ends on is at most one away
 from the nearest. The settle wait of 24 ns is the 20 ns that the step bench's settle_ns row
 allows, with 4 ns of margin. Nine bits hold 511 counts, 16 GHz over the window.
@@ -172,7 +172,7 @@ table, about two counts, and each of those must fail.
      - 16 passed, each on that code
    * - The band_search row
      - 4.9, 5.2 and 5.5 GHz
-     - codes 9, 6 and 4, each the nearest; at 5.2 GHz the counts allow code 6 or 7
+     - codes 9, 6 and 4, each the nearest
    * - Outside the band
      - 200 MHz above code 0 and below code 15
      - code 0 with above, code 15 with below
@@ -187,8 +187,8 @@ table, about two counts, and each of those must fail.
      - 152 counts, each the floor or the ceiling of f times 32 ns
 
 A target on a code counts the same as that code to within one, so the search may end on either
-side of it. The bench's own hand check at one point is code 15 of the table, 4.43989 GHz over
-32 ns, which is 142.08 counts, and every trial at code 15 counted 142 or 143.
+side of it. The bench's own hand check at one point is code 15 of the table, 4.4191 GHz over
+32 ns, which is 141.41 counts, and every trial at code 15 counted 141 or 142.
 
 d_cosim bench
 -------------
@@ -204,7 +204,7 @@ to the code whose frequency in design/bandsel/codes_tt.txt is nearest ftarget, w
 that nearest code and search_ns. A search that has not finished by the end of the 290 ns run
 gives no figure and fails the bench.
 
-.. list-table:: Results, ``signoff run signoff/vco.toml``
+.. list-table:: Results, ``signoff sim signoff/vco.toml bandsel --corner tt --schematic``
    :header-rows: 1
 
    * - Target (GHz)
@@ -239,74 +239,74 @@ gives no figure and fails the bench.
    * - 4.9
      - 1
      - 8
-     - 161
-     - 160.36
+     - 160
+     - 159.92
    * - 4.9
      - 2
      - 12
-     - 149
-     - 149.00
+     - 148
+     - 148.41
    * - 4.9
      - 3
      - 10
      - 154
-     - 154.42
+     - 153.92
    * - 4.9
      - 4
      - 9
      - 156
-     - 157.38
+     - 156.90
    * - 5.2
      - 1
      - 8
-     - 161
-     - 160.36
+     - 160
+     - 159.92
    * - 5.2
      - 2
      - 4
-     - 174
-     - 175.12
+     - 173
+     - 174.83
    * - 5.2
      - 3
      - 6
      - 166
-     - 167.42
+     - 167.06
    * - 5.2
      - 4
      - 5
      - 170
-     - 171.24
+     - 170.91
    * - 5.5
      - 1
      - 8
-     - 161
-     - 160.36
+     - 160
+     - 159.92
    * - 5.5
      - 2
      - 4
-     - 174
-     - 175.12
+     - 173
+     - 174.83
    * - 5.5
      - 3
      - 2
-     - 182
-     - 184.27
+     - 181
+     - 184.06
    * - 5.5
      - 4
      - 3
      - 178
-     - 179.73
+     - 179.50
 
 Done rises at 282.06 ns in every run, the 272 ns of four trials after start. At 4.9 and 5.2 GHz
-the search ends on the nearest code. At 5.5 GHz the counts of codes 3 and 4, 178 and 174, add
-up to exactly twice the target of 176, and the tie keeps code 3. With the counts that the tune
-table gives, 179.73 and 175.12, the logic would have taken code 4. The error is within the
-row's one code.
+the search ends on the nearest code. At 5.5 GHz code 3 counts 178 and code 4 counts 173, so the
+target of 176 lies nearer code 3 by the counts. With the counts that the tune table gives,
+179.50 and 174.83, the logic would have taken code 4. The error is within the row's one code.
 
 The counts fall below the tune table once a trial has turned a bit off. Code 4 after 8 counts
-174 against 175.12 and code 2 after 4 counts 182 against 184.27, and every trial from the first
-that turned a bit off counts 0.4 to 2.3 below the table. Code 8, the first trial of every
-search, and code 12 at 4.9 GHz, before any bit turned off, agree with it to within 0.7. The tune bench measures each code from its own operating
+173 against 174.83 and code 2 after 4 counts 181 against 184.06, and every trial from the first
+that turned a bit off counts up to 3.1 below the table, but for code 10 at 4.9 GHz, 0.1 above
+it. Code 8, the first trial of every search, and code 12 at 4.9 GHz, before any bit turned off,
+agree with it to within 0.5. The tune bench measures each code from its own operating
 point, whereas here the bank nodes of a switch that has just turned off are still recovering
 through their 20 kohm bias when the window opens 24 ns after the code change. The step bench's
 settle_ns row is to judge that recovery. Until it holds, a count may be off by more than one,

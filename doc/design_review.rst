@@ -213,7 +213,7 @@ Findings on the first landing
        and a window of 20 ns makes one count more than half of it
      - code_error
      - The window is 8 reference cycles of 4 ns, 32 ns of VCO cycles, so one count is
-       31.25 MHz against a half step of 33.8 MHz. A divide-by-N prescaler in front needs WINDOW
+       31.25 MHz against a half step of 34.2 MHz. A divide-by-N prescaler in front needs WINDOW
        = 8N. The two codes around the target are both counted during the search, and the
        logic ends on the nearer (Band-select logic, sections Operation and Window and
        resolution).

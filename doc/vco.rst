@@ -74,8 +74,8 @@ templates vco_core.spice.j2 and vco.spice.j2 in src/elltank/templates.
        XMH1 with its half-unit diode XMG1 drives nr, the gate of XMR
      - iref into the replica's collector; the loop sets nr so that XMR sinks it
    * - Tail gate drive
-     - XMH2 and XMG2, the loop's follower and diode scaled by 6 (3 tail units of diode)
-     - 150 uA; drives ng, the gates of the tail, XMD and XMN1
+     - XMH2 and XMG2, the loop's follower and diode scaled by 16 (8 tail units of diode)
+     - 400 uA; drives ng, the gates of the tail, XMD and XMN1
    * - Tail
      - XMT0, XMT2, XMT3 sg13_lv_nmos, 5/0.5 um units
      - 24, 7 and 12 units; XMT2 and XMT3 switched by b2 and b3 at their sources
