@@ -23,9 +23,9 @@ Findings of the first review
        mirror gates
      - blocks startup
      - A follower with a diode load (XMH2, XMG2), a scaled copy of the reference loop's own,
-       drives the 1.5 pF of tail gates, so that the tail's bias reaches 90 % within 1.7 to
-       2.1 ns of en. The start stimulus is a trrandom current across the tank at 4kT/Rp for
-       600 ohm and 233 K. Start-up takes 7.94 ns at slow_hot code 15, and 3.33 to 3.68 ns over
+       drives the 0.9 pF of tail gates, so that the tail's bias reaches 90 % within 1.2 to
+       1.3 ns of en. The start stimulus is a trrandom current across the tank at 4kT/Rp for
+       600 ohm and 233 K. Start-up takes 9.57 ns at slow_hot code 15, and 3.67 to 4.02 ns over
        5 mismatch samples at tt.
      - The startup bench of `signoff run signoff/vco.toml` on the schematic (doc/vco.rst).
        Open on signoff/pending (vco:spec:startup, vco:spec:startup_mismatch) until extraction.
@@ -35,10 +35,10 @@ Findings of the first review
      - The tail is three sg13_lv_nmos segments of 24, 7 and 12 units of 5/0.5 um, the last
        two switched in by b2 and b3, and the bases sit a fixed drop below vdd. The sizing
        predicts swing and the junction peaks at three corners and codes 0, 8 and 15 before
-       any transient. On the schematic the window closes: least swing 430 mVpp at slow_hot,
-       Vce peak 1.191 V at fast_cold, core current 3.92 mA at most. The pair is not kept out
+       any transient. On the schematic the window closes: least swing 442 mVpp at slow_hot,
+       Vce peak 1.153 V at fast_cold, core current 2.82 mA at most. The pair is not kept out
        of saturation at fast_cold, where its base-collector junction is forward biased by up
-       to 0.86 V (the stretch row vbc_forward, at 0.4 V).
+       to 0.84 V (the stretch row vbc_forward, at 0.4 V).
      - The tune bench of `signoff run signoff/vco.toml` on the schematic (doc/vco.rst). The
        rows stay open on signoff/pending (vco:spec:swing, vco:spec:vce_peak) until they are
        judged after extraction.
@@ -49,7 +49,7 @@ Findings of the first review
        of 0.59 to 0.80 V made from iref, so it hardly follows vdd. At code 0 pushing is 46.0
        MHz/V at slow_hot, where the off bias from a resistor gave 81. With the tail's
        reference tracking the tail's drain through a replica and a capacitor on the tail node
-       (second review, V4), pushing is at most 19.4 MHz/V, at slow_hot code 15.
+       (second review, V4), pushing is at most 7.3 MHz/V, at fast_cold code 0.
      - The push bench of `signoff run signoff/vco.toml` on the schematic, with the sizing's
        budget beside it (doc/vco.rst). Open on signoff/pending (vco:spec:pushing) until
        extraction.
@@ -59,8 +59,8 @@ Findings of the first review
      - The sizing puts codes 0 and 15 at 6.05 and 4.40 GHz at tt in small signal with the
        spiral's shunt branches, wider than the plan's 4.45 to 6.0 GHz, because the schematic
        lacks those branches and runs 1 to 2 % higher, and the feed lines are still to come. On
-       the schematic f_low is 4.678 GHz at fast_cold (2.5 % inside) and f_high 5.823 GHz at
-       slow_hot (4.0 % inside).
+       the schematic f_low is 4.673 GHz at fast_cold (2.6 % inside) and f_high 5.816 GHz at
+       slow_hot (3.9 % inside).
      - The tune bench of `signoff run signoff/vco.toml` on the schematic. Open on
        signoff/pending (vco:spec:f_low, vco:spec:f_high) until extraction, and f_high also
        waits on the feed lines.
@@ -111,7 +111,7 @@ Findings of the first review
        times for mismatch at tt (410 ns). The band-select bench runs 3 targets of 290 ns at tt
        (870 ns). That is 2,846 simulated ns, and the halved tail-HBT fault adds the startup
        row again at the three corners (246 ns). `signoff run signoff/vco.toml` takes 6 min
-       55 s on the shared 8-core machine. The phase-noise bench is not built yet.
+       on the shared 8-core machine. The phase-noise bench is not built yet.
      - The CI time in each closing note.
 
 Cases of the second review
@@ -249,22 +249,22 @@ Findings on the first landing
      - The tail gates are driven by a scaled copy of the reference loop's follower with a
        diode load, which pulls them down as hard as it pulls them up. The startup bench runs
        40 ns from en and prints the junction and lv peaks from en on, the supply current and
-       the bias's settling. Over the start Vce is at most 1.158 V and lv stress 1.304 V, and
-       the supply draws at most 6.33 mA. The bias reaches 90 % within 2.12 ns, but the tail
-       node's rise at the onset of oscillation kicks the gates, and the bias departs from its
-       final value by up to 10.8 % after 3 ns against 5 % (doc/vco.rst, three attempts).
+       the bias's settling. Over the start Vce is at most 1.170 V and lv stress 1.311 V, and
+       the supply draws at most 5.18 mA. The bias reaches 90 % within 1.29 ns of en and stays
+       within 2.7 % of its final value from 3 ns on, with 8 tail units of diode on the gates
+       to pull back the kick of the tail node's rise at the onset of oscillation.
      - The startup bench of `signoff run signoff/vco.toml` (own rows vce_peak_start,
-       vcb_peak_start, veb_peak_start, lv_stress_start, bias_rise, bias_error). bias_error is
-       open on signoff/pending (vco:spec:bias_error/schematic).
+       vcb_peak_start, veb_peak_start, lv_stress_start, bias_rise, bias_error), open on
+       signoff/pending until extraction.
    * - V4
      - Pushing 63.1 MHz/V at slow_hot code 15, because the base drop follows vdd and moves
        the tail's drain
      - blocks pushing
      - The reference's drain sits one Vbe of an npn13G2 replica under vbias, so it moves with
        vdd as the tail's drain does, and XCT holds the tail node still through the cycle. The
-       loop has no state without current with en high. Pushing is at most 19.4 MHz/V. The
-       sizing's budget adds the swing's share and is 8.9 MHz/V at fast_cold code 0, where
-       the bench gives 12.5.
+       loop has no state without current with en high. Pushing is at most 7.3 MHz/V. The
+       sizing's budget adds the swing's share, and at fast_cold code 0 gives 3.5 MHz/V where
+       the bench gives 7.3, a listed miss of the comparison (doc/vco.rst, Pushing).
      - The push bench of `signoff run signoff/vco.toml`; tests/test_vco.py
        (test_pushing_budget_against_the_push_bench, test_bias_leaves_a_forced_start,
        test_bias_recovers_from_a_forced_state_in_time).
@@ -274,8 +274,8 @@ Findings on the first landing
      - The push bench takes the frequency of each of two 5 ns windows after 10 ns, and the
        tune bench of each half of its last 6 ns; each prints the largest difference as
        drift_mhz, at most 0.5 MHz by the own rows push_settled and tune_settled. A push run
-       that has not settled gives no pushing. The windows agree within 0.06 MHz (push) and
-       0.11 MHz (tune).
+       that has not settled gives no pushing. The windows agree within 0.09 MHz (push) and
+       0.13 MHz (tune).
      - `signoff run signoff/vco.toml`; tests/test_startup.py (drift by hand, an unsettled
        push run just past 0.5 MHz).
    * - P5

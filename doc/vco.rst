@@ -7,7 +7,7 @@ followers. The pair's tail is an sg13_lv_nmos mirror of iref in three segments, 
 the bank bits b2 and b3 switch in, so that the current follows the tank's loss across the
 band. The tail's reference sees the tail's own drain voltage through a replica of the pair's
 base-emitter drop, so that the tail current does not follow vdd, and a follower with a diode
-load drives the tail gates, so that the bias is up within about 2 ns of en without overshoot.
+load drives the tail gates, so that the bias is up within about 1.3 ns of en without overshoot.
 This is the datasheet's second form. The cell has no layout yet, so every figure below is from the
 schematic.
 
@@ -139,7 +139,7 @@ tank's extracted spiral (with its shunt branches), one thread and one run folder
    with the unit area, which keeps R C of each unit. The span is wider than the first-cut 4.45
    to 6.0 GHz. On the schematic the spiral has no shunt branches, which puts the band 1 to
    2 % higher than the sizing sees, and the VCO's feed lines, about 38 pH for some 42 um of
-   feed, will lower it by about 1.9 % once they are drawn. The span keeps f_low 2.5 %
+   feed, will lower it by about 1.9 % once they are drawn. The span keeps f_low 2.6 %
    inside its row on the schematic and leaves room at f_high for both.
 2. The tail. The units of code 0 and of code 15 are scaled until the predicted swing at
    slow_hot is the swing row with 10 % margin. The prediction is (2/pi) I Rp at the tank, with
@@ -150,8 +150,8 @@ tank's extracted spiral (with its shunt branches), one thread and one run folder
 
 The feed lines between the spiral and the core are not drawn yet. ``--feed-ph`` puts their
 loop inductance in series with the spiral, half in each lead, and the band is centred with it.
-With ``--feed-ph 38`` (some 42 um of feed) the bank comes out at 8.345 um units and a
-16.885 um fixed capacitor, and the window still closes.
+With ``--feed-ph 38`` (some 42 um of feed) the bank comes out at 8.37 um units and a
+17.08 um fixed capacitor, and the window still closes.
 
 It prints the table below and stops with exit status 2 when a predicted figure misses its
 row. The peaks are closed-form formulas on the operating point: the collector swings by half the
@@ -172,93 +172,93 @@ follows the higher base.
      - lv (V)
      - Core (mA)
    * - tt, 0
-     - 6.050
-     - 353
-     - 1.92
-     - 749
-     - 1.082
-     - 0.437
-     - -0.435
+     - 6.055
+     - 522
+     - 1.24
+     - 718
+     - 1.071
+     - 0.422
+     - -0.438
      - 1.200
      - 1.59
    * - tt, 8
-     - 4.978
-     - 236
-     - 2.94
-     - 790
-     - 1.088
-     - 0.450
-     - -0.446
+     - 4.977
+     - 363
+     - 1.84
+     - 760
+     - 1.078
+     - 0.435
+     - -0.444
      - 1.200
      - 1.59
    * - tt, 15
-     - 4.401
-     - 187
-     - 3.45
-     - 746
-     - 1.073
-     - 0.424
-     - -0.483
+     - 4.399
+     - 298
+     - 2.18
+     - 749
+     - 1.072
+     - 0.425
+     - -0.464
      - 1.200
      - 1.59
    * - slow_hot, 0
-     - 5.791
-     - 237
-     - 1.86
-     - 452
-     - 0.930
-     - 0.309
-     - -0.509
+     - 5.793
+     - 360
+     - 1.21
+     - 447
+     - 0.927
+     - 0.301
+     - -0.497
      - 1.140
      - 1.31
    * - slow_hot, 8
-     - 4.716
-     - 155
-     - 2.84
-     - 472
-     - 0.930
-     - 0.322
-     - -0.543
+     - 4.722
+     - 241
+     - 1.78
+     - 461
+     - 0.925
+     - 0.304
+     - -0.528
      - 1.140
      - 1.31
    * - slow_hot, 15
-     - 4.145
-     - 121
-     - 3.32
-     - 444
-     - 0.920
-     - 0.307
-     - -0.579
+     - 4.157
+     - 193
+     - 2.10
+     - 447
+     - 0.918
+     - 0.295
+     - -0.554
      - 1.140
      - 1.31
    * - fast_cold, 0
-     - 6.323
-     - 521
-     - 2.00
-     - 1211
-     - 1.246
-     - 0.654
-     - -0.267
+     - 6.344
+     - 725
+     - 1.29
+     - 1086
+     - 1.211
+     - 0.595
+     - -0.314
      - 1.260
      - 2.04
    * - fast_cold, 8
-     - 5.255
-     - 356
-     - 3.08
-     - 1300
-     - 1.266
-     - 0.689
-     - -0.249
+     - 5.263
+     - 521
+     - 1.92
+     - 1181
+     - 1.232
+     - 0.635
+     - -0.288
      - 1.260
      - 2.04
    * - fast_cold, 15
-     - 4.670
-     - 288
-     - 3.62
-     - 1242
-     - 1.248
-     - 0.654
-     - -0.289
+     - 4.673
+     - 438
+     - 2.28
+     - 1188
+     - 1.232
+     - 0.634
+     - -0.295
      - 1.260
      - 2.04
 
@@ -288,69 +288,69 @@ npn13G2 is printed as vbc_forward_v, a stretch row at 0.4 V.
      - slow_hot
      - fast_cold
    * - 0
-     - 6.086, 736, 1.96
-     - 5.823, 500, 1.84
-     - 6.326, 987, 2.07
+     - 6.082, 731, 1.28
+     - 5.816, 505, 1.20
+     - 6.354, 962, 1.34
    * - 1
-     - 5.920, 736, 1.95
-     - 5.655, 479, 1.84
-     - 6.170, 995, 2.06
+     - 5.914, 733, 1.27
+     - 5.648, 487, 1.20
+     - 6.192, 972, 1.34
    * - 2
-     - 5.758, 734, 1.94
-     - 5.493, 454, 1.83
-     - 6.017, 1001, 2.06
+     - 5.752, 731, 1.26
+     - 5.486, 463, 1.19
+     - 6.035, 980, 1.34
    * - 3
-     - 5.617, 731, 1.93
-     - 5.351, 430, 1.82
-     - 5.882, 1008, 2.06
+     - 5.609, 729, 1.25
+     - 5.344, 442, 1.19
+     - 5.896, 989, 1.33
    * - 4
-     - 5.473, 801, 2.50
-     - 5.209, 519, 2.34
-     - 5.717, 1079, 2.63
+     - 5.463, 801, 1.63
+     - 5.201, 532, 1.53
+     - 5.733, 1057, 1.71
    * - 5
-     - 5.351, 802, 2.49
-     - 5.087, 499, 2.33
-     - 5.600, 1087, 2.63
+     - 5.341, 803, 1.62
+     - 5.079, 515, 1.52
+     - 5.613, 1067, 1.71
    * - 6
-     - 5.232, 799, 2.47
-     - 4.967, 475, 2.32
-     - 5.485, 1093, 2.62
+     - 5.221, 802, 1.61
+     - 4.961, 494, 1.52
+     - 5.495, 1075, 1.71
    * - 7
-     - 5.126, 795, 2.46
-     - 4.860, 453, 2.31
-     - 5.381, 1099, 2.62
+     - 5.113, 801, 1.61
+     - 4.855, 475, 1.51
+     - 5.389, 1084, 1.70
    * - 8
-     - 5.011, 854, 2.98
-     - 4.749, 520, 2.77
-     - 5.254, 1157, 3.14
+     - 4.997, 847, 1.87
+     - 4.742, 526, 1.75
+     - 5.263, 1129, 1.97
    * - 9
-     - 4.918, 852, 2.97
-     - 4.655, 500, 2.76
-     - 5.162, 1164, 3.13
+     - 4.903, 847, 1.86
+     - 4.649, 509, 1.75
+     - 5.170, 1138, 1.97
    * - 10
-     - 4.826, 848, 2.95
-     - 4.561, 476, 2.76
-     - 5.071, 1170, 3.13
+     - 4.810, 844, 1.86
+     - 4.557, 488, 1.74
+     - 5.077, 1145, 1.97
    * - 11
-     - 4.742, 843, 2.94
-     - 4.477, 455, 2.75
-     - 4.989, 1175, 3.13
+     - 4.726, 841, 1.85
+     - 4.475, 471, 1.74
+     - 4.992, 1153, 1.96
    * - 12
-     - 4.656, 905, 3.50
-     - 4.394, 524, 3.24
-     - 4.893, 1233, 3.68
+     - 4.638, 907, 2.22
+     - 4.391, 546, 2.07
+     - 4.894, 1212, 2.33
    * - 13
-     - 4.582, 902, 3.49
-     - 4.318, 503, 3.23
-     - 4.819, 1239, 3.68
+     - 4.563, 907, 2.21
+     - 4.316, 529, 2.06
+     - 4.818, 1220, 2.33
    * - 14
-     - 4.508, 896, 3.48
-     - 4.242, 481, 3.22
-     - 4.745, 1244, 3.68
+     - 4.487, 904, 2.21
+     - 4.242, 510, 2.06
+     - 4.742, 1227, 2.33
    * - 15
-     - 4.440, 890, 3.47
-     - 4.173, 460, 3.22
-     - 4.678, 1249, 3.67
+     - 4.419, 902, 2.20
+     - 4.175, 494, 2.06
+     - 4.673, 1234, 2.32
 
 .. list-table:: Tune rows, worst over the 16 codes, ``signoff run signoff/vco.toml``
    :header-rows: 1
@@ -362,14 +362,14 @@ npn13G2 is printed as vbc_forward_v, a stretch row at 0.4 V.
      - fast_cold
    * - f_low
      - at most 4.8 GHz
-     - 4.440
-     - 4.173
-     - 4.678
+     - 4.419
+     - 4.175
+     - 4.673
    * - f_high
      - at least 5.6 GHz
-     - 6.086
-     - 5.823
-     - 6.326
+     - 6.082
+     - 5.816
+     - 6.354
    * - reversals
      - none
      - 0
@@ -377,67 +377,66 @@ npn13G2 is printed as vbc_forward_v, a stretch row at 0.4 V.
      - 0
    * - gap_max (stretch)
      - at most 150 MHz
-     - 166.8
+     - 168.0
      - 167.8
-     - 164.9
+     - 162.6
    * - core_current
      - at most 4.0 mA
-     - 3.724
-     - 3.457
-     - 3.919
+     - 2.688
+     - 2.545
+     - 2.820
    * - buffer_current (stretch)
      - at most 4.0 mA
-     - 1.710
-     - 1.340
-     - 2.280
+     - 1.704
+     - 1.343
+     - 2.258
    * - swing
      - at least 400 mVpp
-     - 731
-     - 430
-     - 987
+     - 729
+     - 442
+     - 962
    * - vce_peak
      - at most 1.4 V
-     - 1.053 (XQB1, code 15)
-     - 0.992 (XQ2, code 12)
-     - 1.191 (XQ2, code 12)
+     - 1.055 (XQB2, code 15)
+     - 0.958 (XQ2, code 12)
+     - 1.153 (XQB2, code 15)
    * - vcb_peak
      - at most 2.5 V
-     - 0.667 (XQ1, code 12)
-     - 0.422 (XQ1, code 12)
-     - 1.011 (XQ2, code 4)
+     - 0.666 (XQ1, code 12)
+     - 0.409 (XQ1, code 4)
+     - 0.987 (XQ1, code 12)
    * - veb_peak
      - at most 0.5 V
-     - -0.307 (XQ1, code 0)
-     - -0.497 (XQ1, code 0)
-     - -0.099 (XQ1, code 0)
+     - -0.311 (XQ1, code 0)
+     - -0.485 (XQ1, code 0)
+     - -0.120 (XQ1, code 0)
    * - lv_stress
      - at most 1.32 V
-     - 1.216 (XMSW3, code 12)
-     - 1.151 (XMSW3, code 8)
-     - 1.292 (XMSW3, code 12)
+     - 1.213 (XMSW2, code 4)
+     - 1.148 (XMSW3, code 12)
+     - 1.279 (XMSW2, code 12)
    * - vbc_forward (stretch)
      - at most 0.4 V
-     - 0.596 (XQ1, code 0)
-     - 0.281 (XQ2, code 0)
-     - 0.863 (XQ2, code 0)
+     - 0.597 (XQ1, code 4)
+     - 0.307 (XQ2, code 0)
+     - 0.844 (XQ2, code 0)
    * - tune_settled
      - at most 0.5 MHz
-     - 0.109
-     - 0.028
+     - 0.125
+     - 0.025
      - 0.083
 
 Every binding tune row is met on the schematic at the three corners. The rows stay open on
-signoff/pending until they are judged after extraction. The closest are core_current at
-fast_cold (2.0 % inside), lv_stress at fast_cold (2.1 %), where an on switch's gate sits at vdd
-while its drain and source swing a little about vss, f_low at fast_cold (2.5 %) and swing at
-slow_hot (7.5 %). The stretch row gap_max is missed at every corner, because the wide span puts
-165 to 168 MHz between codes 0 and 1.
+signoff/pending until they are judged after extraction. The closest are lv_stress at fast_cold
+(3.1 % inside), where an on switch's gate sits at vdd while its drain and source swing a little
+about vss, f_low at fast_cold (2.6 %) and swing at slow_hot (10 %). The stretch row gap_max is
+missed at every corner, because the wide span puts 163 to 168 MHz between codes 0 and 1.
 
-The swing window closes because the tail follows the code. At slow_hot the spiral's Q of 5.9
-holds Rp at code 15 to 121 ohm, so the tail needs about 3.3 mA there. The tail current at code
-15 is 3.47 mA at tt and 3.65 mA at fast_cold, where the larger swing lifts the tail node and the
-0.5 um tail devices pass a little more. That and the 175 uA of the reference loop and the tail
-gate drive put the core current at fast_cold within 2 % of its row.
+The swing window closes because the tail follows the code. At slow_hot the spiral's Q of 9.5
+holds Rp at code 15 to 193 ohm, so the tail needs about 2.1 mA there. The tail current at code
+15 is 2.20 mA at tt and 2.32 mA at fast_cold, where the larger swing lifts the tail node and the
+0.5 um tail devices pass a little more. With the 425 uA of the reference loop and the tail gate
+drive, the core current is at most 2.82 mA, at fast_cold.
 
 The off switches stay within their oxide. Switches pulled to vdd would see 1.68 to 1.77 V at
 fast_cold code 0. With the pull to voff the tune bench prints off_oxide_v, the largest voltage
@@ -451,27 +450,27 @@ source reaches, over every code (``signoff run signoff/vco.toml``):
      - off_oxide_v
      - off_low_v
    * - tt
-     - 0.924 V (code 12, XMSW1)
-     - 0.431 V (code 0, XMSW3)
+     - 0.922 V (code 4, XMSW3)
+     - 0.437 V (code 4, XMSW3)
    * - slow_hot
-     - 0.905 V (code 0, XMSW3)
-     - 0.623 V (code 0, XMSW3)
+     - 0.907 V (code 0, XMSW3)
+     - 0.622 V (code 0, XMSW3)
    * - fast_cold
-     - 0.999 V (code 12, XMSW1)
-     - 0.254 V (code 4, XMSW3)
+     - 0.974 V (code 12, XMSW1)
+     - 0.273 V (code 4, XMSW3)
 
 The junctions of the off switches stay reverse biased, since their drain and source never fall
 below vss.
 
 The pair is not kept out of saturation at fast_cold and tt, where the collector swings below
-the base for part of each cycle. vbc_forward is 0.86 V at fast_cold code 0 and 0.60 V at tt
-code 0 against the stretch row's 0.4 V, and 0.28 V at slow_hot. The base sits only the 20 to
-63 mV drop below vdd, and at fast_cold the swing is three times that of slow_hot for the same
+the base for part of each cycle. vbc_forward is 0.84 V at fast_cold code 0 and 0.60 V at tt
+code 4 against the stretch row's 0.4 V, and 0.31 V at slow_hot. The base sits only the 20 to
+63 mV drop below vdd, and at fast_cold the swing is twice that of slow_hot for the same
 tail current, because Rp is. Where the junction is forward biased the pair's collector current
 falls and its base current rises for part of the cycle, which loads the tank, adds shot noise
 to the phase noise of the bench that follows, and ties the frequency to the swing: the swing
-term of the pushing budget is largest at fast_cold code 0 (11.4 MHz/V). A larger base drop
-would cut it, but it takes the tail's drain voltage at slow_hot (0.28 V at code 15), so the
+term of the pushing budget is largest at fast_cold code 0 (6.2 MHz/V). A larger base drop
+would cut it, but it takes the tail's drain voltage at slow_hot (about 0.3 V at code 15), so the
 next step is an amplitude loop that holds the swing at fast_cold, as the plan foresees.
 
 Start-up
@@ -506,39 +505,38 @@ bias_rise, and bias_error_pct its largest departure from that final value from 3
      - Supply peak (mA)
      - Supply, first 10 ns (mA)
    * - tt
-     - 1.71, 1.94
-     - 8.8, 4.3
-     - 3.42, 3.67
-     - 5.67
-     - 4.34
+     - 1.21, 1.26
+     - 1.4, 0.9
+     - 3.74, 4.31
+     - 4.55
+     - 3.43
    * - slow_hot
-     - 1.80, 2.12
-     - 1.5, 4.1
-     - 5.12, 7.94
-     - 4.83
-     - 3.79
+     - 1.24, 1.29
+     - 0.9, 1.7
+     - 6.16, 9.57
+     - 3.92
+     - 3.00
    * - fast_cold
-     - 1.68, 1.90
-     - 7.5, 10.8
-     - 2.50, 2.64
-     - 6.33
-     - 5.07
+     - 1.19, 1.23
+     - 2.7, 1.6
+     - 2.80, 3.22
+     - 5.18
+     - 4.06
 
-The sizing's estimate of the bias start (0.38, 0.63 and 0.25 ns to 90 % at tt, slow_hot and
-fast_cold) counts only the follower's slew of the 1.5 pF of tail gates, and not iref charging
+The sizing's estimate of the bias start (0.08, 0.14 and 0.05 ns to 90 % at tt, slow_hot and
+fast_cold) counts only the follower's slew of the 0.9 pF of tail gates, and not iref charging
 the followers' gates from vss nor the last approach through the diode's conductance, so it is
-four to five times faster than the bench. The comparison in tests/test_vco.py stays a listed
+about fifteen times faster than the bench. The comparison in tests/test_vco.py stays a listed
 miss.
 
-The drive itself settles without overshoot: nr, the loop's node, is within 1 mV of its final
-value from 1.5 ns after en on at tt and fast_cold. The bias_error row is missed at tt code 0
-(8.8 %) and at fast_cold code 15 (10.8 %). When the oscillation grows, the tail node rises by
-about 0.2 V to the top of the base swing and kicks the tail gates up by about 9 mV through the
-tail devices' gate-drain overlap, and the diode pulls them back within about 1 ns. The 0.5 ns
-mean of that kick depends only on the charge and on the conductance that removes it, not on
-the gates' own capacitance. Three attempts were run on copies of the schematic in plain
-ngspice runs of the startup deck, 40 ns at fast_cold code 15 and tt code 0, before the loop's
-diode was halved:
+The bias rows are met at every corner: 90 % within 1.29 ns of en, and within 2.7 % of the final
+value from 3 ns on. When the oscillation grows, the tail node rises by about 0.2 V to the top
+of the base swing and kicks the tail gates up through the tail devices' gate-drain overlap. The
+0.5 ns mean of that kick depends only on the charge and on the conductance that pulls it
+back, not on the gates' own capacitance, so the design has 8 diode units on the gates (400 uA).
+The first sizing of this form on the earlier tank model had 69 tail units, 1.6 times the charge,
+and left no room in the core_current row for that many. Its attempts were run on copies of the
+schematic in plain ngspice runs of the startup deck, 40 ns at fast_cold code 15 and tt code 0:
 
 .. list-table::
    :header-rows: 1
@@ -547,7 +545,7 @@ diode was halved:
      - Bias to 90 %
      - Bias error from 3 ns
      - Cost
-   * - 4 diode units on ng (150 uA more than the design)
+   * - 4 diode units on ng
      - 1.44 to 1.55 ns
      - 6.8 to 8.9 %
      - core current 3.99 mA at fast_cold
@@ -560,13 +558,12 @@ diode was halved:
      - 4.1 to 5.8 %
      - 100 uA more, over the core_current row at fast_cold
 
-None holds 5 % at both points inside the core_current row, so the design keeps 3 units and the
-row stays on signoff/pending with these figures. A cascode on the tail would shield the gates
-from the tail node, but the tail's drain sits at 0.28 V at slow_hot code 15, which leaves no
-room for one.
+With the tank model of the cross-section solve, Rp is higher and the tail has 43 units. With 3
+diode units the bias error was 4.1, 2.0 and 8.6 % at tt, slow_hot and fast_cold (``signoff run
+signoff/vco.toml``), and 8 units bring it to the figures of the table above.
 
 Every junction and lv row holds over the whole start at the three corners. The supply draws at
-most 6.33 mA (0.5 ns mean) after en, against 21.6 mA at tt with the first form's overshoot.
+most 5.18 mA (0.5 ns mean) after en, against 21.6 mA at tt with the first form's overshoot.
 
 .. list-table:: Peaks from en to 40 ns after it, codes 0 and 15, ``signoff run signoff/vco.toml``
    :header-rows: 1
@@ -578,26 +575,26 @@ most 6.33 mA (0.5 ns mean) after en, against 21.6 mA at tt with the first form's
      - lv_stress (V)
      - vbc_forward (V)
    * - tt
-     - 1.057 (XQB2)
-     - 0.644 (XQ1)
-     - -0.310 (XQ2)
-     - 1.231 (XMH1)
-     - 0.712 (XQR)
+     - 1.061 (XQB1)
+     - 0.631 (XQ2)
+     - -0.326 (XQ1)
+     - 1.241 (XMH1)
+     - 0.713 (XQR)
    * - slow_hot
-     - 0.979 (XQ2)
-     - 0.398 (XQ2)
-     - -0.381 (XQB1)
-     - 1.195 (XMH1)
-     - 0.603 (XQR)
+     - 0.948 (XQ1)
+     - 0.393 (XQ2)
+     - -0.383 (XQB1)
+     - 1.167 (XMH1)
+     - 0.612 (XQR)
    * - fast_cold
-     - 1.158 (XQB1)
-     - 0.983 (XQ2)
-     - -0.109 (XQ1)
-     - 1.304 (XMH1)
-     - 0.862 (XQ2)
+     - 1.170 (XQB1)
+     - 0.934 (XQ1)
+     - -0.130 (XQ1)
+     - 1.311 (XMH1)
+     - 0.830 (XQ2)
 
-The lv peak of the start is 1.304 V at fast_cold on XMH1, whose source nr is pulled a little
-below vss by the falling enb through XMENR while its drain is at vdd, 16 mV inside the row.
+The lv peak of the start is 1.311 V at fast_cold on XMH1, whose source nr is pulled 51 mV
+below vss by the falling enb through XMENR while its drain is at vdd, 9 mV inside the row.
 The forward base-collector peaks of the start are the replica's in the first nanosecond, when
 XMSC joins its collector to iref still near vss, and the pair's once it oscillates.
 
@@ -618,66 +615,66 @@ trailing mean):
      - Vbc forward (V)
      - lv (V)
    * - 0 to 3
-     - 0.000 to 3.853
-     - 0.440
-     - 772
-     - 1.055
-     - 0.710
-     - -0.344
+     - 0.000 to 2.124
+     - 0.427
+     - 379
+     - 0.991
+     - 0.248
+     - -0.532
      - 0.794
-     - 1.304
+     - 1.311
    * - 3 to 5
-     - 3.655 to 3.995
-     - 0.439
-     - 1220
-     - 1.151
-     - 0.907
-     - -0.222
-     - 0.803
-     - 1.290
+     - 2.106 to 2.322
+     - 0.428
+     - 1219
+     - 1.169
+     - 0.837
+     - -0.234
+     - 0.778
+     - 1.274
    * - 5 to 10
-     - 3.644 to 3.689
-     - 0.429
-     - 1246
-     - 1.158
-     - 0.930
-     - -0.211
-     - 0.801
-     - 1.289
+     - 2.308 to 2.330
+     - 0.427
+     - 1237
+     - 1.170
+     - 0.921
+     - -0.190
+     - 0.807
+     - 1.277
    * - 10 to 20
-     - 3.653 to 3.693
-     - 0.430
-     - 1247
+     - 2.315 to 2.332
+     - 0.427
+     - 1232
      - 1.157
-     - 0.938
-     - -0.208
-     - 0.795
-     - 1.288
+     - 0.933
+     - -0.185
+     - 0.805
+     - 1.277
    * - 20 to 30
-     - 3.656 to 3.693
-     - 0.430
-     - 1248
+     - 2.317 to 2.332
+     - 0.427
+     - 1233
      - 1.155
-     - 0.938
-     - -0.207
-     - 0.794
-     - 1.288
+     - 0.934
+     - -0.185
+     - 0.803
+     - 1.276
    * - 30 to 40
-     - 3.656 to 3.693
-     - 0.430
-     - 1248
+     - 2.317 to 2.332
+     - 0.427
+     - 1233
      - 1.154
-     - 0.938
-     - -0.207
-     - 0.794
-     - 1.287
+     - 0.934
+     - -0.185
+     - 0.803
+     - 1.276
 
-The startup row is met at every corner with the largest t_osc 7.94 ns at slow_hot code 15, and
-startup_mismatch is met over its 5 samples at tt (3.33 to 3.68 ns).
+The startup row is met at every corner with the largest t_osc 9.57 ns at slow_hot code 15, and
+startup_mismatch is met over its 5 samples at tt (3.67 to 4.02 ns).
 
-With the pair cut from Nx 3 to Nx 1 in a copy (tests/faults/halve_tail_hbt.patch, run by the
-faults check of ``signoff run signoff/vco.toml``), code 15 at slow_hot does not oscillate (0 mVpp
-in its last nanosecond), so the startup row gives no value there and the fault is caught.
+With the pair cut from Nx 2 to Nx 1 in a copy (tests/faults/halve_tail_hbt.patch, run by the
+faults check of ``signoff run signoff/vco.toml``), code 15 at slow_hot settles at 363 mVpp, under
+400 mVpp, so the startup row gives no value there and the fault is caught.
 
 Pushing
 -------
@@ -689,7 +686,7 @@ its own zero crossings. The later window's frequency counts, and the difference 
 two is printed as drift_mhz, which the own row push_settled holds to 0.5 MHz. A run whose
 windows differ by more gives no pushing for its code, so pushing_mhz_per_v, the largest
 magnitude of df/dVDD, is not printed and the row fails. At 50 MHz/V the two supplies are 5 MHz
-apart, and the windows agree within 0.06 MHz at every corner.
+apart, and the windows agree within 0.09 MHz at every corner.
 
 The sizing budgets each part in small signal, moving only that part's supply: the pair (its
 base drop, the reference loop, the tail gate drive and the centre tap), the bank (the off bias
@@ -708,80 +705,81 @@ from two 20 ns transients with iref 10 % below and above its value.
      - Budget
      - Bench
    * - tt, 0
-     - -10.0
-     - 7.1
+     - -10.2
+     - 7.2
      - 1.7
-     - -1.1
+     - -1.0
      - -2.3
-     - 0.1
+     - -0.2
    * - tt, 8
-     - -2.1
+     - -2.3
      - 1.1
      - 0.7
-     - -0.0
-     - -0.3
-     - 1.0
-   * - tt, 15
+     - 0.0
+     - -0.4
      - 0.9
+   * - tt, 15
+     - 0.5
      - -0.7
      - 0.4
-     - 0.1
-     - 0.8
-     - 1.0
-   * - slow_hot, 0
-     - -11.4
-     - 8.0
-     - 2.7
-     - -2.8
-     - -3.6
-     - 2.1
-   * - slow_hot, 8
-     - -2.3
-     - 0.4
-     - 1.2
-     - -2.2
-     - -2.9
-     - 8.5
-   * - slow_hot, 15
-     - 2.2
-     - -1.5
-     - 0.7
-     - -0.9
-     - 0.5
-     - 19.4
-   * - fast_cold, 0
-     - -10.4
-     - 6.9
-     - 0.9
-     - 11.4
-     - 8.9
-     - 12.5
-   * - fast_cold, 8
-     - -2.2
-     - 1.5
-     - 0.4
-     - 3.7
-     - 3.3
-     - 3.5
-   * - fast_cold, 15
-     - 0.8
-     - -0.3
+     - 0.0
      - 0.2
+     - 0.5
+   * - slow_hot, 0
+     - -11.1
+     - 8.0
+     - 2.6
+     - -1.6
+     - -2.1
+     - 1.0
+   * - slow_hot, 8
+     - -2.8
+     - 0.3
+     - 1.2
+     - 0.1
+     - -1.1
+     - 1.6
+   * - slow_hot, 15
+     - 0.4
+     - -1.6
+     - 0.7
+     - 0.7
+     - 0.2
+     - 4.3
+   * - fast_cold, 0
+     - -10.7
+     - 7.0
+     - 1.0
+     - 6.2
+     - 3.5
+     - 7.3
+   * - fast_cold, 8
+     - -2.5
      - 1.5
+     - 0.4
+     - 1.4
+     - 0.8
      - 2.3
-     - 2.5
+   * - fast_cold, 15
+     - 0.6
+     - -0.4
+     - 0.2
+     - -0.0
+     - 0.4
+     - 1.9
 
-The pushing row is met at every corner and code, with 19.4 MHz/V at slow_hot code 15 the
-largest. The budget follows the bench at fast_cold, where the swing's share is largest:
-tests/test_vco.py compares them at fast_cold code 0 (8.9 against 12.5 MHz/V), within 40 %, so a
-factor of 2 or a swapped sign fails, and the budget without the swing's share has the wrong
-sign there. At slow_hot code 8 and 15 the bench gives 8.5 and 19.4 MHz/V where the budget
-stays under 3. A split of slow_hot code 15 by part, each part's supply moved alone in 20 ns
-transients of the schematic, puts 16.4 MHz/V on the pair's supply, 1.7 on the bank's and 1.1
-on the buffer's. There the tail node sits at 0.24 V at vdd - 50 mV and 0.34 V at vdd + 50 mV
-while the VCO runs, close to the edge of saturation of the 0.5 um tail devices, which we take
-for the cause. The budget takes the tail current from the operating point without the swing,
-so it cannot see that.
+The pushing row is met at every corner and code, with 7.3 MHz/V at fast_cold code 0 the
+largest. tests/test_vco.py compares the budget with the bench at fast_cold code 0, where the
+swing's share is largest, within 40 %, so that a factor of 2 or a swapped sign fails. The
+budget gives 3.5 MHz/V against the bench's 7.3, so the comparison is a listed miss: it has the
+right sign only with the swing's share (without it, -2.7 MHz/V), but it is about half the
+bench. With the tank model before the cross-section solve the same comparison gave 8.9
+against 12.5 MHz/V and held. At slow_hot code 15 the bench gives 4.3 MHz/V where the budget
+gives 0.2. A split of that code by part on the schematic of the earlier tank model, each
+part's supply moved alone in 20 ns transients, put most of it on the pair's supply, where the
+tail node sits close to the edge of saturation of the 0.5 um tail devices while the VCO runs.
+The budget takes the tail current from the operating point without the swing, so it cannot
+see that.
 
 The first form missed the row at slow_hot. Its attempts, with ``signoff sim signoff/vco.toml
 push --corner slow_hot --schematic`` on copies of the first form's schematic:
@@ -825,27 +823,27 @@ tt (tests/test_vco.py, which runs codes 0 and 15 of the same deck on the schemat
      - Tune bench
      - Difference
    * - f, code 0
-     - 6.051 GHz
-     - 6.086 GHz
-     - +0.6 %
-   * - f, code 15
-     - 4.401 GHz
-     - 4.440 GHz
-     - +0.9 %
-   * - Tail current, code 0
-     - 1.92 mA
-     - 1.96 mA
-     - +2.5 %
-   * - Tail current, code 15
-     - 3.45 mA
-     - 3.47 mA
+     - 6.055 GHz
+     - 6.082 GHz
      - +0.4 %
+   * - f, code 15
+     - 4.399 GHz
+     - 4.419 GHz
+     - +0.5 %
+   * - Tail current, code 0
+     - 1.24 mA
+     - 1.28 mA
+     - +2.6 %
+   * - Tail current, code 15
+     - 2.18 mA
+     - 2.20 mA
+     - +1.0 %
 
 Most of the frequency difference is the spiral's shunt branches, which the sizing includes and
 the schematic does not. The test allows 3 % on frequency and 5 % on the tail current, so a
 factor of 2 or a swapped code order fails it. The swing formula is only a guide: the bench
-swings 736 mVpp at tt code 0 against 749 mVpp predicted, and at slow_hot code 15 it swings
-460 mVpp against 444 mVpp predicted. The bench is what the rows judge.
+swings 731 mVpp at tt code 0 against 718 mVpp predicted, and at slow_hot code 15 it swings
+494 mVpp against 447 mVpp predicted. The bench is what the rows judge.
 
 Layout
 ------
@@ -938,13 +936,13 @@ Results
    * - Figure
      - Value
    * - Size
-     - 213.78 x 414.725 um
+     - 224.4 x 431.29 um
    * - vco_core.area_um2
-     - 88660 um2
+     - 96781 um2
    * - drc, the kit's deck without density
      - no violation
    * - lvs
-     - 86 devices and 12 ports match, parallel fingers merged
+     - 92 devices and 12 ports match, parallel fingers merged
    * - ``make rules``: lu_b, wide_space, guard_ring
      - clean
    * - Fault short_bank_switch
@@ -953,8 +951,8 @@ Results
      - caught, rules/guard_ring.py reports guard.closed
 
 ``signoff extract signoff/vco.toml vco_core`` writes the extracted netlist. Magic extracts
-every finger as a device of its own, so the netlist holds 418 device instances against 86
-in the schematic, with 319 coupling capacitors. Each rppd also leaves a floating node
+every finger as a device of its own, so the netlist holds 447 device instances against 92
+in the schematic, with 340 coupling capacitors. Each rppd also leaves a floating node
 in the netlist, tied to ground through 1e15 ohm. ``.venv/bin/python
 benches/vco_core_speed.py NETLIST`` times a 5 ns transient of a core netlist with the tank's
 spiral at tt, code 15, on one ngspice thread. The spread is that of repeated runs on a
@@ -967,14 +965,14 @@ shared machine:
      - Devices
      - s per simulated ns
    * - design/vco/vco_core.spice
-     - 86
-     - 0.29 to 0.41
+     - 92
+     - 0.34
    * - build/extracted/vco_core.spice
-     - 418
-     - 2.3 to 3.3
+     - 447
+     - 3.0 to 3.3
 
-The extracted netlist is about eight times slower. The tune bench's 320 ns per corner would
-take about 13 to 18 minutes of one thread on it. The joined netlist of the whole VCO, which is
+The extracted netlist is about nine times slower. The tune bench's 320 ns per corner would
+take about 16 to 18 minutes of one thread on it. The joined netlist of the whole VCO, which is
 not written yet, merges parallel fingers into one instance each, so the bench lengths are to be
 fixed on it rather than on this netlist.
 
@@ -983,5 +981,4 @@ Not built yet
 
 The phase-noise bench, the step bench of a code change with its settle_ns row, the off bias's
 precharge at en, and the vco top cell with the spiral and its feeds. The band-select logic and
-its bench are described in the Band-select logic document. The bias_error row stays open on
-signoff/pending with the attempts of the Start-up section.
+its bench are described in the Band-select logic document.
