@@ -294,19 +294,25 @@ def test_binary_input_is_refused(capsys, tmp_path, argv, name, text):
     assert not (tmp_path / "out").exists()
 
 
-@pytest.mark.parametrize("line, changed, text", [
-    ("pair_nx = 3", 'pair_nx = "x"', "pair_nx = 'x' is not a positive whole number"),
-    ("pair_nx = 3", "pair_nx = 0", "pair_nx = 0 is not a positive whole number"),
-    ("pair_nx = 3", "pair_nx = 1.5", "pair_nx = 1.5 is not a positive whole number"),
-    ("couple_side = 14.0", "couple_side = -14.0", "couple_side = -14.0 is not a positive"),
-    ("couple_side = 14.0", "couple_side = nan", "couple_side = nan is not a positive"),
-    ("tail_units = [24, 8, 14]", "tail_units = 3", "tail_units = 3 is not a list of 3"),
-    ("tail_units = [24, 8, 14]", "tail_units = [24, 8]", "is not a list of 3"),
+def with_line(text, key, line):
+    """The parameter file with the line of key replaced; the key must be there."""
+    changed, count = re.subn(rf"^{key} = .*$", line, text, flags=re.M)
+    assert count == 1, key
+    return changed
+
+
+@pytest.mark.parametrize("key, changed, text", [
+    ("pair_nx", 'pair_nx = "x"', "pair_nx = 'x' is not a positive whole number"),
+    ("pair_nx", "pair_nx = 0", "pair_nx = 0 is not a positive whole number"),
+    ("pair_nx", "pair_nx = 1.5", "pair_nx = 1.5 is not a positive whole number"),
+    ("couple_side", "couple_side = -14.0", "couple_side = -14.0 is not a positive"),
+    ("couple_side", "couple_side = nan", "couple_side = nan is not a positive"),
+    ("tail_units", "tail_units = 3", "tail_units = 3 is not a list of 3"),
+    ("tail_units", "tail_units = [24, 8]", "is not a list of 3"),
 ])
-def test_garbled_vco_params_are_refused(capsys, tmp_path, line, changed, text):
+def test_garbled_vco_params_are_refused(capsys, tmp_path, key, changed, text):
     given = (ROOT / "design" / "vco" / "params.toml").read_text()
-    assert line in given
-    (tmp_path / "params.toml").write_text(given.replace(line, changed))
+    (tmp_path / "params.toml").write_text(with_line(given, key, changed))
     refused(capsys, ["vco-views", "--params", str(tmp_path / "params.toml"), "--out",
                      str(tmp_path / "out")], text)
     assert not (tmp_path / "out").exists()
@@ -324,7 +330,7 @@ def test_garbled_limit_is_refused_before_any_run(capsys, tmp_path):
 
 def test_smallest_pair_is_written(capsys, tmp_path):
     given = (ROOT / "design" / "vco" / "params.toml").read_text()
-    (tmp_path / "params.toml").write_text(given.replace("pair_nx = 3", "pair_nx = 1"))
+    (tmp_path / "params.toml").write_text(with_line(given, "pair_nx", "pair_nx = 1"))
     run(capsys, ["vco-views", "--params", str(tmp_path / "params.toml"), "--out", str(tmp_path)])
     assert "XQ1 la base1 tail vss npn13G2 Nx=1\n" in (tmp_path / "vco_core.spice").read_text()
 

@@ -65,11 +65,11 @@ def test_a_device_added_to_the_schematic_is_drawn(tmp_path):
 
 
 def test_a_device_removed_from_the_schematic_is_not_drawn(tmp_path):
-    netlist = schematic_with(tmp_path, lambda text: re.sub(r"^XMENB .*\n", "", text, flags=re.M))
+    netlist = schematic_with(tmp_path, lambda text: re.sub(r"^XMSW0 .*\n", "", text, flags=re.M))
     drawn, gds = draw(tmp_path, netlist)
     assert drawn.returncode == 0, drawn.stdout + drawn.stderr
     layout, _ = read(gds)
-    assert layout.cell("XMENB") is None and layout.cell("XMENG") is not None
+    assert layout.cell("XMSW0") is None and layout.cell("XMSW1") is not None
 
 
 # inputs that cannot be drawn
@@ -82,28 +82,27 @@ def test_a_model_without_layout_fails(tmp_path):
 
 
 def test_a_garbled_size_fails(tmp_path):
-    netlist = schematic_with(tmp_path, lambda text: text.replace(
-        "XMD vbias ng vss vss sg13_lv_nmos w=5u", "XMD vbias ng vss vss sg13_lv_nmos w=5q"))
+    netlist = schematic_with(tmp_path, lambda text: re.sub(
+        r"^(XMSW0 .* sg13_lv_nmos w=[\d.]+)u", r"\1q", text, count=1, flags=re.M))
     drawn, _ = draw(tmp_path, netlist)
     assert drawn.returncode != 0
-    assert "cannot read w=5q" in drawn.stdout + drawn.stderr
+    assert re.search(r"XMSW0: cannot read w=[\d.]+q", drawn.stdout + drawn.stderr)
 
 
 def test_a_multiplied_capacitor_fails(tmp_path):
-    netlist = schematic_with(tmp_path, lambda text: text.replace(
-        "XCF la lb cap_cmim w=17.21u l=17.21u", "XCF la lb cap_cmim w=17.21u l=17.21u m=2"))
+    netlist = schematic_with(tmp_path, lambda text: re.sub(
+        r"^(XCF la lb cap_cmim .*)$", r"\1 m=2", text, count=1, flags=re.M))
     drawn, _ = draw(tmp_path, netlist)
     assert drawn.returncode != 0
     assert "XCF: m=2 is drawn only for a MOS" in drawn.stdout + drawn.stderr
 
 
 def test_a_garbled_finger_count_fails(tmp_path):
-    netlist = schematic_with(tmp_path, lambda text: text.replace(
-        "XMD vbias ng vss vss sg13_lv_nmos w=5u l=1u ng=1",
-        "XMD vbias ng vss vss sg13_lv_nmos w=5u l=1u ng=x"))
+    netlist = schematic_with(tmp_path, lambda text: re.sub(
+        r"^(XMSW0 .* sg13_lv_nmos .*)ng=\d+", r"\1ng=x", text, count=1, flags=re.M))
     drawn, _ = draw(tmp_path, netlist)
     assert drawn.returncode != 0
-    assert "XMD: cannot read ng=x" in drawn.stdout + drawn.stderr
+    assert "XMSW0: cannot read ng=x" in drawn.stdout + drawn.stderr
 
 
 def test_a_missing_netlist_fails(tmp_path):
