@@ -110,8 +110,8 @@ Findings of the first review
        (startup, 246 ns) and 6 runs of 20 ns (push, 360 ns), and the startup bench runs 5 more
        times for mismatch at tt (410 ns). The band-select bench runs 3 targets of 290 ns at tt
        (870 ns). That is 2,846 simulated ns, and the halved tail-HBT fault adds the startup
-       row again at the three corners (246 ns). `signoff run signoff/vco.toml` takes 6 min
-       on the shared 8-core machine. The phase-noise bench is not built yet.
+       row again at the three corners (246 ns). `signoff run signoff/vco.toml` takes 6 to 7
+       minutes on the shared 8-core machine. The phase-noise bench is not built yet.
      - The CI time in each closing note.
 
 Cases of the second review
