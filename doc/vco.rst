@@ -8,7 +8,8 @@ the bank bits b2 and b3 switch in, so that the current follows the tank's loss a
 band. The tail's reference sees the tail's own drain voltage through a replica of the pair's
 base-emitter drop, so that the tail current does not follow vdd, and a follower with a diode
 load drives the tail gates, so that the bias is up within about 1.3 ns of en without overshoot.
-This is the datasheet's second form. The cell has no layout yet, so every figure below is from the
+vco_core, everything but the spiral, is laid out and passes DRC and LVS (section Layout). The
+top cell with the spiral and its feeds is not drawn yet, so every bench figure below is from the
 schematic.
 
 Unless a figure names another run, the predictions come from ``make`` (``elltank vco-size
