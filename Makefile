@@ -11,6 +11,7 @@ TANK_VIEWS := build/tank/inductor3.spice build/tank/spiral.extracted.spice
 TANK_GDS := build/tank/spiral.gds
 VCO_DESIGN := design/vco/params.toml design/vco/vco_core.spice design/vco/vco.spice design/vco/reference.spice
 VCO_GDS := build/vco/vco_core.gds
+VCO_TOP := build/vco/vco.gds build/vco/feeds.toml
 VCO_FLOORPLAN := doc/figures/vco_core.png
 
 .PHONY: all venv tank vco bandsel test doc rules signoff clean
@@ -39,15 +40,17 @@ $(TANK_GDS): design/tank/spiral.py design/tank/params.toml
 	$(KLAYOUT) -zz -rd params=design/tank/params.toml -rd out=$@ -r design/tank/spiral.py
 
 # vco: the sizing runs ngspice on the core and the tank's model
-vco: $(VCO_DESIGN) $(VCO_GDS)
+vco: $(VCO_DESIGN) $(VCO_GDS) $(VCO_TOP)
 
 $(VCO_DESIGN) &: $(BIN)/elltank $(wildcard src/elltank/*.py src/elltank/templates/*.j2) design/tank/params.toml signoff/vco.limits.toml
 	$(BIN)/elltank vco-size --out design/vco --limits signoff/vco.limits.toml --tank design/tank/params.toml
 
-# the core's layout and its floorplan figure, drawn from the core's schematic
-$(VCO_GDS) $(VCO_FLOORPLAN) &: design/vco/layout.py design/vco/vco_core.spice
+# the core's layout and its floorplan figure, drawn from the core's schematic, and vco with
+# the spiral, its feeds and their drawn lengths
+$(VCO_GDS) $(VCO_FLOORPLAN) $(VCO_TOP) &: design/vco/layout.py design/vco/vco_core.spice $(TANK_GDS)
 	mkdir -p build/vco doc/figures
-	$(KLAYOUT) -zz -rd netlist=design/vco/vco_core.spice -rd out=$(VCO_GDS) -rd png=$(VCO_FLOORPLAN) -r design/vco/layout.py
+	$(KLAYOUT) -zz -rd netlist=design/vco/vco_core.spice -rd out=$(VCO_GDS) -rd png=$(VCO_FLOORPLAN) \
+		-rd spiral=$(TANK_GDS) -rd vco=build/vco/vco.gds -rd feeds=build/vco/feeds.toml -r design/vco/layout.py
 
 test: all
 	$(BIN)/pytest -q tests

@@ -8,6 +8,9 @@ import pya
 netlist_path = globals().get("netlist", "design/vco/vco_core.spice")
 out_path = globals().get("out", "build/vco/vco_core.gds")
 png_path = globals().get("png", "")
+spiral_path = globals().get("spiral", "")
+vco_path = globals().get("vco", "build/vco/vco.gds")
+feeds_path = globals().get("feeds", "build/vco/feeds.toml")
 TOP = "vco_core"
 
 # layers
@@ -28,8 +31,12 @@ VIA4 = (66, 0)
 METAL5 = (67, 0)
 TOPVIA1 = (125, 0)
 TOPMETAL1 = (126, 0)
+TOPVIA2 = (133, 0)
+TOPMETAL2 = (134, 0)
 TEXT = (63, 0)
 METAL4_TEXT = (50, 25)
+TOPMETAL1_PIN = (126, 2)
+TOPMETAL2_PIN = (134, 2)
 
 # wiring (um)
 VIA = 0.19
@@ -623,7 +630,9 @@ for net, x in spines.items():
     if net in ports:
         top.shapes(layout.layer(*METAL4_TEXT)).insert(pya.DText(net, x, (bottom + top_) / 2))
 
-layout.write(out_path)
+options = pya.SaveLayoutOptions()
+options.select_cell(top.cell_index())
+layout.write(out_path, options)
 
 if png_path:
     view = pya.LayoutView()
@@ -632,3 +641,125 @@ if png_path:
     view.max_hier()
     view.zoom_fit()
     view.save_image(png_path, 1600, 1600)
+
+
+# vco: the spiral above vco_core, joined by the feeds and the centre-tap line
+SPIRAL_GAP = 2.0
+TAP_WIDTH = 4.0
+TIE_WIDTH = 1.6
+TOPVIA1_SIZE = 0.42
+TOPVIA2_SIZE = 0.9
+
+
+def pin_box(cell, pin_layer, text_layer, name):
+    """The pin box of the spiral's port name, from its label."""
+    where = texts_of(cell, text_layer).get(name)
+    if where is None:
+        raise RuntimeError(f"the spiral has no {name} label")
+    found = [each for each in shapes_of(cell, pin_layer) if each.contains(where)]
+    if len(found) != 1:
+        raise RuntimeError(f"the spiral's {name} label lies on {len(found)} pin boxes")
+    return found[0]
+
+
+def stack_up(cell, left, bottom, right, top_, lowest, highest):
+    """Vias from Metal3 or Metal4 up to TopMetal1 or TopMetal2, over one box."""
+    steps = [(METAL3, VIA3, METAL4, VIA, VIA_SPACE, 0.1),
+             (METAL4, VIA4, METAL5, VIA, VIA_SPACE, 0.1),
+             (METAL5, TOPVIA1, TOPMETAL1, TOPVIA1_SIZE, TOPVIA1_SIZE, 0.45),
+             (TOPMETAL1, TOPVIA2, TOPMETAL2, TOPVIA2_SIZE, 1.06, 0.5)]
+    layers = [step[0] for step in steps]
+    end = [step[2] for step in steps].index(highest) + 1
+    for below, via, metal, size, space, margin in steps[layers.index(lowest):end]:
+        box(cell, below, left, bottom, right, top_)
+        box(cell, metal, left, bottom, right, top_)
+        via_array(cell, via, left, bottom, right, top_, size, space, margin, margin)
+
+
+if spiral_path:
+    source = pya.Layout()
+    source.read(spiral_path)
+    source_top = source.cell("spiral")
+    if source_top is None:
+        raise RuntimeError(f"{spiral_path} has no spiral cell")
+    spiral_cell = layout.create_cell("spiral")
+    spiral_cell.copy_tree(source_top)
+    vco = layout.create_cell("vco")
+    vco.insert(pya.DCellInstArray(top.cell_index(), pya.DTrans(0.0, 0.0)))
+
+    # the spiral's lowest shape, its substrate tie, just clear of the core
+    core = top.dbbox()
+    y0 = snap(core.top + SPIRAL_GAP - spiral_cell.dbbox().bottom)
+    vco.insert(pya.DCellInstArray(spiral_cell.cell_index(), pya.DTrans(0.0, y0)))
+    pins = {name: pin_box(spiral_cell, TOPMETAL1_PIN, (126, 25), name).moved(0.0, y0)
+            for name in ("la", "lb")}
+    tap = pin_box(spiral_cell, TOPMETAL2_PIN, (134, 25), "lc").moved(0.0, y0)
+    tie_at = texts_of(spiral_cell, (8, 25)).get("vss")
+    if tie_at is None:
+        raise RuntimeError("the spiral has no vss label")
+    tie_box = next(each for each in shapes_of(spiral_cell, METAL1)
+                   if each.contains(tie_at)).moved(0.0, y0)
+    if abs(pins["la"].center().x + pins["lb"].center().x) > 1e-3:
+        raise RuntimeError("the spiral's la and lb do not mirror about the axis")
+
+    # la, lb and vss on the highest channel
+    pins_top, tracks_top = channels[-1]
+    for net in ("la", "lb", "vss"):
+        if net not in tracks_top:
+            raise RuntimeError(f"{net} has no track in the highest channel")
+
+    # the feeds, mirror images on TopMetal1, down to the lower of the two tracks
+    feed_bottom = min(tracks_top["la"][0], tracks_top["lb"][0])
+    feed_top = pins["la"].bottom
+    for net, pin in pins.items():
+        bottom, top_ = tracks_top[net]
+        stack_up(vco, pin.left, bottom, pin.right, top_, METAL3, TOPMETAL1)
+        box(vco, TOPMETAL1, pin.left, feed_bottom, pin.right, pin.top)
+    lengths = {net: feed_top - sum(tracks_top[net]) / 2 for net in pins}
+
+    # centre tap to vdd: a TopMetal2 bar across both feeds, so that each sees the same crossing
+    if "vdd" not in spines:
+        raise RuntimeError("vdd has no spine to meet the centre tap")
+    spine_x = spines["vdd"]
+    half = max(SPINE, net_width("vdd")) / 2
+    bar_bottom = snap(core.top + 0.5)
+    bar_top = bar_bottom + TAP_WIDTH
+    reach = abs(spine_x) + half
+    box(vco, TOPMETAL2, -reach, bar_bottom, reach, bar_top)
+    box(vco, TOPMETAL2, tap.left, bar_bottom, tap.right, tap.top)
+    spine_top = max(channels[index][1]["vdd"][1] for index in rows_of["vdd"])
+    box(vco, METAL4, spine_x - half, spine_top - 1.0, spine_x + half, bar_top)
+    stack_up(vco, spine_x - half, bar_bottom, spine_x + half, bar_top, METAL4, TOPMETAL2)
+
+    # the spiral's tie to the core's vss track, on Metal4 between the feeds
+    left, right = tie_box.center().x - TIE_WIDTH / 2, tie_box.center().x + TIE_WIDTH / 2
+    bottom, top_ = tracks_top["vss"]
+    box(vco, METAL3, left, bottom, right, top_)
+    via_array(vco, VIA3, left, bottom, right, top_, margin=0.1, margin_y=0.1)
+    box(vco, METAL4, left, bottom, right, tie_box.top)
+    for via, metal in [(VIA3, METAL3), (VIA2, METAL2), (VIA1, METAL1)]:
+        box(vco, metal, left, tie_box.bottom, right, tie_box.top)
+        via_array(vco, via, left, tie_box.bottom, right, tie_box.top, margin=0.1, margin_y=0.1)
+
+    # the ports of vco, labelled on their spines in the top cell
+    for net in ports:
+        if net in ("la", "lb"):
+            continue
+        half = max(SPINE, net_width(net)) / 2
+        spans = [channels[index][1][net] for index in rows_of[net]]
+        y = (min(span[0] for span in spans) + max(span[1] for span in spans)) / 2
+        box(vco, METAL4, spines[net] - half, y - half, spines[net] + half, y + half)
+        vco.shapes(layout.layer(*METAL4_TEXT)).insert(pya.DText(net, spines[net], y))
+
+    options = pya.SaveLayoutOptions()
+    options.select_cell(vco.cell_index())
+    layout.write(vco_path, options)
+    width = pins["lb"].center().x - pins["la"].center().x
+    with open(feeds_path, "w") as handle:
+        handle.write(f"# feeds of vco as drawn by design/vco/layout.py\n"
+                     f"layer = \"TopMetal1\"\n"
+                     f"length_la_um = {lengths['la']:.3f}\n"
+                     f"length_lb_um = {lengths['lb']:.3f}\n"
+                     f"width_um = {pins['la'].width():.3f}\n"
+                     f"distance_um = {width:.3f}\n"
+                     f"area_um2 = {vco.dbbox().width() * vco.dbbox().height():.0f}\n")

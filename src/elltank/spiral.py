@@ -195,6 +195,41 @@ def _feed_loop(g, stack, layers):
     return 2 * (strip_self(g.lead, g.width, thickness) - strip_mutual(g.lead, distance)) / 1e3
 
 
+@dataclass(frozen=True)
+class FeedLines:
+    """Two parallel leads of one metal from the spiral's ports, drawn lengths in um."""
+    length: float
+    width: float
+    distance: float
+    layer: str = "TopMetal1"
+
+    def __post_init__(self):
+        if not all(math.isfinite(each) and each > 0
+                   for each in (self.length, self.width, self.distance)):
+            raise GeometryError(f"feed length {self.length}, width {self.width} and centre "
+                                f"distance {self.distance} um must be positive")
+        if self.distance <= self.width:
+            raise GeometryError(f"feeds {self.width} um wide cannot have centres "
+                                f"{self.distance} um apart")
+
+
+def feed_lines(feed, stack, metals=None):
+    """Loop inductance (H), and each lead's resistance (ohm) and capacitance to the substrate
+    surface (F), of two feed lines that carry the tank current out and back."""
+    metals = metals or CORNERS["tt"]
+    conductor = stack.conductor(feed.layer)
+    loop = 2 * (strip_self(feed.length, feed.width, conductor.thickness)
+                - strip_mutual(feed.length, feed.distance)) * 1e-12
+    if feed.layer in LAYER_SHEETS:
+        sheet = sheet_at(getattr(metals, LAYER_SHEETS[feed.layer]), TEMPCO[feed.layer],
+                         metals.temp)
+    else:
+        sheet = conductor.rpsq
+    height, er = stack.dielectric_between(0.0, conductor.bottom)
+    capacitance = line_to_ground(feed.width, conductor.thickness, height, er) * feed.length
+    return loop, sheet * feed.length / feed.width, capacitance
+
+
 # resistance
 @dataclass(frozen=True)
 class Metals:
