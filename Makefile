@@ -12,6 +12,7 @@ TANK_GDS := build/tank/spiral.gds
 VCO_DESIGN := design/vco/params.toml design/vco/vco_core.spice design/vco/vco.spice design/vco/reference.spice
 VCO_GDS := build/vco/vco_core.gds
 VCO_TOP := build/vco/vco.gds build/vco/feeds.toml
+VCO_JOINED := build/vco/vco.extracted.spice
 VCO_FLOORPLAN := doc/figures/vco_core.png
 
 .PHONY: all venv tank vco bandsel test doc rules signoff clean
@@ -40,7 +41,7 @@ $(TANK_GDS): design/tank/spiral.py design/tank/params.toml
 	$(KLAYOUT) -zz -rd params=design/tank/params.toml -rd out=$@ -r design/tank/spiral.py
 
 # vco: the sizing runs ngspice on the core and the tank's model
-vco: $(VCO_DESIGN) $(VCO_GDS) $(VCO_TOP)
+vco: $(VCO_DESIGN) $(VCO_GDS) $(VCO_TOP) $(VCO_JOINED)
 
 $(VCO_DESIGN) &: $(BIN)/elltank $(wildcard src/elltank/*.py src/elltank/templates/*.j2) design/tank/params.toml signoff/vco.limits.toml
 	$(BIN)/elltank vco-size --out design/vco --limits signoff/vco.limits.toml --tank design/tank/params.toml
@@ -51,6 +52,11 @@ $(VCO_GDS) $(VCO_FLOORPLAN) $(VCO_TOP) &: design/vco/layout.py design/vco/vco_co
 	mkdir -p build/vco doc/figures
 	$(KLAYOUT) -zz -rd netlist=design/vco/vco_core.spice -rd out=$(VCO_GDS) -rd png=$(VCO_FLOORPLAN) \
 		-rd spiral=$(TANK_GDS) -rd vco=build/vco/vco.gds -rd feeds=build/vco/feeds.toml -r design/vco/layout.py
+
+# vco's own extraction: the core from Magic, joined with the spiral's model and the feeds
+$(VCO_JOINED): $(VCO_GDS) $(VCO_TOP) build/tank/spiral.extracted.spice design/vco/vco.spice $(BIN)/elltank $(wildcard src/elltank/*.py)
+	signoff extract signoff/vco.toml vco_core
+	$(BIN)/elltank vco-join --core build/extracted/vco_core.spice --feeds build/vco/feeds.toml --out $@
 
 test: all
 	$(BIN)/pytest -q tests

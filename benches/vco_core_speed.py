@@ -1,10 +1,12 @@
-"""Simulation cost of a vco_core netlist: its device count, and the seconds of one ngspice
-thread per simulated ns of a transient with the tank's spiral at tt, code 15, en high.
+"""Simulation cost of a vco_core or vco netlist: its device count, and the seconds of one
+ngspice thread per simulated ns of a transient with the tank's spiral at tt, code 15, en high.
 
     .venv/bin/python benches/vco_core_speed.py NETLIST [--ns 5]
 
 NETLIST is a vco_core subcircuit, such as build/extracted/vco_core.spice from
-`signoff extract signoff/vco.toml vco_core` or the schematic design/vco/vco_core.spice.
+`signoff extract signoff/vco.toml vco_core` or the schematic design/vco/vco_core.spice, or a
+vco subcircuit with its own spiral, such as build/vco/vco.extracted.spice from
+`elltank vco-join`.
 """
 import argparse
 import re
@@ -18,15 +20,21 @@ TANK = [Path("build/tank/inductor3.spice"), Path("build/tank/spiral.extracted.sp
 LIMITS = Path("signoff/vco.limits.toml")
 
 
-def devices(path):
-    """Instance lines of the vco_core subcircuit, by kind: devices (X) and parasitics (C, R)."""
+def cell_of(path):
+    """vco when the netlist holds that subcircuit, else vco_core."""
+    names = re.findall(r"^\.subckt\s+(\S+)", Path(path).read_text(), re.M | re.I)
+    return "vco" if "vco" in names else "vco_core"
+
+
+def devices(path, cell="vco_core"):
+    """Instance lines of the cell's subcircuit, by kind: devices (X) and parasitics (C, R)."""
     counts = {"devices": 0, "parasitic_c": 0, "parasitic_r": 0}
     inside = False
     for line in Path(path).read_text().splitlines():
         words = line.split()
         if not words:
             continue
-        if words[0].lower() == ".subckt" and len(words) > 1 and words[1] == "vco_core":
+        if words[0].lower() == ".subckt" and len(words) > 1 and words[1] == cell:
             inside = True
         elif words[0].lower() == ".ends":
             inside = False
@@ -37,22 +45,27 @@ def devices(path):
         elif inside and words[0][0] in "Rr":
             counts["parasitic_r"] += 1
     if not counts["devices"]:
-        raise SystemExit(f"{path} holds no vco_core subcircuit with devices")
+        raise SystemExit(f"{path} holds no {cell} subcircuit with devices")
     return counts
 
 
-def deck(netlist, nanoseconds):
+def deck(netlist, nanoseconds, cell="vco_core"):
     _, corners = vco.read_limits(LIMITS)
     lines = [vco.corner_header(corners["tt"]),
              *(f".include {path.resolve()}" for path in TANK),
              f".include {Path(netlist).resolve()}",
              "Vdd vdd 0 {vdd}", "Ven en 0 {vdd}", f"Iref 0 iref {vco.IREF!r}"]
     lines += [f"Vb{k} b{k} 0 {{vdd}}" for k in range(4)]
-    lines += ["Xcore la lb vdd 0 en iref b0 b1 b2 b3 outp outn vco_core",
-              "Xl la vdd lb 0 spiral",
-              f"Cp outp 0 {vco.CLOAD!r}", f"Cn outn 0 {vco.CLOAD!r}",
-              # a 10 mV kick across the tank, let go at 10 ps
-              "Ik la lb pwl(0 10u 10p 10u 11p 0)",
+    if cell == "vco":
+        # the tank is inside, so the kick is a current into one collector
+        lines += ["Xdut vdd 0 en iref b0 b1 b2 b3 outp outn vco",
+                  "Ik 0 outp pwl(0 0 1p 0 2p 1m 10p 1m 11p 0)"]
+    else:
+        lines += ["Xcore la lb vdd 0 en iref b0 b1 b2 b3 outp outn vco_core",
+                  "Xl la vdd lb 0 spiral",
+                  # a 10 mV kick across the tank, let go at 10 ps
+                  "Ik la lb pwl(0 10u 10p 10u 11p 0)"]
+    lines += [f"Cp outp 0 {vco.CLOAD!r}", f"Cn outn 0 {vco.CLOAD!r}",
               ".control", f"tran 2p {nanoseconds}n", "rusage time", ".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -64,9 +77,10 @@ def main(argv):
     args = parser.parse_args(argv)
     if args.ns <= 0:
         raise SystemExit("--ns must be positive")
-    counts = devices(args.netlist)
+    cell = cell_of(args.netlist)
+    counts = devices(args.netlist, cell)
     with tempfile.TemporaryDirectory() as folder:
-        text = spice.run_control(deck(args.netlist, args.ns), folder, "speed", spice.kit_osdi(),
+        text = spice.run_control(deck(args.netlist, args.ns, cell), folder, "speed", spice.kit_osdi(),
                                  timeout=3600)
     found = re.findall(r"Total analysis time \(seconds\)\s*=\s*([0-9.eE+-]+)", text)
     if not found:

@@ -9,14 +9,14 @@ from pathlib import Path
 
 import numpy as np
 
-from . import plot, section, spiral, stamp, table2, tank, twoport, vco
+from . import join, plot, section, spiral, stamp, table2, tank, twoport, vco
 from .stack import SUBSTRATE_OHM_CM, StackError, read as read_stack
 from .spice import SimulationError
 
 FREQS = "0.5,1,2,5.2,10,12"
 SWEEP = (0.1, 100.0, 401)
 ERRORS = (StackError, spiral.GeometryError, twoport.TwoPortError, SimulationError,
-          vco.SizingError, plot.PlotError, section.MeshError)
+          vco.SizingError, plot.PlotError, section.MeshError, join.JoinError)
 
 
 class Parser(argparse.ArgumentParser):
@@ -280,6 +280,18 @@ def cmd_tank_views(args):
     return 0
 
 
+def cmd_vco_join(args):
+    ports = join.read_subckt(args.schematic, "vco")[0]
+    text, before, after = join.join(args.core, args.spiral, args.feeds, _stack(args), ports,
+                                    stamp("joined by `elltank vco-join`"))
+    try:
+        Path(args.out).write_text(text)
+    except OSError as error:
+        raise join.JoinError(f"cannot write {args.out}: {error.strerror}") from None
+    print(f"{args.out}: vco_core's {before} devices merged to {after}")
+    return 0
+
+
 def cmd_table2(args):
     if args.plot:
         plot.check(args.plot)
@@ -432,6 +444,20 @@ def build_parser():
     views.add_argument("--params", default="design/vco/params.toml", help="VCO parameters")
     views.add_argument("--out", default="design/vco", help="folder of the schematics")
     views.set_defaults(run=cmd_vco_views)
+
+    joined = _add(commands, "vco-join", "join the extracted core, the spiral's model and the "
+                  "feeds into the extracted netlist of vco")
+    joined.add_argument("--core", default="build/extracted/vco_core.spice",
+                        help="vco_core as extracted")
+    joined.add_argument("--spiral", default="build/tank/spiral.extracted.spice",
+                        help="the spiral's model with its shunt branches")
+    joined.add_argument("--feeds", default="build/vco/feeds.toml",
+                        help="the feeds as drawn by design/vco/layout.py")
+    joined.add_argument("--schematic", default="design/vco/vco.spice",
+                        help="the schematic whose ports vco keeps")
+    joined.add_argument("--out", default="build/vco/vco.extracted.spice", help="joined netlist")
+    _stack_options(joined)
+    joined.set_defaults(run=cmd_vco_join)
 
     paper = _add(commands, "table2", "peak Q of the paper's Table 2 model")
     paper.add_argument("--plot", metavar="FILE.png",

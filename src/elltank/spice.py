@@ -25,9 +25,9 @@ def render(template, **context):
 
 
 def _half_ladders(model, side):
-    """Element lines of one half of the series branch, from port l{side} to node n{side}:
-    each metal's ladder at half its impedance, then half the via arrays."""
-    lines, node, count = [], f"l{side}", 0
+    """Element lines of one half of the series branch, from node f{side} behind the port's feed
+    to node n{side}: each metal's ladder at half its impedance, then half the via arrays."""
+    lines, node, count = [], f"f{side}", 0
     for metal, ladder in (("tm2", model.winding), ("tm1", model.underpass)):
         for k, (r, l) in enumerate(((ladder.r0, None),) + ladder.sections):
             count += 1

@@ -1,0 +1,202 @@
+"""The extracted netlist of vco, joined from the extracted core, the spiral's model and the feeds."""
+
+import re
+import tomllib
+from collections import defaultdict
+from pathlib import Path
+
+from . import spiral
+
+MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos")
+SUMMED = ("w", "ad", "as", "pd", "ps")
+FEED_NODES = ("tank_a", "tank_b")
+
+
+class JoinError(ValueError):
+    pass
+
+
+def _number(text):
+    match = re.fullmatch(r"([-+]?\d*\.?\d+(?:[eE][-+]?\d+)?)([a-zA-Z]*)", text)
+    scale = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3}
+    if not match or match.group(2).lower() not in scale:
+        raise JoinError(f"cannot read the value {text}")
+    return float(match.group(1)) * scale[match.group(2).lower()]
+
+
+def read_subckt(path, name):
+    """Ports and instance lines of one subcircuit, continuation lines joined."""
+    try:
+        text = Path(path).read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        raise JoinError(f"cannot read {path}: {error}") from None
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        elif line.strip() and not line.lstrip().startswith("*"):
+            lines.append(line.strip())
+    ports, body, inside = None, [], False
+    for line in lines:
+        words = line.split()
+        if words[0].lower() == ".subckt" and len(words) > 1 and words[1] == name:
+            ports, inside = words[2:], True
+        elif words[0].lower() == ".ends" and inside:
+            return ports, body
+        elif inside:
+            body.append(line)
+    if ports is None:
+        raise JoinError(f"{path} has no subcircuit {name}")
+    raise JoinError(f"{path}: subcircuit {name} has no .ends")
+
+
+def _instance(line):
+    words = line.split()
+    positional = [word for word in words if "=" not in word]
+    values = dict(word.split("=", 1) for word in words if "=" in word)
+    return positional[0], positional[1:-1], positional[-1], values
+
+
+def merge_fingers(body):
+    """MOS fingers in parallel, with the same nets, length and model, as one instance each.
+
+    Drain and source are exchanged where a finger is drawn the other way round, with their
+    areas and perimeters. The widths, areas and perimeters add up and ng counts the fingers.
+    Returns the new lines and the device counts before and after.
+    """
+    groups, order, others = defaultdict(list), [], []
+    devices = 0
+    for line in body:
+        if line[0] not in "Xx":
+            others.append(line)
+            continue
+        devices += 1
+        name, nets, model, values = _instance(line)
+        if model.lower() not in MOS_MODELS:
+            others.append(line)
+            continue
+        if len(nets) != 4:
+            raise JoinError(f"{name}: a MOS needs four nets, not {len(nets)}")
+        drain, gate, source, bulk = nets
+        values = {key.lower(): value for key, value in values.items()}
+        if drain > source:
+            drain, source = source, drain
+            for first, second in (("ad", "as"), ("pd", "ps")):
+                values[first], values[second] = values.get(second, "0"), values.get(first, "0")
+        rest = tuple(sorted((key, value) for key, value in values.items()
+                            if key not in SUMMED + ("ng", "m")))
+        key = (model, drain, gate, source, bulk, rest)
+        if key not in groups:
+            order.append(key)
+        groups[key].append((name, values))
+
+    merged = []
+    for key in order:
+        model, drain, gate, source, bulk, rest = key
+        fingers = groups[key]
+        totals = {name: 0.0 for name in SUMMED}
+        count = 0
+        for name, values in fingers:
+            copies = int(_number(values.get("m", "1")))
+            fingers_each = int(_number(values.get("ng", "1")))
+            if copies < 1 or fingers_each < 1:
+                raise JoinError(f"{name}: m and ng must be at least 1")
+            for each in SUMMED:
+                totals[each] += _number(values.get(each, "0")) * copies
+            count += fingers_each * copies
+        if not totals["w"] > 0:
+            raise JoinError(f"{fingers[0][0]}: no width")
+        words = [fingers[0][0], drain, gate, source, bulk, model,
+                 f"w={totals['w']:.6g}", *(f"{name}={value}" for name, value in rest),
+                 f"ng={count}",
+                 *(f"{name}={totals[name]:.6g}" for name in SUMMED[1:])]
+        merged.append(" ".join(words))
+    others_devices = sum(1 for line in others if line[0] in "Xx")
+    return merged + others, devices, len(merged) + others_devices
+
+
+def read_feeds(path):
+    try:
+        with open(path, "rb") as handle:
+            data = tomllib.load(handle)
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise JoinError(f"cannot read the feeds of {path}: {error}") from None
+    try:
+        lengths = data["length_la_um"], data["length_lb_um"]
+        return spiral.FeedLines(sum(lengths) / 2, data["width_um"], data["distance_um"],
+                                data.get("layer", "TopMetal1")), lengths
+    except (KeyError, TypeError) as error:
+        raise JoinError(f"{path}: the feeds need length_la_um, length_lb_um, width_um and "
+                        f"distance_um ({error})") from None
+
+
+def join(core_path, spiral_path, feeds_path, stack, ports, header):
+    """The netlist of vco as text, and the device counts of the core before and after merging."""
+    core_ports, core_body = read_subckt(core_path, "vco_core")
+    if core_ports[:2] != ["la", "lb"]:
+        raise JoinError(f"{core_path}: vco_core must begin with la and lb, not "
+                        f"{' '.join(core_ports[:2])}")
+    missing = [port for port in ports if port not in core_ports]
+    if missing:
+        raise JoinError(f"{core_path}: vco_core has no port {', '.join(missing)}")
+    spiral_ports, spiral_body = read_subckt(spiral_path, "spiral")
+    if sorted(spiral_ports) != ["la", "lb", "lc", "vss"]:
+        raise JoinError(f"{spiral_path}: the spiral's ports are {' '.join(spiral_ports)}")
+    feed, lengths = read_feeds(feeds_path)
+    loop, resistance, capacitance = spiral.feed_lines(feed, stack)
+
+    core_nets = {word for line in core_body for word in line.split()[1:] if "=" not in word}
+    taken = [name for name in FEED_NODES if name in core_nets]
+    if taken:
+        raise JoinError(f"{core_path}: the core already uses the net {', '.join(taken)}")
+    merged, before, after = merge_fingers(core_body)
+
+    # the spiral's nets: its ports onto the feeds and vdd, its own nodes kept apart
+    rename = {"la": "tank_a", "lb": "tank_b", "lc": "vdd", "vss": "vss"}
+    spiral_lines, inductors = [], 0
+    for line in spiral_body:
+        words = line.split()
+        renamed = [f"{words[0]}_spiral"]
+        for index, word in enumerate(words[1:], 1):
+            if word in rename:
+                renamed.append(rename[word])
+            elif "=" in word or _is_value(words, index):
+                renamed.append(word)
+            else:
+                renamed.append(f"spiral_{word}")
+        if words[0][0] in "Xx" and _instance(line)[2] == "inductor3":
+            renamed.append(f"lfeed={loop:.6g}")
+            inductors += 1
+        spiral_lines.append(" ".join(renamed))
+    if inductors != 1:
+        raise JoinError(f"{spiral_path}: the spiral holds {inductors} inductor3 instances, not one")
+
+    lines = [f"* {header}",
+             f"* vco: vco_core as extracted, {before} devices merged to {after}, the spiral's "
+             "model and the feeds",
+             f".subckt vco {' '.join(ports)}",
+             "* vco_core",
+             *merged,
+             "* feeds: each lead's series R and its capacitance to the substrate at both ends; "
+             "the loop inductance is the spiral model's lfeed, which models the drawn wire like "
+             "the rest of the spiral's model",
+             f"* {feed.layer}, {lengths[0]:.2f} and {lengths[1]:.2f} um long, {feed.width:g} um "
+             f"wide, centres {feed.distance:g} um apart: loop {loop * 1e12:.2f} pH",
+             f"Rfeeda la tank_a {resistance:.6g}",
+             f"Cfeeda1 la vss {capacitance / 2:.6g}",
+             f"Cfeeda2 tank_a vss {capacitance / 2:.6g}",
+             f"Rfeedb lb tank_b {resistance:.6g}",
+             f"Cfeedb1 lb vss {capacitance / 2:.6g}",
+             f"Cfeedb2 tank_b vss {capacitance / 2:.6g}",
+             "* spiral: the inductor3 instance and its shunt branches",
+             *spiral_lines,
+             ".ends vco", ""]
+    return "\n".join(lines), before, after
+
+
+def _is_value(words, index):
+    """A word of an instance line that is a value or a model, not a net."""
+    kind = words[0][0].upper()
+    if kind == "X":
+        return index == len([word for word in words if "=" not in word]) - 1
+    return index >= 3

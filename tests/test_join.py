@@ -1,0 +1,216 @@
+import math
+import re
+
+import pytest
+
+from conftest import ROOT, built
+from elltank import join, spiral
+
+PORTS = "vdd vss en iref b0 b1 b2 b3 outp outn".split()
+CORE = """* vco_core, extracted
+.subckt vco_core la lb vdd vss en iref b0 b1 b2 b3 outp outn
+X0 tail ng vss vss sg13_lv_nmos ad=3.8p pd=20.38u as=2p ps=10u w=20u l=1u
+X1 vss ng tail vss sg13_lv_nmos ad=3.8p pd=20.38u as=3.8p ps=20.38u w=20u l=1u
+X2 la lb cap_cmim l=17.4u w=17.4u
+XQ1 la base1 tail vss npn13g2 nx=2
+C0 la vss 1f
+.ends vco_core
+"""
+SPIRAL = """.subckt spiral la lc lb vss
+XL1 la lc lb vss inductor3 w=8.0u s=2.1u d=112.3u nr_r=2
+Coxa la sa 3.7e-14
+Rsia sa vss 5070
+.ends spiral
+"""
+FEEDS = """layer = "TopMetal1"
+length_la_um = 20.0
+length_lb_um = 24.0
+width_um = 8.0
+distance_um = 20.2
+"""
+
+
+def files(tmp_path, core=CORE, feeds=FEEDS, spiral_text=SPIRAL):
+    paths = []
+    for name, text in (("core.spice", core), ("spiral.spice", spiral_text),
+                       ("feeds.toml", feeds)):
+        path = tmp_path / name
+        path.write_text(text)
+        paths.append(path)
+    return paths
+
+
+def joined(tmp_path, kit_stack, **changes):
+    core, spiral_path, feeds = files(tmp_path, **changes)
+    return join.join(core, spiral_path, feeds, kit_stack, PORTS, "joined for a test")
+
+
+def instances(text, model):
+    return [line for line in text.splitlines() if line.startswith("X") and f" {model} " in line]
+
+
+# merging fingers
+def test_fingers_drawn_either_way_round_merge_into_one(tmp_path, kit_stack):
+    text, before, after = joined(tmp_path, kit_stack)
+    assert (before, after) == (4, 3)
+    mos = instances(text, "sg13_lv_nmos")
+    assert len(mos) == 1
+    words = mos[0].split()
+    assert words[1:5] == ["ng", "tail", "vss", "vss"] or words[1:5] == ["tail", "ng", "vss", "vss"]
+    values = dict(word.split("=") for word in words if "=" in word)
+    assert float(values["w"]) == pytest.approx(40e-6)
+    assert values["ng"] == "2"
+
+    # X0 drawn tail-to-vss has ad 3.8p at tail, X1 drawn vss-to-tail has as 3.8p at tail
+    tail_side = "ad" if words[1] == "tail" else "as"
+    vss_side = "as" if tail_side == "ad" else "ad"
+    assert float(values[tail_side]) == pytest.approx(7.6e-12)
+    assert float(values[vss_side]) == pytest.approx(5.8e-12)
+
+
+@pytest.mark.parametrize("change", [("l=1u", "l=1.01u"), ("X1 vss ng", "X1 vss en")])
+def test_fingers_of_another_length_or_gate_stay_apart(tmp_path, kit_stack, change):
+    core = CORE.replace("X1 vss ng tail vss sg13_lv_nmos ad=3.8p pd=20.38u as=3.8p ps=20.38u "
+                        "w=20u l=1u",
+                        "X1 vss ng tail vss sg13_lv_nmos ad=3.8p pd=20.38u as=3.8p ps=20.38u "
+                        "w=20u l=1u".replace(*change))
+    _, before, after = joined(tmp_path, kit_stack, core=core)
+    assert (before, after) == (4, 4)
+
+
+def test_m_and_ng_count_in_the_merge(tmp_path, kit_stack):
+    core = CORE.replace("w=20u l=1u\nX1", "w=20u l=1u m=3 ng=2\nX1")
+    text, _, _ = joined(tmp_path, kit_stack, core=core)
+    values = dict(word.split("=") for word in instances(text, "sg13_lv_nmos")[0].split()
+                  if "=" in word)
+    assert float(values["w"]) == pytest.approx(80e-6)
+    assert values["ng"] == "7"
+
+
+# the joined netlist
+def test_feeds_join_the_core_to_the_spiral(tmp_path, kit_stack):
+    text, _, _ = joined(tmp_path, kit_stack)
+    assert re.search(r"^\.subckt vco " + " ".join(PORTS) + "$", text, re.M)
+    assert "XL1_spiral tank_a vdd tank_b vss inductor3" in text
+    assert "Coxa_spiral tank_a spiral_sa" in text
+    assert re.search(r"^Rfeeda la tank_a ", text, re.M)
+    assert re.search(r"^Rfeedb lb tank_b ", text, re.M)
+    assert not re.search(r"^L", text, re.M)
+    loop, _, _ = spiral.feed_lines(spiral.FeedLines(22.0, 8.0, 20.2), kit_stack)
+    given = float(re.search(r" lfeed=(\S+)", text).group(1))
+    assert given == pytest.approx(loop, rel=1e-5)
+
+
+@pytest.mark.parametrize("copies", [0, 2])
+def test_a_spiral_without_exactly_one_inductor_is_refused(tmp_path, kit_stack, copies):
+    line = "XL1 la lc lb vss inductor3 w=8.0u s=2.1u d=112.3u nr_r=2\n"
+    with pytest.raises(join.JoinError, match="inductor3 instances"):
+        joined(tmp_path, kit_stack, spiral_text=SPIRAL.replace(line, line * copies))
+
+
+@pytest.mark.parametrize("core, says", [
+    (CORE.replace("vco_core la lb", "vco_core lb la"), "begin with la and lb"),
+    (CORE.replace(" outn\n", "\n", 1), "no port outn"),
+    (CORE.replace(".subckt vco_core", ".subckt core"), "no subcircuit vco_core"),
+    (CORE.replace(".ends vco_core\n", ""), "has no .ends"),
+    (CORE.replace("w=20u l=1u\nX1", "w=2x0u l=1u\nX1"), "cannot read the value"),
+    (CORE.replace("C0 la vss", "C0 tank_a vss"), "already uses the net tank_a"),
+])
+def test_a_garbled_core_is_refused(tmp_path, kit_stack, core, says):
+    with pytest.raises(join.JoinError, match=says):
+        joined(tmp_path, kit_stack, core=core)
+
+
+@pytest.mark.parametrize("feeds, says", [
+    (FEEDS.replace("width_um = 8.0\n", ""), "need length_la_um"),
+    (FEEDS.replace("= 20.0", "= twenty"), "cannot read the feeds"),
+    (FEEDS.replace("distance_um = 20.2", "distance_um = 8.0"), "cannot have centres"),
+    (FEEDS.replace("length_la_um = 20.0", "length_la_um = -30.0"), "must be positive"),
+])
+def test_garbled_feeds_are_refused(tmp_path, kit_stack, feeds, says):
+    with pytest.raises((join.JoinError, spiral.GeometryError), match=says):
+        joined(tmp_path, kit_stack, feeds=feeds)
+
+
+def test_a_spiral_with_other_ports_is_refused(tmp_path, kit_stack):
+    with pytest.raises(join.JoinError, match="spiral's ports"):
+        joined(tmp_path, kit_stack, spiral_text=SPIRAL.replace("la lc lb vss\n", "la lc lb\n", 1))
+
+
+def test_a_missing_core_is_refused(tmp_path, kit_stack):
+    _, spiral_path, feeds = files(tmp_path)
+    with pytest.raises(join.JoinError, match="cannot read"):
+        join.join(tmp_path / "none.spice", spiral_path, feeds, kit_stack, PORTS, "test")
+
+
+# the feeds against hand calculations
+def test_feed_resistance_and_capacitance_by_hand(kit_stack):
+    _, resistance, capacitance = spiral.feed_lines(spiral.FeedLines(22.0, 8.0, 20.2), kit_stack)
+
+    # 22 um / 8 um = 2.75 squares of TopMetal1 at 0.018 ohm at 27 C
+    assert resistance == pytest.approx(2.75 * 0.018, rel=1e-6)
+
+    # a round wire over a plane, 2 pi e / acosh(h / r), with r = (w + t) / 4 and h at its centre
+    conductor = kit_stack.conductor("TopMetal1")
+    height, er = kit_stack.dielectric_between(0.0, conductor.bottom)
+    radius = (8.0 + conductor.thickness) / 4
+    centre = height + conductor.thickness / 2
+    hand = 2 * math.pi * 8.854e-18 * er / math.acosh(centre / radius) * 22.0
+    assert capacitance == pytest.approx(hand, rel=0.15)
+
+
+def test_feed_loop_of_long_lines_against_two_strips():
+    # long lines: mu0 / pi ln(D / g) per um, g = 0.2235 (w + t) for a bar 8 um x 2 um
+    class Stack:
+        @staticmethod
+        def conductor(name):
+            return type("Conductor", (), {"thickness": 2.0, "bottom": 6.0, "rpsq": 0.018})
+
+        @staticmethod
+        def dielectric_between(low, high):
+            return high - low, 4.1
+
+    length = 20000.0
+    loop, _, _ = spiral.feed_lines(spiral.FeedLines(length, 8.0, 20.2), Stack)
+    hand = 4e-7 * math.log(20.2 / (0.2235 * 10.0)) * length * 1e-6
+    assert loop == pytest.approx(hand, rel=0.03)
+
+
+@pytest.mark.parametrize("distance, fails", [(8.0, True), (8.001, False)])
+def test_feed_distance_just_past_the_width(distance, fails):
+    if fails:
+        with pytest.raises(spiral.GeometryError):
+            spiral.FeedLines(20.0, 8.0, distance)
+    else:
+        spiral.FeedLines(20.0, 8.0, distance)
+
+
+@pytest.mark.parametrize("value", [0.0, -1.0, math.nan, math.inf])
+def test_feed_sizes_must_be_positive_and_finite(value):
+    with pytest.raises(spiral.GeometryError):
+        spiral.FeedLines(value, 8.0, 20.2)
+
+
+# the built views
+def test_joined_netlist_holds_the_schematic_devices():
+    text = built("vco/vco.extracted.spice").read_text()
+    assert text.startswith("* joined by `elltank vco-join`")
+    schematic = (ROOT / "design" / "vco" / "vco_core.spice").read_text()
+    devices = len(re.findall(r"^X", schematic.split(".subckt vco_core")[1], re.M))
+    core = text.split("* feeds:")[0]
+    assert len(re.findall(r"^X", core, re.M)) == devices
+
+
+def test_merged_tail_width_equals_the_schematic():
+    # XMT0: w=40u m=16 in the schematic, drawn as 32 fingers of 20 um
+    schematic = (ROOT / "design" / "vco" / "vco_core.spice").read_text()
+    words = re.search(r"^XMT0 (.*)$", schematic, re.M).group(1).split()
+    nets, values = words[:4], dict(word.split("=") for word in words if "=" in word)
+    total = float(values["w"].rstrip("u")) * int(values.get("m", "1")) * 1e-6
+    text = built("vco/vco.extracted.spice").read_text()
+    line = next(line for line in text.splitlines()
+                if line.startswith("X") and " sg13_lv_nmos " in line and
+                sorted(line.split()[1:5:2]) == sorted([nets[0], nets[2]]) and
+                line.split()[2] == nets[1] and "l=1u" in line)
+    width = float(dict(word.split("=") for word in line.split() if "=" in word)["w"])
+    assert width == pytest.approx(total, rel=1e-6)
