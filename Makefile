@@ -40,18 +40,27 @@ $(TANK_GDS): design/tank/spiral.py design/tank/params.toml
 	mkdir -p build/tank
 	$(KLAYOUT) -zz -rd params=design/tank/params.toml -rd out=$@ -r design/tank/spiral.py
 
-# vco: the sizing runs ngspice on the core and the tank's model
+# vco: the sizing runs ngspice on the core and the tank's model, twice. The first sizing has no
+# parasitics and gives a layout, and the second takes that layout's drawn feeds and extracted
+# la and lb wiring.
 vco: $(VCO_DESIGN) $(VCO_GDS) $(VCO_TOP) $(VCO_JOINED)
 
-$(VCO_DESIGN) &: $(BIN)/elltank $(wildcard src/elltank/*.py src/elltank/templates/*.j2) design/tank/params.toml signoff/vco.limits.toml
-	$(BIN)/elltank vco-size --out design/vco --limits signoff/vco.limits.toml --tank design/tank/params.toml
+VCO_SIZE := $(BIN)/elltank vco-size --out design/vco --limits signoff/vco.limits.toml --tank design/tank/params.toml
+DRAW_VCO = $(KLAYOUT) -zz -rd netlist=design/vco/vco_core.spice -rd out=$(VCO_GDS) -rd png=$(VCO_FLOORPLAN) \
+	-rd spiral=$(TANK_GDS) -rd vco=build/vco/vco.gds -rd feeds=build/vco/feeds.toml -r design/vco/layout.py
+
+$(VCO_DESIGN) &: $(BIN)/elltank $(wildcard src/elltank/*.py src/elltank/templates/*.j2) design/tank/params.toml signoff/vco.limits.toml design/vco/layout.py $(TANK_GDS)
+	$(VCO_SIZE)
+	mkdir -p build/vco doc/figures
+	$(DRAW_VCO)
+	signoff extract signoff/vco.toml vco_core
+	$(VCO_SIZE) $$($(BIN)/elltank vco-parasitics --core build/extracted/vco_core.spice --feeds build/vco/feeds.toml)
 
 # the core's layout and its floorplan figure, drawn from the core's schematic, and vco with
 # the spiral, its feeds and their drawn lengths
 $(VCO_GDS) $(VCO_FLOORPLAN) $(VCO_TOP) &: design/vco/layout.py design/vco/vco_core.spice $(TANK_GDS)
 	mkdir -p build/vco doc/figures
-	$(KLAYOUT) -zz -rd netlist=design/vco/vco_core.spice -rd out=$(VCO_GDS) -rd png=$(VCO_FLOORPLAN) \
-		-rd spiral=$(TANK_GDS) -rd vco=build/vco/vco.gds -rd feeds=build/vco/feeds.toml -r design/vco/layout.py
+	$(DRAW_VCO)
 
 # vco's own extraction: the core from Magic, joined with the spiral's model and the feeds
 $(VCO_JOINED): $(VCO_GDS) $(VCO_TOP) build/tank/spiral.extracted.spice design/vco/vco.spice $(BIN)/elltank $(wildcard src/elltank/*.py)

@@ -46,7 +46,7 @@ def joined(tmp_path, kit_stack, **changes):
 
 
 def instances(text, model):
-    return [line for line in text.splitlines() if line.startswith("X") and f" {model} " in line]
+    return [line for line in text.splitlines() if line.startswith("xcore.") and f" {model} " in line]
 
 
 # merging fingers
@@ -56,13 +56,14 @@ def test_fingers_drawn_either_way_round_merge_into_one(tmp_path, kit_stack):
     mos = instances(text, "sg13_lv_nmos")
     assert len(mos) == 1
     words = mos[0].split()
-    assert words[1:5] == ["ng", "tail", "vss", "vss"] or words[1:5] == ["tail", "ng", "vss", "vss"]
+    assert words[1:5] in (["xcore_ng", "xcore_tail", "vss", "vss"],
+                          ["xcore_tail", "xcore_ng", "vss", "vss"])
     values = dict(word.split("=") for word in words if "=" in word)
     assert float(values["w"]) == pytest.approx(40e-6)
     assert values["ng"] == "2"
 
     # X0 drawn tail-to-vss has ad 3.8p at tail, X1 drawn vss-to-tail has as 3.8p at tail
-    tail_side = "ad" if words[1] == "tail" else "as"
+    tail_side = "ad" if words[1] == "xcore_tail" else "as"
     vss_side = "as" if tail_side == "ad" else "ad"
     assert float(values[tail_side]) == pytest.approx(7.6e-12)
     assert float(values[vss_side]) == pytest.approx(5.8e-12)
@@ -91,8 +92,9 @@ def test_m_and_ng_count_in_the_merge(tmp_path, kit_stack):
 def test_feeds_join_the_core_to_the_spiral(tmp_path, kit_stack):
     text, _, _ = joined(tmp_path, kit_stack)
     assert re.search(r"^\.subckt vco " + " ".join(PORTS) + "$", text, re.M)
-    assert "XL1_spiral tank_a vdd tank_b vss inductor3" in text
-    assert "Coxa_spiral tank_a spiral_sa" in text
+    assert "xl.xl1 tank_a vdd tank_b vss inductor3" in text
+    assert "Coxa_xl tank_a xl_sa" in text
+    assert "xcore.xq1 la xcore_base1 xcore_tail vss npn13g2" in text
     assert re.search(r"^Rfeeda la tank_a ", text, re.M)
     assert re.search(r"^Rfeedb lb tank_b ", text, re.M)
     assert not re.search(r"^L", text, re.M)
@@ -192,13 +194,29 @@ def test_feed_sizes_must_be_positive_and_finite(value):
 
 
 # the built views
-def test_joined_netlist_holds_the_schematic_devices():
+def test_joined_netlist_holds_the_schematic_devices_by_name():
     text = built("vco/vco.extracted.spice").read_text()
     assert text.startswith("* joined by `elltank vco-join`")
     schematic = (ROOT / "design" / "vco" / "vco_core.spice").read_text()
-    devices = len(re.findall(r"^X", schematic.split(".subckt vco_core")[1], re.M))
+    body = schematic.split(".subckt vco_core")[1]
+    mos = re.findall(r"^(X\w+) .* sg13_lv_[np]mos ", body, re.M)
     core = text.split("* feeds:")[0]
-    assert len(re.findall(r"^X", core, re.M)) == devices
+    assert len(re.findall(r"^xcore\.", core, re.M)) == len(re.findall(r"^X", body, re.M))
+    for name in mos + ["XQ1", "XQ2", "XQB1", "XQB2"]:
+        assert re.search(rf"^xcore\.{name.lower()} ", core, re.M), name
+
+
+def test_fingers_that_the_schematic_does_not_hold_keep_their_own_name(tmp_path, kit_stack):
+    core, spiral_path, feeds = files(tmp_path)
+    schematic = tmp_path / "schematic.spice"
+    schematic.write_text(".subckt vco_core la lb vdd vss en iref b0 b1 b2 b3 outp outn\n"
+                         "XMT0 tail ng vss vss sg13_lv_nmos w=40u l=1u ng=2\n"
+                         "XMT9 tail en vss vss sg13_lv_nmos w=40u l=1u ng=2\n.ends vco_core\n")
+    text, _, _ = join.join(core, spiral_path, feeds, kit_stack, PORTS, "test", schematic)
+    assert instances(text, "sg13_lv_nmos")[0].startswith("xcore.xmt0 ")
+    schematic.write_text(schematic.read_text().replace("l=1u", "l=2u"))
+    text, _, _ = join.join(core, spiral_path, feeds, kit_stack, PORTS, "test", schematic)
+    assert instances(text, "sg13_lv_nmos")[0].startswith("xcore.x0 ")
 
 
 def test_merged_tail_width_equals_the_schematic():
@@ -208,9 +226,40 @@ def test_merged_tail_width_equals_the_schematic():
     nets, values = words[:4], dict(word.split("=") for word in words if "=" in word)
     total = float(values["w"].rstrip("u")) * int(values.get("m", "1")) * 1e-6
     text = built("vco/vco.extracted.spice").read_text()
-    line = next(line for line in text.splitlines()
-                if line.startswith("X") and " sg13_lv_nmos " in line and
-                sorted(line.split()[1:5:2]) == sorted([nets[0], nets[2]]) and
-                line.split()[2] == nets[1] and "l=1u" in line)
+    line = next(line for line in text.splitlines() if line.startswith("xcore.xmt0 "))
+    assert sorted(line.split()[1:5:2]) == sorted(net if net in PORTS else f"xcore_{net}"
+                                                 for net in (nets[0], nets[2]))
     width = float(dict(word.split("=") for word in line.split() if "=" in word)["w"])
     assert width == pytest.approx(total, rel=1e-6)
+
+
+# the wiring of la and lb for the sizing
+WIRED = """.subckt vco_core la lb vdd vss en iref b0 b1 b2 b3 outp outn
+C0 la lb 7f
+C1 la vss {la}
+C2 vss lb {lb}
+C3 bd0 vss 50f
+.ends vco_core
+"""
+
+
+@pytest.mark.parametrize("la, lb", [("100f", "300f"), ("300f", "100f")])
+def test_tank_wiring_by_hand_in_both_orders(tmp_path, la, lb):
+    path = tmp_path / "core.spice"
+    path.write_text(WIRED.format(la=la, lb=lb))
+    # 7 fF across, and 100 fF and 300 fF in series, 75 fF
+    assert join.tank_wiring(path) == pytest.approx(82e-15)
+
+
+def test_tank_wiring_without_capacitance_on_lb_is_refused(tmp_path):
+    path = tmp_path / "core.spice"
+    path.write_text(WIRED.format(la="100f", lb="300f").replace("C2 vss lb 300f\n", ""))
+    with pytest.raises(join.JoinError, match="no wiring capacitance on lb"):
+        join.tank_wiring(path)
+
+
+def test_tank_wiring_with_a_garbled_value_is_refused(tmp_path):
+    path = tmp_path / "core.spice"
+    path.write_text(WIRED.format(la="100q", lb="300f"))
+    with pytest.raises(join.JoinError, match="cannot read the value"):
+        join.tank_wiring(path)

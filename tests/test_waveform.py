@@ -4,8 +4,8 @@ import numpy as np
 import pytest
 
 from conftest import CASES
-from elltank.waveform import (FALLING, RISING, WaveformError, crossings, frequency, greatest,
-                              least, read_waves)
+from elltank.waveform import (FALLING, RISING, WaveformError, column, crossings, frequency,
+                              greatest, least, read_waves)
 
 CROSSINGS = 20
 
@@ -87,3 +87,16 @@ def test_garbled_wave_file_fails():
 def test_missing_wave_file_fails(tmp_path):
     with pytest.raises(WaveformError, match="cannot be read"):
         read_waves(tmp_path / "none")
+
+
+# vectors of an extracted cell
+def test_a_net_inside_an_extracted_cell_is_found_by_its_flat_name():
+    waves = {"time": [0.0], "v(xdut.xcore_ng)": [1.0]}
+    assert column(waves, "v(xdut.xcore.ng)", "run") == [1.0]
+
+
+@pytest.mark.parametrize("name", ["v(xdut.xcore.tail)", "v(xdut.ng)", "v(ng)"])
+def test_a_net_under_neither_name_fails(name):
+    waves = {"time": [0.0], "v(xdut.xcore_ng)": [1.0], "v(xdut_ng)": [1.0]}
+    with pytest.raises(WaveformError, match="has no vector"):
+        column(waves, name, "run")

@@ -63,12 +63,12 @@ PAIR = ("XQ1", "XQ2")
 ROWS = [
     ("pair", [r"XRB1$", r"XCC1$", r"XQ1$", r"XQ2$", r"XCC2$", r"XRB2$"]),
     ("bank", [r"XC[AB]\d+_\d+$", r"XCF$"]),
+    ("buffer", [r"XQB\d$", r"XMB\d$", r"XMBR$", r"XRBR$", r"XMPB$"]),
     ("switches", [r"XMSW\d+$"]),
     ("bank bias", [r"XRBD\d+$", r"XMBN\d+$", r"XMBP\d+$", r"XRBS\d+$"]),
     ("tail", [r"XMT\d+$", r"XMS\d+$"]),
     ("bias", [r"XRD$", r"XMD$", r"XCVB$", r"XMC$", r"XMR$", r"XMH$", r"XRH$", r"XMI[PN]$",
               r"XMEN\w*$", r"XMN1$", r"XMP\d$", r"XMOFF$", r"XCOFF$"]),
-    ("buffer", [r"XQB\d$", r"XMB\d$", r"XMBR$", r"XRBR$", r"XMPB$"]),
 ]
 BANK_ROW_UNITS = 5
 

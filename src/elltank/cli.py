@@ -283,12 +283,20 @@ def cmd_tank_views(args):
 def cmd_vco_join(args):
     ports = join.read_subckt(args.schematic, "vco")[0]
     text, before, after = join.join(args.core, args.spiral, args.feeds, _stack(args), ports,
-                                    stamp("joined by `elltank vco-join`"))
+                                    stamp("joined by `elltank vco-join`"), args.core_schematic)
     try:
         Path(args.out).write_text(text)
     except OSError as error:
         raise join.JoinError(f"cannot write {args.out}: {error.strerror}") from None
     print(f"{args.out}: vco_core's {before} devices merged to {after}")
+    return 0
+
+
+def cmd_vco_parasitics(args):
+    feed, _ = join.read_feeds(args.feeds)
+    loop, _, _ = spiral.feed_lines(feed, _stack(args))
+    wiring = join.tank_wiring(args.core)
+    print(f"--feed-ph {loop * 1e12:.1f} --wiring-ff {wiring * 1e15:.1f}")
     return 0
 
 
@@ -313,10 +321,12 @@ def cmd_vco_size(args):
     header = canonical("vco-size", [("--iref", args.iref, vco.IREF),
                                     ("--span", list(args.span), [vco.SPAN[0] / 1e9,
                                                                  vco.SPAN[1] / 1e9]),
-                                    ("--feed-ph", args.feed_ph, 0.0)])
+                                    ("--feed-ph", args.feed_ph, 0.0),
+                                    ("--wiring-ff", args.wiring_ff, 0.0)])
     p, (table, settle, push), misses, limits, runs = vco.size(args.limits, args.tank, args.work,
                                                               args.iref, (low * 1e9, high * 1e9),
-                                                              feed=args.feed_ph * 1e-12)
+                                                              feed=args.feed_ph * 1e-12,
+                                                              wiring=args.wiring_ff * 1e-15)
     print(f"pair Nx {p.pair_nx}, tail units {list(p.tail_units)} of {p.iref * 1e6:g} uA, "
           f"bank unit {p.unit_side} um, fixed {p.fixed_side} um, {runs} ngspice runs")
     print(vco.report(table, limits))
@@ -437,6 +447,9 @@ def build_parser():
     sizing.add_argument("--feed-ph", type=not_negative, default=0.0,
                         help="loop inductance of the feed lines to the spiral, pH (0 until they "
                              "are drawn)")
+    sizing.add_argument("--wiring-ff", type=not_negative, default=0.0,
+                        help="extracted wiring capacitance of la and lb across the tank, fF, "
+                             "which the fixed capacitor absorbs (0 until they are drawn)")
     sizing.add_argument("--work", default="build/vco/sizing", help="folder of the ngspice runs")
     sizing.set_defaults(run=cmd_vco_size)
 
@@ -455,9 +468,20 @@ def build_parser():
                         help="the feeds as drawn by design/vco/layout.py")
     joined.add_argument("--schematic", default="design/vco/vco.spice",
                         help="the schematic whose ports vco keeps")
+    joined.add_argument("--core-schematic", default="design/vco/vco_core.spice",
+                        help="the core's schematic, whose device names the merged fingers take")
     joined.add_argument("--out", default="build/vco/vco.extracted.spice", help="joined netlist")
     _stack_options(joined)
     joined.set_defaults(run=cmd_vco_join)
+
+    drawn = _add(commands, "vco-parasitics", "the drawn feeds' loop inductance and the extracted "
+                 "wiring of la and lb, as options of vco-size")
+    drawn.add_argument("--core", default="build/extracted/vco_core.spice",
+                       help="vco_core as extracted")
+    drawn.add_argument("--feeds", default="build/vco/feeds.toml",
+                       help="the feeds as drawn by design/vco/layout.py")
+    _stack_options(drawn)
+    drawn.set_defaults(run=cmd_vco_parasitics)
 
     paper = _add(commands, "table2", "peak Q of the paper's Table 2 model")
     paper.add_argument("--plot", metavar="FILE.png",

@@ -57,13 +57,33 @@ def _instance(line):
     return positional[0], positional[1:-1], positional[-1], values
 
 
-def merge_fingers(body):
+def _mos_key(model, nets, length):
+    drain, gate, source, bulk = nets
+    return model.lower(), min(drain, source), gate, max(drain, source), bulk, round(length * 1e9)
+
+
+def schematic_names(path):
+    """The schematic's name of each MOS of vco_core, by model, nets and length."""
+    _, body = read_subckt(path, "vco_core")
+    names = {}
+    for line in body:
+        if line[0] not in "Xx":
+            continue
+        name, nets, model, values = _instance(line)
+        if model.lower() in MOS_MODELS:
+            names[_mos_key(model, nets, _number(values.get("l", "0")))] = name
+    return names
+
+
+def merge_fingers(body, names=None):
     """MOS fingers in parallel, with the same nets, length and model, as one instance each.
 
     Drain and source are exchanged where a finger is drawn the other way round, with their
     areas and perimeters. The widths, areas and perimeters add up and ng counts the fingers.
-    Returns the new lines and the device counts before and after.
+    A merged instance takes the schematic's name where names holds one, so that benches can
+    probe it. Returns the new lines and the device counts before and after.
     """
+    names = names or {}
     groups, order, others = defaultdict(list), [], []
     devices = 0
     for line in body:
@@ -106,13 +126,42 @@ def merge_fingers(body):
             count += fingers_each * copies
         if not totals["w"] > 0:
             raise JoinError(f"{fingers[0][0]}: no width")
-        words = [fingers[0][0], drain, gate, source, bulk, model,
+        length = _number(dict(rest).get("l", "0"))
+        name = names.get(_mos_key(model, (drain, gate, source, bulk), length), fingers[0][0])
+        words = [name, drain, gate, source, bulk, model,
                  f"w={totals['w']:.6g}", *(f"{name}={value}" for name, value in rest),
                  f"ng={count}",
                  *(f"{name}={totals[name]:.6g}" for name in SUMMED[1:])]
         merged.append(" ".join(words))
     others_devices = sum(1 for line in others if line[0] in "Xx")
     return merged + others, devices, len(merged) + others_devices
+
+
+def tank_wiring(core_path):
+    """Differential wiring capacitance between la and lb, F.
+
+    Every net but la and lb counts as ground, the bank's inner nodes too, so the figure errs
+    high: the coupling across, plus the two capacitances to ground in series.
+    """
+    _, body = read_subckt(core_path, "vco_core")
+    across, to_ground = 0.0, {"la": 0.0, "lb": 0.0}
+    for line in body:
+        words = line.split()
+        if words[0][0] not in "Cc":
+            continue
+        if len(words) < 4:
+            raise JoinError(f"{core_path}: cannot read the capacitor {words[0]}")
+        nets, value = {words[1], words[2]}, _number(words[3])
+        if nets == {"la", "lb"}:
+            across += value
+        else:
+            for net in nets & {"la", "lb"}:
+                to_ground[net] += value
+    if not all(to_ground.values()):
+        empty = [net for net, value in to_ground.items() if not value]
+        raise JoinError(f"{core_path}: no wiring capacitance on {' and '.join(empty)}")
+    first, second = to_ground["la"], to_ground["lb"]
+    return across + first * second / (first + second)
 
 
 def read_feeds(path):
@@ -130,8 +179,36 @@ def read_feeds(path):
                         f"distance_um ({error})") from None
 
 
-def join(core_path, spiral_path, feeds_path, stack, ports, header):
-    """The netlist of vco as text, and the device counts of the core before and after merging."""
+def _nets(words):
+    """Indices of the net words of an element line."""
+    if words[0][0] in "Xx":
+        positional = [index for index, word in enumerate(words) if "=" not in word]
+        return positional[1:-1]
+    return [1, 2]
+
+
+def _within(line, instance, ports, rename=None):
+    """An element of a subcircuit instance, flattened: its nets as instance_net and its name
+    as instance.name, the names that a bench's probes of the schematic reach."""
+    words = line.split()
+    rename = rename or {}
+    for index in _nets(words):
+        net = words[index]
+        if net in rename:
+            words[index] = rename[net]
+        elif net not in ports and net != "0":
+            words[index] = f"{instance}_{net}"
+    if words[0][0] in "Xx":
+        words[0] = f"{instance}.{words[0].lower()}"
+    else:
+        words[0] = f"{words[0]}_{instance}"
+    return " ".join(words)
+
+
+def join(core_path, spiral_path, feeds_path, stack, ports, header, schematic=None):
+    """The netlist of vco as text, and the device counts of the core before and after merging.
+
+    The core and the spiral take the instance names XCORE and XL of vco's schematic."""
     core_ports, core_body = read_subckt(core_path, "vco_core")
     if core_ports[:2] != ["la", "lb"]:
         raise JoinError(f"{core_path}: vco_core must begin with la and lb, not "
@@ -149,25 +226,19 @@ def join(core_path, spiral_path, feeds_path, stack, ports, header):
     taken = [name for name in FEED_NODES if name in core_nets]
     if taken:
         raise JoinError(f"{core_path}: the core already uses the net {', '.join(taken)}")
-    merged, before, after = merge_fingers(core_body)
+    names = schematic_names(schematic) if schematic else {}
+    merged, before, after = merge_fingers(core_body, names)
+    core_lines = [_within(line, "xcore", core_ports) for line in merged]
 
     # the spiral's nets: its ports onto the feeds and vdd, its own nodes kept apart
     rename = {"la": "tank_a", "lb": "tank_b", "lc": "vdd", "vss": "vss"}
     spiral_lines, inductors = [], 0
     for line in spiral_body:
-        words = line.split()
-        renamed = [f"{words[0]}_spiral"]
-        for index, word in enumerate(words[1:], 1):
-            if word in rename:
-                renamed.append(rename[word])
-            elif "=" in word or _is_value(words, index):
-                renamed.append(word)
-            else:
-                renamed.append(f"spiral_{word}")
-        if words[0][0] in "Xx" and _instance(line)[2] == "inductor3":
-            renamed.append(f"lfeed={loop:.6g}")
+        flat = _within(line, "xl", (), rename)
+        if line[0] in "Xx" and _instance(line)[2] == "inductor3":
+            flat += f" lfeed={loop:.6g}"
             inductors += 1
-        spiral_lines.append(" ".join(renamed))
+        spiral_lines.append(flat)
     if inductors != 1:
         raise JoinError(f"{spiral_path}: the spiral holds {inductors} inductor3 instances, not one")
 
@@ -176,7 +247,7 @@ def join(core_path, spiral_path, feeds_path, stack, ports, header):
              "model and the feeds",
              f".subckt vco {' '.join(ports)}",
              "* vco_core",
-             *merged,
+             *core_lines,
              "* feeds: each lead's series R and its capacitance to the substrate at both ends; "
              "the loop inductance is the spiral model's lfeed, which models the drawn wire like "
              "the rest of the spiral's model",
@@ -192,11 +263,3 @@ def join(core_path, spiral_path, feeds_path, stack, ports, header):
              *spiral_lines,
              ".ends vco", ""]
     return "\n".join(lines), before, after
-
-
-def _is_value(words, index):
-    """A word of an instance line that is a value or a model, not a net."""
-    kind = words[0][0].upper()
-    if kind == "X":
-        return index == len([word for word in words if "=" not in word]) - 1
-    return index >= 3

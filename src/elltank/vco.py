@@ -151,11 +151,14 @@ def vco_netlist(header):
 class Simulator(spice.Simulator):
     """Operating point and .ac decks of vco_core with the tank's model."""
 
-    def __init__(self, folder, tank_params, corners, feed=0.0):
+    def __init__(self, folder, tank_params, corners, feed=0.0, wiring=0.0):
         if feed < 0:
             raise SizingError(f"feed loop inductance {feed!r} H is negative")
+        if wiring < 0:
+            raise SizingError(f"wiring capacitance {wiring!r} F is negative")
         super().__init__(folder)
         self.feed = feed
+        self.wiring = wiring
         self.corners = corners
         layer_stack = read_stack()
         g, freq = tank.read_params(tank_params)
@@ -185,6 +188,10 @@ class Simulator(spice.Simulator):
         # the feed lines' loop inductance, half in each lead (none until they are drawn)
         if self.feed > 0:
             lines += [f"Lfa la fa {self.feed / 2!r}", f"Lfb lb fb {self.feed / 2!r}"]
+
+        # the extracted wiring of la and lb, as one capacitor across the tank
+        if self.wiring > 0:
+            lines.append(f"Cwire la lb {self.wiring!r}")
         lines += [f"Cp outp 0 {CLOAD!r}", f"Cn outn 0 {CLOAD!r}", probe,
                   ".control", analysis, ".endc", ".end", ""]
         return "\n".join(lines)
@@ -428,11 +435,11 @@ def window(table, limits):
     return misses
 
 
-def size(limits_path, tank_params, folder, iref=IREF, span=SPAN, log=print, feed=0.0):
+def size(limits_path, tank_params, folder, iref=IREF, span=SPAN, log=print, feed=0.0, wiring=0.0):
     limits, corners = read_limits(limits_path)
     if not iref > 0:
         raise SizingError(f"iref = {iref!r} A: the reference current must be positive")
-    sim = Simulator(folder, tank_params, corners, feed)
+    sim = Simulator(folder, tank_params, corners, feed, wiring)
     p = Params(iref=iref)
     for nx in range(2, 9):
         p = dataclasses.replace(p, pair_nx=nx)

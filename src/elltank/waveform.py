@@ -1,5 +1,6 @@
 """Waveforms that the benches write with wrdata, and the measures taken on them."""
 
+import re
 from pathlib import Path
 
 import numpy as np
@@ -40,10 +41,19 @@ def read_waves(path):
     return columns
 
 
+def flat(name):
+    """A net's vector as signoff writes it for an extracted cell, whose inner nets are named by
+    their path below the cell with underscores: v(xdut.xcore.ng) as v(xdut.xcore_ng)."""
+    match = re.fullmatch(r"v\(([^.()]+)\.([^()]+\.[^()]+)\)", name)
+    return f"v({match.group(1)}.{match.group(2).replace('.', '_')})" if match else None
+
+
 def column(waves, name, path):
-    if name not in waves:
-        raise WaveformError(f"{path} has no vector {name}")
-    return waves[name]
+    if name in waves:
+        return waves[name]
+    if flat(name) in waves:
+        return waves[flat(name)]
+    raise WaveformError(f"{path} has no vector {name}")
 
 
 # crossings
