@@ -305,8 +305,9 @@ def test_binary_input_is_refused(capsys, tmp_path, argv, name, text):
 ])
 def test_garbled_vco_params_are_refused(capsys, tmp_path, line, changed, text):
     given = (ROOT / "design" / "vco" / "params.toml").read_text()
-    assert line in given
-    (tmp_path / "params.toml").write_text(given.replace(line, changed))
+    key = line.split(" = ")[0]
+    assert re.search(rf"^{key} = ", given, re.M)
+    (tmp_path / "params.toml").write_text(re.sub(rf"^{key} = .*$", changed, given, flags=re.M))
     refused(capsys, ["vco-views", "--params", str(tmp_path / "params.toml"), "--out",
                      str(tmp_path / "out")], text)
     assert not (tmp_path / "out").exists()
@@ -324,7 +325,8 @@ def test_garbled_limit_is_refused_before_any_run(capsys, tmp_path):
 
 def test_smallest_pair_is_written(capsys, tmp_path):
     given = (ROOT / "design" / "vco" / "params.toml").read_text()
-    (tmp_path / "params.toml").write_text(given.replace("pair_nx = 3", "pair_nx = 1"))
+    (tmp_path / "params.toml").write_text(re.sub(r"^pair_nx = .*$", "pair_nx = 1", given,
+                                                 flags=re.M))
     run(capsys, ["vco-views", "--params", str(tmp_path / "params.toml"), "--out", str(tmp_path)])
     assert "XQ1 la base1 tail vss npn13G2 Nx=1\n" in (tmp_path / "vco_core.spice").read_text()
 

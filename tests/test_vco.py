@@ -133,8 +133,10 @@ def test_band_that_the_bank_cannot_cover_stops_the_sizing(tmp_path):
 
 
 def test_design_files_say_what_wrote_them():
+    # make's second sizing, with the drawn feeds and the extracted wiring
     first = (ROOT / "design" / "vco" / "params.toml").read_text().splitlines()[0]
-    assert first == "# written by `elltank vco-size` (elltank 0.1.0)"
+    assert re.fullmatch(r"# written by `elltank vco-size --feed-ph [\d.]+ --wiring-ff [\d.]+` "
+                        r"\(elltank 0\.1\.0\)", first), first
     for name in ("vco_core.spice", "vco.spice", "reference.spice"):
         first = (ROOT / "design" / "vco" / name).read_text().splitlines()[0]
         assert first == "* written from the VCO parameters (elltank 0.1.0)"
@@ -156,18 +158,39 @@ def test_bench_reference_follows_the_design(bench, tmp_path):
 
 
 # the sizing against the tune bench
-def schematic_at_tt(corners):
-    """The models at tt, cload, and the schematics that signoff runs before the layout exists."""
+def sized_parasitics():
+    """The feed loop inductance (H) and la to lb wiring (F) that the design was sized with."""
+    first = (ROOT / "design" / "vco" / "params.toml").read_text().splitlines()[0]
+    found = dict(re.findall(r"--(feed-ph|wiring-ff) ([\d.]+)", first))
+    return float(found.get("feed-ph", 0)) * 1e-12, float(found.get("wiring-ff", 0)) * 1e-15
+
+
+def with_parasitics(folder):
+    """vco's schematic with the sizing's feeds and wiring between the core and the spiral."""
+    feed, wiring = sized_parasitics()
+    text = (ROOT / "design" / "vco" / "vco.spice").read_text()
+    assert "XL la vdd lb vss spiral\n" in text
+    text = text.replace("XL la vdd lb vss spiral\n", "\n".join([
+        "XL fa vdd fb vss spiral", f"Lfa la fa {feed / 2!r}", f"Lfb lb fb {feed / 2!r}",
+        f"Cwire la lb {wiring!r}", ""]))
+    path = folder / "vco_sized.spice"
+    path.write_text(text)
+    return path
+
+
+def schematic_at_tt(corners, folder):
+    """The models at tt, cload, and the schematics with the parasitics that the sizing saw."""
     return [vco.corner_header(corners["tt"]), f".param cload={vco.CLOAD!r}",
             f".include {built('tank/inductor3.spice')}",
             f".include {ROOT / 'design' / 'tank' / 'spiral.spice'}",
             f".include {ROOT / 'design' / 'vco' / 'vco_core.spice'}",
-            f".include {ROOT / 'design' / 'vco' / 'vco.spice'}",
+            f".include {with_parasitics(folder)}",
             f".include {ROOT / 'design' / 'vco' / 'reference.spice'}"]
 
 
 def bench_two_codes(folder):
-    """The tune deck at tt for codes 0 and 15, on the schematic, as signoff runs it."""
+    """The tune deck at tt for codes 0 and 15, on the schematic with the sizing's feeds and
+    wiring, as signoff runs it."""
     limits, corners = vco.read_limits(ROOT / "signoff" / "vco.limits.toml")
     deck = (ROOT / "benches" / "vco_tune.sp").read_text()
     body = deck[deck.index("\n") + 1:deck.index(".control")]
@@ -177,7 +200,7 @@ def bench_two_codes(folder):
         bits = [(code >> k) & 1 for k in range(4)]
         runs += [f"alterparam bit{k} = {bit}" for k, bit in enumerate(bits)]
         runs += ["reset", "tran 2p 20n 14n 2p", "linearize", f"wrdata tune_{code:04b} {wrdata}", "destroy all"]
-    lines = ["* tune bench, codes 0 and 15", *schematic_at_tt(corners),
+    lines = ["* tune bench, codes 0 and 15", *schematic_at_tt(corners, folder),
              body, ".control", "set wr_singlescale", "set wr_vecnames", *runs, ".endc", ".end", ""]
     spice.run_control("\n".join(lines), folder, "tune", spice.kit_osdi(), timeout=900)
     npn, lv = vco_tune.devices((ROOT / "design" / "vco" / "vco_core.spice").read_text())
@@ -253,7 +276,7 @@ def bench_deck(folder, name):
     """A whole bench deck at tt on the schematic, as signoff runs it; the run's folder."""
     limits, corners = vco.read_limits(ROOT / "signoff" / "vco.limits.toml")
     deck = (ROOT / "benches" / f"vco_{name}.sp").read_text()
-    lines = [f"* {name} bench at tt", *schematic_at_tt(corners), ".option seed=1",
+    lines = [f"* {name} bench at tt", *schematic_at_tt(corners, folder), ".option seed=1",
              deck[deck.index("\n") + 1:]]
     spice.run_control("\n".join(lines), folder, name, spice.kit_osdi(), timeout=900)
     return folder

@@ -90,8 +90,8 @@ def test_a_garbled_size_fails(tmp_path):
 
 
 def test_a_multiplied_capacitor_fails(tmp_path):
-    netlist = schematic_with(tmp_path, lambda text: text.replace(
-        "XCF la lb cap_cmim w=17.21u l=17.21u", "XCF la lb cap_cmim w=17.21u l=17.21u m=2"))
+    netlist = schematic_with(tmp_path, lambda text: re.sub(r"^(XCF la lb cap_cmim .*)$",
+                                                           r"\1 m=2", text, flags=re.M))
     drawn, _ = draw(tmp_path, netlist)
     assert drawn.returncode != 0
     assert "XCF: m=2 is drawn only for a MOS" in drawn.stdout + drawn.stderr

@@ -60,6 +60,8 @@ elltank table2                               # the Table 2 model of the paper, b
 elltank table2 --plot FILE.png               # also draws its Qse and Qd with the paper's peaks
 elltank vco-size --out design/vco --limits signoff/vco.limits.toml --tank design/tank/params.toml
 elltank vco-views --params design/vco/params.toml --out design/vco
+elltank vco-parasitics                       # the drawn feeds and the extracted la and lb wiring, as vco-size options
+elltank vco-join                             # vco's extracted netlist from the core, the spiral's model and the feeds
 ```
 
 `elltank tank-size` finds the inner diameter that gives the target differential inductance
@@ -100,7 +102,11 @@ rows, and writes design/vco/params.toml with the schematics vco_core.spice and v
 a predicted figure misses its row it prints the misses, writes nothing and exits with status 2.
 `elltank vco-views` writes the schematics again from a parameter file. The sizing also
 prints how fast the tail bias comes up after en and a small-signal pushing budget for the
-pair, the bank and the buffer.
+pair, the bank and the buffer. `make` sizes twice: the first sizing gives a layout, and
+the second takes `--feed-ph` and `--wiring-ff` from `elltank vco-parasitics`, which reads the
+feeds that design/vco/layout.py draws and the core that `signoff extract signoff/vco.toml
+vco_core` writes. `elltank vco-join` then writes build/vco/vco.extracted.spice, the netlist that
+signoff simulates for vco, with the core's parallel fingers merged.
 
 The VCO benches are benches/vco_tune.sp (the 16 codes), benches/vco_startup.sp (en raised
 with the tank's thermal noise as the only stimulus) and benches/vco_push.sp (vdd plus and
