@@ -87,7 +87,7 @@ doc: $(BIN)/elltank
 	$(BIN)/elltank table2 --plot doc/figures/table2_q.png
 
 # own layout checks on every built cell, as GDS:TOPCELL
-RULE_CELLS := $(TANK_GDS):spiral $(VCO_GDS):vco_core
+RULE_CELLS := $(TANK_GDS):spiral $(VCO_GDS):vco_core build/vco/vco.gds:vco
 
 # the guard ring check, only on cells that hold the VCO's pair
 RULE_CELLS_PAIR := $(VCO_GDS):vco_core

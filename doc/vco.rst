@@ -6,8 +6,9 @@ cap_cmim capacitors with sg13_lv_nmos switches, and buffered by a pair of npn13G
 followers. The pair's tail is an sg13_lv_nmos mirror of iref in three segments, two of which
 the bank bits b2 and b3 switch in, so that the current follows the tank's loss across the
 band. A follower drives the tail gates, so that the bias is up within about 1 ns of en. This is
-the datasheet's first form. The cell has no layout yet, so every figure below is from the
-schematic.
+the datasheet's first form. Both cells, vco_core and the vco top cell with the spiral, are
+drawn (section Layout), and a figure below is from the schematic unless it names the joined
+extraction.
 
 Unless a figure names another run, the predictions come from ``make`` (``elltank vco-size
 --out design/vco --limits signoff/vco.limits.toml --tank design/tank/params.toml``) and the
@@ -100,9 +101,8 @@ tank's extracted spiral (with its shunt branches), one thread and one run folder
    resonance of code 0 is 6.05 GHz and that of code 15 is 4.40 GHz at tt. The switches scale
    with the unit area, which keeps R C of each unit. The span is wider than the first-cut 4.45
    to 6.0 GHz. On the schematic the spiral has no shunt branches, which puts the band 1 to
-   2 % higher than the sizing sees, and the VCO's feed lines, about 38 pH for some 42 um of
-   feed, will lower it by about 1.9 % once they are drawn. The span keeps f_low 1.9 %
-   inside its row on the schematic and leaves room at f_high for both.
+   2 % higher than the sizing sees. The span keeps f_low 1.9 % inside its row on the
+   schematic and leaves room at f_high for the feeds and the wiring of la and lb.
 2. The tail. The units of code 0 and of code 15 are scaled until the predicted swing at
    slow_hot is the swing row with 10 % margin. The prediction is (2/pi) I Rp at the tank, with
    Rp from a run with the pair off, the buffer's small-signal gain, and the tail current that
@@ -110,10 +110,16 @@ tank's extracted spiral (with its shunt branches), one thread and one run folder
 3. The pair. Nx goes up from 2 until the pair's negative conductance is 1.4 times the tank's
    loss at slow_hot code 15 (Nx 2 gives 1.24, Nx 3 gives 1.46).
 
-The feed lines between the spiral and the core are not drawn yet. ``--feed-ph`` puts their
-loop inductance in series with the spiral, half in each lead, and the band is centred with it.
-With ``--feed-ph 38`` (some 42 um of feed) the bank comes out at 8.345 um units and a
-17 um fixed capacitor, and the window still closes.
+``--feed-ph`` puts the feed lines' loop inductance in series with the spiral, half in each
+lead, and ``--wiring-ff`` puts the extracted wiring of la and lb across the tank, so that the
+band is centred with both and the fixed capacitor XCF absorbs the wiring. ``make`` sizes twice.
+The first sizing has neither and gives a layout. ``elltank vco-parasitics`` then reads the feeds
+that the layout draws and the core that ``signoff extract signoff/vco.toml vco_core`` writes,
+and the second sizing takes its options, which the first line of design/vco/params.toml names
+(``--feed-ph 13.9 --wiring-ff 83.2``). The count of passes is fixed, so ``make`` writes the
+same files on every run. With them XCF shrinks from 17.405 um to 15.6 um, the unit from 8.53 um
+to 8.47 um and the tail's code-0 units from 16 to 15, and the window still closes. The layout
+of the second design holds 82.3 fF, within 1 fF of what it was sized with.
 
 It prints the table below and stops with exit status 2 when a predicted figure misses its
 row. The peaks are closed-form formulas on the operating point: the collector swings by half the
@@ -624,8 +630,9 @@ SG13_dev PCells for every instance (npn13G2, nmos and pmos with the sg13_lv mode
 cap_cmim, rppd, ptap1 and ntap1), so a device that the sizing adds or drops is drawn or left
 out on the next ``make``. A MOS instance with m greater than one is drawn as one PCell with m
 times the fingers, and no finger is wider than 20 um. The other kinds are drawn with m of one
-only, and the script stops on any other m. The vco top cell, with the spiral and
-its feeds, is not drawn yet.
+only, and the script stops on any other m. Given the spiral's GDS (``-rd
+spiral=build/tank/spiral.gds``), the script also draws the vco top cell into build/vco/vco.gds
+and writes the drawn feeds into build/vco/feeds.toml (section Top cell).
 
 .. figure:: figures/vco_core.png
    :alt: Floorplan of vco_core, rows of devices with their routing channels
@@ -650,6 +657,8 @@ the top:
    * - Bank capacitors
      - Three rows, side A (XCA) on the left and side B (XCB) mirrored on the right, the fixed
        capacitor XCF in the middle of the first row
+   * - Buffer
+     - The followers XQB1, XQB2, their sinks and their reference branch
    * - Bank switches
      - XMSW0 to XMSW3
    * - Bank bias
@@ -659,10 +668,11 @@ the top:
    * - Bias
      - Base drop, reference and follower, enable, off-bias mirror and diode, with their
        capacitors
-   * - Buffer
-     - The followers XQB1, XQB2, their sinks and their reference branch
 
-An instance that no row names goes to a last row of its own. A pmos carries an ntap1 in its
+An instance that no row names goes to a last row of its own. The followers' bases are on la
+and lb, so the buffer stands right under the bank. With the buffer at the bottom, la and lb ran
+on spines 373 um long and held 97.2 fF of differential wiring, and under the bank their spines
+are 170 um long and the wiring is 83.2 fF. A pmos carries an ntap1 in its
 own well, tied to its body net, and keeps 0.8 um more room to its neighbours than other
 devices, so that wells and the ntap's buried layer of different nets stay apart (NW.b1,
 NBL.c). The ring around the pair is Activ under pSD, 1 um wide and 1 um outside both
@@ -698,35 +708,131 @@ m of two and no core subcircuit, and a missing file, must fail.
 Results
 ~~~~~~~
 
-.. list-table:: vco_core, from ``make`` and ``signoff run signoff/vco.toml --only drc,lvs,faults``
+.. list-table:: vco_core and vco, from ``make``, ``make rules`` and ``taskset -c 0,1 signoff run signoff/vco.toml -j 2``
    :header-rows: 1
 
    * - Figure
      - Value
-   * - Size
-     - 213.78 x 414.725 um
+   * - Size of vco_core
+     - 194.1 x 412.965 um
    * - vco_core.area_um2
-     - 88660 um2
+     - 80157 um2
+   * - Size of vco
+     - 208.54 x 636.535 um
+   * - vco.area_um2
+     - 132743 um2
    * - drc, the kit's deck without density
-     - no violation
+     - no violation in vco_core, vco and spiral
    * - lvs
-     - 86 devices and 12 ports match, parallel fingers merged
-   * - ``make rules``: lu_b, wide_space, guard_ring
+     - vco_core: 86 devices and 12 ports match, parallel fingers merged. vco and spiral: match
+       with the kit's KLayout deck, for the inductor3
+   * - pex
+     - vco on the joined netlist (section Joined extraction), vco_core on Magic's
+   * - ``make rules``: lu_b and wide_space on vco_core, vco and spiral, guard_ring on vco_core
      - clean
    * - Fault short_bank_switch
      - caught by lvs
    * - Fault drop_guard_ring
      - caught, rules/guard_ring.py reports guard.closed
 
-``signoff extract signoff/vco.toml vco_core`` writes the extracted netlist. Magic extracts
-every finger as a device of its own, so the netlist holds 418 device instances against 86
-in the schematic, with 319 coupling capacitors. Each rppd also leaves a floating node
-in the netlist, tied to ground through 1e15 ohm. ``.venv/bin/python
-benches/vco_core_speed.py NETLIST`` times a 5 ns transient of a core netlist with the tank's
-spiral at tt, code 15, on one ngspice thread. The spread is that of repeated runs on a
-shared machine:
+``signoff extract signoff/vco.toml vco_core`` writes the core's extracted netlist. Magic
+extracts every finger as a device of its own, so the netlist holds 380 device instances against
+86 in the schematic, with 325 coupling capacitors. Each rppd also leaves a floating node in the
+netlist, tied to ground through 1e15 ohm. ``.venv/bin/python benches/vco_core_speed.py
+NETLIST`` times a 5 ns transient of a core netlist, or of vco with its own spiral, with the
+tank's spiral at tt, code 15, on one ngspice thread (section Joined extraction).
 
-.. list-table:: 5 ns transient at tt, code 15, ``benches/vco_core_speed.py``
+Top cell
+~~~~~~~~
+
+The vco top cell places the tank's spiral cell (build/tank/spiral.gds) on the axis of vco_core,
+with its lowest shape, the spiral's substrate tie, 2 um above the core. The spiral's ports LA
+and LB then sit on the lower edge of its keep-out, 15.03 um above the core, and the pair's
+channel lies just below the core's upper edge, so the feeds run straight down over nothing but
+that channel.
+
+.. list-table:: vco as drawn by ``make``
+   :header-rows: 1
+
+   * - Net
+     - Drawn
+   * - la, lb
+     - TopMetal1 feeds as wide as the spiral's own leads, mirror images about the axis, from the
+       ports down to the lower of the two Metal3 tracks of la and lb in the pair's channel. Each
+       lands on its own track through a stack of Via3, Via4 and TopVia1 as wide as the feed.
+   * - lc to vdd
+     - TopMetal2 from the centre tap down to a 4 um bar across the cell just above the core,
+       which crosses both feeds alike, and a stack down to vdd's Metal4 spine, drawn up to it
+   * - vss
+     - The spiral's ptap on Metal1, through a via stack and a Metal4 strip between the feeds, to
+       the core's vss track in the same channel
+   * - Ports
+     - vdd, vss, en, iref, b0 to b3, outp and outn labelled on their Metal4 spines in the top
+       cell, each on a short Metal4 box of its own
+
+la's track lies above lb's in the channel, so la's current leaves its feed 3.6 um higher than
+lb's. The feed metal itself is symmetric, and the difference is kept in the loop as the mean
+length.
+
+.. list-table:: Feeds, from build/vco/feeds.toml and ``elltank vco-parasitics`` after ``make``
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - Length, la and lb
+     - 20.23 um and 23.83 um, 22.03 um on average
+   * - Width
+     - 8 um, TopMetal1
+   * - Centre distance
+     - 20.2 um (12.2 um apart)
+   * - Loop inductance
+     - 13.9 pH, against 38 pH assumed before the feeds were drawn
+   * - Resistance of each lead at tt
+     - 0.050 ohm (2.75 squares of TopMetal1)
+   * - Capacitance of each lead to the substrate
+     - 2.87 fF
+   * - Differential wiring of la and lb in vco_core
+     - 82.3 fF, sized with 83.2 fF
+   * - vco.area_um2
+     - 132743 um2, against 250000 um2
+
+elltank.spiral.feed_lines gives the loop inductance from Grover's partial inductances of two
+bars, each lead's resistance from the TopMetal1 sheet resistance at the corner and its
+capacitance from the line-over-plane formula that the spiral's model uses. tests/test_join.py
+holds the loop of long lines within 3 % of two parallel strips (mu0/pi ln(D/g) per um, g the
+bar's geometric mean distance), the resistance against the squares by hand and the capacitance
+within 15 % of a round wire over a plane. The wiring figure counts every net but la and lb as
+ground, the bank's inner nodes too, which errs high: the coupling across plus the two
+capacitances to ground in series.
+
+drc, lvs and pex of vco run in ``signoff run signoff/vco.toml``. signoff extracts vco with the
+kit's KLayout deck for its inductor3, and judges pex on the joined netlist below.
+
+Joined extraction
+~~~~~~~~~~~~~~~~~
+
+Magic cannot extract the inductor, so vco's extracted netlist is joined by ``elltank vco-join``,
+which ``make`` runs after ``signoff extract signoff/vco.toml vco_core``. It writes
+build/vco/vco.extracted.spice, which signoff/vco.toml names as vco's extracted netlist.
+
+1. The core from Magic. MOS fingers with the same model, nets and length become one instance,
+   with the widths, areas and perimeters summed and ng the count of fingers. A finger drawn
+   with drain and source exchanged is turned round with its areas. The merged instance takes
+   the schematic's name, and every device and inner net of the core is named as signoff names
+   the schematic's, xcore.xmt0 and xcore_ng, so that the benches' probes reach them.
+2. The feeds. A series resistor for each lead, with half of its capacitance to the substrate at
+   each end. The loop inductance is the inductor3 model's lfeed, half in each lead, so it models
+   the drawn wire as the rest of the spiral's model does. With lfeed at its default of 0 the
+   model is the spiral cell's own.
+3. The spiral. The inductor3 instance and its shunt branches from
+   build/tank/spiral.extracted.spice, on the feeds' ends and vdd.
+
+The merge takes the core from 380 device instances to 86, which is the schematic's count, and
+tests/test_join.py holds the merged tail XMT0 at the schematic's 640 um. The operating point of
+the joined netlist at tt code 0 agrees with the schematic's within 0.01 % in the supply current.
+pex passes with 3309 fF of wiring in the joined netlist.
+
+.. list-table:: 5 ns transient at tt, code 15, three runs each of ``.venv/bin/python benches/vco_core_speed.py NETLIST`` after ``make``
    :header-rows: 1
 
    * - Netlist
@@ -734,20 +840,129 @@ shared machine:
      - s per simulated ns
    * - design/vco/vco_core.spice
      - 86
-     - 0.29 to 0.41
+     - 0.29 to 0.35
    * - build/extracted/vco_core.spice
-     - 418
-     - 2.3 to 3.3
+     - 380
+     - 2.09 to 2.16
+   * - build/vco/vco.extracted.spice
+     - 86 and the spiral
+     - 0.32 to 0.33
 
-The extracted netlist is about eight times slower. The tune bench's 320 ns per corner would
-take about 13 to 18 minutes of one thread on it. The joined netlist of the whole VCO, which is
-not written yet, merges parallel fingers into one instance each, so the bench lengths are to be
-fixed on it rather than on this netlist.
+Merging the fingers makes the extracted netlist about 6.5 times faster, as fast as the
+schematic within the spread of the runs.
+
+Rows after extraction
+~~~~~~~~~~~~~~~~~~~~~
+
+``taskset -c 0,1 signoff run signoff/vco.toml -j 2`` after ``make`` runs every bench on the
+joined netlist. drc, lvs and pex pass for vco, vco_core and spiral, and ten of the fifteen rows
+pass. Four binding rows miss, and the planted fault halve_tail_hbt can catch nothing, because
+the startup row fails without it too. The misses stay open on signoff/pending.
+
+.. list-table:: Rows on the joined netlist, ``taskset -c 0,1 signoff run signoff/vco.toml -j 2``
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Joined netlist, worst corner
+   * - f_low
+     - at most 4.8 GHz
+     - 4.674 GHz at fast_cold
+   * - f_high
+     - at least 5.6 GHz
+     - 5.316 GHz at slow_hot, missed at two corners
+   * - swing
+     - at least 400 mVpp
+     - 178.6 mVpp at slow_hot, missed at every corner (365.6 mVpp at best)
+   * - startup
+     - at most 20 ns
+     - code 0 never reaches 400 mVpp at tt
+   * - band_search
+     - code_error at most 1
+     - the search for 5.5 GHz does not finish in 290 ns
+   * - core_current
+     - at most 4 mA
+     - 2.02 mA at slow_hot
+   * - vce_peak, vcb_peak, veb_peak
+     - 1.4 V, 2.5 V, 0.5 V
+     - 1.025 V, 0.731 V, -0.282 V at fast_cold
+   * - lv_stress
+     - at most 1.32 V
+     - 1.275 V at fast_cold
+   * - pushing
+     - at most 50 MHz/V
+     - 40.4 MHz/V at slow_hot
+   * - area
+     - at most 250000 um2
+     - 132743 um2
+
+The feeds and the wiring of la and lb are not what moves the band. At tt code 0 a 30 ns
+transient of the joined netlist oscillates at 5.15 GHz against 6.06 GHz on the schematic, and
+the buffer swings 287 mVpp against 744 mVpp (``benches/vco_core_speed.py``'s deck with the bits
+low, joined netlist of the layout with the buffer at the bottom). Two groups of wiring do it.
+The bank's inner nodes bd0 to bd3 and bs0 to bs3 carry 65 to 284 fF each, so an off cell is
+far closer to its unit capacitance than the sizing's Cn assumes, and the buffer's outputs carry
+about 450 fF each beside the 100 fF load, which halves the buffer's gain at 5 GHz. Both run on
+spines from row to row. The fixed capacitor cannot absorb either, because the first tunes with
+the code and the second is outside the tank. The fix is in the floorplan. Each bank cell's
+switch and pull resistors go beside its own capacitors, so that bd and bs never leave the cell,
+and outp and outn leave the buffer row at the nearest edge. After that the sizing takes the
+bank's inner-node wiring as it takes la and lb's.
+
+CI budget
+~~~~~~~~~
+
+The run above took 637 s of wall time on two cores, with 2606 simulated ns of benches in 1133 s
+of ngspice runs, 0.43 s per simulated ns with each run's start and its post script.
+
+.. list-table:: Benches of ``signoff run signoff/vco.toml`` on the joined netlist
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Simulated ns
+     - Seconds of one thread
+   * - tune
+     - 16 codes x 20 ns x 3 corners
+     - 960
+     - 428, measured
+   * - push
+     - 3 codes x 2 supplies x 20 ns x 3 corners
+     - 360
+     - 141, measured
+   * - startup and startup_mismatch
+     - 2 codes x 26 ns x (3 corners and 5 samples at tt)
+     - 416
+     - 239, measured
+   * - bandsel
+     - 3 targets x 290 ns at tt
+     - 870
+     - 325, measured
+   * - step, to come
+     - 4 steps x 80 ns x 3 corners
+     - 960
+     - about 415 at 0.43 s/ns
+   * - pnoise, to come
+     - 1 at tt
+     - 250
+     - about 110
+   * - halve_tail_hbt, once startup passes
+     - the startup bench again
+     - 416
+     - about 240
+   * - Total
+     -
+     - 4232
+     - about 1900
+
+With two decks at once that is about 16 minutes of benches, and with drc, lvs and pex (lvs
+took 153 s) the whole run comes to about 17 minutes, inside the 35 minutes of signoff vco. The
+layout and the joined netlist are therefore vco's in signoff/vco.toml. The bench lengths stay
+as they are, and a netlist whose fingers were not merged (2.1 s per simulated ns) would need
+about 2.5 hours of one thread.
 
 Not built yet
 -------------
 
-The band-select logic and its bench, the phase-noise bench, the layout of vco and vco_core,
-and rules/guard_ring.py. The shorted bank switch and the dropped guard ring are faults of the
-layout and wait on it. signoff counts no drc, lvs or pex item for a cell without layout, and
-no faults row without a planted fault, so the layout shows on signoff/pending in the area row.
+The phase-noise bench, the step bench, and a bank floorplan that keeps each cell's inner
+nodes inside the cell (section Rows after extraction).

@@ -1,10 +1,11 @@
 import math
 import re
+import sys
 
 import pytest
 
 from conftest import ROOT, built
-from elltank import join, spiral
+from elltank import join, spice, spiral
 
 PORTS = "vdd vss en iref b0 b1 b2 b3 outp outn".split()
 CORE = """* vco_core, extracted
@@ -263,3 +264,25 @@ def test_tank_wiring_with_a_garbled_value_is_refused(tmp_path):
     path.write_text(WIRED.format(la="100q", lb="300f"))
     with pytest.raises(join.JoinError, match="cannot read the value"):
         join.tank_wiring(path)
+
+
+def operating_point(netlist, folder):
+    """Supply current and the tail's XMT0 current at tt, code 0, en high."""
+    sys.path.insert(0, str(ROOT / "benches"))
+    import vco_core_speed
+    cell = vco_core_speed.cell_of(netlist)
+    deck = vco_core_speed.deck(netlist, 1, cell)
+    for k in range(4):
+        deck = deck.replace(f"Vb{k} b{k} 0 {{vdd}}", f"Vb{k} b{k} 0 0")
+    tail = f"@n.{'xdut.' if cell == 'vco' else ''}xcore.xmt0.nsg13_lv_nmos[ids]"
+    deck = deck.replace("tran 2p 1n", f"op\nlet itail = {tail}\nlet idd = -i(vdd)\nprint itail idd")
+    text = spice.run_control(deck, folder, "op", spice.kit_osdi())
+    return spice.printed(text, ["itail", "idd"])
+
+
+def test_merged_core_draws_the_schematic_currents(tmp_path):
+    joined_netlist = built("vco/vco.extracted.spice")
+    merged = operating_point(joined_netlist, tmp_path / "joined")
+    schematic = operating_point(ROOT / "design" / "vco" / "vco_core.spice", tmp_path / "schematic")
+    assert merged["itail"] == pytest.approx(schematic["itail"], rel=0.01)
+    assert merged["idd"] == pytest.approx(schematic["idd"], rel=0.01)
