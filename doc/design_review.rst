@@ -151,9 +151,9 @@ Cases of the second review
        are not drawn yet, and their loop inductance must join the model before the band is
        centred.
      - elltank.spiral.feed_loop, with tests/test_spiral.py (test_feed_loop_against_parallel_wire_estimate).
-       The VCO feeds are not drawn yet. `elltank vco-size --feed-ph 38` puts 38 pH of feed
-       loop in series with the spiral and centres the band with it, and the window closes.
-       f_high is open on signoff/pending (vco:spec:f_high, whose reason names the case).
+       The VCO feeds are drawn, with a loop of 13.9 pH, and `make` sizes the VCO with it
+       (row P4 of the findings on the first landing). f_high is open on signoff/pending
+       (vco:spec:f_high).
    * - 4
      - The phase-noise bench misses the bias mirror's low-frequency noise at 1 MHz
      - pn_1mhz may pass while the oscillator misses it
@@ -242,3 +242,28 @@ Findings on the first landing
        3 % of the solve from 0.1 to 20 GHz at every corner, and refused stacks and meshes.
        tests/test_twoport.py and tests/test_spice.py hold ngspice .ac to the model to 1e-4 and
        Qd >= Qse with the ladder. pex and spec of `signoff run signoff/tank.toml`.
+   * - P4
+     - At slow_hot the margin of f_high is about 2 % once the spiral's shunt branches and 38 pH
+       of feed are counted, which leaves about 33 fF of differential wiring capacitance for the
+       whole layout
+     - f_high after extraction
+     - The vco top cell is drawn, with TopMetal1 feeds of 22.03 um on average, 8 um wide and
+       20.2 um apart, whose loop is 13.9 pH (elltank.spiral.feed_lines). The buffer row moved
+       under the bank, which took la and lb from 97.2 fF to 82.3 fF of differential wiring.
+       ``make`` sizes twice, the second time with ``--feed-ph 13.9 --wiring-ff 83.2`` from
+       ``elltank vco-parasitics``, and XCF absorbs the wiring by shrinking from 17.405 um to
+       15.6 um, so the spiral keeps its inner diameter. The joined extraction still misses
+       f_high, at 5.316 GHz at slow_hot, because the bank's inner nodes carry 65 to 284 fF each
+       of wiring that the sizing does not see, and swing and startup miss through about 450 fF
+       on each buffer output. Both need a bank floorplan that keeps bd and bs inside each cell
+       (VCO, section Rows after extraction). Open on signoff/pending (vco:spec:f_high,
+       vco:spec:swing, vco:spec:startup), and the planted fault halve_tail_hbt fails until
+       startup passes.
+     - tests/test_join.py in ``make test``: the feed loop of long lines within 3 % of two
+       strips, the lead's resistance by squares and its capacitance within 15 % of a round
+       wire over a plane, feeds just past and at the width apart, the wiring of la and lb by
+       hand in both orders, the merge of fingers drawn either way round, the merged tail's
+       width against the schematic and the merged core's operating point within 1 % of the
+       schematic's, and garbled cores, spirals and feeds, which fail. tests/test_vco.py holds
+       the sizing's predictions against the tune bench with the same feeds and wiring.
+       drc, lvs, pex and spec of ``taskset -c 0,1 signoff run signoff/vco.toml -j 2``.
