@@ -357,6 +357,14 @@ def _stack_options(command):
                               "(default: thick, the spreading depth alone)")
 
 
+def _drawn_options(command):
+    command.add_argument("--core", default="build/extracted/vco_core.spice",
+                         help="vco_core as extracted")
+    command.add_argument("--feeds", default="build/vco/feeds.toml",
+                         help="the feeds as drawn by design/vco/layout.py")
+    _stack_options(command)
+
+
 def _add(commands, name, text):
     return commands.add_parser(name, help=text, description=text, formatter_class=Help)
 
@@ -460,27 +468,19 @@ def build_parser():
 
     joined = _add(commands, "vco-join", "join the extracted core, the spiral's model and the "
                   "feeds into the extracted netlist of vco")
-    joined.add_argument("--core", default="build/extracted/vco_core.spice",
-                        help="vco_core as extracted")
+    _drawn_options(joined)
     joined.add_argument("--spiral", default="build/tank/spiral.extracted.spice",
                         help="the spiral's model with its shunt branches")
-    joined.add_argument("--feeds", default="build/vco/feeds.toml",
-                        help="the feeds as drawn by design/vco/layout.py")
     joined.add_argument("--schematic", default="design/vco/vco.spice",
                         help="the schematic whose ports vco keeps")
     joined.add_argument("--core-schematic", default="design/vco/vco_core.spice",
                         help="the core's schematic, whose device names the merged fingers take")
     joined.add_argument("--out", default="build/vco/vco.extracted.spice", help="joined netlist")
-    _stack_options(joined)
     joined.set_defaults(run=cmd_vco_join)
 
     drawn = _add(commands, "vco-parasitics", "the drawn feeds' loop inductance and the extracted "
                  "wiring of la and lb, as options of vco-size")
-    drawn.add_argument("--core", default="build/extracted/vco_core.spice",
-                       help="vco_core as extracted")
-    drawn.add_argument("--feeds", default="build/vco/feeds.toml",
-                       help="the feeds as drawn by design/vco/layout.py")
-    _stack_options(drawn)
+    _drawn_options(drawn)
     drawn.set_defaults(run=cmd_vco_parasitics)
 
     paper = _add(commands, "table2", "peak Q of the paper's Table 2 model")
