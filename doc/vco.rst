@@ -859,42 +859,56 @@ joined netlist. drc, lvs and pex pass for vco, vco_core and spiral, and ten of t
 pass. Four binding rows miss, and the planted fault halve_tail_hbt can catch nothing, because
 the startup row fails without it too. The misses stay open on signoff/pending.
 
-.. list-table:: Rows on the joined netlist, ``taskset -c 0,1 signoff run signoff/vco.toml -j 2``
+.. list-table:: Rows on the joined netlist (``taskset -c 0,1 signoff run signoff/vco.toml -j 2``) and on the schematic (``signoff sim signoff/vco.toml tune --schematic``), worst corner
    :header-rows: 1
 
    * - Row
      - Limit
-     - Joined netlist, worst corner
+     - Joined netlist
+     - Schematic
    * - f_low
      - at most 4.8 GHz
      - 4.674 GHz at fast_cold
+     - 4.904 GHz at fast_cold
    * - f_high
      - at least 5.6 GHz
      - 5.316 GHz at slow_hot, missed at two corners
+     - 6.287 GHz at slow_hot
    * - swing
      - at least 400 mVpp
      - 178.6 mVpp at slow_hot, missed at every corner (365.6 mVpp at best)
+     - 475.9 mVpp at slow_hot
    * - startup
      - at most 20 ns
      - code 0 never reaches 400 mVpp at tt
+     - not run
    * - band_search
      - code_error at most 1
      - the search for 5.5 GHz does not finish in 290 ns
+     - not run
    * - core_current
      - at most 4 mA
      - 2.02 mA at slow_hot
+     - 2.04 mA at slow_hot
    * - vce_peak, vcb_peak, veb_peak
      - 1.4 V, 2.5 V, 0.5 V
      - 1.025 V, 0.731 V, -0.282 V at fast_cold
+     - 1.176 V, 0.871 V, -0.137 V at fast_cold
    * - lv_stress
      - at most 1.32 V
      - 1.275 V at fast_cold
+     - 1.274 V at fast_cold
    * - pushing
      - at most 50 MHz/V
      - 40.4 MHz/V at slow_hot
+     - not run
    * - area
      - at most 250000 um2
      - 132743 um2
+     - no layout
+
+The schematic now lacks the 83.2 fF of wiring that XCF was shrunk to absorb, so its band lies
+higher and f_low misses there. The joined netlist is what the rows judge.
 
 The feeds and the wiring of la and lb are not what moves the band. At tt code 0 a 30 ns
 transient of the joined netlist oscillates at 5.15 GHz against 6.06 GHz on the schematic, and
