@@ -2,21 +2,24 @@ import re
 import subprocess
 
 import klayout.db as db
+import pytest
 
-from conftest import ROOT, pdk_root
+from conftest import ROOT, built, pdk_root
 
 SCHEMATIC = ROOT / "design" / "vco" / "vco_core.spice"
 METAL4_TEXT = (50, 25)
 TEXT = (63, 0)
 
 
-def draw(tmp_path, netlist):
+def draw(tmp_path, netlist, spiral=None):
     gds = tmp_path / "vco_core.gds"
     kit = pdk_root() / "ihp-sg13g2" / "libs.tech" / "klayout"
     environment = {"KLAYOUT_PATH": str(kit), "PATH": "/usr/local/bin:/usr/bin:/bin",
                    "HOME": str(tmp_path)}
+    top = ["-rd", f"spiral={spiral}", "-rd", f"vco={tmp_path / 'vco.gds'}",
+           "-rd", f"feeds={tmp_path / 'feeds.toml'}"] if spiral else []
     drawn = subprocess.run(["klayout", "-zz", "-rd", f"netlist={netlist}", "-rd", f"out={gds}",
-                            "-r", "design/vco/layout.py"], env=environment, cwd=ROOT,
+                            *top, "-r", "design/vco/layout.py"], env=environment, cwd=ROOT,
                            capture_output=True, text=True, timeout=300)
     return drawn, gds
 
@@ -117,3 +120,34 @@ def test_a_netlist_without_the_core_fails(tmp_path):
     drawn, gds = draw(tmp_path, netlist)
     assert drawn.returncode != 0
     assert "has no subcircuit vco_core" in drawn.stdout + drawn.stderr
+
+
+# the vco top cell
+def test_vco_labels_every_port_of_its_schematic_in_the_top_cell(tmp_path):
+    drawn, _ = draw(tmp_path, SCHEMATIC, built("tank/spiral.gds"))
+    assert drawn.returncode == 0, drawn.stdout + drawn.stderr
+    layout = db.Layout()
+    layout.read(str(tmp_path / "vco.gds"))
+    cell = layout.cell("vco")
+    schematic = (ROOT / "design" / "vco" / "vco.spice").read_text()
+    expected = re.search(r"^\.subckt vco (.*)$", schematic, re.M).group(1).split()
+    assert sorted(texts(layout, cell, METAL4_TEXT)) == sorted(expected)
+    assert {layout.cell(index).name for index in cell.each_child_cell()} == {"vco_core", "spiral"}
+
+
+def test_vco_feeds_mirror_the_spiral_leads(tmp_path):
+    import tomllib
+    drawn, _ = draw(tmp_path, SCHEMATIC, built("tank/spiral.gds"))
+    assert drawn.returncode == 0, drawn.stdout + drawn.stderr
+    feeds = tomllib.loads((tmp_path / "feeds.toml").read_text())
+    spiral = tomllib.loads((ROOT / "design" / "tank" / "params.toml").read_text())["spiral"]
+    assert feeds["width_um"] == pytest.approx(spiral["width_um"])
+    assert feeds["distance_um"] == pytest.approx(2 * (spiral["width_um"] + spiral["spacing_um"]))
+    assert 0 < feeds["length_la_um"] < 40 and 0 < feeds["length_lb_um"] < 40
+    assert abs(feeds["length_la_um"] - feeds["length_lb_um"]) < 5
+
+
+def test_a_missing_spiral_fails(tmp_path):
+    drawn, _ = draw(tmp_path, SCHEMATIC, tmp_path / "none.gds")
+    assert drawn.returncode != 0
+    assert not (tmp_path / "vco.gds").exists()

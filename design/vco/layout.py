@@ -703,7 +703,7 @@ if spiral_path:
         raise RuntimeError("the spiral's la and lb do not mirror about the axis")
 
     # la, lb and vss on the highest channel
-    pins_top, tracks_top = channels[-1]
+    tracks_top = channels[-1][1]
     for net in ("la", "lb", "vss"):
         if net not in tracks_top:
             raise RuntimeError(f"{net} has no track in the highest channel")
@@ -754,12 +754,12 @@ if spiral_path:
     options = pya.SaveLayoutOptions()
     options.select_cell(vco.cell_index())
     layout.write(vco_path, options)
-    width = pins["lb"].center().x - pins["la"].center().x
+    distance = pins["lb"].center().x - pins["la"].center().x
     with open(feeds_path, "w") as handle:
         handle.write(f"# feeds of vco as drawn by design/vco/layout.py\n"
                      f"layer = \"TopMetal1\"\n"
                      f"length_la_um = {lengths['la']:.3f}\n"
                      f"length_lb_um = {lengths['lb']:.3f}\n"
                      f"width_um = {pins['la'].width():.3f}\n"
-                     f"distance_um = {width:.3f}\n"
+                     f"distance_um = {distance:.3f}\n"
                      f"area_um2 = {vco.dbbox().width() * vco.dbbox().height():.0f}\n")
