@@ -9,14 +9,14 @@ from pathlib import Path
 
 import numpy as np
 
-from . import plot, section, spiral, stamp, table2, tank, twoport, vco
+from . import join, plot, section, spiral, stamp, table2, tank, twoport, vco
 from .stack import SUBSTRATE_OHM_CM, StackError, read as read_stack
 from .spice import SimulationError
 
 FREQS = "0.5,1,2,5.2,10,12"
 SWEEP = (0.1, 100.0, 401)
 ERRORS = (StackError, spiral.GeometryError, twoport.TwoPortError, SimulationError,
-          vco.SizingError, plot.PlotError, section.MeshError)
+          vco.SizingError, plot.PlotError, section.MeshError, join.JoinError)
 
 
 class Parser(argparse.ArgumentParser):
@@ -280,6 +280,26 @@ def cmd_tank_views(args):
     return 0
 
 
+def cmd_vco_join(args):
+    ports = join.read_subckt(args.schematic, "vco")[0]
+    text, before, after = join.join(args.core, args.spiral, args.feeds, _stack(args), ports,
+                                    stamp("joined by `elltank vco-join`"), args.core_schematic)
+    try:
+        Path(args.out).write_text(text)
+    except OSError as error:
+        raise join.JoinError(f"cannot write {args.out}: {error.strerror}") from None
+    print(f"{args.out}: vco_core's {before} devices merged to {after}")
+    return 0
+
+
+def cmd_vco_parasitics(args):
+    feed, _ = join.read_feeds(args.feeds)
+    loop, _, _ = spiral.feed_lines(feed, _stack(args))
+    wiring = join.tank_wiring(args.core)
+    print(f"--feed-ph {loop * 1e12:.1f} --wiring-ff {wiring * 1e15:.1f}")
+    return 0
+
+
 def cmd_table2(args):
     if args.plot:
         plot.check(args.plot)
@@ -301,10 +321,12 @@ def cmd_vco_size(args):
     header = canonical("vco-size", [("--iref", args.iref, vco.IREF),
                                     ("--span", list(args.span), [vco.SPAN[0] / 1e9,
                                                                  vco.SPAN[1] / 1e9]),
-                                    ("--feed-ph", args.feed_ph, 0.0)])
+                                    ("--feed-ph", args.feed_ph, 0.0),
+                                    ("--wiring-ff", args.wiring_ff, 0.0)])
     p, (table, settle, push), misses, limits, runs = vco.size(args.limits, args.tank, args.work,
                                                               args.iref, (low * 1e9, high * 1e9),
-                                                              feed=args.feed_ph * 1e-12)
+                                                              feed=args.feed_ph * 1e-12,
+                                                              wiring=args.wiring_ff * 1e-15)
     print(f"pair Nx {p.pair_nx}, tail units {list(p.tail_units)} of {p.iref * 1e6:g} uA, "
           f"bank unit {p.unit_side} um, fixed {p.fixed_side} um, {runs} ngspice runs")
     print(vco.report(table, limits))
@@ -333,6 +355,14 @@ def _stack_options(command):
     command.add_argument("--substrate-um", type=positive,
                          help="substrate thickness, um, which caps the depth of Rsi and Csi "
                               "(default: thick, the spreading depth alone)")
+
+
+def _drawn_options(command):
+    command.add_argument("--core", default="build/extracted/vco_core.spice",
+                         help="vco_core as extracted")
+    command.add_argument("--feeds", default="build/vco/feeds.toml",
+                         help="the feeds as drawn by design/vco/layout.py")
+    _stack_options(command)
 
 
 def _add(commands, name, text):
@@ -425,6 +455,9 @@ def build_parser():
     sizing.add_argument("--feed-ph", type=not_negative, default=0.0,
                         help="loop inductance of the feed lines to the spiral, pH (0 until they "
                              "are drawn)")
+    sizing.add_argument("--wiring-ff", type=not_negative, default=0.0,
+                        help="extracted wiring capacitance of la and lb across the tank, fF, "
+                             "which the fixed capacitor absorbs (0 until they are drawn)")
     sizing.add_argument("--work", default="build/vco/sizing", help="folder of the ngspice runs")
     sizing.set_defaults(run=cmd_vco_size)
 
@@ -432,6 +465,23 @@ def build_parser():
     views.add_argument("--params", default="design/vco/params.toml", help="VCO parameters")
     views.add_argument("--out", default="design/vco", help="folder of the schematics")
     views.set_defaults(run=cmd_vco_views)
+
+    joined = _add(commands, "vco-join", "join the extracted core, the spiral's model and the "
+                  "feeds into the extracted netlist of vco")
+    _drawn_options(joined)
+    joined.add_argument("--spiral", default="build/tank/spiral.extracted.spice",
+                        help="the spiral's model with its shunt branches")
+    joined.add_argument("--schematic", default="design/vco/vco.spice",
+                        help="the schematic whose ports vco keeps")
+    joined.add_argument("--core-schematic", default="design/vco/vco_core.spice",
+                        help="the core's schematic, whose device names the merged fingers take")
+    joined.add_argument("--out", default="build/vco/vco.extracted.spice", help="joined netlist")
+    joined.set_defaults(run=cmd_vco_join)
+
+    drawn = _add(commands, "vco-parasitics", "the drawn feeds' loop inductance and the extracted "
+                 "wiring of la and lb, as options of vco-size")
+    _drawn_options(drawn)
+    drawn.set_defaults(run=cmd_vco_parasitics)
 
     paper = _add(commands, "table2", "peak Q of the paper's Table 2 model")
     paper.add_argument("--plot", metavar="FILE.png",
