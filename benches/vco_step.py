@@ -17,6 +17,7 @@ from elltank.waveform import WaveformError, column, crossings, emit, greatest, l
 STEPS = ((15, 0), (0, 15), (7, 8), (8, 7))
 SWING_FROM = 20e-9
 BEFORE = 5e-9
+OFF_LEVEL = "v(xdut.xcore.voff)"
 # stretches of the record around the step, in ns, for the datasheet's table
 STRETCHES = ((-2, 0), (0, 1), (1, 2), (2, 3), (3, 5), (5, 10), (10, 20), (20, 40), (40, 59))
 
@@ -50,11 +51,12 @@ def step_figures(waves, path, code_from, code_to):
         settle = settle_time(time, diff, start, after, tolerance)
     return {"before": before, "after": after, "tolerance": tolerance, "drift": drift,
             "settle": settle, "swing": least_swing(time, diff, start + SWING_FROM),
-            "timeline": timeline(time, diff, start)}
+            "timeline": timeline(time, diff, start, column(waves, OFF_LEVEL, path))}
 
 
-def timeline(time, diff, start):
-    """Mean frequency and least cycle swing over each stretch around the step."""
+def timeline(time, diff, start, level):
+    """Mean frequency, least cycle swing and mean off level over each stretch around the
+    step."""
     edges = crossings(time, diff)
     every = cycle_swings(time, diff)
     rows = []
@@ -63,7 +65,9 @@ def timeline(time, diff, start):
         if end > time[-1]:
             raise WaveformError(f"the record ends {(time[-1] - start) * 1e9:.1f} ns after the step")
         cycles = [swing for stop, swing in every if begin < stop <= end]
-        rows.append((low, high, mean_frequency(edges, begin, end), min(cycles) if cycles else 0.0))
+        held = [v for t, v in zip(time, level) if begin <= t <= end]
+        rows.append((low, high, mean_frequency(edges, begin, end), min(cycles) if cycles else 0.0,
+                     sum(held) / len(held)))
     return rows
 
 
@@ -88,9 +92,10 @@ def main(arguments):
     lines, notes = [], []
     for (code_from, code_to), found in figures.items():
         key = name(code_from, code_to)
-        notes.append(f"step: {code_from} to {code_to}, ns from the step: GHz, least mVpp")
-        notes += [f"step: {code_from} to {code_to} {low:>3} to {high:<3} {freq / 1e9:.4f} {swing * 1e3:.0f}"
-                  for low, high, freq, swing in found["timeline"]]
+        notes.append(f"step: {code_from} to {code_to}, ns from the step: GHz, least mVpp, "
+                     "mean voff V")
+        notes += [f"step: {code_from} to {code_to} {low:>3} to {high:<3} {freq / 1e9:.4f} "
+                  f"{swing * 1e3:.0f} {level:.3f}" for low, high, freq, swing, level in found["timeline"]]
         lines += [(f"f_{key}_ghz", found["after"] / 1e9),
                   (f"half_step_{key}_mhz", found["tolerance"] / 1e6),
                   (f"swing_{key}_mvpp", found["swing"] * 1e3)]

@@ -23,7 +23,7 @@ HALF = (BEFORE - AFTER) / 2
 def write_step(path, code_from, code_to, frequency, amplitude):
     """A differential sine whose frequency and peak-to-peak follow the two functions of time,
     with the bank bits stepping in 100 ps at 20 ns."""
-    lines = [" time v(b0) v(b1) v(b2) v(b3) v(outp) v(outn)"]
+    lines = [" time v(b0) v(b1) v(b2) v(b3) v(outp) v(outn) v(xdut.xcore.voff)"]
     phase, t = 0.0, BEGIN
     while t <= END + SAMPLE / 2:
         ramp = min(1.0, max(0.0, (t - EDGE) / 100e-12))
@@ -31,7 +31,7 @@ def write_step(path, code_from, code_to, frequency, amplitude):
                 for k in range(4)]
         half = amplitude(t) / 4 * math.sin(phase)
         lines.append(f" {t:.9e} " + " ".join(f"{b:.4e}" for b in bits)
-                     + f" {0.8 + half:.6e} {0.8 - half:.6e}")
+                     + f" {0.8 + half:.6e} {0.8 - half:.6e} 0.45")
         phase += 2 * math.pi * frequency(t) * SAMPLE
         t += SAMPLE
     path.write_text("\n".join(lines) + "\n")
