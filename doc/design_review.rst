@@ -99,8 +99,9 @@ Findings of the first review
      - blocks tank pex
      - The shunt branches (Cox, Rsi and Csi of each port) are top-level elements of
        build/tank/spiral.extracted.spice, and the series branch is the inductor3 subcircuit
-       in spice.include. The netlist holds 2 x 51.2 fF of Cox against Magic's 123.1 fF of
-       wiring capacitance.
+       in spice.include. With the fringe shared between the turns (finding T1) the netlist
+       holds 2 x 37.8 fF of Cox and 2 x 10.4 fF of Csi, 96.3 fF in all, against the 123.1 fF
+       of wiring capacitance that Magic found on the first landing's cell.
      - pex and lvs of `signoff run signoff/tank.toml`, both passing.
    * - 9
      - The CI budget rested on no count
@@ -132,7 +133,7 @@ Cases of the second review
      - Not built yet. The rule for the LDO: en is a vin-level input, and when it is low the
        start-up path is disabled and the pass gate is tied to vin. The start bench holds en
        low with vin up before raising en, and lv_stress_v covers that phase.
-     - Open on signoff/pending (ldo:spec:*, whose reason names the case).
+     - Open on signoff/pending (``ldo:spec:*``, whose reason names the case).
    * - 2
      - When the VCO turns off, the 8 mA that the pass device still delivers lifts vout past
        1.32 V within about 1.5 ns
@@ -140,7 +141,7 @@ Cases of the second review
      - Not built yet. The rule for the LDO: an output clamp or a fast pull-down, and a start
        bench that releases the load from 8 mA to none in 1 ns inside lv_stress_v at every
        corner.
-     - Open on signoff/pending (ldo:spec:*, whose reason names the case).
+     - Open on signoff/pending (``ldo:spec:*``, whose reason names the case).
    * - 3
      - Feed-line inductance is missing from the netlist, and 38 pH uses up the f_high margin
        at slow_hot
@@ -185,3 +186,59 @@ Findings on the first landing
      - tests/test_rules.py in `make test`: for each of M1.e, M1.f, M2.e to M5.e, M2.f to M5.f
        and TM2.bR, two wide lines with run and space each just inside and just past, and a
        notch just past. The 33 cases that the deck passes are in MISSES with both verdicts.
+   * - C1
+     - ``elltank tank --turns 3 --width 15`` printed the 2-turn, 8 um cell, ``--turns 0`` ran
+       as 2, a Touchstone file with one row out of order gave a table from 2 of 401 points,
+       and a binary stack file, a missing output folder and a closed pipe each ended in a
+       traceback
+     - user trust
+     - Every numeric option refuses zero, negative and non-finite values. Geometry options
+       without ``--inner`` or ``--outer`` size the inner diameter for the target, and a target
+       out of reach is refused with the smallest and largest inductance that inductor3 draws.
+       ``elltank tank-size`` takes the target, the geometry and the frequency. A Touchstone
+       file is checked line by line before scikit-rf reads it. Frequencies past the series
+       resonance are refused. Any conductor of the stack file can carry the winding or the
+       underpass, with its own RPSQ at tt. Generated files carry a first line that names no
+       path, so ``elltank vco-views`` writes the committed schematics. Every refusal is one
+       ``elltank: error:`` line with status 2, and a closed pipe ends quietly.
+     - tests/test_cli.py in ``make test``, one test per case of the finding (geometry
+       options, numeric options with values just past each limit, the frequency list,
+       Touchstone rows out of order, repeated, short, non-finite or at zero, binary inputs,
+       garbled parameter and limit files, the sweep, a missing folder, a closed pipe, the
+       first lines of the generated files, ``tank-size`` options, renamed layers, the
+       substrate thickness, the help text and the README's commands), and
+       ``git diff --exit-code -- design`` after ``make``.
+   * - P2
+     - Code steps shrink as f cubed, so the smallest is 68 MHz between codes 14 and 15 at tt,
+       and a window of 20 ns makes one count more than half of it
+     - code_error
+     - The window is 8 reference cycles of 4 ns, 32 ns of VCO cycles, so one count is
+       31.25 MHz against a half step of 34.2 MHz. A divide-by-N prescaler in front needs WINDOW
+       = 8N. The two codes around the target are both counted during the search, and the
+       logic ends on the nearer (Band-select logic, sections Operation and Window and
+       resolution).
+     - The Icarus bench in `make test` (tests/test_bandsel.py), with every target between two
+       codes and on a code of the tune table, and the window one cycle short and long, which
+       fail. The bandsel bench of `signoff sim signoff/vco.toml bandsel --corner tt
+       --schematic`: code_error 0, 1 and 1 at 4.9, 5.2 and 5.5 GHz. Open on signoff/pending
+       (vco:spec:band_search) until extraction.
+   * - T1
+     - Run on a published five-turn spiral, the tank model put r at 0.5 GHz 37 % above the
+       measured value and both peak Q values 35 to 40 % below, with L within a few percent
+     - trust in every VCO figure
+     - r(f) and the internal L(f) come from a quasi-static solve of the winding's
+       cross-section, with skin and proximity together at each corner's sheet resistance and
+       temperature. A closed form held to the solve serves the sizing's search. Cox lets
+       neighbouring turns share their fringe field, and each metal's r(f) and L(f) is an R-L
+       ladder in both the netlist and the Python model (doc/tank.rst). At tt the cell's r at
+       5.2 GHz is now 1.36 times r at DC instead of 2.23, Qd at 5.2 GHz is 13.59 instead of
+       8.44, and the sizing moved d to 112.3 um. The closed form misses by more than 5 % on
+       15 um and 5 um turns and on the TopMetal1 leads at 10 GHz, and those stay listed
+       misses. The published spiral stays with the review as a held-out comparison.
+     - tests/test_section.py in `make test`: the solve against an isolated bar and a thin
+       strip and its mesh convergence, the closed form within 5 % of the solve at 1, 5.2 and
+       10 GHz for the cell and five turns with the one-face expression past it, Cox within
+       15 % of a 2-D capacitance solve with the sum over lone turns past it, the ladder within
+       3 % of the solve from 0.1 to 20 GHz at every corner, and refused stacks and meshes.
+       tests/test_twoport.py and tests/test_spice.py hold ngspice .ac to the model to 1e-4 and
+       Qd >= Qse with the ladder. pex and spec of `signoff run signoff/tank.toml`.

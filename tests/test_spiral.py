@@ -3,7 +3,7 @@ import subprocess
 
 import pytest
 
-from elltank import spiral
+from elltank import section, spiral
 from conftest import built, pdk_root
 
 
@@ -103,27 +103,33 @@ def test_drawn_lengths_against_gds(tank_geometry):
 
 
 def test_dc_resistance_against_squares(tank_geometry, kit_stack):
-    # TopMetal2 813.86 um / 8 um = 101.73 sq x 0.011 = 1.11905 ohm
+    # TopMetal2 829.76 um / 8 um = 103.72 sq x 0.011 = 1.14093 ohm
     # TopMetal1 124.74 um / 8 um = 15.592 sq x 0.018 = 0.28066 ohm
     # four TopVia2 arrays of 16 at 1.1 ohm = 0.275 ohm
+    assert tank_geometry.inner == 112.3
     r = spiral.resistance(tank_geometry, kit_stack, spiral.Metals(0.011, 0.018, 27.0))
-    assert r == pytest.approx(1.11905 + 0.28066 + 0.275, rel=1e-4)
+    assert r == pytest.approx(1.14093 + 0.28066 + 0.275, rel=1e-4)
 
 
 def test_dc_resistance_at_125c(tank_geometry, kit_stack):
     # sheets at 125 C: 0.011 (1 + 3.8e-3 x 98) = 0.0150964, 0.018 (1 + 3.7e-3 x 98) = 0.0245268
-    # 101.73 sq x 0.0150964 + 15.592 sq x 0.0245268 + 0.275 = 1.53579 + 0.38243 + 0.275
+    # 103.72 sq x 0.0150964 + 15.592 sq x 0.0245268 + 0.275 = 1.56580 + 0.38243 + 0.275
     r = spiral.resistance(tank_geometry, kit_stack, spiral.Metals(0.011, 0.018, 125.0))
-    assert r == pytest.approx(1.53579 + 0.38243 + 0.275, rel=1e-4)
+    assert r == pytest.approx(1.56580 + 0.38243 + 0.275, rel=1e-4)
 
 
-def test_skin_factor_limits():
-    assert spiral.skin_factor(0.011, 3.0, 0.0) == 1.0
-    assert spiral.skin_factor(0.011, 3.0, 1e3) == pytest.approx(1.0, abs=1e-3)
-    # far above: the effective thickness tends to one skin depth
-    rs, thickness, freq = 0.011, 3.0, 1e12
-    delta = math.sqrt(rs * 3e-6 / (math.pi * freq * spiral.MU0))
-    assert spiral.skin_factor(rs, thickness, freq) == pytest.approx(3e-6 / delta, rel=1e-6)
+def test_strip_factor_limits():
+    # exact slab with the field on both faces: 1 + x / 180 for small x = (t / delta)^4,
+    # and t / 2 delta far above
+    assert section.strip_factor(0.1, 1.0) == pytest.approx(1 + 1e-4 / 180, rel=1e-9)
+    assert section.strip_factor(40.0, 1.0) == pytest.approx(20.0, rel=1e-9)
+
+
+def test_resistance_rises_with_frequency(tank_geometry, kit_stack):
+    metals = spiral.CORNERS["tt"]
+    low = spiral.resistance(tank_geometry, kit_stack, metals, 1e9)
+    high = spiral.resistance(tank_geometry, kit_stack, metals, 5.2e9)
+    assert spiral.resistance(tank_geometry, kit_stack, metals) < low < high
 
 
 def test_unphysical_metals_refused():
