@@ -156,9 +156,10 @@ def test_bench_reference_follows_the_design(bench, tmp_path):
 
 
 # the sizing against the tune bench
-def schematic_at_tt(corners):
-    """The models at tt, cload, and the schematics that signoff runs before the layout exists."""
-    return [vco.corner_header(corners["tt"]), f".param cload={vco.CLOAD!r}",
+def schematic_at(corners, corner="tt"):
+    """The models at a corner, cload, and the schematics that signoff runs before the layout
+    exists."""
+    return [vco.corner_header(corners[corner]), f".param cload={vco.CLOAD!r}",
             f".include {built('tank/inductor3.spice')}",
             f".include {ROOT / 'design' / 'tank' / 'spiral.spice'}",
             f".include {ROOT / 'design' / 'vco' / 'vco_core.spice'}",
@@ -177,7 +178,7 @@ def bench_two_codes(folder):
         bits = [(code >> k) & 1 for k in range(4)]
         runs += [f"alterparam bit{k} = {bit}" for k, bit in enumerate(bits)]
         runs += ["reset", "tran 2p 20n 14n 2p", "linearize", f"wrdata tune_{code:04b} {wrdata}", "destroy all"]
-    lines = ["* tune bench, codes 0 and 15", *schematic_at_tt(corners),
+    lines = ["* tune bench, codes 0 and 15", *schematic_at(corners),
              body, ".control", "set wr_singlescale", "set wr_vecnames", *runs, ".endc", ".end", ""]
     spice.run_control("\n".join(lines), folder, "tune", spice.kit_osdi(), timeout=900)
     npn, lv = vco_tune.devices((ROOT / "design" / "vco" / "vco_core.spice").read_text())
@@ -249,45 +250,161 @@ def test_negative_feed_inductance_stops_the_sizing(tmp_path):
 
 
 # the sizing's start-up and pushing estimates against the benches
-def bench_deck(folder, name):
-    """A whole bench deck at tt on the schematic, as signoff runs it; the run's folder."""
+def bench_deck(folder, name, corner="tt"):
+    """A whole bench deck on the schematic, as signoff runs it; the run's folder."""
     limits, corners = vco.read_limits(ROOT / "signoff" / "vco.limits.toml")
     deck = (ROOT / "benches" / f"vco_{name}.sp").read_text()
-    lines = [f"* {name} bench at tt", *schematic_at_tt(corners), ".option seed=1",
+    lines = [f"* {name} bench at {corner}", *schematic_at(corners, corner), ".option seed=1",
              deck[deck.index("\n") + 1:]]
     spice.run_control("\n".join(lines), folder, name, spice.kit_osdi(), timeout=900)
     return folder
 
 
+# the pushing budget is compared where its swing term is largest
+PUSH_POINT = ("fast_cold", 0)
+
+
 @pytest.fixture(scope="module")
-def sizing_at_tt(tmp_path_factory):
+def sizing_estimates(tmp_path_factory):
     limits, corners = vco.read_limits(ROOT / "signoff" / "vco.limits.toml")
     p, _ = vco.read_params(ROOT / "design" / "vco" / "params.toml")
     sim = vco.Simulator(tmp_path_factory.mktemp("sizing"), ROOT / "design" / "tank" / "params.toml",
                         corners)
-    return vco.settling(sim, p, "tt"), vco.push_budget(sim, p, "tt", 0)
+    return vco.settling(sim, p, "tt"), vco.push_budget(sim, p, PUSH_POINT[0], PUSH_POINT[1])
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: the estimate is about 2.3 times the bench's "
-                   "0.89 ns at tt, because the follower overshoots and passes 90 % of its final "
-                   "value early, and the square law from its operating point underrates its "
-                   "slewing current")
-def test_bias_settling_estimate_against_the_startup_bench(tmp_path, sizing_at_tt, capsys):
+@pytest.mark.xfail(strict=True, reason="listed miss: the estimate of 0.08 ns at tt is about a "
+                   "fifteenth of the bench's 1.26 ns, because it counts only the follower's "
+                   "slew of the tail "
+                   "gates, and not iref charging the followers' gates from vss nor the last "
+                   "approach through the diode's conductance")
+def test_bias_settling_estimate_against_the_startup_bench(tmp_path, sizing_estimates, capsys):
     import vco_startup
     folder = bench_deck(tmp_path, "startup")
     assert vco_startup.main([str(folder)]) == 0
     found = dict(re.findall(r"^(\S+) = (\S+)$", capsys.readouterr().out, re.M))
-    settle, _ = sizing_at_tt
-    assert settle["settle_ns"] == pytest.approx(float(found["bias_settle_code15_ns"]), rel=0.4)
+    settle, _ = sizing_estimates
+    assert settle["settle_ns"] == pytest.approx(float(found["bias_rise_code15_ns"]), rel=0.4)
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: the budget is small signal and leaves out "
-                   "the swing's own supply dependence, so at tt code 0 it gives 6.5 MHz/V where "
-                   "the push bench gives 31 MHz/V")
-def test_pushing_budget_against_the_push_bench(tmp_path, sizing_at_tt, capsys):
+@pytest.mark.xfail(strict=True, reason="listed miss: at fast_cold code 0 the budget gives 3.5 "
+                   "MHz/V against the push bench's 7.3, about half, though its sign is right "
+                   "only with the swing's share")
+def test_pushing_budget_against_the_push_bench(tmp_path, sizing_estimates, capsys):
     import vco_push
-    folder = bench_deck(tmp_path, "push")
+    folder = bench_deck(tmp_path, "push", PUSH_POINT[0])
     assert vco_push.main([str(folder)]) == 0
     found = dict(re.findall(r"^(\S+) = (\S+)$", capsys.readouterr().out, re.M))
-    _, budget = sizing_at_tt
-    assert budget["total"] == pytest.approx(float(found["push_code00_mhz_per_v"]), rel=0.5)
+    _, budget = sizing_estimates
+    # half or twice the bench, or the other sign, fails
+    assert budget["total"] == pytest.approx(float(found["push_code00_mhz_per_v"]), rel=0.4)
+    # without the swing's share the budget has the wrong sign here
+    assert (budget["total"] - budget["swing"]) * float(found["push_code00_mhz_per_v"]) < 0
+
+
+# the bias from a forced start
+FORCED = {
+    "zero": {"xdut.xcore.ng": 0.0, "xdut.xcore.nr": 0.0, "iref": 0.0, "xdut.xcore.nref": 0.0,
+             "xdut.xcore.tail": 0.0},
+    "latched": {"xdut.xcore.ng": 0.9, "xdut.xcore.nr": 0.9, "iref": 1.2, "xdut.xcore.vbias": 0.2,
+                "xdut.xcore.nref": 0.0, "xdut.xcore.nc": 0.0, "xdut.xcore.tail": 0.0},
+}
+
+
+def bias_at_operating_point(folder, corner, start=None, core=None):
+    """The tail current and the tail gates' diode current (XMG2) of the operating point at
+    code 15, solved from the given node voltages."""
+    limits, corners = vco.read_limits(ROOT / "signoff" / "vco.limits.toml")
+    core = core or ROOT / "design" / "vco" / "vco_core.spice"
+    lines = [f"* operating point at {corner}", vco.corner_header(corners[corner]),
+             f".param cload={vco.CLOAD!r}", f".include {built('tank/inductor3.spice')}",
+             f".include {ROOT / 'design' / 'tank' / 'spiral.spice'}", f".include {core}",
+             f".include {ROOT / 'design' / 'vco' / 'vco.spice'}",
+             f".include {ROOT / 'design' / 'vco' / 'reference.spice'}",
+             "Xdut vdd vss en iref b0 b1 b2 b3 outp outn vco", "Vdd vdd 0 {vdd}", "Vss vss 0 0",
+             "Ven en 0 {vdd}", "Iref 0 iref {iref_design}",
+             *[f"Vb{k} b{k} 0 {{vdd}}" for k in range(4)], "Cp outp 0 {cload}", "Cn outn 0 {cload}"]
+    if start:
+        lines.append(".nodeset " + " ".join(f"v({net})={value!r}" for net, value in start.items()))
+    tail = " + ".join(f"@n.xdut.xcore.xmt{k}.nsg13_lv_nmos[ids]" for k in (0, 2, 3))
+    lines += [".control", "op", f"let itail = {tail}", "let ibias = @n.xdut.xcore.xmg2.nsg13_lv_nmos[ids]",
+              "print itail ibias", ".endc", ".end", ""]
+    text = spice.run_control("\n".join(lines), folder, "op", spice.kit_osdi())
+    return spice.printed(text, ["itail", "ibias"])
+
+
+@pytest.mark.parametrize("corner", ["slow_hot", "fast_cold"])
+@pytest.mark.parametrize("start", sorted(FORCED))
+def test_bias_leaves_a_forced_start(tmp_path, corner, start):
+    normal = bias_at_operating_point(tmp_path / "normal", corner)["itail"]
+    forced = bias_at_operating_point(tmp_path / "forced", corner, FORCED[start])["itail"]
+    assert normal > 2e-3
+    assert forced == pytest.approx(normal, rel=0.01)
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: the copy without XMDS also leaves the "
+                   "latched start, in op and in a 30 ns transient from it, so this forced start "
+                   "does not show the state with vbias low that XMDS guards against")
+def test_bias_without_the_drop_limiter_latches(tmp_path):
+    # a copy with XMDS shorted finds the second state, with vbias low and no tail current
+    text = (ROOT / "design" / "vco" / "vco_core.spice").read_text()
+    line = next(line for line in text.splitlines() if line.startswith("XMDS "))
+    core = tmp_path / "vco_core.spice"
+    core.write_text(text.replace(line, "Vlimit md vss 0"))
+    forced = bias_at_operating_point(tmp_path / "forced", "slow_hot", FORCED["latched"], core)["itail"]
+    normal = bias_at_operating_point(tmp_path / "normal", "slow_hot", None, core)["itail"]
+    assert normal > 2e-3
+    assert forced < 0.1 * normal
+
+
+@pytest.mark.parametrize("start", sorted(FORCED))
+def test_bias_recovers_from_a_forced_state_in_time(tmp_path, start):
+    # the same states as initial conditions of a transient at slow_hot, en high throughout
+    limits, corners = vco.read_limits(ROOT / "signoff" / "vco.limits.toml")
+    normal = bias_at_operating_point(tmp_path / "normal", "slow_hot")["ibias"]
+    conditions = dict(FORCED[start], **{"vdd": 1.14, "en": 1.14})
+    lines = ["* transient from a forced state", vco.corner_header(corners["slow_hot"]),
+             f".param cload={vco.CLOAD!r}", f".include {built('tank/inductor3.spice')}",
+             f".include {ROOT / 'design' / 'tank' / 'spiral.spice'}",
+             f".include {ROOT / 'design' / 'vco' / 'vco_core.spice'}",
+             f".include {ROOT / 'design' / 'vco' / 'vco.spice'}",
+             f".include {ROOT / 'design' / 'vco' / 'reference.spice'}",
+             "Xdut vdd vss en iref b0 b1 b2 b3 outp outn vco", "Vdd vdd 0 {vdd}", "Vss vss 0 0",
+             "Ven en 0 {vdd}", "Iref 0 iref {iref_design}",
+             *[f"Vb{k} b{k} 0 {{vdd}}" for k in range(4)], "Cp outp 0 {cload}", "Cn outn 0 {cload}",
+             ".ic " + " ".join(f"v({net})={value!r}" for net, value in conditions.items()),
+             ".save all @n.xdut.xcore.xmg2.nsg13_lv_nmos[ids]",
+             ".control", "tran 10p 30n uic",
+             "meas tran ibias avg @n.xdut.xcore.xmg2.nsg13_lv_nmos[ids] from=28n to=30n", "print ibias",
+             ".endc", ".end", ""]
+    text = spice.run_control("\n".join(lines), tmp_path / "run", "deck", spice.kit_osdi())
+    # the running VCO moves the tail gates by a few mV against the operating point
+    assert spice.printed(text, ["ibias"])["ibias"] == pytest.approx(normal, rel=0.05)
+
+
+# the swing's share of the pushing budget
+class SwingStub:
+    """A sizing simulator whose transients give set frequencies and tank swings."""
+
+    def __init__(self, runs):
+        self.corners = {"tt": {"name": "tt", "vdd": 1.2}}
+        self.runs = list(runs)
+
+    def oscillate(self, p, corner, code):
+        return self.runs.pop(0)
+
+
+def test_swing_term_by_hand(monkeypatch):
+    # the tank swing grows 0.2 V per V of vdd, and the frequency falls 10 MHz per 0.1 V of swing
+    monkeypatch.setattr(vco, "predict", lambda sim, p, corner, code: {
+        "tank_v": 0.5 + 0.2 * (sim.corners[corner]["vdd"] - 1.2)})
+    sim = SwingStub([{"fosc": 5.000e9, "tank": 0.45}, {"fosc": 4.990e9, "tank": 0.55}])
+    assert vco.swing_term(sim, vco.Params(), "tt", 0) == pytest.approx(0.2 * -100.0, rel=1e-6)
+    assert list(sim.corners) == ["tt"]
+
+
+def test_swing_term_needs_a_swing_that_grows_with_the_tail(monkeypatch):
+    monkeypatch.setattr(vco, "predict", lambda sim, p, corner, code: {"tank_v": 0.5})
+    sim = SwingStub([{"fosc": 5.0e9, "tank": 0.5}, {"fosc": 5.0e9, "tank": 0.5}])
+    with pytest.raises(vco.SizingError, match="does not grow"):
+        vco.swing_term(sim, vco.Params(), "tt", 0)

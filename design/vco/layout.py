@@ -58,8 +58,9 @@ ROWS = [
     ("bank", [r"XC[AB]\d+_\d+$", r"XCF$"]),
     ("switches", [r"XMSW\d+$"]),
     ("bank bias", [r"XRBD\d+$", r"XMBN\d+$", r"XMBP\d+$", r"XRBS\d+$"]),
-    ("tail", [r"XMT\d+$", r"XMS\d+$"]),
-    ("bias", [r"XRD$", r"XMD$", r"XCVB$", r"XMC$", r"XMR$", r"XMH$", r"XRH$", r"XMI[PN]$",
+    ("tail", [r"XMT\d+$", r"XMS\d+$", r"XCT$"]),
+    ("bias", [r"XRD$", r"XMD$", r"XMDS$", r"XCVB$", r"XMSC$", r"XQR$", r"XMR$", r"XMH\d$",
+              r"XMG\d$", r"XMI[PN]$",
               r"XMEN\w*$", r"XMN1$", r"XMP\d$", r"XMOFF$", r"XCOFF$"]),
     ("buffer", [r"XQB\d$", r"XMB\d$", r"XMBR$", r"XRBR$", r"XMPB$"]),
 ]
