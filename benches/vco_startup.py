@@ -3,7 +3,9 @@
 t_osc runs from the 50% point of en to the end of the first cycle of v(outp) - v(outn) whose
 peak-to-peak reaches 400 mV. A code that never gets there gives no value, so the row misses.
 The junction and lv peaks, the settling of the tail's bias and the supply current are taken
-from the 50% point of en to the end of the record. The tail's bias is read as the current of
+from the 50% point of en to the end of the record. settle_ns runs from the 50% point of en until
+the frequency stays within half a code step of the same code run with en high from the
+settled operating point, and every cycle swings 400 mVpp. The tail's bias is read as the current of
 XMG2, the diode-connected tail unit on the tail gates, since the tail's own current also moves
 with the tail node as the swing grows."""
 
@@ -11,6 +13,7 @@ import os
 import sys
 from pathlib import Path
 
+from elltank.settling import code_step, mean_frequency, settle_time
 from elltank.waveform import (RISING, WaveformError, column, crossings, emit, greatest, mean,
                               read_waves)
 
@@ -92,7 +95,23 @@ def supply(time, current, start):
     return max(i for _, i in drawn), mean(early)
 
 
-def code_figures(waves, path, npn=None, lv=None):
+def settled(folder):
+    """The frequency of codes 0 and 15 run with en high from the settled operating point, and
+    half the local code step at each."""
+    found = {}
+    for bit, code in CODES.items():
+        path = folder / f"settled_{bit}"
+        if not path.exists():
+            raise WaveformError(f"{path} is missing: the deck did not finish code {code} with en high")
+        waves = read_waves(path)
+        time = column(waves, "time", path)
+        diff = [p - n for p, n in zip(column(waves, "v(outp)", path), column(waves, "v(outn)", path))]
+        found[code] = mean_frequency(crossings(time, diff), time[0], time[-1])
+    return {0: (found[0], code_step(15, found[15], 0, found[0]) / 2),
+            15: (found[15], code_step(0, found[0], 15, found[15]) / 2)}
+
+
+def code_figures(waves, path, npn=None, lv=None, reference=None):
     time = column(waves, "time", path)
     enable = midpoint(time, column(waves, "v(en)", path))
     diff = [p - n for p, n in zip(column(waves, "v(outp)", path), column(waves, "v(outn)", path))]
@@ -100,6 +119,8 @@ def code_figures(waves, path, npn=None, lv=None):
     late = [d for t, d in zip(time, diff) if t > time[-1] - 1e-9]
     figures = {"t_osc": None if end is None else end - enable, "last_pp": max(late) - min(late),
                "enable": enable}
+    if reference is not None:
+        figures["settle"] = settle_time(time, diff, enable, *reference)
     if npn is None:
         return figures
 
@@ -148,12 +169,13 @@ def main(arguments):
         if not SCHEMATIC.exists():
             raise WaveformError(f"{SCHEMATIC} is missing: run `make` first")
         npn, lv = devices(SCHEMATIC.read_text())
+        references = settled(folder)
         figures = {}
         for bit, code in CODES.items():
             path = folder / f"startup_{bit}"
             if not path.exists():
                 raise WaveformError(f"{path} is missing: the deck did not finish code {code}")
-            figures[code] = code_figures(read_waves(path), path, npn, lv)
+            figures[code] = code_figures(read_waves(path), path, npn, lv, references[code])
     except WaveformError as error:
         print(f"startup: error: {error}", file=sys.stderr)
         return 1
@@ -163,6 +185,11 @@ def main(arguments):
                          f"(last ns {found['last_pp'] * 1e3:.0f} mVpp)")
         else:
             lines.append((f"t_osc_code{code:02d}_ns", found["t_osc"] * 1e9))
+        if found["settle"] is None:
+            notes.append(f"startup: code {code} never settles within half a code step of "
+                         f"{references[code][0] / 1e9:.4f} GHz")
+        else:
+            lines.append((f"settle_code{code:02d}_ns", found["settle"] * 1e9))
         if found["rise"] is None:
             notes.append(f"startup: the tail's bias at code {code} never reaches "
                          f"{RISE * 100:.0f} % of its final value")
@@ -177,6 +204,8 @@ def main(arguments):
         notes += timeline_notes(code, found["timeline"])
     if all(found["t_osc"] is not None for found in figures.values()):
         lines.append(("t_osc_ns", max(found["t_osc"] for found in figures.values()) * 1e9))
+    if all(found["settle"] is not None for found in figures.values()):
+        lines.append(("settle_ns", max(found["settle"] for found in figures.values()) * 1e9))
     if all(found["rise"] is not None for found in figures.values()):
         lines.append(("bias_rise_ns", max(found["rise"] for found in figures.values()) * 1e9))
     lines.append(("bias_error_pct", max(found["error"] for found in figures.values()) * 100))

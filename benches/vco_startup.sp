@@ -3,7 +3,8 @@
 Xdut vdd vss en iref b0 b1 b2 b3 outp outn vco
 Vdd vdd 0 {vdd}
 Vss vss 0 0
-Ven en 0 pwl(0 0 1n 0 1.1n {vdd})
+Ven en 0 pwl(0 {vdd*early} 1n {vdd*early} 1.1n {vdd})
+.param early=0
 Iref 0 iref {iref_design}
 .param bit0=0 bit1=0 bit2=0 bit3=0
 Vb0 b0 0 {vdd*bit0}
@@ -29,7 +30,21 @@ foreach bit 0 1
   reset
   tran 2p 41n 0 2p
   linearize
-  wrdata startup_$bit v(xdut.la) v(xdut.lb) v(xdut.xcore.base1) v(xdut.xcore.base2) v(xdut.xcore.tail) v(xdut.xcore.vbias) v(xdut.xcore.enb) v(xdut.xcore.st2) v(xdut.xcore.st3) v(xdut.xcore.pg) v(xdut.xcore.voff) v(xdut.xcore.gbuf) v(xdut.xcore.ng) v(xdut.xcore.nref) v(xdut.xcore.nr) v(xdut.xcore.nc) v(xdut.xcore.md) v(xdut.xcore.nrb) v(xdut.xcore.bd0) v(xdut.xcore.bd1) v(xdut.xcore.bd2) v(xdut.xcore.bd3) v(xdut.xcore.bs0) v(xdut.xcore.bs1) v(xdut.xcore.bs2) v(xdut.xcore.bs3) v(xdut.xcore.bb0) v(xdut.xcore.bb1) v(xdut.xcore.bb2) v(xdut.xcore.bb3) v(vdd) v(vss) v(en) v(iref) v(b0) v(b1) v(b2) v(b3) v(outp) v(outn) i(vdd) @q.xdut.xcore.xqb1.qnpn13g2[ic] @q.xdut.xcore.xqb2.qnpn13g2[ic] @n.xdut.xcore.xmpb.nsg13_lv_pmos[ids] @n.xdut.xcore.xmt0.nsg13_lv_nmos[ids] @n.xdut.xcore.xmt2.nsg13_lv_nmos[ids] @n.xdut.xcore.xmt3.nsg13_lv_nmos[ids] @n.xdut.xcore.xmg2.nsg13_lv_nmos[ids]
+  wrdata startup_$bit v(xdut.la) v(xdut.lb) v(xdut.xcore.base1) v(xdut.xcore.base2) v(xdut.xcore.tail) v(xdut.xcore.vbias) v(xdut.xcore.enb) v(xdut.xcore.st2) v(xdut.xcore.st3) v(xdut.xcore.pg) v(xdut.xcore.voff) v(xdut.xcore.vofg) v(xdut.xcore.vofr) v(xdut.xcore.nb0) v(xdut.xcore.nb1) v(xdut.xcore.nb2) v(xdut.xcore.nb3) v(xdut.xcore.gbuf) v(xdut.xcore.ng) v(xdut.xcore.nref) v(xdut.xcore.nr) v(xdut.xcore.nc) v(xdut.xcore.md) v(xdut.xcore.nrb) v(xdut.xcore.bd0) v(xdut.xcore.bd1) v(xdut.xcore.bd2) v(xdut.xcore.bd3) v(xdut.xcore.bs0) v(xdut.xcore.bs1) v(xdut.xcore.bs2) v(xdut.xcore.bs3) v(xdut.xcore.bb0) v(xdut.xcore.bb1) v(xdut.xcore.bb2) v(xdut.xcore.bb3) v(vdd) v(vss) v(en) v(iref) v(b0) v(b1) v(b2) v(b3) v(outp) v(outn) i(vdd) @q.xdut.xcore.xqb1.qnpn13g2[ic] @q.xdut.xcore.xqb2.qnpn13g2[ic] @n.xdut.xcore.xmpb.nsg13_lv_pmos[ids] @n.xdut.xcore.xmt0.nsg13_lv_nmos[ids] @n.xdut.xcore.xmt2.nsg13_lv_nmos[ids] @n.xdut.xcore.xmt3.nsg13_lv_nmos[ids] @n.xdut.xcore.xmg2.nsg13_lv_nmos[ids]
+  destroy all
+end
+
+* each code from the settled operating point with en high, as the tune bench runs it
+alterparam early = 1
+foreach bit 0 1
+  alterparam bit0 = $bit
+  alterparam bit1 = $bit
+  alterparam bit2 = $bit
+  alterparam bit3 = $bit
+  reset
+  tran 2p 20n 14n 2p
+  linearize
+  wrdata settled_$bit v(outp) v(outn)
   destroy all
 end
 .endc

@@ -30,7 +30,7 @@ foreach b3 0 1
         reset
         tran 2p 20n 14n 2p
         linearize
-        wrdata tune_$b3$b2$b1$b0 v(xdut.la) v(xdut.lb) v(xdut.xcore.base1) v(xdut.xcore.base2) v(xdut.xcore.tail) v(xdut.xcore.vbias) v(xdut.xcore.enb) v(xdut.xcore.st2) v(xdut.xcore.st3) v(xdut.xcore.pg) v(xdut.xcore.voff) v(xdut.xcore.gbuf) v(xdut.xcore.ng) v(xdut.xcore.nref) v(xdut.xcore.nr) v(xdut.xcore.nc) v(xdut.xcore.md) v(xdut.xcore.nrb) v(xdut.xcore.bd0) v(xdut.xcore.bd1) v(xdut.xcore.bd2) v(xdut.xcore.bd3) v(xdut.xcore.bs0) v(xdut.xcore.bs1) v(xdut.xcore.bs2) v(xdut.xcore.bs3) v(xdut.xcore.bb0) v(xdut.xcore.bb1) v(xdut.xcore.bb2) v(xdut.xcore.bb3) v(vdd) v(vss) v(en) v(iref) v(b0) v(b1) v(b2) v(b3) v(outp) v(outn) i(vdd) @q.xdut.xcore.xqb1.qnpn13g2[ic] @q.xdut.xcore.xqb2.qnpn13g2[ic] @n.xdut.xcore.xmpb.nsg13_lv_pmos[ids] @n.xdut.xcore.xmt0.nsg13_lv_nmos[ids] @n.xdut.xcore.xmt2.nsg13_lv_nmos[ids] @n.xdut.xcore.xmt3.nsg13_lv_nmos[ids]
+        wrdata tune_$b3$b2$b1$b0 v(xdut.la) v(xdut.lb) v(xdut.xcore.base1) v(xdut.xcore.base2) v(xdut.xcore.tail) v(xdut.xcore.vbias) v(xdut.xcore.enb) v(xdut.xcore.st2) v(xdut.xcore.st3) v(xdut.xcore.pg) v(xdut.xcore.voff) v(xdut.xcore.vofg) v(xdut.xcore.vofr) v(xdut.xcore.nb0) v(xdut.xcore.nb1) v(xdut.xcore.nb2) v(xdut.xcore.nb3) v(xdut.xcore.gbuf) v(xdut.xcore.ng) v(xdut.xcore.nref) v(xdut.xcore.nr) v(xdut.xcore.nc) v(xdut.xcore.md) v(xdut.xcore.nrb) v(xdut.xcore.bd0) v(xdut.xcore.bd1) v(xdut.xcore.bd2) v(xdut.xcore.bd3) v(xdut.xcore.bs0) v(xdut.xcore.bs1) v(xdut.xcore.bs2) v(xdut.xcore.bs3) v(xdut.xcore.bb0) v(xdut.xcore.bb1) v(xdut.xcore.bb2) v(xdut.xcore.bb3) v(vdd) v(vss) v(en) v(iref) v(b0) v(b1) v(b2) v(b3) v(outp) v(outn) i(vdd) @q.xdut.xcore.xqb1.qnpn13g2[ic] @q.xdut.xcore.xqb2.qnpn13g2[ic] @n.xdut.xcore.xmpb.nsg13_lv_pmos[ids] @n.xdut.xcore.xmt0.nsg13_lv_nmos[ids] @n.xdut.xcore.xmt2.nsg13_lv_nmos[ids] @n.xdut.xcore.xmt3.nsg13_lv_nmos[ids]
         destroy all
       end
     end

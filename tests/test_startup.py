@@ -63,11 +63,23 @@ def test_a_start_that_never_reaches_400_mvpp_gives_no_value(tmp_path, small_sche
 
     as_record(CASES / "startup_known", tmp_path / "startup_0")
     as_record(CASES / "startup_never", tmp_path / "startup_1")
+    with_settled(tmp_path)
     assert vco_startup.main([str(tmp_path)]) == 0
     printed = capsys.readouterr().out
     assert "t_osc_code00_ns = 4.15" in printed
     assert "code 15 never reached 400 mVpp" in printed
     assert not re.search(r"^t_osc_ns =", printed, re.M)
+
+
+def with_settled(folder):
+    """Runs of codes 0 and 15 with en high: 5.2 and 4.6 GHz sines of 600 mVpp over 6 ns."""
+    for bit, freq in (("0", 5.2e9), ("1", 4.6e9)):
+        rows = [" time v(outp) v(outn)"]
+        for index in range(3001):
+            t = 14e-9 + index * 2e-12
+            half = 0.15 * math.sin(2 * math.pi * freq * t)
+            rows.append(f" {t:.9e} {0.8 + half:.6e} {0.8 - half:.6e}")
+        (folder / f"settled_{bit}").write_text("\n".join(rows) + "\n")
 
 
 def as_record(source, target, samples=0):
@@ -99,6 +111,7 @@ def test_start_time_takes_the_later_code_in_both_orders(tmp_path, small_schemati
     early, late = ("startup_1", "startup_0") if late_code == 0 else ("startup_0", "startup_1")
     as_record(CASES / "startup_known", tmp_path / early)
     as_record(CASES / "startup_known", tmp_path / late, samples=100)
+    with_settled(tmp_path)
     assert vco_startup.main([str(tmp_path)]) == 0
     found = dict(re.findall(r"^(\S+) = (\S+)$", capsys.readouterr().out, re.M))
     assert float(found[f"t_osc_code{late_code:02d}_ns"]) == pytest.approx(5.15, abs=0.01)
@@ -106,6 +119,7 @@ def test_start_time_takes_the_later_code_in_both_orders(tmp_path, small_schemati
 
 
 def test_missing_startup_file_fails(tmp_path):
+    with_settled(tmp_path)
     assert vco_startup.main([str(tmp_path)]) == 1
 
 
@@ -215,6 +229,7 @@ def test_start_post_takes_the_worse_code_in_both_orders(tmp_path, small_schemati
     worse, better = ("startup_0", "startup_1") if late_code == 0 else ("startup_1", "startup_0")
     synthetic_start(tmp_path / worse, overshoot=0.04)
     synthetic_start(tmp_path / better, overshoot=0.02)
+    with_settled(tmp_path)
     assert vco_startup.main([str(tmp_path)]) == 0
     found = dict(re.findall(r"^(\S+) = (\S+)$", capsys.readouterr().out, re.M))
     assert float(found["bias_error_pct"]) == pytest.approx(4.0, abs=0.01)
@@ -230,6 +245,7 @@ def test_start_record_without_the_bias_current_fails(tmp_path, small_schematic, 
         drop = names.index(vco_startup.BIAS)
         path.write_text("\n".join(" " + " ".join(w for k, w in enumerate(line.split()) if k != drop)
                                   for line in lines) + "\n")
+    with_settled(tmp_path)
     assert vco_startup.main([str(tmp_path)]) == 1
     assert "no vector" in capsys.readouterr().err
 

@@ -7,6 +7,7 @@ import pytest
 from conftest import ROOT
 
 sys.path.insert(0, str(ROOT / "benches"))
+import vco_startup  # noqa: E402
 import vco_step  # noqa: E402
 from elltank.settling import code_step, settle_time  # noqa: E402
 from elltank.waveform import WaveformError, read_waves  # noqa: E402
@@ -168,3 +169,66 @@ def test_step_without_a_changing_bit_fails(tmp_path):
     write_step(path, 7, 7, steady(BEFORE), steady(0.6))
     with pytest.raises(WaveformError, match="does not step"):
         vco_step.step_figures(read_waves(path), path, 7, 8)
+
+
+# settling from en
+def write_start(path, frequency, amplitude, stop=41e-9):
+    """en rising through its 50 % point at 1.05 ns, and a differential sine after it."""
+    lines = [" time v(en) v(outp) v(outn)"]
+    phase, t = 0.0, 0.0
+    while t <= stop + SAMPLE / 2:
+        enable = 0.0 if t <= 1e-9 else 1.2 if t >= 1.1e-9 else 1.2 * (t - 1e-9) / 1e-10
+        half = amplitude(t) / 4 * math.sin(phase)
+        lines.append(f" {t:.9e} {enable:.4e} {0.8 + half:.6e} {0.8 - half:.6e}")
+        phase += 2 * math.pi * frequency(t) * SAMPLE
+        t += SAMPLE
+    path.write_text("\n".join(lines) + "\n")
+
+
+def write_settled(folder, low=6.100e9, high=4.468e9):
+    for bit, freq in (("0", low), ("1", high)):
+        write_start(folder / f"settled_{bit}", steady(freq), steady(0.6), stop=6e-9)
+
+
+def test_settled_frequencies_and_half_steps_against_hand_calculation(tmp_path):
+    write_settled(tmp_path)
+    found = vco_startup.settled(tmp_path)
+    assert found[0][0] == pytest.approx(6.100e9, rel=1e-4)
+    assert found[15][0] == pytest.approx(4.468e9, rel=1e-4)
+    # half of 168 MHz from code 0 to 1 and of 71 MHz from code 15 to 14
+    assert found[0][1] == pytest.approx(84e6, rel=0.02)
+    assert found[15][1] == pytest.approx(35.5e6, rel=0.03)
+
+
+def test_missing_settled_run_fails(tmp_path):
+    write_settled(tmp_path)
+    (tmp_path / "settled_1").unlink()
+    with pytest.raises(WaveformError, match="settled_1 is missing"):
+        vco_startup.settled(tmp_path)
+
+
+def test_garbled_settled_run_fails(tmp_path):
+    write_settled(tmp_path)
+    path = tmp_path / "settled_0"
+    path.write_text(path.read_text().replace("e-", "x-", 3))
+    with pytest.raises(WaveformError):
+        vco_startup.settled(tmp_path)
+
+
+@pytest.mark.parametrize("until, inside", [(19.5e-9, True), (20.1e-9, False)])
+def test_settle_from_en_either_side_of_the_limit(tmp_path, until, inside):
+    enable = 1.05e-9
+    frequency = lambda t: 6.2e9 if t < enable + until else 6.1e9  # noqa: E731
+    path = tmp_path / "startup_0"
+    write_start(path, frequency, steady(0.6))
+    found = vco_startup.code_figures(read_waves(path), path, reference=(6.1e9, 42e6))
+    assert until < found["settle"] < until + 0.5e-9
+    assert (found["settle"] <= 20e-9) == inside
+
+
+def test_a_start_still_drifting_never_settles(tmp_path):
+    drift = lambda t: 6.0e9 + 5e6 * t * 1e9  # noqa: E731
+    path = tmp_path / "startup_0"
+    write_start(path, drift, steady(0.6))
+    found = vco_startup.code_figures(read_waves(path), path, reference=(6.1e9, 42e6))
+    assert found["settle"] is None

@@ -57,11 +57,11 @@ ROWS = [
     ("pair", [r"XRB1$", r"XCC1$", r"XQ1$", r"XQ2$", r"XCC2$", r"XRB2$"]),
     ("bank", [r"XC[AB]\d+_\d+$", r"XCF$"]),
     ("switches", [r"XMSW\d+$"]),
-    ("bank bias", [r"XRBD\d+$", r"XMBN\d+$", r"XMBP\d+$", r"XRBS\d+$"]),
+    ("bank bias", [r"XRBD\d+$", r"XMB[IJVN]\d+$", r"XRBS\d+$"]),
     ("tail", [r"XMT\d+$", r"XMS\d+$", r"XCT$"]),
     ("bias", [r"XRD$", r"XMD$", r"XMDS$", r"XCVB$", r"XMSC$", r"XQR$", r"XMR$", r"XMH\d$",
               r"XMG\d$", r"XMI[PN]$",
-              r"XMEN\w*$", r"XMN1$", r"XMP\d$", r"XMOFF$", r"XCOFF$"]),
+              r"XMEN\w*$", r"XMN1$", r"XMP\d$", r"XMOFF$", r"XMO[RFS]$", r"XCOFF$"]),
     ("buffer", [r"XQB\d$", r"XMB\d$", r"XMBR$", r"XRBR$", r"XMPB$"]),
 ]
 BANK_ROW_UNITS = 5

@@ -27,14 +27,21 @@ SWING_MARGIN = 1.10
 LOOP_GAIN = 1.4
 
 GRID = 0.005
+# bit 3's bias resistors are an eighth as long as bit 0's, which is kept on eight grid steps
+PULL_GRID = 8 * GRID
+
+# the bank's bias: its time constant at tt, and the least off-state Q at BANK_FREQ
+BANK_TAU = 3.9e-9
+BANK_Q = 35
+BANK_FREQ = 5e9
 
 
 class SizingError(Exception):
     pass
 
 
-def snap(value):
-    return round(round(value / GRID) * GRID, 3)
+def snap(value, grid=GRID):
+    return round(round(value / grid) * grid, 3)
 
 
 @dataclasses.dataclass
@@ -49,13 +56,13 @@ class Params:
     limit_width: float = 1.0
     limit_length: float = 2.0
     unit_width: float = 5.0
-    pmos_width: float = 40.0
-    pmos_length: float = 2.0
-    copy_width: float = 3.5
-    copy_length: float = 2.0
+    pmos_width: float = 64.0
+    pmos_length: float = 1.0
+    copy_width: float = 5.0
+    copy_length: float = 4.0
     mirror_length: float = 0.5
     decap_side: float = 20.0
-    off_decap_side: float = 8.0
+    off_decap_side: float = 20.0
     tail_cap_side: float = 30.0
     replica_nx: int = 1
     follower_width: float = 2.0
@@ -63,7 +70,12 @@ class Params:
     tail_units: tuple = (40, 10, 20)
     tail_switch_width: tuple = (80.0, 160.0)
     tail_switch_fingers: tuple = (8, 16)
-    off_width: float = 1.0
+    off_width: float = 3.0
+    replica_width: float = 20.0
+    off_follower_ratio: int = 4
+    off_sink_units: int = 2
+    pull_up_width: float = 2.0
+    pull_down_width: float = 0.5
     off_length: float = 2.0
     buffer_nx: int = 1
     buffer_units: int = 80
@@ -77,7 +89,7 @@ class Params:
     switch_width: float = 60.0
     switch_fingers: int = 4
     pull_width: float = 0.5
-    pull_length: float = 38.0
+    pull_length: float = 44.0
     iref: float = IREF
 
     def tail_current(self, code):
@@ -257,6 +269,29 @@ print fosc tank"""
         kick = ".ic v(la)={vdd+0.005} v(lb)={vdd-0.005}"
         return self.run(p, corner, code, 1, analysis, ["fosc", "tank"], probe=kick)
 
+    def bank_cell(self, p, corner, bit, voff, freq=BANK_FREQ):
+        """An off bank cell's own lines of the schematic with voff held: the time constant of
+        its bias, R (Ci + Cn), from the pole at its inner nodes, and its Q at freq across the
+        tank."""
+        names = (f"XCA{bit}_", f"XCB{bit}_", f"XMSW{bit} ", f"XRBD{bit} ", f"XRBS{bit} ",
+                 f"XMBI{bit} ", f"XMBJ{bit} ", f"XMBV{bit} ", f"XMBN{bit} ")
+        core = core_netlist(p, "* bank cell")
+        cell = [line for line in core.splitlines() if line.startswith(names)]
+        if len(cell) != len(names) + 2 * (2 ** bit - 1):
+            raise SizingError(f"the schematic's bank cell {bit} has {len(cell)} lines")
+        lines = [corner_header(self.corners[corner]), *cell, "Vss vss 0 0", "Vdd vdd 0 {vdd}",
+                 f"Vb b{bit} 0 0", f"Voff voff 0 {voff!r}"]
+        pole = lines + ["Vla la 0 0", "Vlb lb 0 0", f"Ibd 0 bd{bit} dc 0 ac 1",
+                        f"Ibs 0 bs{bit} dc 0 ac 1", ".control", "op", "ac dec 100 1e6 1e11",
+                        f"let z = mag(v(bd{bit}))", "let low = z[0]",
+                        "meas ac pole when z=low/sqrt(2) fall=1", "let tau = 1/(2*pi*pole)",
+                        "print tau", ".endc", ".end", ""]
+        across = lines + ["Vla la 0 dc 0 ac 0.5", "Elb lb 0 la 0 -1", ".control", "op",
+                          f"ac lin 1 {freq!r} {freq!r}", "let y = -i(vla)/(2*v(la))",
+                          "let q = imag(y)/real(y)", "print q", ".endc", ".end", ""]
+        return dict(corner=corner, bit=bit, tau=self.run_deck("\n".join(pole), ["tau"])["tau"],
+                    q=self.run_deck("\n".join(across), ["q"])["q"])
+
     def bias(self, p, corner):
         """The tail gate node: its capacitance, voltage, and the follower that drives it."""
         analysis = """op
@@ -280,10 +315,34 @@ SWING_SPREAD = 0.1
 
 # sizing
 def with_areas(p, fixed_area, unit_area):
-    """The bank at new capacitor areas, with the switches scaled to keep R C of each unit."""
+    """The bank at new capacitor areas, with the switches and the bias resistors scaled to keep
+    R C of each unit."""
     unit_side = snap(math.sqrt(unit_area))
+    scale = unit_side ** 2 / p.unit_side ** 2
     return dataclasses.replace(p, fixed_side=snap(math.sqrt(fixed_area)), unit_side=unit_side,
-                               switch_width=snap(p.switch_width * unit_side ** 2 / p.unit_side ** 2))
+                               switch_width=snap(p.switch_width * scale),
+                               pull_length=snap(p.pull_length / scale, PULL_GRID))
+
+
+def bank_cells(sim, p, corner):
+    voff = sim.resonance(p, corner, 0)["voff"]
+    return [sim.bank_cell(p, corner, bit, voff) for bit in range(4)]
+
+
+def bank_misses(cells):
+    return [f"bank: bit {cell['bit']} has an off-state Q of {cell['q']:.2f} at "
+            f"{BANK_FREQ / 1e9:g} GHz at {cell['corner']}" for cell in cells if cell["q"] < BANK_Q]
+
+
+def size_bank_bias(sim, p):
+    """The length of bit 0's bias resistors for BANK_TAU at tt; every other bit's is scaled
+    as 1/Ci by the template, so the time constant is the same for every bit."""
+    for _ in range(2):
+        tau = bank_cells(sim, p, "tt")[0]["tau"]
+        if not tau > 0:
+            raise SizingError(f"the bank cell's bias has a time constant of {tau!r} s")
+        p = dataclasses.replace(p, pull_length=snap(p.pull_length * BANK_TAU / tau, PULL_GRID))
+    return p
 
 
 def solve_bank(sim, p, span=SPAN, steps=6):
@@ -475,6 +534,7 @@ def size(limits_path, tank_params, folder, iref=IREF, span=SPAN, log=print, feed
     for nx in range(2, 9):
         p = dataclasses.replace(p, pair_nx=nx)
         p = solve_bank(sim, p, span)
+        p = size_bank_bias(sim, p)
         # the tail's units move its node and so the current of a unit: size twice
         for _ in range(2):
             p = size_tail(sim, p, limits)
@@ -488,6 +548,9 @@ def size(limits_path, tank_params, folder, iref=IREF, span=SPAN, log=print, feed
     table = [predict(sim, p, corner, code) for corner in CORNER_NAMES for code in CODES]
     misses = window(table, limits)
     settle = [settling(sim, p, corner) for corner in CORNER_NAMES]
+    cells = [cell for corner in CORNER_NAMES for cell in bank_cells(sim, p, corner)]
+    log(report_bank(cells))
+    misses += bank_misses(cells)
     push = [push_budget(sim, p, corner, code) for corner in CORNER_NAMES for code in CODES]
     for row in push:
         if abs(row["total"]) > limits["pushing"]:
@@ -518,6 +581,14 @@ def report_start(settle, push, limits):
     for row in push:
         lines.append(f"  {row['corner']:<10} {row['code']:>4} {row['pair']:7.1f} {row['bank']:7.1f} "
                      f"{row['buffer']:7.1f} {row['swing']:7.1f} {row['total']:7.1f}")
+    return "\n".join(lines)
+
+
+def report_bank(cells):
+    lines = [f"bank bias of an off cell: R (Ci + Cn) in ns, and Q at {BANK_FREQ / 1e9:g} GHz "
+             f"(at least {BANK_Q:g}):", f"  {'corner':<10} {'bit':>3} {'ns':>6} {'Q':>6}"]
+    for cell in cells:
+        lines.append(f"  {cell['corner']:<10} {cell['bit']:>3} {cell['tau'] * 1e9:6.2f} {cell['q']:6.1f}")
     return "\n".join(lines)
 
 

@@ -60,11 +60,15 @@ XMS2 st2 b2 vss vss sg13_lv_nmos w={{ um(p.tail_switch_width[0]) }} l=0.13u ng={
 XMT3 tail ng st3 vss sg13_lv_nmos w={{ um(p.unit_width) }} l={{ um(p.mirror_length) }} ng=2 m={{ p.tail_units[2] }}
 XMS3 st3 b3 vss vss sg13_lv_nmos w={{ um(p.tail_switch_width[1]) }} l=0.13u ng={{ p.tail_switch_fingers[1] }} m=1
 
-* pmos copy into a diode for the off-switch bias, whose voltage hardly moves with the copy's current
+* off bias: a copy of the tail current through the pmos mirror into the diode XMOFF under the
+* replica XMOR; the follower XMOF drives voff one replica drop below, sunk by a tail unit
 XMN1 pg ng vss vss sg13_lv_nmos w={{ um(p.copy_width) }} l={{ um(p.copy_length) }} ng=1 m=1
-XMP1 pg pg {{ supply.bank }} {{ supply.bank }} sg13_lv_pmos w={{ um(p.pmos_width) }} l={{ um(p.pmos_length) }} ng=2 m=1
-XMP2 voff pg {{ supply.bank }} {{ supply.bank }} sg13_lv_pmos w={{ um(p.pmos_width) }} l={{ um(p.pmos_length) }} ng=2 m=1
-XMOFF voff voff vss vss sg13_lv_nmos w={{ um(p.off_width) }} l={{ um(p.off_length) }} ng=1 m=1
+XMP1 pg pg {{ supply.bank }} {{ supply.bank }} sg13_lv_pmos w={{ um(p.pmos_width) }} l={{ um(p.pmos_length) }} ng=4 m=1
+XMP2 vofg pg {{ supply.bank }} {{ supply.bank }} sg13_lv_pmos w={{ um(p.pmos_width) }} l={{ um(p.pmos_length) }} ng=4 m=1
+XMOR vofg vofg vofr vss sg13_lv_nmos w={{ um(p.replica_width) }} l=0.13u ng=1 m=1
+XMOFF vofr vofr vss vss sg13_lv_nmos w={{ um(p.off_width) }} l={{ um(p.off_length) }} ng=1 m=1
+XMOF {{ supply.bank }} vofg voff vss sg13_lv_nmos w={{ um(p.replica_width * p.off_follower_ratio) }} l=0.13u ng={{ p.off_follower_ratio }} m=1
+XMOS voff ng vss vss sg13_lv_nmos w={{ um(p.unit_width) }} l={{ um(p.mirror_length) }} ng=2 m={{ p.off_sink_units }}
 XCOFF voff vss cap_cmim w={{ um(p.off_decap_side) }} l={{ um(p.off_decap_side) }}
 
 * buffer
@@ -76,17 +80,20 @@ XMB2 outn gbuf vss vss sg13_lv_nmos w={{ um(p.buffer_unit_width) }} l={{ um(p.bu
 * fixed capacitance across the tank
 XCF la lb cap_cmim w={{ um(p.fixed_side) }} l={{ um(p.fixed_side) }}
 
-* bank: unit capacitors on each side of an sg13_lv_nmos switch; an off switch's drain and
-* source are pulled to voff, an on switch's to vss
+* bank: unit capacitors on each side of an sg13_lv_nmos switch. An off switch's drain and
+* source are pulled to voff, an on switch's to vss, through resistors that scale as 1/Ci, so
+* that every cell settles with the same time constant
 {%- for k in range(4) %}
 {%- for u in range(2 ** k) %}
 XCA{{ k }}_{{ u }} la bd{{ k }} cap_cmim w={{ um(p.unit_side) }} l={{ um(p.unit_side) }}
 XCB{{ k }}_{{ u }} lb bs{{ k }} cap_cmim w={{ um(p.unit_side) }} l={{ um(p.unit_side) }}
 {%- endfor %}
 XMSW{{ k }} bd{{ k }} b{{ k }} bs{{ k }} vss sg13_lv_nmos w={{ um(p.switch_width * 2 ** k) }} l=0.13u ng={{ p.switch_fingers * 2 ** k }} m=1
-XRBD{{ k }} bd{{ k }} bb{{ k }} vss rppd w={{ um(p.pull_width) }} l={{ um(p.pull_length) }}
-XRBS{{ k }} bs{{ k }} bb{{ k }} vss rppd w={{ um(p.pull_width) }} l={{ um(p.pull_length) }}
-XMBP{{ k }} bb{{ k }} b{{ k }} voff voff sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1
-XMBN{{ k }} bb{{ k }} b{{ k }} vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+XRBD{{ k }} bd{{ k }} bb{{ k }} vss rppd w={{ um(p.pull_width) }} l={{ um(p.pull_length / 2 ** k) }}
+XRBS{{ k }} bs{{ k }} bb{{ k }} vss rppd w={{ um(p.pull_width) }} l={{ um(p.pull_length / 2 ** k) }}
+XMBI{{ k }} nb{{ k }} b{{ k }} {{ supply.bank }} {{ supply.bank }} sg13_lv_pmos w=1u l=0.13u ng=1 m=1
+XMBJ{{ k }} nb{{ k }} b{{ k }} vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+XMBV{{ k }} bb{{ k }} nb{{ k }} voff vss sg13_lv_nmos w={{ um(p.pull_up_width * 2 ** k) }} l=0.13u ng={{ 2 ** k }} m=1
+XMBN{{ k }} bb{{ k }} b{{ k }} vss vss sg13_lv_nmos w={{ um(p.pull_down_width * 2 ** k) }} l=0.13u ng={{ 2 ** k }} m=1
 {%- endfor %}
 .ends vco_core
