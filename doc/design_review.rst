@@ -106,12 +106,15 @@ Findings of the first review
      - The CI budget rested on no count
      - risks the 60-minute limit
      - The tank benches run one .ac sweep per corner. Counted from the VCO decks, each of
-       the three corners runs 16 codes of 20 ns (tune, 960 ns in all), 2 codes of 41 ns
-       (startup, 246 ns) and 6 runs of 20 ns (push, 360 ns), and the startup bench runs 5 more
-       times for mismatch at tt (410 ns). The band-select bench runs 3 targets of 290 ns at tt
-       (870 ns). That is 2,846 simulated ns, and the halved tail-HBT fault adds the startup
-       row again at the three corners (246 ns). `signoff run signoff/vco.toml` takes 6 to 7
-       minutes on the shared 8-core machine. The phase-noise bench is not built yet.
+       the three corners runs 16 codes of 20 ns (tune, 960 ns in all), 2 codes of 41 ns from
+       en and the same 2 codes of 20 ns from the settled operating point (startup, 366 ns),
+       6 runs of 20 ns (push, 360 ns) and 4 code steps of 80 ns (step, 960 ns), and the
+       startup bench runs 5 more times for mismatch at tt (610 ns). The band-select bench
+       runs 3 targets of 290 ns at tt (870 ns). That is 4,126 simulated ns, and the halved
+       tail-HBT fault adds the startup row again at the three corners (366 ns). `signoff run
+       signoff/vco.toml --only spec` takes 7 minutes on the shared 8-core machine and 38
+       minutes of CPU, so about 20 minutes on CI's 2 cores. The phase-noise bench is not
+       built yet.
      - The CI time in each closing note.
 
 Cases of the second review
@@ -256,6 +259,36 @@ Findings on the first landing
      - The startup bench of `signoff run signoff/vco.toml` (own rows vce_peak_start,
        vcb_peak_start, veb_peak_start, lv_stress_start, bias_rise, bias_error), open on
        signoff/pending until extraction.
+   * - V2
+     - A code change while running left the bank unbiased for over 200 ns: after 15 to 0 at
+       tt the swing stayed under 400 mVpp for about 25 ns, and after 7 to 8 the frequency
+       passed through 5.79 GHz, because the switch that turns off drives bd and bs to about
+       -0.4 V and they recovered through 20 kohm from a drooping voff
+     - blocks swing, band search
+     - Every cell's bias resistors scale as 1/Ci, so R (Ci + Cn) is 3.8 to 3.9 ns at tt for
+       every bit. An nmos from voff, driven by the cell's own inverted bit, replaces the pmos,
+       whose only gate drive was voff, and a follower drives voff. The step bench runs 15 to 0,
+       0 to 15, 7 to 8 and 8 to 7 at every corner. The slowest settles in 5.27 ns (0 to 15 at
+       slow_hot), and the least swing from 20 ns after a step is 462 mVpp (8 to 7 at
+       slow_hot).
+     - The step bench of ``signoff run signoff/vco.toml --only spec``, own rows swing_step
+       and settle (doc/vco.rst, Bank bias and code steps), and tests/test_step.py in
+       ``make test``: steps just inside and past 20 ns by frequency and by swing, steps
+       that never settle, and missing and garbled records. Open on signoff/pending until
+       extraction.
+   * - V3
+     - The frequency rose from 5.995 to 6.032 GHz over 40 ns after en at tt code 0, because
+       voff started near 0.12 V and about 9 uA charged it
+     - blocks band search
+     - The follower XMOF drives voff from en on, its reference comes up with the tail gates,
+       and each off cell follows with its own time constant. The startup bench prints
+       settle_ns from en against the same code run with en high from the settled operating
+       point. The slowest start settles in 9.33 ns (slow_hot code 15), within a quarter of
+       a nanosecond of its first 400 mVpp cycle.
+     - The startup bench of ``signoff run signoff/vco.toml --only spec``, own row
+       settle_start, and tests/test_step.py in ``make test`` (the settled frequencies by
+       hand, a start just inside and past 20 ns, a start still drifting, missing and garbled
+       runs). Open on signoff/pending until extraction.
    * - V4
      - Pushing 63.1 MHz/V at slow_hot code 15, because the base drop follows vdd and moves
        the tail's drain
@@ -278,6 +311,18 @@ Findings on the first landing
        0.13 MHz (tune).
      - `signoff run signoff/vco.toml`; tests/test_startup.py (drift by hand, an unsettled
        push run just past 0.5 MHz).
+   * - P3
+     - A static low-impedance bias of the off bank nodes would turn an off cell into Ci/2,
+       the same as on, and the bank would stop tuning
+     - f_low, f_high
+     - The inner nodes see only the cell's rppd pair, about 24 kohm for one unit and an
+       eighth of it for b3, far above 1/(omega Cn). The sizing sets b0's length for 3.9 ns at
+       tt and prints each bit's time constant and off-state Q at 5 GHz, which must be at
+       least 35 at every corner (35.3 at least, b2 at fast_cold). No switch to voff acts on
+       the inner nodes. f_low is 4.673 GHz at fast_cold and f_high 5.808 GHz at slow_hot.
+     - ``make`` (the sizing's bank table), tests/test_bank.py in ``make test`` (the same
+       time constant for every bit, Q just past 35 on both sides, a schematic without the
+       cell), and the tune bench of ``signoff run signoff/vco.toml --only spec``.
    * - P5
      - A base bias referred to vss raises vce_peak with vdd
      - vce_peak at fast_cold

@@ -78,16 +78,22 @@ templates vco_core.spice.j2 and vco.spice.j2 in src/elltank/templates.
      - 400 uA; drives ng, the gates of the tail, XMD and XMN1
    * - Tail
      - XMT0, XMT2, XMT3 sg13_lv_nmos, 5/0.5 um units
-     - 24, 7 and 12 units; XMT2 and XMT3 switched by b2 and b3 at their sources
+     - 25, 6 and 12 units; XMT2 and XMT3 switched by b2 and b3 at their sources
    * - Off bias
-     - XMN1 (3.5/2 um) and the pmos mirror XMP1, XMP2 (40/2 um) into the diode XMOFF (1/2 um)
-     - voff of 0.59 to 0.80 V over the corners while oscillating
+     - XMN1 (5/4 um) and the pmos mirror XMP1, XMP2 (64/1 um) into the replica XMOR
+       (20/0.13 um) over the diode XMOFF (3/2 um), the follower XMOF (80/0.13 um) sunk by two
+       tail units (XMOS), and XCOFF
+     - voff of 0.44 to 0.48 V over the corners while oscillating
    * - Bank
      - unit cap_cmim on each side of an sg13_lv_nmos switch, 1, 2, 4 and 8 units for b0 to b3
-     - 8.54 x 8.54 um units, 68.375 um of switch for each unit
+     - 8.585 x 8.585 um units, 69.095 um of switch for each unit
+   * - Bank bias
+     - XRBD, XRBS rppd from each side to bb, XMBV (nmos to voff, gate the inverted bit from
+       XMBI, XMBJ) and XMBN (nmos to vss), both scaled with the cell
+     - 0.5 um rppd, 43.36 um long for b0 and half as long for every next bit
    * - Fixed capacitance
      - XCF cap_cmim across the tank
-     - 17.375 x 17.375 um
+     - 17.21 x 17.21 um
    * - Buffer
      - XQB1, XQB2 npn13G2 followers with sg13_lv_nmos sinks, biased by their own diode XMBR
        fed from vdd through XRBR and the enable switch XMPB
@@ -124,9 +130,9 @@ from slow_hot to fast_cold, where the pair is closest to its junction rows and f
 saturation. The replica keeps every pair voltage referred to vdd, so it was chosen and the
 vss-referred base was not built.
 
-An off bank switch has its drain and source pulled through 20 kohm to voff, which is a diode
-voltage made from iref and so moves little with vdd. An on switch has them pulled to vss, and
-its gate is the bank bit itself.
+An off bank switch has its drain and source pulled to voff through rppd resistors that scale
+as 1/Ci, and voff comes from a follower (section Bank bias and code steps). An on switch has
+them pulled to vss, and its gate is the bank bit itself.
 
 Sizing
 ------
@@ -809,6 +815,225 @@ and 7.4 MHz/V on the bank's. With XCT of 25, 30 and 40 um sides on the tail node
 gave 9.4, 6.0 and 2.9 MHz/V, and at fast_cold code 0 with 30 um the tail current moved by 1 %
 over the 100 mV. 30 um was kept, since f_high at slow_hot falls by about 80 MHz with it.
 
+Bank bias and code steps
+------------------------
+
+An off cell's inner nodes bd and bs must float at the oscillation frequency. A node held at
+AC ground through a low impedance turns the off cell into Ci/2, the capacitance of an on
+cell, and the bank stops tuning. The node floats only where its bias impedance is well above
+1/(omega Cn), about 600 ohm for 50 fF at 5 GHz. The bias resistors XRBD and XRBS of each cell
+are therefore rppd of one width whose length halves from bit to bit, so that R scales as
+1/Ci and R (Ci + Cn) is the same for every bit. The sizing sets the length of bit 0 for
+3.9 ns at tt. It measures the time constant as the pole at the inner nodes of the cell's own
+lines of the schematic, with voff held, and the off cell's Q across the tank at 5 GHz, which
+must be at least 35 at every corner:
+
+.. list-table:: Off bank cells, ``make`` (``elltank vco-size``)
+   :header-rows: 1
+
+   * - Corner
+     - R (Ci + Cn), bits 0 to 3
+     - Q at 5 GHz, bits 0 to 3
+   * - tt
+     - 3.89, 3.83, 3.84, 3.91 ns
+     - 42.8, 39.3, 38.3, 38.6
+   * - slow_hot
+     - 5.07, 4.99, 4.99, 5.05 ns
+     - 47.4, 43.5, 42.3, 42.4
+   * - fast_cold
+     - 3.10, 3.05, 3.06, 3.13 ns
+     - 39.4, 36.1, 35.3, 35.7
+
+The time constant follows the sheet resistance of rppd over the corners. The Q does not rise
+much with a longer resistor, because the resistor's own capacitance to the substrate then
+carries the node at 5 GHz, so the time constant is set from the Q at fast_cold and not
+shorter.
+
+Each cell has its own inverter of the bit, XMBI and XMBJ. When the bit is low, the nmos XMBV,
+whose gate is the inverted bit at vdd, joins the resistors' common node bb to voff. When it
+is high, XMBN joins bb to vss. A pmos from voff, as on the first landing, has only voff as
+its gate drive and passes a few microamps per micron, so the nodes would climb back from a
+turn-off as a slow ramp. The nmos has about 0.8 V of gate drive, so the cell recovers with
+its own time constant.
+
+voff is driven by the nmos follower XMOF. Its gate sits one replica drop (XMOR) above the
+long diode XMOFF. Both are fed from the pmos mirror XMP1, XMP2, which carries XMN1's copy of
+the tail unit's current, and two tail units (XMOS) sink the follower's current. The follower
+sources whatever the bank draws after a code change, and it comes up with the tail gates
+after en, so voff is precharged at en and each off cell follows with its own time constant.
+While the VCO runs, voff is 0.44 to 0.48 V over the corners (the step bench's mean voff before
+each step). It is held that low so that the pmos mirror keeps its headroom over the two
+stacked gates at slow_hot. The bank's share of the sizing's pushing budget is 11.5 to
+13.4 MHz/V at code 0.
+
+When a switch turns off, its channel charge drives bd and bs to about -0.3 V, where the drain
+junctions clamp. The nodes recover through the bias resistors, and the frequency and the
+swing follow. A switch that turns on starts from voff and discharges through its resistors
+and its own channel. In steady state the off switches keep their oxide and junctions, as the
+tune bench's off_oxide_v and off_low_v show (``signoff run signoff/vco.toml --only spec``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - off_oxide_v
+     - off_low_v
+   * - tt
+     - 0.694 V (code 12, XMSW1)
+     - 0.222 V (code 12, XMSW1)
+   * - slow_hot
+     - 0.609 V (code 0, XMSW3)
+     - 0.335 V (code 0, XMSW3)
+   * - fast_cold
+     - 0.789 V (code 12, XMSW1)
+     - 0.100 V (code 12, XMSW1)
+
+The lower voff leaves 0.1 V of reverse bias on the off junctions at fast_cold, where the
+first landing had 0.26 V.
+
+Step bench
+~~~~~~~~~~
+
+benches/vco_step.sp runs four code steps at every corner, 15 to 0, 0 to 15, 7 to 8 and 8 to 7,
+each in one run of 80 ns from the settled operating point at the first code. The bits change
+in 100 ps at 20 ns, and the record from 10 ns goes to benches/vco_step.py. The script takes
+the settled frequency from the last 10 ns, and the step never settles, which gives no
+settle_ns and misses the row, unless the two halves of that stretch agree within a tenth of
+half the local code step. The local code step is the step from the second code to its
+neighbour towards the first, on the line of 1/f^2 over the code through the frequencies
+before and after the step. That is the bank's own law, and it gives 168 MHz at code 0 and
+71 MHz at code 15 from the first landing's 6.100 and 4.468 GHz at tt. settle_ns runs from the
+50 % point of the first bit that changes to the end of the last frequency sample, taken over
+8 zero crossings, outside half that step, or of the last cycle under 400 mVpp, whichever is
+later. swing_mvpp is the least cycle from 20 ns after the step to the end. Both are rows of
+the project's own configuration, settle at most 20 ns and swing_step at least 400 mVpp.
+
+.. list-table:: settle_ns and least swing from 20 ns after each step, ``signoff run signoff/vco.toml --only spec``
+   :header-rows: 1
+
+   * - Step
+     - tt
+     - slow_hot
+     - fast_cold
+   * - 15 to 0
+     - 2.90 ns, 724 mVpp
+     - 3.00 ns, 502 mVpp
+     - 2.57 ns, 949 mVpp
+   * - 0 to 15
+     - 1.03 ns, 901 mVpp
+     - 5.27 ns, 492 mVpp
+     - 0.85 ns, 1233 mVpp
+   * - 7 to 8
+     - 0.82 ns, 850 mVpp
+     - 3.22 ns, 532 mVpp
+     - 1.17 ns, 1129 mVpp
+   * - 8 to 7
+     - 0.87 ns, 788 mVpp
+     - 4.45 ns, 462 mVpp
+     - 1.26 ns, 1070 mVpp
+
+The step bench also prints, for each step, the mean frequency, the least cycle and the mean
+voff over stretches around the step. The step 15 to 0 at tt, where all four cells turn off
+at once (``signoff sim signoff/vco.toml step --corner tt --schematic``):
+
+.. list-table:: 15 to 0 at tt
+   :header-rows: 1
+
+   * - ns from the step
+     - Frequency (GHz)
+     - Least cycle (mVpp)
+     - Mean voff (V)
+   * - -2 to 0
+     - 4.4242
+     - 901
+     - 0.461
+   * - 0 to 1
+     - 5.7839
+     - 348
+     - 0.347
+   * - 1 to 2
+     - 5.9539
+     - 512
+     - 0.355
+   * - 2 to 3
+     - 5.9926
+     - 725
+     - 0.378
+   * - 3 to 5
+     - 6.0227
+     - 733
+     - 0.399
+   * - 5 to 10
+     - 6.0533
+     - 726
+     - 0.425
+   * - 10 to 20
+     - 6.0739
+     - 725
+     - 0.450
+   * - 20 to 40
+     - 6.0801
+     - 724
+     - 0.460
+   * - 40 to 59
+     - 6.0806
+     - 724
+     - 0.461
+
+The swing is back above 400 mVpp within 2 ns, and the frequency is within half a code step
+(86.5 MHz) of its settled 6.0807 GHz from 2.9 ns on. voff droops by 0.11 V while the bank
+draws its charge and comes back over about 20 ns, by which time the frequency has long been
+within half a code step, since Cn changes little with the bias.
+
+With the first landing's bias, 20 kohm for every bit and voff from a diode fed by about
+9 uA, the same bench on a copy of that schematic gave no settle_ns at tt: after 15 to 0 the
+frequency was still 5.904 GHz at the end of the run against 6.100 GHz on the tune bench, with
+275 mVpp, and 8 to 7 took 28.7 ns (``signoff sim signoff/vco.toml step --corner tt
+--schematic``).
+
+Settling after en
+~~~~~~~~~~~~~~~~~
+
+The startup bench also runs codes 0 and 15 for 20 ns from the settled operating point with
+en high, as the tune bench runs them, and takes their frequency from the last 6 ns. settle_ns
+runs from the 50 % point of en until the frequency stays within half the local code step of
+that frequency and every cycle swings 400 mVpp, on the same measure as the step bench. It is
+the project's row settle_start, at most 20 ns.
+
+.. list-table:: settle_ns from en, ``signoff run signoff/vco.toml --only spec``
+   :header-rows: 1
+
+   * - Corner
+     - Code 0
+     - Code 15
+   * - tt
+     - 3.56 ns
+     - 4.08 ns
+   * - slow_hot
+     - 5.77 ns
+     - 9.33 ns
+   * - fast_cold
+     - 2.62 ns
+     - 3.10 ns
+
+Over the 5 mismatch samples at tt settle_ns is 3.76 to 4.22 ns. At every corner the start
+settles within a quarter of a nanosecond of the first 400 mVpp cycle, so the drift that the
+first landing showed after en (5.995 to 6.032 GHz over 40 ns at tt code 0) is gone.
+
+rppd and vmax
+~~~~~~~~~~~~~
+
+The kit's rppd model, r3_cmc, compares V(i1,c), the voltage from the resistor body to its
+control node, with vmax, which the kit leaves at the model's default of 9.9e9 V. ngspice
+prints "V(i1,c) voltage is greater than specified by vmax" for XRBD, XRBS and every other
+rppd of the core, with or without the spiral's shunt branches. In every run log of the tune,
+startup and push benches that shows it, the warnings fall between the start of the
+operating point's Newton iterations, or of its gmin stepping, and the first time step, and
+none during a transient. They come from trial solutions far from any real state, which the
+solver discards. No accepted solution comes near the limit, and the kit's card sets no
+saturation current for the body diodes of rppd, so the control node carries only
+capacitance and the warning says nothing against the resistors in the results.
+
 Sizing against the bench
 ------------------------
 
@@ -885,12 +1110,13 @@ the top:
    * - Bank switches
      - XMSW0 to XMSW3
    * - Bank bias
-     - The pull resistors XRBD and XRBS and the bit inverters XMBN and XMBP
+     - The pull resistors XRBD and XRBS, the bit inverters XMBI and XMBJ, the pull-up XMBV to
+       voff and the pull-down XMBN
    * - Tail
      - XMT0, XMT2, XMT3 and the segment switches XMS2, XMS3
    * - Bias
-     - Base drop, reference and follower, enable, off-bias mirror and diode, with their
-       capacitors
+     - Base drop, reference and follower, enable, off-bias mirror, diode, replica, follower
+       and sink, with their capacitors
    * - Buffer
      - The followers XQB1, XQB2, their sinks and their reference branch
 
