@@ -447,26 +447,8 @@ drive, the core current is at most 2.82 mA, at fast_cold.
 The off switches stay within their oxide. Switches pulled to vdd would see 1.68 to 1.77 V at
 fast_cold code 0. With the pull to voff the tune bench prints off_oxide_v, the largest voltage
 from the drain or source of an off switch to its gate, and off_low_v, the lowest that drain or
-source reaches, over every code (``signoff run signoff/vco.toml``):
-
-.. list-table::
-   :header-rows: 1
-
-   * - Corner
-     - off_oxide_v
-     - off_low_v
-   * - tt
-     - 0.922 V (code 4, XMSW3)
-     - 0.437 V (code 4, XMSW3)
-   * - slow_hot
-     - 0.907 V (code 0, XMSW3)
-     - 0.622 V (code 0, XMSW3)
-   * - fast_cold
-     - 0.974 V (code 12, XMSW1)
-     - 0.273 V (code 4, XMSW3)
-
-The junctions of the off switches stay reverse biased, since their drain and source never fall
-below vss.
+source reaches, over every code. Their figures for the present bank bias are in section Bank
+bias and code steps.
 
 The pair is not kept out of saturation at fast_cold and tt, where the collector swings below
 the base for part of each cycle. vbc_forward is 0.84 V at fast_cold code 0 and 0.60 V at tt
@@ -918,13 +900,13 @@ the project's own configuration, settle at most 20 ns and swing_step at least 40
    * - 15 to 0
      - 2.90 ns, 724 mVpp
      - 3.00 ns, 502 mVpp
-     - 2.57 ns, 949 mVpp
+     - 2.56 ns, 949 mVpp
    * - 0 to 15
      - 1.03 ns, 901 mVpp
      - 5.27 ns, 492 mVpp
      - 0.85 ns, 1233 mVpp
    * - 7 to 8
-     - 0.82 ns, 850 mVpp
+     - 0.62 ns, 850 mVpp
      - 3.22 ns, 532 mVpp
      - 1.17 ns, 1129 mVpp
    * - 8 to 7
@@ -944,35 +926,35 @@ at once (``signoff sim signoff/vco.toml step --corner tt --schematic``):
      - Least cycle (mVpp)
      - Mean voff (V)
    * - -2 to 0
-     - 4.4242
+     - 4.4243
      - 901
      - 0.461
    * - 0 to 1
-     - 5.7839
-     - 348
-     - 0.347
+     - 5.7870
+     - 334
+     - 0.348
    * - 1 to 2
      - 5.9539
-     - 512
+     - 497
      - 0.355
    * - 2 to 3
-     - 5.9926
-     - 725
-     - 0.378
+     - 5.9923
+     - 718
+     - 0.377
    * - 3 to 5
-     - 6.0227
-     - 733
-     - 0.399
+     - 6.0223
+     - 734
+     - 0.397
    * - 5 to 10
-     - 6.0533
+     - 6.0531
      - 726
-     - 0.425
+     - 0.424
    * - 10 to 20
-     - 6.0739
+     - 6.0738
      - 725
      - 0.450
    * - 20 to 40
-     - 6.0801
+     - 6.0800
      - 724
      - 0.460
    * - 40 to 59
@@ -981,7 +963,7 @@ at once (``signoff sim signoff/vco.toml step --corner tt --schematic``):
      - 0.461
 
 The swing is back above 400 mVpp within 2 ns, and the frequency is within half a code step
-(86.5 MHz) of its settled 6.0807 GHz from 2.9 ns on. voff droops by 0.11 V while the bank
+(86.5 MHz) of its settled 6.0806 GHz from 2.9 ns on. voff droops by 0.11 V while the bank
 draws its charge and comes back over about 20 ns, by which time the frequency has long been
 within half a code step, since Cn changes little with the bias.
 
@@ -1008,30 +990,30 @@ the project's row settle_start, at most 20 ns.
      - Code 15
    * - tt
      - 3.56 ns
-     - 4.08 ns
+     - 4.09 ns
    * - slow_hot
-     - 5.77 ns
+     - 5.95 ns
      - 9.33 ns
    * - fast_cold
      - 2.62 ns
-     - 3.10 ns
+     - 3.12 ns
 
-Over the 5 mismatch samples at tt settle_ns is 3.76 to 4.22 ns. At every corner the start
-settles within a quarter of a nanosecond of the first 400 mVpp cycle, so the drift that the
-first landing showed after en (5.995 to 6.032 GHz over 40 ns at tt code 0) is gone.
+The slower code settles just before the end of its first 400 mVpp cycle, whose t_osc is
+4.31, 9.57 and 3.22 ns at tt, slow_hot and fast_cold, so the drift that the first landing
+showed after en (5.995 to 6.032 GHz over 40 ns at tt code 0) is gone.
 
 rppd and vmax
 ~~~~~~~~~~~~~
 
 The kit's rppd model, r3_cmc, compares V(i1,c), the voltage from the resistor body to its
-control node, with vmax, which the kit leaves at the model's default of 9.9e9 V. ngspice
-prints "V(i1,c) voltage is greater than specified by vmax" for XRBD, XRBS and every other
-rppd of the core, with or without the spiral's shunt branches. In every run log of the tune,
-startup and push benches that shows it, the warnings fall between the start of the
-operating point's Newton iterations, or of its gmin stepping, and the first time step, and
-none during a transient. They come from trial solutions far from any real state, which the
-solver discards. No accepted solution comes near the limit, and the kit's card sets no
-saturation current for the body diodes of rppd, so the control node carries only
+control node, with vmax, which the kit leaves at the model's default of 9.9e9 V. ngspice prints
+"V(i1,c) voltage is greater than specified by vmax" for XRBD, XRBS and every other rppd of the
+core, with or without the spiral's shunt branches. In every run log of the tune, startup, push
+and step benches that shows it, on this schematic and on the first landing's, the warnings fall
+between the start of the operating point's Newton iterations, or of its gmin stepping, and the
+first time step, and none during a transient. They come from trial solutions far from any real
+state, which the solver discards. No accepted solution comes near the limit, and the kit's card
+sets no saturation current for the body diodes of rppd, so the control node carries only
 capacitance and the warning says nothing against the resistors in the results.
 
 Sizing against the bench
@@ -1162,13 +1144,13 @@ Results
    * - Figure
      - Value
    * - Size
-     - 224.4 x 431.29 um
+     - 232.37 x 483.555 um
    * - vco_core.area_um2
-     - 96781 um2
+     - 112364 um2
    * - drc, the kit's deck without density
      - no violation
    * - lvs
-     - 92 devices and 12 ports match, parallel fingers merged
+     - 103 devices and 12 ports match, parallel fingers merged
    * - ``make rules``: lu_b, wide_space, guard_ring
      - clean
    * - Fault short_bank_switch
