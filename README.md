@@ -99,13 +99,14 @@ currents at tt, slow_hot and fast_cold for codes 0, 8 and 15 against the specifi
 rows, and writes design/vco/params.toml with the schematics vco_core.spice and vco.spice. When
 a predicted figure misses its row it prints the misses, writes nothing and exits with status 2.
 `elltank vco-views` writes the schematics again from a parameter file. The sizing also
-prints how fast the tail bias comes up after en and a small-signal pushing budget for the
-pair, the bank and the buffer.
+prints how fast the tail bias comes up after en, the time constant and off-state Q of each
+bank cell's bias, and a small-signal pushing budget for the pair, the bank and the buffer.
 
 The VCO benches are benches/vco_tune.sp (the 16 codes), benches/vco_startup.sp (en raised
-with the tank's thermal noise as the only stimulus) and benches/vco_push.sp (vdd plus and
-minus 50 mV). Each writes its waveforms into its run folder, and the script of the same name
-(benches/vco_tune.py, vco_startup.py, vco_push.py) prints the figures that signoff judges.
+with the tank's thermal noise as the only stimulus), benches/vco_push.sp (vdd plus and
+minus 50 mV) and benches/vco_step.sp (bank code steps while running). Each writes its
+waveforms into its run folder, and the script of the same name (benches/vco_tune.py,
+vco_startup.py, vco_push.py, vco_step.py) prints the figures that signoff judges.
 
 The first line of every generated file names the command in one canonical form (with the
 values that differ from the defaults, and no paths) or the parameters it was written from,
