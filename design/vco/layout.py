@@ -65,11 +65,11 @@ ROWS = [
     ("bank", [r"XC[AB]\d+_\d+$", r"XCF$"]),
     ("buffer", [r"XQB\d$", r"XMB\d$", r"XMBR$", r"XRBR$", r"XMPB$"]),
     ("switches", [r"XMSW\d+$"]),
-    ("bank bias", [r"XRBD\d+$", r"XMBN\d+$", r"XMBP\d+$", r"XRBS\d+$"]),
+    ("bank bias", [r"XRBD\d+$", r"XMB[IJVN]\d+$", r"XRBS\d+$"]),
     ("tail", [r"XMT\d+$", r"XMS\d+$", r"XCT$"]),
     ("bias", [r"XRD$", r"XMD$", r"XMDS$", r"XCVB$", r"XMSC$", r"XQR$", r"XMR$", r"XMH\d$",
               r"XMG\d$", r"XMI[PN]$",
-              r"XMEN\w*$", r"XMN1$", r"XMP\d$", r"XMOFF$", r"XCOFF$"]),
+              r"XMEN\w*$", r"XMN1$", r"XMP\d$", r"XMOFF$", r"XMO[RFS]$", r"XCOFF$"]),
 ]
 BANK_ROW_UNITS = 5
 
