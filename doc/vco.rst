@@ -1167,9 +1167,9 @@ Results
    * - lvs
      - vco_core: 103 devices and 12 ports match, parallel fingers merged. vco and spiral:
        match with the kit's KLayout deck, for the inductor3
-    * - pex
-      - vco on the joined netlist (section Joined extraction), vco_core on Magic's
-    * - ``make rules``: lu_b and wide_space on vco_core, vco and spiral, guard_ring on vco_core
+   * - pex
+     - vco on the joined netlist (section Joined extraction), vco_core on Magic's
+   * - ``make rules``: lu_b and wide_space on vco_core, vco and spiral, guard_ring on vco_core
      - clean
    * - Fault short_bank_switch
      - caught by lvs
