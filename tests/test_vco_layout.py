@@ -2,6 +2,7 @@ import re
 import subprocess
 
 import klayout.db as db
+import pytest
 
 from conftest import ROOT, pdk_root
 
@@ -73,36 +74,21 @@ def test_a_device_removed_from_the_schematic_is_not_drawn(tmp_path):
 
 
 # inputs that cannot be drawn
-def test_a_model_without_layout_fails(tmp_path):
-    netlist = schematic_with(tmp_path, lambda text: text.replace(
-        ".ends vco_core", "XDADD b0 vss dantenna w=1u l=1u\n.ends vco_core"))
-    drawn, gds = draw(tmp_path, netlist)
+@pytest.mark.parametrize("change, message", [
+    (lambda text: text.replace(".ends vco_core", "XDADD b0 vss dantenna w=1u l=1u\n.ends vco_core"),
+     r"no layout for the models of XDADD"),
+    (lambda text: re.sub(r"^(XMSW0 .* sg13_lv_nmos w=[\d.]+)u", r"\1q", text, count=1, flags=re.M),
+     r"XMSW0: cannot read w=[\d.]+q"),
+    (lambda text: re.sub(r"^(XCF la lb cap_cmim .*)$", r"\1 m=2", text, count=1, flags=re.M),
+     r"XCF: m=2 is drawn only for a MOS"),
+    (lambda text: re.sub(r"^(XMSW0 .* sg13_lv_nmos .*)ng=\d+", r"\1ng=x", text, count=1,
+                         flags=re.M),
+     r"XMSW0: cannot read ng=x"),
+], ids=["model without layout", "garbled size", "multiplied capacitor", "garbled finger count"])
+def test_a_device_that_cannot_be_drawn_fails(tmp_path, change, message):
+    drawn, _ = draw(tmp_path, schematic_with(tmp_path, change))
     assert drawn.returncode != 0
-    assert "no layout for the models of XDADD" in drawn.stdout + drawn.stderr
-
-
-def test_a_garbled_size_fails(tmp_path):
-    netlist = schematic_with(tmp_path, lambda text: re.sub(
-        r"^(XMSW0 .* sg13_lv_nmos w=[\d.]+)u", r"\1q", text, count=1, flags=re.M))
-    drawn, _ = draw(tmp_path, netlist)
-    assert drawn.returncode != 0
-    assert re.search(r"XMSW0: cannot read w=[\d.]+q", drawn.stdout + drawn.stderr)
-
-
-def test_a_multiplied_capacitor_fails(tmp_path):
-    netlist = schematic_with(tmp_path, lambda text: re.sub(
-        r"^(XCF la lb cap_cmim .*)$", r"\1 m=2", text, count=1, flags=re.M))
-    drawn, _ = draw(tmp_path, netlist)
-    assert drawn.returncode != 0
-    assert "XCF: m=2 is drawn only for a MOS" in drawn.stdout + drawn.stderr
-
-
-def test_a_garbled_finger_count_fails(tmp_path):
-    netlist = schematic_with(tmp_path, lambda text: re.sub(
-        r"^(XMSW0 .* sg13_lv_nmos .*)ng=\d+", r"\1ng=x", text, count=1, flags=re.M))
-    drawn, _ = draw(tmp_path, netlist)
-    assert drawn.returncode != 0
-    assert "XMSW0: cannot read ng=x" in drawn.stdout + drawn.stderr
+    assert re.search(message, drawn.stdout + drawn.stderr)
 
 
 def test_a_missing_netlist_fails(tmp_path):
