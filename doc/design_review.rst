@@ -67,10 +67,11 @@ Findings of the first review
    * - 5
      - The tail-HBT fault is not caught as planned
      - blocks a planted fault
-     - tests/faults/halve_tail_hbt.patch cuts the pair from Nx 3 to Nx 1 in
-       design/vco/params.toml, the largest Nx at or below half, and `elltank vco-views`
-       writes the schematics from it. At slow_hot code 15 that pair does not oscillate at all,
-       so the startup row gives no value and the fault is caught.
+     - tests/faults/halve_tail_hbt.patch cuts the pair from Nx 2 to Nx 1 in
+       design/vco/params.toml, and `elltank vco-views` writes the schematics from it. At
+       slow_hot code 15 that pair settles under 400 mVpp, so the startup row gives no value
+       and the fault is caught. On the design before the replica bias, with the tank model
+       from the cross-section solve, the same cut still started in 12.2 ns and was missed.
      - The faults check of `signoff run signoff/vco.toml` ([[fault]] halve_tail_hbt on
        spec:startup), passing.
    * - 6
