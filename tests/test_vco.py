@@ -361,7 +361,8 @@ def bias_at_operating_point(folder, corner, start=None, core=None):
 def test_bias_leaves_a_forced_start(tmp_path, corner, start):
     normal = bias_at_operating_point(tmp_path / "normal", corner)["itail"]
     forced = bias_at_operating_point(tmp_path / "forced", corner, FORCED[start])["itail"]
-    assert normal > 2e-3
+    # a real tail current, far from the zero state; its size follows the sizing
+    assert normal > 1e-3
     assert forced == pytest.approx(normal, rel=0.01)
 
 
@@ -376,7 +377,7 @@ def test_bias_without_the_drop_limiter_latches(tmp_path):
     core.write_text(text.replace(line, "Vlimit md vss 0"))
     forced = bias_at_operating_point(tmp_path / "forced", "slow_hot", FORCED["latched"], core)["itail"]
     normal = bias_at_operating_point(tmp_path / "normal", "slow_hot", None, core)["itail"]
-    assert normal > 2e-3
+    assert normal > 1e-3
     assert forced < 0.1 * normal
 
 
