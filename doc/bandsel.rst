@@ -148,7 +148,7 @@ Icarus bench
 
 design/bandsel/tb_bandsel.v runs the logic on a behavioural VCO whose frequency for each code
 comes from design/bandsel/codes_tt.txt, the f_code00_ghz to f_code15_ghz figures of the tune
-bench at tt. For every case the bench computes by hand, from f times the window, every
+bench at tt. For every case the bench works out, from f times the window, every
 outcome that the logic may give. Each count is the floor or the ceiling of f times the window,
 depending on the VCO's phase when the window opens, so the bench follows both along the search
 and accepts any code and flags that one of those choices gives. It also checks every counted

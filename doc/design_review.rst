@@ -310,7 +310,7 @@ Findings on the first landing
        drift_mhz, at most 0.5 MHz by the own rows push_settled and tune_settled. A push run
        that has not settled gives no pushing. The windows agree within 0.09 MHz (push) and
        0.13 MHz (tune).
-     - `signoff run signoff/vco.toml`; tests/test_startup.py (drift by hand, an unsettled
+     - `signoff run signoff/vco.toml`; tests/test_startup.py (drift against its closed form, an unsettled
        push run just past 0.5 MHz).
    * - P3
      - A static low-impedance bias of the off bank nodes would turn an off cell into Ci/2,

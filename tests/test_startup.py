@@ -71,15 +71,20 @@ def test_a_start_that_never_reaches_400_mvpp_gives_no_value(tmp_path, small_sche
     assert not re.search(r"^t_osc_ns =", printed, re.M)
 
 
+def write_sines(path, freq, peak, middle, points):
+    """A wrdata record of outp and outn swinging in opposition from 14 ns, 2 ps a sample."""
+    rows = [" time v(outp) v(outn)"]
+    for index in range(points):
+        t = 14e-9 + index * 2e-12
+        half = peak * math.sin(2 * math.pi * freq * t)
+        rows.append(f" {t:.9e} {middle + half:.9e} {middle - half:.9e}")
+    path.write_text("\n".join(rows) + "\n")
+
+
 def with_settled(folder):
     """Runs of codes 0 and 15 with en high: 5.2 and 4.6 GHz sines of 600 mVpp over 6 ns."""
     for bit, freq in (("0", 5.2e9), ("1", 4.6e9)):
-        rows = [" time v(outp) v(outn)"]
-        for index in range(3001):
-            t = 14e-9 + index * 2e-12
-            half = 0.15 * math.sin(2 * math.pi * freq * t)
-            rows.append(f" {t:.9e} {0.8 + half:.6e} {0.8 - half:.6e}")
-        (folder / f"settled_{bit}").write_text("\n".join(rows) + "\n")
+        write_sines(folder / f"settled_{bit}", freq, 0.15, 0.8, 3001)
 
 
 def as_record(source, target, samples=0):
@@ -139,12 +144,7 @@ def test_pushing_needs_two_supplies():
 def test_pushing_post_on_saved_sines(tmp_path, capsys):
     for code, (low, high) in {0: (6.0e9, 6.001e9), 8: (5.0e9, 4.997e9), 15: (4.5e9, 4.5004e9)}.items():
         for side, freq in ((1, low), (2, high)):
-            lines = [" time v(outp) v(outn)"]
-            for index in range(3000):
-                t = 14e-9 + index * 2e-12
-                half = 0.2 * math.sin(2 * math.pi * freq * t)
-                lines.append(f" {t:.9e} {0.4 + half:.9e} {0.4 - half:.9e}")
-            (tmp_path / f"push_{side}_{code}").write_text("\n".join(lines) + "\n")
+            write_sines(tmp_path / f"push_{side}_{code}", freq, 0.2, 0.4, 3000)
     assert vco_push.main([str(tmp_path)]) == 0
     found = dict(re.findall(r"^(\S+) = (\S+)$", capsys.readouterr().out, re.M))
     # code 8 falls by 3 MHz over 100 mV, the largest magnitude

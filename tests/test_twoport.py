@@ -43,7 +43,7 @@ def test_cross_check_q_is_not_degenerate(tank_model):
     assert points.q_d[0] / points.q_se[0] - 1 > 1e-2
 
 
-# the admittance form by hand
+# the admittance form, in closed form
 def test_q_against_admittance_form(tank_model):
     m, freq = tank_model, 5.2e9
     omega = 2 * math.pi * freq

@@ -97,8 +97,9 @@ module tb_bandsel;
         target_count = $rtoi($floor(ghz * WINDOW_NS + 0.5));
     endfunction
 
-    // One search by hand, as the logic makes it, with trial k counting the ceiling of f times the
-    // window where bit k of choice is set and its floor where it is clear. The outcome is
+    // One search worked out in the bench, as the logic makes it, with trial k counting the
+    // ceiling of f times the window where bit k of choice is set and its floor where it is
+    // clear. The outcome is
     // code * 4 + above * 2 + below.
     function integer search_by_hand(input integer m, input integer choice);
         integer c, b, trial, measured, kept_count, cleared_count, outcome;
