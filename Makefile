@@ -3,7 +3,9 @@
 PYTHON ?= python3
 VENV := .venv
 BIN := $(VENV)/bin
-KLAYOUT ?= klayout
+# The kit's PCell library writes and removes fixed names in the temporary folder, so each
+# KLayout run gets a folder of its own, and a fault's build beside another run cannot race it.
+KLAYOUT ?= TMPDIR=$$(mktemp -d) klayout
 export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
 TANK_DESIGN := design/tank/params.toml design/tank/spiral.spice
@@ -15,7 +17,7 @@ VCO_TOP := build/vco/vco.gds build/vco/feeds.toml
 VCO_JOINED := build/vco/vco.extracted.spice
 VCO_FLOORPLAN := doc/figures/vco_core.png
 
-.PHONY: all venv tank vco bandsel test doc rules signoff clean
+.PHONY: all venv tank vco bandsel codes test doc rules signoff clean
 
 all: tank vco bandsel
 
@@ -79,6 +81,15 @@ $(BANDSEL_MODEL): design/bandsel/bandsel.v
 	mkdir -p build/bandsel && rm -f $@
 	cd build/bandsel && ngspice vlnggen ../../design/bandsel/bandsel.v > vlnggen.log 2>&1 || { cat vlnggen.log; exit 1; }
 	test -f $@ || { cat build/bandsel/vlnggen.log; exit 1; }
+
+# the band-select table: the tune bench's frequencies at tt on vco's extracted netlist
+CODES_RUN := build/signoff/vco.sim.tune/spec/tune/tt_cload_1e-13/post.log
+
+codes: all
+	signoff sim signoff/vco.toml tune --corner tt --samples 0
+	{ echo "# written by make codes, from signoff sim signoff/vco.toml tune --corner tt"; \
+	  grep -E '^f_code[0-9]+_ghz = ' $(CODES_RUN); } > design/bandsel/codes_tt.txt
+	test $$(grep -c '^f_code' design/bandsel/codes_tt.txt) -eq 16
 
 # figures of doc/tank.rst, drawn with the test extra's matplotlib
 doc: $(BIN)/elltank

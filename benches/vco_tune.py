@@ -9,7 +9,7 @@ import sys
 from pathlib import Path
 
 from elltank.waveform import (WaveformError, column, crossings, emit, frequency, greatest, least,
-                              mean, read_waves)
+                              mean, read_waves, whole_periods)
 
 SCHEMATIC = Path("design/vco/vco_core.spice")
 CROSSINGS = 20
@@ -59,16 +59,16 @@ def off_switches(code):
 
 def drift(time, values, windows=2):
     """Frequency of the last of equal successive windows of the record, and its change from
-    the window before, both in Hz; each window counts its own half periods."""
+    the window before, both in Hz; each window counts its own whole periods."""
     span = (time[-1] - time[0]) / windows
     found = []
     for k in range(windows):
         low, high = time[0] + k * span, time[0] + (k + 1) * span
         inside = [t for t in crossings(time, values) if low <= t < high]
-        if len(inside) < 2:
+        if len(inside) < 3:
             raise WaveformError(f"{len(inside)} zero crossings from {low * 1e9:.2f} to "
                                 f"{high * 1e9:.2f} ns")
-        found.append((len(inside) - 1) / (2 * (inside[-1] - inside[0])))
+        found.append(whole_periods(inside))
     return found[-1], found[-1] - found[-2]
 
 

@@ -131,9 +131,9 @@ as zero, so such a search ends at code 0 with above set.
 Window and resolution
 ---------------------
 
-Code steps shrink as f cubed, so the smallest is at the bottom of the band, 68.3 MHz between
+Code steps shrink as f cubed, so the smallest is at the bottom of the band, 66.2 MHz between
 codes 14 and 15 at tt in design/bandsel/codes_tt.txt. One count of a 32 ns window is 31.25 MHz,
-under half of that step (34.2 MHz), and the step is 2.19 counts. A count is off by at most one
+under half of that step (33.1 MHz), and the step is 2.12 counts. A count is off by at most one
 and the rounded target by half a count, so the code that the logic ends on is at most one away
 from the nearest. The settle wait of 24 ns is the 20 ns that the step bench's settle_ns row
 allows, with 4 ns of margin. Nine bits hold 511 counts, 16 GHz over the window.
@@ -148,7 +148,7 @@ Icarus bench
 
 design/bandsel/tb_bandsel.v runs the logic on a behavioural VCO whose frequency for each code
 comes from design/bandsel/codes_tt.txt, the f_code00_ghz to f_code15_ghz figures of the tune
-bench at tt. For every case the bench works out, from f times the window, every
+bench at tt on vco's joined netlist, which ``make codes`` writes. For every case the bench works out, from f times the window, every
 outcome that the logic may give. Each count is the floor or the ceiling of f times the window,
 depending on the VCO's phase when the window opens, so the bench follows both along the search
 and accepts any code and flags that one of those choices gives. It also checks every counted
@@ -172,7 +172,7 @@ table, about two counts, and each of those must fail.
      - 16 passed, each on that code
    * - The band_search row
      - 4.9, 5.2 and 5.5 GHz
-     - codes 9, 6 and 4, each the nearest
+     - codes 9, 7 and 4, against nearest codes 9, 6 and 4
    * - Outside the band
      - 200 MHz above code 0 and below code 15
      - code 0 with above, code 15 with below
@@ -184,16 +184,18 @@ table, about two counts, and each of those must fail.
      - code 0 with above
    * - Counted trials
      - every trial of the cases above
-     - 152 counts, each the floor or the ceiling of f times 32 ns
+     - 153 counts, each the floor or the ceiling of f times 32 ns
 
 A target on a code counts the same as that code to within one, so the search may end on either
-side of it. The bench's own hand check at one point is code 15 of the table, 4.4191 GHz over
-32 ns, which is 141.41 counts, and every trial at code 15 counted 141 or 142.
+side of it. The bench's own hand check at one point is code 15 of the table, 4.38818 GHz over
+32 ns, which is 140.42 counts, so every trial at code 15 counts 140 or 141, and 200 MHz below
+it the target is 134.
 
 d_cosim bench
 -------------
 
-benches/vco_bandsel.sp runs the VCO schematic with the logic at tt, cload = 100 fF. ``make``
+benches/vco_bandsel.sp runs the VCO, in signoff on its joined netlist, with the logic at tt,
+cload = 100 fF. ``make``
 builds the Verilator model build/bandsel/bandsel.so with ngspice's vlnggen, and d_cosim loads
 it. An adc_bridge with both thresholds at 0 V is the comparator on outp - outn, and dac_bridges
 drive b0 to b3 from the code with 50 ps edges. The VCO starts from its operating point with the
@@ -204,7 +206,7 @@ to the code whose frequency in design/bandsel/codes_tt.txt is nearest ftarget, w
 that nearest code and search_ns. A search that has not finished by the end of the 290 ns run
 gives no figure and fails the bench.
 
-.. list-table:: Results, ``signoff sim signoff/vco.toml bandsel --corner tt --schematic``
+.. list-table:: Results on vco's joined netlist, ``signoff run signoff/vco.toml -j 4``
    :header-rows: 1
 
    * - Target (GHz)
@@ -224,9 +226,9 @@ gives no figure and fails the bench.
      - 0
    * - 5.5
      - 176
-     - 3
      - 4
-     - 1
+     - 4
+     - 0
 
 .. list-table:: Trials of the same runs, with f times the window from design/bandsel/codes_tt.txt
    :header-rows: 1
@@ -240,78 +242,69 @@ gives no figure and fails the bench.
      - 1
      - 8
      - 160
-     - 159.92
+     - 159.90
    * - 4.9
      - 2
      - 12
-     - 148
-     - 148.41
+     - 147
+     - 147.60
    * - 4.9
      - 3
      - 10
-     - 154
-     - 153.92
+     - 153
+     - 153.51
    * - 4.9
      - 4
      - 9
-     - 156
-     - 156.90
+     - 157
+     - 156.92
    * - 5.2
      - 1
      - 8
      - 160
-     - 159.92
+     - 159.90
    * - 5.2
      - 2
      - 4
-     - 173
-     - 174.83
+     - 176
+     - 176.23
    * - 5.2
      - 3
      - 6
-     - 166
-     - 167.06
+     - 168
+     - 167.79
    * - 5.2
      - 4
-     - 5
-     - 170
-     - 170.91
+     - 7
+     - 164
+     - 164.36
    * - 5.5
      - 1
      - 8
      - 160
-     - 159.92
+     - 159.90
    * - 5.5
      - 2
      - 4
-     - 173
-     - 174.83
+     - 176
+     - 176.23
    * - 5.5
      - 3
      - 2
-     - 181
-     - 184.06
+     - 186
+     - 186.59
    * - 5.5
      - 4
      - 3
-     - 178
-     - 179.50
+     - 182
+     - 181.91
 
-Done rises at 282.06 ns in every run, the 272 ns of four trials after start. At 4.9 and 5.2 GHz
-the search ends on the nearest code. At 5.5 GHz code 3 counts 178 and code 4 counts 173, so the
-target of 176 lies nearer code 3 by the counts. With the counts that the tune table gives,
-179.50 and 174.83, the logic would have taken code 4. The error is within the row's one code.
-
-The counts fall below the tune table once a trial has turned a bit off. Code 4 after 8 counts
-173 against 174.83 and code 2 after 4 counts 181 against 184.06, and every trial from the first
-that turned a bit off counts up to 3.1 below the table, but for code 10 at 4.9 GHz, 0.1 above
-it. Code 8, the first trial of every search, and code 12 at 4.9 GHz, before any bit turned off,
-agree with it to within 0.5. The tune bench measures each code from its own operating
-point, whereas here the bank nodes of a switch that has just turned off are still recovering
-through their 20 kohm bias when the window opens 24 ns after the code change. The step bench's
-settle_ns row is to judge that recovery. Until it holds, a count may be off by more than one,
-and the bound of one code in the section Window and resolution rests on the VCO rather than
-on the logic.
+Done rises at 282.06 ns in every run, the 272 ns of four trials after start, and every search
+ends on the nearest code. Every count is the floor or the ceiling of f times the window from
+the tune table, and the largest departure is 0.6 of a count (code 12 at 4.9 GHz), where the
+first table, of the layout whose bank nodes ran from row to row and before the bank bias,
+counted up to 3.1 below it after a trial had turned a bit off. The bank cells now recover
+with their own time constant of about 4.3 ns at tt, well inside the 24 ns settle wait.
 
 One target runs 290 ns of transient in 98 s of wall time on one ngspice thread, 0.34 s per
 simulated ns, on a shared machine (``signoff sim signoff/vco.toml bandsel --corner tt

@@ -23,25 +23,25 @@ Findings of the first review
        mirror gates
      - blocks startup
      - A follower with a diode load (XMH2, XMG2), a scaled copy of the reference loop's own,
-       drives the 0.9 pF of tail gates, so that the tail's bias reaches 90 % within 1.2 to
-       1.3 ns of en. The start stimulus is a trrandom current across the tank at 4kT/Rp for
-       600 ohm and 233 K. Start-up takes 9.57 ns at slow_hot code 15, and 3.67 to 4.02 ns over
-       5 mismatch samples at tt.
-     - The startup bench of `signoff run signoff/vco.toml` on the schematic (doc/vco.rst).
-       Open on signoff/pending (vco:spec:startup, vco:spec:startup_mismatch) until extraction.
+       drives the 0.9 pF of tail gates, so that the tail's bias reaches 90 % within 2.0 to
+       2.4 ns of en on the joined netlist. The start stimulus is a trrandom current across the
+       tank at 4kT/Rp for 600 ohm and 233 K. Start-up takes 12.94 ns at slow_hot, and 4.29 to
+       5.08 ns over 5 mismatch samples at tt, on the joined netlist.
+     - The startup bench of ``signoff run signoff/vco.toml -j 4`` on the joined netlist
+       (doc/vco.rst, Rows after extraction), rows startup and startup_mismatch, passing.
    * - 2
      - No fixed tail current fits the swing window from slow_hot code 15 to fast_cold code 0
      - blocks swing, vce_peak
-     - The tail is three sg13_lv_nmos segments of 24, 7 and 12 units of 5/0.5 um, the last
+     - The tail is three sg13_lv_nmos segments of 28, 5 and 9 units of 5/0.5 um, the last
        two switched in by b2 and b3, and the bases sit a fixed drop below vdd. The sizing
-       predicts swing and the junction peaks at three corners and codes 0, 8 and 15 before
-       any transient. On the schematic the window closes: least swing 442 mVpp at slow_hot,
-       Vce peak 1.153 V at fast_cold, core current 2.82 mA at most. The pair is not kept out
-       of saturation at fast_cold, where its base-collector junction is forward biased by up
-       to 0.84 V (the stretch row vbc_forward, at 0.4 V).
-     - The tune bench of `signoff run signoff/vco.toml` on the schematic (doc/vco.rst). The
-       rows stay open on signoff/pending (vco:spec:swing, vco:spec:vce_peak) until they are
-       judged after extraction.
+       scales the units at the lowest frequency of each tail group (codes 3, 7, 11 and 15)
+       and predicts swing and the junction peaks at three corners and codes 0, 8 and 15
+       before any transient. On the joined netlist the window closes: least swing 447 mVpp
+       at slow_hot, Vce peak 1.158 V at fast_cold, core current 2.86 mA at most. The pair is
+       not kept out of saturation at fast_cold, where its base-collector junction is forward
+       biased by up to 0.84 V (the stretch row vbc_forward, at 0.4 V).
+     - The tune bench of ``signoff run signoff/vco.toml -j 4`` on the joined netlist
+       (doc/vco.rst, Rows after extraction), rows swing, vce_peak and core_current, passing.
    * - 3
      - Pushing at code 0 reaches 57 to 87 MHz/V with the off switches pulled to vdd
      - blocks pushing
@@ -49,40 +49,39 @@ Findings of the first review
        of 0.59 to 0.80 V made from iref, so it hardly follows vdd. At code 0 pushing is 46.0
        MHz/V at slow_hot, where the off bias from a resistor gave 81. With the tail's
        reference tracking the tail's drain through a replica and a capacitor on the tail node
-       (second review, V4), pushing is at most 7.3 MHz/V, at fast_cold code 0.
-     - The push bench of `signoff run signoff/vco.toml` on the schematic, with the sizing's
-       budget beside it (doc/vco.rst). Open on signoff/pending (vco:spec:pushing) until
-       extraction.
+       (second review, V4), pushing is at most 20.2 MHz/V on the joined netlist, at
+       fast_cold.
+     - The push bench of ``signoff run signoff/vco.toml -j 4`` on the joined netlist, with the
+       sizing's budget beside it (doc/vco.rst), row pushing, passing.
    * - 4
      - The tuning span leaves no margin at the band edges
      - blocks f_low, f_high
      - The sizing puts codes 0 and 15 at 6.05 and 4.40 GHz at tt in small signal with the
-       spiral's shunt branches, wider than the plan's 4.45 to 6.0 GHz, because the schematic
-       lacks those branches and runs 1 to 2 % higher, and the feed lines are still to come. On
-       the schematic f_low is 4.673 GHz at fast_cold (2.6 % inside) and f_high 5.816 GHz at
-       slow_hot (3.9 % inside).
-     - The tune bench of `signoff run signoff/vco.toml` on the schematic. Open on
-       signoff/pending (vco:spec:f_low, vco:spec:f_high) until extraction, and f_high also
-       waits on the feed lines.
+       spiral's shunt branches, the drawn feeds and the extracted wiring, wider than the
+       plan's 4.45 to 6.0 GHz. On the joined netlist f_low is 4.625 GHz at fast_cold (3.6 %
+       inside) and f_high 5.990 GHz at slow_hot (7.0 % inside).
+     - The tune bench of ``signoff run signoff/vco.toml -j 4`` on the joined netlist, rows
+       f_low and f_high, passing.
    * - 5
      - The tail-HBT fault is not caught as planned
      - blocks a planted fault
      - tests/faults/halve_tail_hbt.patch cuts the pair from Nx 2 to Nx 1 in
        design/vco/params.toml, and `elltank vco-views` writes the schematics from it. At
        slow_hot code 15 that pair settles under 400 mVpp, so the startup row gives no value
-       and the fault is caught. On the design before the replica bias, with the tank model
-       from the cross-section solve, the same cut still started in 12.2 ns and was missed.
+       and the fault is caught, on the joined netlist as well. On the design before the
+       replica bias, with the tank model from the cross-section solve, the same cut still
+       started in 12.2 ns and was missed.
      - The faults check of `signoff run signoff/vco.toml` ([[fault]] halve_tail_hbt on
        spec:startup), passing.
    * - 6
      - The off bank switch sees 1.68 to 1.77 V across its thin oxide at fast_cold code 0
      - reliability
      - With the off bias at voff, the largest voltage from the drain or source of an off switch
-       to its gate is 0.938 V (off_oxide_v, slow_hot code 0), and they stay above 0.257 V
-       (off_low_v, fast_cold code 4). The largest on any lv device is 1.282 V, on an on
-       switch whose gate sits at vdd.
-     - The tune bench of `signoff run signoff/vco.toml` on the schematic, lv_stress row.
-       Open on signoff/pending (vco:spec:lv_stress) until extraction.
+       to its gate is 0.938 V (off_oxide_v, slow_hot code 0, on the schematic), and they stay
+       above 0.257 V (off_low_v, fast_cold code 4). The largest on any lv device is 1.277 V on
+       the joined netlist, on an on switch whose gate sits at vdd.
+     - The tune bench of ``signoff run signoff/vco.toml -j 4`` on the joined netlist, row
+       lv_stress, passing.
    * - 7
      - The tool accepted a spiral spacing of 2.0 um, at which inductor3 draws 1.998 um gaps
        that fail TM2.b
@@ -112,10 +111,10 @@ Findings of the first review
        6 runs of 20 ns (push, 360 ns) and 4 code steps of 80 ns (step, 960 ns), and the
        startup bench runs 5 more times for mismatch at tt (610 ns). The band-select bench
        runs 3 targets of 290 ns at tt (870 ns). That is 4,126 simulated ns, and the halved
-       tail-HBT fault adds the startup row again at the three corners (366 ns). `signoff run
-       signoff/vco.toml --only spec` takes 7 minutes on the shared 8-core machine and 38
-       minutes of CPU, so about 20 minutes on CI's 2 cores. The phase-noise bench is not
-       built yet.
+       tail-HBT fault adds the startup row again at the three corners (366 ns). On the joined
+       netlist ``signoff run signoff/vco.toml -j 4`` takes 18.4 minutes on the shared 8-core
+       machine and 50.6 minutes of CPU, so about 26 minutes on CI's 2 cores. The phase-noise
+       bench is not built yet.
      - The CI time in each closing note.
 
 Cases of the second review
@@ -156,8 +155,8 @@ Cases of the second review
        centred.
      - elltank.spiral.feed_loop, with tests/test_spiral.py (test_feed_loop_against_parallel_wire_estimate).
        The VCO feeds are drawn, with a loop of 13.9 pH, and `make` sizes the VCO with it
-       (row P4 of the findings on the first landing). f_high is open on signoff/pending
-       (vco:spec:f_high).
+       (row P4 of the findings on the first landing). f_high passes on the joined netlist
+       (5.990 GHz at slow_hot).
    * - 4
      - The phase-noise bench misses the bias mirror's low-frequency noise at 1 MHz
      - pn_1mhz may pass while the oscillator misses it
@@ -217,15 +216,16 @@ Findings on the first landing
        and a window of 20 ns makes one count more than half of it
      - code_error
      - The window is 8 reference cycles of 4 ns, 32 ns of VCO cycles, so one count is
-       31.25 MHz against a half step of 34.2 MHz. A divide-by-N prescaler in front needs WINDOW
-       = 8N. The two codes around the target are both counted during the search, and the
+       31.25 MHz against a half step of 33.1 MHz on the joined netlist. A divide-by-N
+       prescaler in front needs WINDOW = 8N. The two codes around the target are both counted during the search, and the
        logic ends on the nearer (Band-select logic, sections Operation and Window and
        resolution).
      - The Icarus bench in `make test` (tests/test_bandsel.py), with every target between two
        codes and on a code of the tune table, and the window one cycle short and long, which
        fail. The bandsel bench of `signoff sim signoff/vco.toml bandsel --corner tt
-       --schematic`: code_error 0, 0 and 1 at 4.9, 5.2 and 5.5 GHz. Open on signoff/pending
-       (vco:spec:band_search) until extraction.
+       --schematic`: code_error 0, 0 and 1 at 4.9, 5.2 and 5.5 GHz. On the joined netlist,
+       with the table from ``make codes``, code_error is 0 at all three (``signoff run
+       signoff/vco.toml -j 4``, row band_search, passing).
    * - T1
      - Run on a published five-turn spiral, the tank model put r at 0.5 GHz 37 % above the
        measured value and both peak Q values 35 to 40 % below, with L within a few percent
@@ -253,30 +253,30 @@ Findings on the first landing
      - The tail gates are driven by a scaled copy of the reference loop's follower with a
        diode load, which pulls them down as hard as it pulls them up. The startup bench runs
        40 ns from en and prints the junction and lv peaks from en on, the supply current and
-       the bias's settling. Over the start Vce is at most 1.170 V and lv stress 1.311 V, and
-       the supply draws at most 5.18 mA. The bias reaches 90 % within 1.29 ns of en and stays
-       within 2.7 % of its final value from 3 ns on, with 8 tail units of diode on the gates
-       to pull back the kick of the tail node's rise at the onset of oscillation.
-     - The startup bench of `signoff run signoff/vco.toml` (own rows vce_peak_start,
-       vcb_peak_start, veb_peak_start, lv_stress_start, bias_rise, bias_error), open on
-       signoff/pending until extraction.
+       the bias's settling. On the joined netlist Vce is at most 1.169 V and lv stress
+       1.276 V over the start, and the supply draws at most 5.34 mA. The bias reaches 90 %
+       within 2.33 ns of en and stays within 4.5 % of its final value from 3 ns on, with 8
+       tail units of diode on the gates to pull back the kick of the tail node's rise at the
+       onset of oscillation.
+     - The startup bench of ``signoff run signoff/vco.toml -j 4`` (own rows vce_peak_start,
+       vcb_peak_start, veb_peak_start, lv_stress_start, bias_rise, bias_error), passing on
+       the joined netlist.
    * - V2
      - A code change while running left the bank unbiased for over 200 ns: after 15 to 0 at
        tt the swing stayed under 400 mVpp for about 25 ns, and after 7 to 8 the frequency
        passed through 5.79 GHz, because the switch that turns off drives bd and bs to about
        -0.4 V and they recovered through 20 kohm from a drooping voff
      - blocks swing, band search
-     - Every cell's bias resistors scale as 1/Ci, so R (Ci + Cn) is 3.8 to 3.9 ns at tt for
+     - Every cell's bias resistors scale as 1/Ci, so R (Ci + Cn) is 4.2 to 4.3 ns at tt for
        every bit. An nmos from voff, driven by the cell's own inverted bit, replaces the pmos,
        whose only gate drive was voff, and a follower drives voff. The step bench runs 15 to 0,
-       0 to 15, 7 to 8 and 8 to 7 at every corner. The slowest settles in 5.27 ns (0 to 15 at
-       slow_hot), and the least swing from 20 ns after a step is 462 mVpp (8 to 7 at
-       slow_hot).
+       0 to 15, 7 to 8 and 8 to 7 at every corner. On the joined netlist the slowest settles
+       in 6.81 ns at slow_hot, and the least swing from 20 ns after a step is 444.6 mVpp at
+       slow_hot.
      - The step bench of ``signoff run signoff/vco.toml --only spec``, own rows swing_step
        and settle (doc/vco.rst, Bank bias and code steps), and tests/test_step.py in
        ``make test``: steps just inside and past 20 ns by frequency and by swing, steps
-       that never settle, and missing and garbled records. Open on signoff/pending until
-       extraction.
+       that never settle, and missing and garbled records. Passing on the joined netlist.
    * - V3
      - The frequency rose from 5.995 to 6.032 GHz over 40 ns after en at tt code 0, because
        voff started near 0.12 V and about 9 uA charged it
@@ -284,12 +284,12 @@ Findings on the first landing
      - The follower XMOF drives voff from en on, its reference comes up with the tail gates,
        and each off cell follows with its own time constant. The startup bench prints
        settle_ns from en against the same code run with en high from the settled operating
-       point. The slowest start settles in 9.33 ns (slow_hot code 15), within a quarter of
-       a nanosecond of its first 400 mVpp cycle.
+       point. On the joined netlist the slowest start settles in 12.70 ns at slow_hot,
+       within a quarter of a nanosecond of its first 400 mVpp cycle.
      - The startup bench of ``signoff run signoff/vco.toml --only spec``, own row
        settle_start, and tests/test_step.py in ``make test`` (the settled frequencies by
        hand, a start just inside and past 20 ns, a start still drifting, missing and garbled
-       runs). Open on signoff/pending until extraction.
+       runs). Passing on the joined netlist.
    * - V4
      - Pushing 63.1 MHz/V at slow_hot code 15, because the base drop follows vdd and moves
        the tail's drain
@@ -308,19 +308,22 @@ Findings on the first landing
      - The push bench takes the frequency of each of two 5 ns windows after 10 ns, and the
        tune bench of each half of its last 6 ns; each prints the largest difference as
        drift_mhz, at most 0.5 MHz by the own rows push_settled and tune_settled. A push run
-       that has not settled gives no pushing. The windows agree within 0.09 MHz (push) and
-       0.13 MHz (tune).
+       that has not settled gives no pushing. Each window counts whole periods only, so that
+       the uneven crossings of outp and outn on the joined netlist read no drift. The windows
+       agree within 0.047 MHz (push) and 0.064 MHz (tune) on the joined netlist.
      - `signoff run signoff/vco.toml`; tests/test_startup.py (drift against its closed form, an unsettled
-       push run just past 0.5 MHz).
+       push run just past 0.5 MHz, an offset sine that reads no drift) and tests/test_waveform.py
+       (an uneven duty cycle over an odd count of half periods).
    * - P3
      - A static low-impedance bias of the off bank nodes would turn an off cell into Ci/2,
        the same as on, and the bank would stop tuning
      - f_low, f_high
      - The inner nodes see only the cell's rppd pair, about 24 kohm for one unit and an
-       eighth of it for b3, far above 1/(omega Cn). The sizing sets b0's length for 3.9 ns at
+       eighth of it for b3, far above 1/(omega Cn). The sizing sets b0's length for 4.3 ns at
        tt and prints each bit's time constant and off-state Q at 5 GHz, which must be at
-       least 35 at every corner (35.3 at least, b2 at fast_cold). No switch to voff acts on
-       the inner nodes. f_low is 4.673 GHz at fast_cold and f_high 5.808 GHz at slow_hot.
+       least 35 at every corner (38.8 at least, b2 at fast_cold). No switch to voff acts on
+       the inner nodes. f_low is 4.625 GHz at fast_cold and f_high 5.990 GHz at slow_hot on
+       the joined netlist.
      - ``make`` (the sizing's bank table), tests/test_bank.py in ``make test`` (the same
        time constant for every bit, Q just past 35 on both sides, a schematic without the
        cell), and the tune bench of ``signoff run signoff/vco.toml --only spec``.
@@ -335,17 +338,16 @@ Findings on the first landing
        whole layout
      - f_high after extraction
      - The vco top cell is drawn, with TopMetal1 feeds of 22.03 um on average, 8 um wide and
-       20.2 um apart, whose loop is 13.9 pH (elltank.spiral.feed_lines). The buffer row moved
-       under the bank, which took la and lb from 97.2 fF to 82.3 fF of differential wiring.
-       ``make`` sizes twice, the second time with ``--feed-ph 13.9 --wiring-ff 83.2`` from
-       ``elltank vco-parasitics``, and XCF absorbs the wiring by shrinking from 17.405 um to
-       15.6 um, so the spiral keeps its inner diameter. The joined extraction still misses
-       f_high, at 5.316 GHz at slow_hot, because the bank's inner nodes carry 65 to 284 fF each
-       of wiring that the sizing does not see, and swing and startup miss through about 450 fF
-       on each buffer output. Both need a bank floorplan that keeps bd and bs inside each cell
-       (VCO, section Rows after extraction). These runs were made on the circuit before the replica
-       bias, and the top cell is not yet given to signoff, so f_high, swing, startup and
-       band_search stay open on signoff/pending with the joined extraction's figures.
+       20.2 um apart, whose loop is 13.9 pH (elltank.spiral.feed_lines). Each bank bit has a
+       row of its own with its switch and pulls between its capacitors, and the bank switches
+       and the buffer's sinks join their strips above the device, so a bank unit carries about
+       9 fF of wiring on its inner nodes and each buffer output 42 to 50 fF, where the first
+       layout had 65 to 284 fF and 450 fF. ``make`` sizes twice, the second time with
+       ``--feed-ph 13.9 --wiring-ff 104.8 --bank-ff 8.07 8.27`` from ``elltank
+       vco-parasitics``. XCF shrinks from 17.21 um to 12.025 um to absorb the wiring, so the
+       spiral keeps its inner diameter. On the joined netlist f_high is 5.990 GHz at
+       slow_hot, 7.0 % inside its row, and every binding row passes (doc/vco.rst, Rows after
+       extraction).
      - tests/test_join.py in ``make test``: the feed loop of long lines within 3 % of two
        strips, the lead's resistance by squares and its capacitance within 15 % of a round
        wire over a plane, feeds just past and at the width apart, the wiring of la and lb by
@@ -353,4 +355,4 @@ Findings on the first landing
        width against the schematic and the merged core's operating point within 1 % of the
        schematic's, and garbled cores, spirals and feeds, which fail. tests/test_vco.py holds
        the sizing's predictions against the tune bench with the same feeds and wiring.
-       drc, lvs, pex and spec of ``taskset -c 0,1 signoff run signoff/vco.toml -j 2``.
+       drc, lvs, pex and spec of ``signoff run signoff/vco.toml -j 4``, SIGNOFF PASS.

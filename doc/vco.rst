@@ -148,30 +148,40 @@ tank's extracted spiral (with its shunt branches), one thread and one run folder
    to 6.0 GHz. On the schematic the spiral has no shunt branches, which puts the band 1 to
    2 % higher than the sizing sees. The span keeps f_low 1.9 % inside its row on the
    schematic and leaves room at f_high for the feeds and the wiring of la and lb.
-2. The tail. The units of code 0 and of code 15 are scaled until the predicted swing at
-   slow_hot is the swing row with 10 % margin. The prediction is (2/pi) I Rp at the tank, with
+2. The tail. The units of codes 3, 7, 11 and 15, the lowest frequency of each tail group
+   (b3 b2 of 00, 01, 10 and 11), are scaled until the predicted swing at slow_hot is the swing
+   row with 10 % margin. The base units serve code 3, b2 and b3 add what codes 7 and 11 lack,
+   and b3 also what code 15 still lacks with both. Sized at codes 0 and 15, code 3 swung
+   392 mVpp at slow_hot after extraction, since b0 and b1 lower the frequency and Rp with it
+   while the tail stays the same. The prediction is (2/pi) I Rp at the tank, with
    Rp from a run with the pair off, the buffer's small-signal gain, and the tail current that
    the swing itself raises through the tail's output conductance.
 3. The pair. Nx goes up from 2 until the pair's negative conductance is 1.4 times the tank's
    loss at slow_hot code 15 (Nx 2 gives 1.55).
 
 ``--feed-ph`` puts the feed lines' loop inductance in series with the spiral, half in each
-lead, and ``--wiring-ff`` puts the extracted wiring of la and lb across the tank, so that the
-band is centred with both and the fixed capacitor XCF absorbs the wiring. ``make`` sizes twice.
+lead, ``--wiring-ff`` puts the extracted wiring of la and lb across the tank, and ``--bank-ff``
+puts each bank unit's wiring between bd and bs and from each to ground, scaled by 2^k for bit
+k, so that the band is centred with all three and the bank absorbs the wiring. ``make`` sizes twice.
 The first sizing has neither and gives a layout. ``elltank vco-parasitics`` then reads the feeds
 that the layout draws and the core that ``signoff extract signoff/vco.toml vco_core`` writes,
 and the second sizing takes its options, which the first line of design/vco/params.toml names
-(``--feed-ph 13.9 --wiring-ff 83.2``). The count of passes is fixed, so ``make`` writes the
-same files on every run. With them XCF shrinks from 17.405 um to 15.6 um, the unit from 8.53 um
-to 8.47 um and the tail's code-0 units from 16 to 15, and the window still closes. The layout
-of the second design holds 82.3 fF, within 1 fF of what it was sized with.
+(``--feed-ph 13.9 --wiring-ff 104.8 --bank-ff 8.07 8.27``). The count of passes is fixed, so
+``make`` writes the same files on every run. With them XCF shrinks from 17.21 um to 12.025 um
+and the unit grows from 8.585 um to 9.11 um, since the wiring of the inner nodes narrows the
+bank's ratio of on to off capacitance, and the window still closes. The layout of the second
+design holds 107.0 fF across the tank and 8.84 fF and 8.76 fF for a bank unit, so the
+extraction after the second sizing sits 2 to 10 % above what it was sized with.
+``elltank vco-parasitics`` counts the bank's couplings to la and lb as ground, which errs
+high. On the joined netlist at tt (``make codes``) code 0 comes out 2.4 % above the predicted
+6.052 GHz and code 15 0.3 % below the predicted 4.4001 GHz.
 
 It prints the table below and stops with exit status 2 when a predicted figure misses its
 row. The peaks are closed-form formulas on the operating point: the collector swings by half the
 tank's peak and the base by the coupling ratio of the small-signal run, and the tail node
 follows the higher base.
 
-.. list-table:: Predicted by ``make``
+.. list-table:: Predicted by ``make`` (its second sizing)
    :header-rows: 1
 
    * - Corner, code
@@ -184,95 +194,105 @@ follows the higher base.
      - Veb (V)
      - lv (V)
      - Core (mA)
+     - Buffer (mA)
    * - tt, 0
-     - 6.055
-     - 522
-     - 1.24
-     - 718
-     - 1.071
-     - 0.422
-     - -0.438
+     - 6.052
+     - 516
+     - 1.46
+     - 833
+     - 1.105
+     - 0.487
+     - -0.382
      - 1.200
+     - 2.03
      - 1.59
    * - tt, 8
-     - 4.977
-     - 363
-     - 1.84
-     - 760
-     - 1.078
-     - 0.435
-     - -0.444
+     - 4.978
+     - 366
+     - 1.90
+     - 792
+     - 1.087
+     - 0.453
+     - -0.429
      - 1.200
+     - 2.48
      - 1.59
    * - tt, 15
-     - 4.399
-     - 298
-     - 2.18
-     - 749
-     - 1.072
-     - 0.425
-     - -0.464
+     - 4.400
+     - 302
+     - 2.14
+     - 746
+     - 1.071
+     - 0.424
+     - -0.465
      - 1.200
+     - 2.71
      - 1.59
    * - slow_hot, 0
-     - 5.793
-     - 360
-     - 1.21
-     - 447
-     - 0.927
-     - 0.301
-     - -0.497
+     - 5.850
+     - 366
+     - 1.42
+     - 531
+     - 0.954
+     - 0.355
+     - -0.457
      - 1.140
+     - 1.99
      - 1.31
    * - slow_hot, 8
-     - 4.722
-     - 241
-     - 1.78
-     - 461
-     - 0.925
-     - 0.304
-     - -0.528
+     - 4.752
+     - 245
+     - 1.84
+     - 485
+     - 0.932
+     - 0.319
+     - -0.516
      - 1.140
+     - 2.41
      - 1.31
    * - slow_hot, 15
-     - 4.157
-     - 193
-     - 2.10
+     - 4.175
+     - 197
+     - 2.06
      - 447
      - 0.918
      - 0.295
-     - -0.554
+     - -0.553
      - 1.140
+     - 2.64
      - 1.31
    * - fast_cold, 0
-     - 6.344
-     - 725
-     - 1.29
-     - 1086
-     - 1.211
-     - 0.595
-     - -0.314
+     - 6.267
+     - 692
+     - 1.52
+     - 1222
+     - 1.248
+     - 0.666
+     - -0.249
      - 1.260
+     - 2.08
      - 2.04
    * - fast_cold, 8
-     - 5.263
-     - 521
-     - 1.92
-     - 1181
-     - 1.232
-     - 0.635
-     - -0.288
+     - 5.228
+     - 518
+     - 1.98
+     - 1216
+     - 1.241
+     - 0.653
+     - -0.272
      - 1.260
+     - 2.55
      - 2.04
    * - fast_cold, 15
-     - 4.673
-     - 438
-     - 2.28
-     - 1188
-     - 1.232
-     - 0.634
-     - -0.295
+     - 4.653
+     - 441
+     - 2.23
+     - 1174
+     - 1.228
+     - 0.627
+     - -0.302
      - 1.260
+     - 2.80
      - 2.04
 
 It also predicts the bias start and budgets pushing, below with the benches.
@@ -813,7 +833,7 @@ cell, and the bank stops tuning. The node floats only where its bias impedance i
 1/(omega Cn), about 600 ohm for 50 fF at 5 GHz. The bias resistors XRBD and XRBS of each cell
 are therefore rppd of one width whose length halves from bit to bit, so that R scales as
 1/Ci and R (Ci + Cn) is the same for every bit. The sizing sets the length of bit 0 for
-3.9 ns at tt. It measures the time constant as the pole at the inner nodes of the cell's own
+4.3 ns at tt. It measures the time constant as the pole at the inner nodes of the cell's own
 lines of the schematic, with voff held, and the off cell's Q across the tank at 5 GHz, which
 must be at least 35 at every corner:
 
@@ -824,19 +844,21 @@ must be at least 35 at every corner:
      - R (Ci + Cn), bits 0 to 3
      - Q at 5 GHz, bits 0 to 3
    * - tt
-     - 3.89, 3.83, 3.84, 3.91 ns
-     - 42.8, 39.3, 38.3, 38.6
+     - 4.29, 4.22, 4.24, 4.31 ns
+     - 46.8, 43.2, 42.1, 42.5
    * - slow_hot
-     - 5.07, 4.99, 4.99, 5.05 ns
-     - 47.4, 43.5, 42.3, 42.4
+     - 5.60, 5.51, 5.51, 5.58 ns
+     - 51.7, 47.8, 46.5, 46.7
    * - fast_cold
-     - 3.10, 3.05, 3.06, 3.13 ns
-     - 39.4, 36.1, 35.3, 35.7
+     - 3.41, 3.36, 3.37, 3.45 ns
+     - 43.0, 39.7, 38.8, 39.3
 
 The time constant follows the sheet resistance of rppd over the corners. The Q does not rise
 much with a longer resistor, because the resistor's own capacitance to the substrate then
 carries the node at 5 GHz, so the time constant is set from the Q at fast_cold and not
-shorter.
+shorter. Since the sizing takes the bank's extracted wiring, the unit capacitors are larger
+for the same band, and 3.9 ns left bit 2 at fast_cold with a Q of 34.9, so the time constant
+is now 4.3 ns.
 
 Each cell has its own inverter of the bit, XMBI and XMBJ. When the bit is low, the nmos XMBV,
 whose gate is the inverted bit at vdd, joins the resistors' common node bb to voff. When it
@@ -1094,29 +1116,33 @@ the top:
      - Devices
    * - Pair
      - XRB1, XCC1, then XQ1 and XQ2 side by side in one closed ptap ring, then XCC2, XRB2
-   * - Bank capacitors
-     - Three rows, side A (XCA) on the left and side B (XCB) mirrored on the right, the fixed
-       capacitor XCF in the middle of the first row
+   * - Bank
+     - One row for each bit, bit 3 first. Side A's capacitors (XCA) stand on the left, then the
+       pull resistor XRBD, the switch XMSW and the pull resistor XRBS, and side B's capacitors
+       (XCB) mirrored on the right. The fixed capacitor XCF stands beside bit 0's switch.
    * - Buffer
      - The followers XQB1, XQB2, their sinks and their reference branch
-   * - Bank switches
-     - XMSW0 to XMSW3
    * - Bank bias
-     - The pull resistors XRBD and XRBS, the bit inverters XMBI and XMBJ, the pull-up XMBV to
-       voff and the pull-down XMBN
+     - The bit inverters XMBI and XMBJ, the pull-up XMBV to voff and the pull-down XMBN
    * - Tail
      - XMT0, XMT2, XMT3 and the segment switches XMS2, XMS3
    * - Bias
      - Base drop, reference and follower, enable, off-bias mirror, diode, replica, follower
        and sink, with their capacitors
 
-An instance that no row names goes to a last row of its own. The followers' bases are on la
-and lb, so the buffer stands right under the bank. With the buffer at the bottom, la and lb ran
-on spines 373 um long and held 97.2 fF of differential wiring, and under the bank their spines
-are 170 um long and the wiring is 83.2 fF. A pmos carries an ntap1 in its
+An instance that no row names goes to a last row of its own. A bank cell's inner nodes bd and
+bs add to the tank's capacitance with the cell off, so each bit keeps its switch and pulls in
+its capacitors' row and bd and bs never leave that row's channel. Only bb, a bias node, runs on
+a spine to the bank bias row. The followers' bases are on la and lb, so the buffer stands right
+under the bank. With the buffer at the bottom, la and lb ran on spines 373 um long and held
+97.2 fF of differential wiring. Under the three bank rows of the first layout it was 83.2 fF,
+and under the four rows of one bit each it is 107.0 fF, which the sizing absorbs. A pmos carries an ntap1 in its
 own well, tied to its body net, and keeps 0.8 um more room to its neighbours than other
 devices, so that wells and the ntap's buried layer of different nets stay apart (NW.b1,
-NBL.c). The ring around the pair is Activ under pSD, 1 um wide and 1 um outside both
+NBL.c). An nmos whose fingers are 10 um or longer, the bank switches and the tail's segment
+switches, carries a ptap1 of its own height beside it. Bit 0's row is as tall as its 42 um
+pull resistors, and without that tap the top of its switch lay more than 20 um from a tie
+(LU.b). The ring around the pair is Activ under pSD, 1 um wide and 1 um outside both
 devices, with a row of contacts along its middle under a Metal1 ring. The texts XQ1 and
 XQ2 on TEXT.drawing mark the pair for rules/guard_ring.py.
 
@@ -1125,7 +1151,11 @@ Routing
 
 Every pin leaves its device upwards on a Metal2 column. A MOS has a Via1 at the top of every
 source and drain strip and one gate contact bar below its active, whose Metal1 ends in a
-Via1 left of the device. An npn13G2 gives its collector and emitter each half of the width
+Via1 left of the device. The bank switches and the buffer's sinks are drawn as combs instead.
+Their drain strips meet a Metal2 bar and their source strips a Metal3 bar just above the
+device, and each bar leaves by one column. With a column for every strip, the sinks' 41 drain
+columns ran beside 40 vss columns up to the channel and put about 430 fF on each buffer
+output, and bit 3's switch held 187 fF between bd3 and bs3. An npn13G2 gives its collector and emitter each half of the width
 of its collector bar and takes its base out to the left. A capacitor reaches Metal2 through
 a via stack from a Metal5 tab of its bottom plate and, for its top plate, from a TopMetal1
 strip through TopVia1 to a Metal5 island. Above each row lies a channel with one horizontal
@@ -1143,42 +1173,50 @@ columns 2.475 um.
 
 tests/test_vco_layout.py draws the core from the schematic, where every port must be labelled
 once, and from copies with a device added and a device removed, which must be drawn and left
-out. Copies with a model that has no layout, a garbled size or finger count, a capacitor with
-m of two and no core subcircuit, and a missing file, must fail.
+out. It counts the columns that leave a sink, a bank switch and a tail device, and checks
+that bit 3's switch stands in its capacitors' row between the two sides. Copies with a model
+that has no layout, a garbled size or finger count, a capacitor with m of two, a comb with an
+odd number of fingers and no core subcircuit, and a missing file, must fail.
 
 Results
 ~~~~~~~
 
-.. list-table:: vco_core and vco, from ``make``, ``make rules`` and ``taskset -c 0,1 signoff run signoff/vco.toml -j 2``
+.. list-table:: vco_core and vco, from ``make``, ``make rules`` and ``signoff run signoff/vco.toml -j 4``
    :header-rows: 1
 
    * - Figure
      - Value
    * - Size of vco_core
-     - 194.1 x 412.965 um
+     - 277.76 x 477.41 um
    * - vco_core.area_um2
-     - 80157 um2
+     - 132605 um2
    * - Size of vco
-     - 208.54 x 636.535 um
+     - 277.76 x 700.98 um
    * - vco.area_um2
-     - 132743 um2
+     - 194704 um2, against 250000 um2
    * - drc, the kit's deck without density
      - no violation in vco_core, vco and spiral
    * - lvs
-     - vco_core: 103 devices and 12 ports match, parallel fingers merged. vco and spiral:
-       match with the kit's KLayout deck, for the inductor3
+     - vco_core: 103 devices and 12 ports match, parallel fingers merged. vco: 104 devices
+       and 10 ports match with the kit's KLayout deck, for the inductor3
    * - pex
-     - vco on the joined netlist (section Joined extraction), vco_core on Magic's
+     - vco on the joined netlist (section Joined extraction), 2983 fF of wiring, against
+       2881 fF in Magic's vco_core
    * - ``make rules``: lu_b and wide_space on vco_core, vco and spiral, guard_ring on vco_core
      - clean
    * - Fault short_bank_switch
-     - caught by lvs
+     - caught by lvs of vco
    * - Fault drop_guard_ring
      - caught, rules/guard_ring.py reports guard.closed
+   * - Fault halve_tail_hbt
+     - caught by the startup row on the joined netlist, where slow_hot gives no start
+
+The bank's rows are as wide as bit 3's sixteen capacitors and as tall as each bit's pull
+resistors, so the core grew from 80157 um2 on the first layout to 132605 um2.
 
 ``signoff extract signoff/vco.toml vco_core`` writes the core's extracted netlist. Magic
-extracts every finger as a device of its own, so the netlist holds 380 device instances against
-86 in the schematic, with 325 coupling capacitors. Each rppd also leaves a floating node in the
+extracts every finger as a device of its own, so the netlist holds 488 device instances against
+103 in the schematic, with 377 capacitors. Each rppd also leaves a floating node in the
 netlist, tied to ground through 1e15 ohm. ``.venv/bin/python benches/vco_core_speed.py
 NETLIST`` times a 5 ns transient of a core netlist, or of vco with its own spiral, with the
 tank's spiral at tt, code 15, on one ngspice thread (section Joined extraction).
@@ -1233,9 +1271,9 @@ length.
    * - Capacitance of each lead to the substrate
      - 2.87 fF
    * - Differential wiring of la and lb in vco_core
-     - 82.3 fF, sized with 83.2 fF
+     - 107.0 fF, sized with 104.8 fF
    * - vco.area_um2
-     - 132743 um2, against 250000 um2
+     - 194704 um2, against 250000 um2
 
 elltank.spiral.feed_lines gives the loop inductance from Grover's partial inductances of two
 bars, each lead's resistance from the TopMetal1 sheet resistance at the corner and its
@@ -1268,12 +1306,12 @@ build/vco/vco.extracted.spice, which signoff/vco.toml names as vco's extracted n
 3. The spiral. The inductor3 instance and its shunt branches from
    build/tank/spiral.extracted.spice, on the feeds' ends and vdd.
 
-The merge takes the core from 380 device instances to 86, which is the schematic's count, and
-tests/test_join.py holds the merged tail XMT0 at the schematic's 640 um. The operating point of
-the joined netlist at tt code 0 agrees with the schematic's within 0.01 % in the supply current.
-pex passes with 3309 fF of wiring in the joined netlist.
+The merge takes the core from 488 device instances to 103, which is the schematic's count, and
+tests/test_join.py holds the merged tail XMT0 at the schematic's width. On the first layout the
+operating point of the joined netlist at tt code 0 agreed with the schematic's within 0.01 % in
+the supply current. pex passes with 2983 fF of wiring in the joined netlist.
 
-.. list-table:: 5 ns transient at tt, code 15, three runs each of ``.venv/bin/python benches/vco_core_speed.py NETLIST`` after ``make``
+.. list-table:: 5 ns transient at tt, code 15, three runs each of ``.venv/bin/python benches/vco_core_speed.py NETLIST`` after ``make`` on the first layout
    :header-rows: 1
 
    * - Netlist
@@ -1295,12 +1333,15 @@ schematic within the spread of the runs.
 Rows after extraction
 ~~~~~~~~~~~~~~~~~~~~~
 
-``taskset -c 0,1 signoff run signoff/vco.toml -j 2`` after ``make`` runs every bench on the
-joined netlist. drc, lvs and pex pass for vco, vco_core and spiral, and ten of the fifteen rows
-pass. Four binding rows miss, and the planted fault halve_tail_hbt can catch nothing, because
-the startup row fails without it too. The misses stay open on signoff/pending.
+``signoff run signoff/vco.toml -j 4`` after ``make`` runs every bench on the joined netlist and
+ends SIGNOFF PASS for vco. drc, lvs and pex pass for vco, vco_core and spiral, all 26 rows that
+have a bench pass, and the three faults are caught. The phase-noise rows have no bench yet and
+stay on signoff/pending. The schematic column comes from ``signoff sim signoff/vco.toml BENCH
+--schematic --samples 0`` for tune, push, startup and step on the same design. The schematic
+has neither the feeds nor the wiring that the design is sized with, so its band lies 6 to 16 %
+higher and f_low misses there. Only the joined netlist is judged.
 
-.. list-table:: Rows on the joined netlist (``taskset -c 0,1 signoff run signoff/vco.toml -j 2``) and on the schematic (``signoff sim signoff/vco.toml tune --schematic``), worst corner
+.. list-table:: Binding rows at their worst corner, joined netlist and schematic
    :header-rows: 1
 
    * - Row
@@ -1309,66 +1350,93 @@ the startup row fails without it too. The misses stay open on signoff/pending.
      - Schematic
    * - f_low
      - at most 4.8 GHz
-     - 4.674 GHz at fast_cold
-     - 4.904 GHz at fast_cold
+     - 4.625 GHz, fast_cold
+     - 4.908 GHz, fast_cold (missed)
    * - f_high
      - at least 5.6 GHz
-     - 5.316 GHz at slow_hot, missed at two corners
-     - 6.287 GHz at slow_hot
-   * - swing
-     - at least 400 mVpp
-     - 178.6 mVpp at slow_hot, missed at every corner (365.6 mVpp at best)
-     - 475.9 mVpp at slow_hot
-   * - startup
-     - at most 20 ns
-     - code 0 never reaches 400 mVpp at tt
-     - not run
-   * - band_search
-     - code_error at most 1
-     - the search for 5.5 GHz does not finish in 290 ns
-     - not run
+     - 5.990 GHz, slow_hot
+     - 6.930 GHz, slow_hot
+   * - reversals
+     - none
+     - none
+     - none
    * - core_current
      - at most 4 mA
-     - 2.02 mA at slow_hot
-     - 2.04 mA at slow_hot
+     - 2.858 mA, fast_cold
+     - 2.866 mA, fast_cold
+   * - swing
+     - at least 400 mVpp
+     - 447.4 mVpp, slow_hot
+     - 515.8 mVpp, slow_hot
    * - vce_peak, vcb_peak, veb_peak
      - 1.4 V, 2.5 V, 0.5 V
-     - 1.025 V, 0.731 V, -0.282 V at fast_cold
-     - 1.176 V, 0.871 V, -0.137 V at fast_cold
+     - 1.158 V, 0.936 V, -0.151 V, fast_cold
+     - 1.180 V, 1.163 V, -0.010 V, fast_cold
    * - lv_stress
      - at most 1.32 V
-     - 1.275 V at fast_cold
-     - 1.274 V at fast_cold
+     - 1.277 V, fast_cold
+     - 1.278 V, fast_cold
+   * - startup
+     - at most 20 ns
+     - 12.94 ns, slow_hot
+     - 8.93 ns, slow_hot
+   * - startup_mismatch
+     - at most 20 ns
+     - 5.08 ns, 5 samples at tt
+     - not run
    * - pushing
      - at most 50 MHz/V
-     - 40.4 MHz/V at slow_hot
+     - 20.2 MHz/V, fast_cold
+     - 31.0 MHz/V, fast_cold
+   * - band_search
+     - code_error at most 1
+     - 0 at 4.9, 5.2 and 5.5 GHz, tt
      - not run
    * - area
      - at most 250000 um2
-     - 132743 um2
+     - 194704 um2
      - no layout
+   * - Start peaks (vce, vcb, veb, lv)
+     - 1.4 V, 2.5 V, 0.5 V, 1.32 V
+     - 1.169 V, 0.943 V, -0.149 V, 1.276 V, fast_cold
+     - 1.198 V, 1.198 V, 0.006 V, 1.311 V, fast_cold
+   * - bias_rise, bias_error
+     - 3 ns, 5 %
+     - 2.33 ns, 4.47 %, slow_hot
+     - 1.32 ns slow_hot, 3.90 % fast_cold
+   * - tune_settled, push_settled
+     - 0.5 MHz each
+     - 0.064 MHz, 0.047 MHz, fast_cold
+     - 0.096 MHz, 0.338 MHz, fast_cold
+   * - swing_step, settle, settle_start
+     - 400 mVpp, 20 ns, 20 ns
+     - 444.6 mVpp, 6.81 ns, 12.70 ns, slow_hot
+     - 512.1 mVpp, 5.79 ns, 8.71 ns, slow_hot
 
-The schematic now lacks the 83.2 fF of wiring that XCF was shrunk to absorb, so its band lies
-higher and f_low misses there. The joined netlist is what the rows judge.
+The stretch rows gap_max (197.9 MHz at slow_hot, against 150) and vbc_forward (0.842 V at
+fast_cold, against 0.4) still miss. bias_rise and bias_error come out slower on the joined
+netlist, because the tail gates' node ng carries about 290 fF of wiring, and bias_error keeps
+only 0.5 % of margin at slow_hot.
 
-The feeds and the wiring of la and lb are not what moves the band. At tt code 0 a 30 ns
-transient of the joined netlist oscillates at 5.15 GHz against 6.06 GHz on the schematic, and
-the buffer swings 287 mVpp against 744 mVpp (``benches/vco_core_speed.py``'s deck with the bits
-low, joined netlist of the layout with the buffer at the bottom). Two groups of wiring do it.
-The bank's inner nodes bd0 to bd3 and bs0 to bs3 carry 65 to 284 fF each, so an off cell is
-far closer to its unit capacitance than the sizing's Cn assumes, and the buffer's outputs carry
-about 450 fF each beside the 100 fF load, which halves the buffer's gain at 5 GHz. Both run on
-spines from row to row. The fixed capacitor cannot absorb either, because the first tunes with
-the code and the second is outside the tank. The fix is in the floorplan. Each bank cell's
-switch and pull resistors go beside its own capacitors, so that bd and bs never leave the cell,
-and outp and outn leave the buffer row at the nearest edge. After that the sizing takes the
-bank's inner-node wiring as it takes la and lb's.
+The first joined extraction, of the layout with three rows of bank capacitors, a row of
+switches and a row of pulls, missed f_high (5.316 GHz), swing (179 mVpp), startup and
+band_search. The bank's inner nodes carried 65 to 284 fF each, because bd and bs ran on spines
+from row to row and every strip of a switch had its own column, and each buffer output carried
+about 450 fF beside the 100 fF load. With a row for each bit and the combs, bd3 and bs3 carry
+131 fF and 133 fF, half of it the switch's own strips side by side, bd0 28 fF and each output
+42 to 50 fF. The sizing then takes the bank's wiring (section Sizing). The tune bench of that
+layout before the sizing knew the bank's wiring gave f_high 5.641 GHz and swing 392 mVpp at
+slow_hot, the second at code 3, which set the tail sizing's worst codes. Its tune_settled read
+2.8 MHz because outp and outn no longer cross evenly, so the frequency measures now count
+whole periods only (elltank.waveform.whole_periods).
 
 CI budget
 ~~~~~~~~~
 
-The run above took 637 s of wall time on two cores, with 2606 simulated ns of benches in 1133 s
-of ngspice runs, 0.43 s per simulated ns with each run's start and its post script.
+The run above took 18.4 minutes of wall time on a shared 8-core machine, with four schematic
+benches running beside it, and 50.6 minutes of CPU: spec 784 s and faults 318 s of wall time,
+drc, lvs and pex 36 s. The benches simulate 4492 ns in all, about 0.6 s of one thread per
+simulated ns with each run's start and its post script.
 
 .. list-table:: Benches of ``signoff run signoff/vco.toml`` on the joined netlist
    :header-rows: 1
@@ -1376,48 +1444,33 @@ of ngspice runs, 0.43 s per simulated ns with each run's start and its post scri
    * - Bench
      - Runs
      - Simulated ns
-     - Seconds of one thread
    * - tune
      - 16 codes x 20 ns x 3 corners
      - 960
-     - 428, measured
    * - push
      - 3 codes x 2 supplies x 20 ns x 3 corners
      - 360
-     - 141, measured
    * - startup and startup_mismatch
-     - 2 codes x 26 ns x (3 corners and 5 samples at tt)
-     - 416
-     - 239, measured
+     - 2 codes x (41 ns from en and 20 ns settled) x (3 corners and 5 samples at tt)
+     - 976
+   * - step
+     - 4 steps x 80 ns x 3 corners
+     - 960
    * - bandsel
      - 3 targets x 290 ns at tt
      - 870
-     - 325, measured
-   * - step, to come
-     - 4 steps x 80 ns x 3 corners
-     - 960
-     - about 415 at 0.43 s/ns
-   * - pnoise, to come
-     - 1 at tt
-     - 250
-     - about 110
-   * - halve_tail_hbt, once startup passes
-     - the startup bench again
-     - 416
-     - about 240
+   * - halve_tail_hbt
+     - the startup bench again at 3 corners
+     - 366
    * - Total
      -
-     - 4232
-     - about 1900
+     - 4492
 
-With two decks at once that is about 16 minutes of benches, and with drc, lvs and pex (lvs
-took 153 s) the whole run comes to about 17 minutes, inside the 35 minutes of signoff vco. The
-layout and the joined netlist are therefore vco's in signoff/vco.toml. The bench lengths stay
-as they are, and a netlist whose fingers were not merged (2.1 s per simulated ns) would need
-about 2.5 hours of one thread.
+On CI's two cores that is about 26 minutes for vco, beside about 9 minutes of ``make`` and
+9 minutes of ``make test``. The bench lengths stay as they are.
 
 Not built yet
 -------------
 
-The phase-noise bench, the step bench, and a bank floorplan that keeps each cell's inner
-nodes inside the cell (section Rows after extraction).
+The phase-noise bench, with the tail current's noise at 1 MHz (signoff/pending,
+vco:spec:phase_noise, leeson and fom).

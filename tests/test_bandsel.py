@@ -38,12 +38,12 @@ def test_every_case_finds_an_expected_code(tmp_path):
 
 
 def test_counts_against_f_times_the_window_by_hand(tmp_path):
-    # code 15 at 4.6123 GHz over 32 ns is 147.59 counts, so each of its trials counts 147 or 148;
-    # 200 MHz below it, 4.4123 GHz over 32 ns is 141.19, so the target is 141
+    # code 15 at 4.38818 GHz over 32 ns is 140.42 counts, so each of its trials counts 140 or
+    # 141; 200 MHz below it, 4.18818 GHz over 32 ns is 134.02, so the target is 134
     status, printed = run_bench(tmp_path)
     assert status == 0
     assert "window 32.0 ns (8 reference cycles), settle 24.0 ns, one count 31.25 MHz" in printed
-    assert "PASS below the band       4.4123 GHz  target 141  expected 15" in printed
+    assert "PASS below the band       4.1882 GHz  target 134  expected 15" in printed
 
 
 # windows just past the bench's own

@@ -45,7 +45,7 @@ def test_every_bit_settles_alike_and_floats_at_rf(sim):
     taus = [found["tau"] for found in cells]
     # the resistors scale as 1/Ci, so R (Ci + Cn) is the same for every bit within 5 %
     assert max(taus) / min(taus) < 1.05
-    assert 2e-9 <= min(taus) and max(taus) <= 4e-9
+    assert 0.95 * vco.BANK_TAU <= min(taus) and max(taus) <= 1.05 * vco.BANK_TAU
     assert min(found["q"] for found in cells) >= vco.BANK_Q
 
 

@@ -14,7 +14,7 @@ def drawn(tmp_path_factory):
     """Every case as its own GDS, drawn by KLayout with the kit's PCells, and where.json."""
     folder = tmp_path_factory.mktemp("guard")
     klayout = os.environ.get("KLAYOUT", "klayout")
-    environment = dict(os.environ,
+    environment = dict(os.environ, TMPDIR=str(folder),
                        KLAYOUT_PATH=str(pdk_root() / "ihp-sg13g2" / "libs.tech" / "klayout"))
     script = ROOT / "tests" / "cases" / "guard_cases.py"
     run = subprocess.run([klayout, "-zz", "-rd", f"out={folder}", "-r", str(script)],

@@ -266,6 +266,50 @@ def test_tank_wiring_with_a_garbled_value_is_refused(tmp_path):
         join.tank_wiring(path)
 
 
+# the wiring of the bank units for the sizing
+BANK = """.subckt vco_core la lb vdd vss en iref b0 b1 b2 b3 outp outn
+C0 {first} {second} 9f
+C1 bd0 vss 4f
+C2 bs0 lb 6f
+C3 bs1 bd1 30f
+C4 bd1 vss 10f
+C5 bs1 vss 14f
+C6 bd1 bd0 3f
+.ends vco_core
+"""
+
+
+@pytest.mark.parametrize("first, second", [("bd0", "bs0"), ("bs0", "bd0")])
+def test_bank_wiring_by_hand_in_both_orders(tmp_path, first, second):
+    path = tmp_path / "core.spice"
+    path.write_text(BANK.format(first=first, second=second))
+    across, ground = join.bank_wiring(path)
+    # 9 + 30 fF across three units; (4 + 6 + 10 + 14 + 3 + 3) / 2 fF to ground
+    assert across == pytest.approx(13e-15)
+    assert ground == pytest.approx(20e-15 / 3)
+
+
+def test_bank_wiring_without_a_bit_across_is_refused(tmp_path):
+    path = tmp_path / "core.spice"
+    path.write_text(BANK.format(first="bd0", second="bs0").replace("C3 bs1 bd1 30f\n", ""))
+    with pytest.raises(join.JoinError, match="no wiring capacitance on bd or bs of bit 1"):
+        join.bank_wiring(path)
+
+
+def test_bank_wiring_without_inner_nodes_is_refused(tmp_path):
+    path = tmp_path / "core.spice"
+    path.write_text(WIRED.format(la="100f", lb="300f").replace("C3 bd0 vss 50f\n", ""))
+    with pytest.raises(join.JoinError, match="no wiring capacitance on the bank"):
+        join.bank_wiring(path)
+
+
+def test_bank_wiring_with_a_garbled_value_is_refused(tmp_path):
+    path = tmp_path / "core.spice"
+    path.write_text(BANK.format(first="bd0", second="bs0").replace("14f", "14q"))
+    with pytest.raises(join.JoinError, match="cannot read the value"):
+        join.bank_wiring(path)
+
+
 def operating_point(netlist, folder):
     """Supply current and the tail's XMT0 current at tt, code 0, en high."""
     sys.path.insert(0, str(ROOT / "benches"))

@@ -37,7 +37,7 @@ def test_just_inside_is_drawn_and_passes_kit_drc(tmp_path):
     gds = tmp_path / "spiral.gds"
     kit = pdk_root() / "ihp-sg13g2" / "libs.tech" / "klayout"
     environment = {"KLAYOUT_PATH": str(kit), "PATH": "/usr/local/bin:/usr/bin:/bin",
-                   "HOME": str(tmp_path)}
+                   "HOME": str(tmp_path), "TMPDIR": str(tmp_path)}
     drawn = subprocess.run(["klayout", "-zz", "-rd", f"params={params}", "-rd", f"out={gds}",
                             "-r", "design/tank/spiral.py"], env=environment,
                            capture_output=True, text=True, timeout=300)

@@ -278,6 +278,16 @@ def test_drift_between_windows_by_hand(moved):
     assert found == pytest.approx(moved, abs=0.05e6)
 
 
+def test_drift_of_an_offset_sine_is_none():
+    """outp and outn apart by a fifth of the swing: the zero crossings of their difference are
+    no longer evenly spaced, but the frequency holds still. Counting half periods as they come,
+    53 crossings in the first window and 54 in the second read a drift of about 13 MHz."""
+    time, wave = two_frequencies(5.35e9, 5.35e9)
+    freq, found = vco_tune.drift(time, [value + 0.2 for value in wave])
+    assert freq == pytest.approx(5.35e9, abs=0.05e6)
+    assert found == pytest.approx(0.0, abs=0.05e6)
+
+
 def test_drift_without_crossings_fails():
     with pytest.raises(WaveformError, match="zero crossings"):
         vco_tune.drift([index * 1e-11 for index in range(1000)], [0.1] * 1000)

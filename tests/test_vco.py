@@ -135,11 +135,21 @@ def test_band_that_the_bank_cannot_cover_stops_the_sizing(tmp_path):
 def test_design_files_say_what_wrote_them():
     # make's second sizing, with the drawn feeds and the extracted wiring
     first = (ROOT / "design" / "vco" / "params.toml").read_text().splitlines()[0]
-    assert re.fullmatch(r"# written by `elltank vco-size --feed-ph [\d.]+ --wiring-ff [\d.]+` "
-                        r"\(elltank 0\.1\.0\)", first), first
+    assert re.fullmatch(r"# written by `elltank vco-size --feed-ph [\d.]+ --wiring-ff [\d.]+ "
+                        r"--bank-ff [\d.]+ [\d.]+` \(elltank 0\.1\.0\)", first), first
     for name in ("vco_core.spice", "vco.spice", "reference.spice"):
         first = (ROOT / "design" / "vco" / name).read_text().splitlines()[0]
         assert first == "* written from the VCO parameters (elltank 0.1.0)"
+
+
+def test_bank_wiring_scales_with_the_bit_and_stays_out_of_the_design():
+    p, _ = vco.read_params(ROOT / "design" / "vco" / "params.toml")
+    text = vco.core_netlist(p, "* sizing", bank=(8e-15, 5e-15))
+    assert re.search(r"^Cwx3 bd3 bs3 6\.4e-14$", text, re.M)
+    assert re.search(r"^Cwd0 bd0 vss 5e-15$", text, re.M)
+    assert re.search(r"^Cws2 bs2 vss 2e-14$", text, re.M)
+    assert len(re.findall(r"^Cw", text, re.M)) == 12
+    assert not re.search(r"^C", (ROOT / "design" / "vco" / "vco_core.spice").read_text(), re.M)
 
 
 @pytest.mark.parametrize("bench", ["vco_tune", "vco_startup", "vco_push"])
@@ -159,15 +169,29 @@ def test_bench_reference_follows_the_design(bench, tmp_path):
 
 # the sizing against the tune bench
 def sized_parasitics():
-    """The feed loop inductance (H) and la to lb wiring (F) that the design was sized with."""
+    """The feed loop inductance (H), la to lb wiring (F) and a bank unit's wiring (F, across and
+    to ground) that the design was sized with."""
     first = (ROOT / "design" / "vco" / "params.toml").read_text().splitlines()[0]
     found = dict(re.findall(r"--(feed-ph|wiring-ff) ([\d.]+)", first))
-    return float(found.get("feed-ph", 0)) * 1e-12, float(found.get("wiring-ff", 0)) * 1e-15
+    bank = re.search(r"--bank-ff ([\d.]+) ([\d.]+)", first)
+    bank = tuple(float(value) * 1e-15 for value in bank.groups()) if bank else (0.0, 0.0)
+    return (float(found.get("feed-ph", 0)) * 1e-12, float(found.get("wiring-ff", 0)) * 1e-15,
+            bank)
+
+
+def core_with_parasitics(folder):
+    """vco_core with the bank units' wiring that the sizing saw."""
+    _, _, bank = sized_parasitics()
+    p, _ = vco.read_params(ROOT / "design" / "vco" / "params.toml")
+    path = folder / "vco_core_sized.spice"
+    path.write_text(vco.core_netlist(p, "* vco_core with the sized bank wiring",
+                                     bank=bank if max(bank) > 0 else None))
+    return path
 
 
 def with_parasitics(folder):
     """vco's schematic with the sizing's feeds and wiring between the core and the spiral."""
-    feed, wiring = sized_parasitics()
+    feed, wiring, _ = sized_parasitics()
     text = (ROOT / "design" / "vco" / "vco.spice").read_text()
     assert "XL la vdd lb vss spiral\n" in text
     text = text.replace("XL la vdd lb vss spiral\n", "\n".join([
@@ -184,7 +208,7 @@ def schematic_at(corners, folder, corner="tt"):
     return [vco.corner_header(corners[corner]), f".param cload={vco.CLOAD!r}",
             f".include {built('tank/inductor3.spice')}",
             f".include {ROOT / 'design' / 'tank' / 'spiral.spice'}",
-            f".include {ROOT / 'design' / 'vco' / 'vco_core.spice'}",
+            f".include {core_with_parasitics(folder)}",
             f".include {with_parasitics(folder)}",
             f".include {ROOT / 'design' / 'vco' / 'reference.spice'}"]
 

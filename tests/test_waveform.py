@@ -5,7 +5,7 @@ import pytest
 
 from conftest import CASES
 from elltank.waveform import (FALLING, RISING, WaveformError, column, crossings, frequency,
-                              greatest, least, read_waves)
+                              greatest, least, read_waves, whole_periods)
 
 CROSSINGS = 20
 
@@ -33,6 +33,25 @@ def test_crossings_of_a_sampled_sine():
 def test_too_few_crossings_fail():
     with pytest.raises(WaveformError, match="zero crossings"):
         frequency([index * 1e-10 for index in range(20)], CROSSINGS)
+
+
+@pytest.mark.parametrize("count", [16, 17])
+def test_an_uneven_duty_cycle_does_not_move_whole_periods(count):
+    """Half periods of 90 and 110 ps alternate (5 GHz with an offset); an odd count of them,
+    taken as is, would read (count - 1) / 2 / (sum of the half periods) and err by about 0.7 %
+    at 16 crossings."""
+    times = [0.0]
+    for index in range(count - 1):
+        times.append(times[-1] + (90e-12 if index % 2 == 0 else 110e-12))
+    assert whole_periods(times) == pytest.approx(5.0e9, rel=1e-9)
+    if count % 2 == 0:
+        assert (count - 1) / (2 * (times[-1] - times[0])) != pytest.approx(5.0e9, rel=3e-3)
+
+
+def test_a_whole_period_needs_three_crossings():
+    with pytest.raises(WaveformError, match="3 needed"):
+        whole_periods([0.0, 1e-10, 2e-10, 3e-10][:2])
+    assert whole_periods([0.0, 1e-10, 2e-10]) == pytest.approx(5e9)
 
 
 # crossings just either side of the level

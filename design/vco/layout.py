@@ -53,6 +53,7 @@ TIE = 1.0
 TIE_GAP = 1.0
 ROW_MARGIN = 2.0
 MAX_FINGER = 20.0
+LONG_FINGER = 10.0
 MAX_ROW = 170.0
 
 # The pair's collectors and emitters, the supplies and the tail carry milliamps.
@@ -62,19 +63,19 @@ PAIR = ("XQ1", "XQ2")
 # rows from the top of the floorplan, each a list of instance name patterns
 ROWS = [
     ("pair", [r"XRB1$", r"XCC1$", r"XQ1$", r"XQ2$", r"XCC2$", r"XRB2$"]),
-    ("bank", [r"XC[AB]\d+_\d+$", r"XCF$"]),
+    ("bank", [r"XC[AB]\d+_\d+$", r"XCF$", r"XMSW\d+$", r"XRB[DS]\d+$"]),
     ("buffer", [r"XQB\d$", r"XMB\d$", r"XMBR$", r"XRBR$", r"XMPB$"]),
-    ("switches", [r"XMSW\d+$"]),
-    ("bank bias", [r"XRBD\d+$", r"XMB[IJVN]\d+$", r"XRBS\d+$"]),
+    ("bank bias", [r"XMB[IJVN]\d+$"]),
     ("tail", [r"XMT\d+$", r"XMS\d+$", r"XCT$"]),
     ("bias", [r"XRD$", r"XMD$", r"XMDS$", r"XCVB$", r"XMSC$", r"XQR$", r"XMR$", r"XMH\d$",
               r"XMG\d$", r"XMI[PN]$",
               r"XMEN\w*$", r"XMN1$", r"XMP\d$", r"XMOFF$", r"XMO[RFS]$", r"XCOFF$"]),
 ]
-BANK_ROW_UNITS = 5
 
-# left of the axis in descending order, so that the bank's bias mirrors about it
-DESCENDING = {r"XRBD\d+$"}
+# devices whose drains and sources are joined above them, not each taken to the channel: the
+# bank's switches, whose inner nodes add to the tank's capacitance with the bank off, and the
+# buffer's sinks, whose outputs would otherwise run beside vss columns
+COMBS = [r"XMSW\d+$", r"XMB[12]$"]
 
 layout = pya.Layout()
 layout.technology_name = "sg13g2"
@@ -275,14 +276,18 @@ def mos(device):
         "ng": str(fingers),
     })
 
-    # source and drain strips alternate, each up to its own via
+    # source and drain strips alternate
     strips = [each for each in shapes_of(cell, METAL1) if each.height() > finger - 0.01]
     strips = sorted({(each.center().x, each.top) for each in strips})
     if len(strips) != fingers + 1:
         raise RuntimeError(f"{device.name}: {len(strips)} strips for {fingers} fingers")
-    for index, (x, top_) in enumerate(strips):
-        box(block.cell, METAL1, x - 0.08, top_ - 0.1, x + 0.08, top_ + 0.3)
-        via1_pin(block, source if index % 2 == 0 else drain, x, top_ + 0.445)
+    if any(re.match(pattern, device.name) for pattern in COMBS):
+        comb(block, device, strips, drain, source)
+    else:
+        # each strip up to its own via and column
+        for index, (x, top_) in enumerate(strips):
+            box(block.cell, METAL1, x - 0.08, top_ - 0.1, x + 0.08, top_ + 0.3)
+            via1_pin(block, source if index % 2 == 0 else drain, x, top_ + 0.445)
 
     # gates joined by a poly bar below the active, contacted under a Metal1 bar
     gates = sorted({(each.left, each.right) for each in shapes_of(cell, GATPOLY)})
@@ -309,7 +314,44 @@ def mos(device):
 
         # well to well of another net, and the tap's buried layer to others (NW.b1, NBL.c)
         block.halo = block.bbox().enlarged(0.8, 0.8)
+
+    # A long nmos finger can reach past the row's ties (LU.b) in a row that a tall resistor
+    # sets, so it gets a ptap of its own height beside it.
+    elif finger >= LONG_FINGER:
+        active = max(each.right for each in shapes_of(cell, ACTIV))
+        tap_x = active + 0.8
+        pcell(block.cell, "ptap1", {"w": "1u", "l": f"{finger:.3f}u"}, tap_x, 0.0)
+        via1_pin(block, body, tap_x + 0.5, finger - 0.3)
     return block
+
+
+def comb(block, device, strips, drain, source):
+    """The drain strips joined by a Metal2 bar and the source strips by a Metal3 bar above the
+    device, each bar with one column, so that drain and source do not run side by side up to
+    the channel. The outer strips are sources, and the source's column rises from the last."""
+    if len(strips) % 2 == 0:
+        raise RuntimeError(f"{device.name}: a comb needs an even number of fingers")
+    top_ = max(each[1] for each in strips)
+    y_source = top_ + 0.445
+    y_drain = y_source + 0.9
+    sources = [x for index, (x, _) in enumerate(strips) if index % 2 == 0]
+    drains = [x for index, (x, _) in enumerate(strips) if index % 2 == 1]
+    for x in sources:
+        box(block.cell, METAL1, x - 0.08, top_ - 0.1, x + 0.08, top_ + 0.3)
+        box(block.cell, METAL1, x - 0.145, y_source - 0.145, x + 0.145, y_source + 0.145)
+        box(block.cell, VIA1, x - 0.095, y_source - 0.095, x + 0.095, y_source + 0.095)
+        box(block.cell, METAL2, x - 0.145, y_source - 0.25, x + 0.145, y_source + 0.25)
+        box(block.cell, VIA2, x - 0.095, y_source - 0.095, x + 0.095, y_source + 0.095)
+    box(block.cell, METAL3, sources[0] - 0.25, y_source - 0.25, sources[-1] + 0.25,
+        y_source + 0.25)
+    for x in drains:
+        box(block.cell, METAL1, x - 0.08, top_ - 0.1, x + 0.08, y_drain)
+        box(block.cell, METAL1, x - 0.145, y_drain - 0.145, x + 0.145, y_drain + 0.145)
+        box(block.cell, VIA1, x - 0.095, y_drain - 0.095, x + 0.095, y_drain + 0.095)
+    box(block.cell, METAL2, drains[0] - 0.145, y_drain - 0.25, drains[-1] + 0.145, y_drain + 0.25)
+    middle = drains[len(drains) // 2]
+    block.pin(drain, middle, y_drain - 0.25, COLUMN)
+    block.pin(source, sources[-1], y_source - 0.25, COLUMN)
 
 
 def npn(device):
@@ -452,7 +494,7 @@ for group, patterns in ROWS:
     names = []
     for pattern in patterns:
         found = [name for name in by_name if re.match(pattern, name) and name not in placed]
-        names += sorted(found, key=natural, reverse=pattern in DESCENDING)
+        names += sorted(found, key=natural)
         placed.update(names)
     rows.append((group, names))
 rest = [device.name for device in devices if device.name not in placed]
@@ -461,15 +503,30 @@ if rest:
 
 
 def bank_rows(names):
-    """Side A on the left and side B mirrored on the right, the fixed capacitor centred."""
-    side_a = [name for name in names if name.startswith("XCA")]
-    side_b = [name for name in names if name.startswith("XCB")]
-    centre = [name for name in names if name not in side_a + side_b]
+    """A row for each bit, highest first: side A's capacitors on the left, then the pull to bb,
+    the switch and the other pull, and side B's capacitors mirrored on the right, so that the
+    switch's nodes stay on one channel. The fixed capacitor joins the lowest bit's row."""
+    bits = sorted({int(match.group(1)) for match in
+                   (re.match(r"X(?:C[AB]|MSW|RB[DS])(\d+)", name) for name in names) if match},
+                  reverse=True)
+    placed_here = set()
     found = []
-    for start in range(0, max(len(side_a), len(side_b), 1), BANK_ROW_UNITS):
-        left = side_a[start:start + BANK_ROW_UNITS]
-        right = side_b[start:start + BANK_ROW_UNITS]
-        found.append(list(reversed(left)) + (centre if start == 0 else []) + right)
+    for bit in bits:
+        side_a = sorted((name for name in names if re.match(rf"XCA{bit}_\d+$", name)), key=natural)
+        side_b = sorted((name for name in names if re.match(rf"XCB{bit}_\d+$", name)), key=natural)
+        middle = [name for name in (f"XRBD{bit}", f"XMSW{bit}", f"XRBS{bit}") if name in names]
+        row = list(reversed(side_a)) + middle + side_b
+        if bit == bits[-1]:
+            row = list(reversed(side_a)) + middle[:2] + [name for name in names
+                                                           if name == "XCF"] + middle[2:] + side_b
+        found.append(row)
+        placed_here.update(row)
+    if not bits and "XCF" in names:
+        found.append(["XCF"])
+        placed_here.add("XCF")
+    rest = [name for name in names if name not in placed_here]
+    if rest:
+        raise RuntimeError(f"no bank row for {', '.join(rest)}")
     return found
 
 

@@ -296,7 +296,9 @@ def cmd_vco_parasitics(args):
     feed, _ = join.read_feeds(args.feeds)
     loop, _, _ = spiral.feed_lines(feed, _stack(args))
     wiring = join.tank_wiring(args.core)
-    print(f"--feed-ph {loop * 1e12:.1f} --wiring-ff {wiring * 1e15:.1f}")
+    across, ground = join.bank_wiring(args.core)
+    print(f"--feed-ph {loop * 1e12:.1f} --wiring-ff {wiring * 1e15:.1f} "
+          f"--bank-ff {across * 1e15:.2f} {ground * 1e15:.2f}")
     return 0
 
 
@@ -322,11 +324,14 @@ def cmd_vco_size(args):
                                     ("--span", list(args.span), [vco.SPAN[0] / 1e9,
                                                                  vco.SPAN[1] / 1e9]),
                                     ("--feed-ph", args.feed_ph, 0.0),
-                                    ("--wiring-ff", args.wiring_ff, 0.0)])
+                                    ("--wiring-ff", args.wiring_ff, 0.0),
+                                    ("--bank-ff", list(args.bank_ff), [0.0, 0.0])])
     p, (table, settle, push), misses, limits, runs = vco.size(args.limits, args.tank, args.work,
                                                               args.iref, (low * 1e9, high * 1e9),
                                                               feed=args.feed_ph * 1e-12,
-                                                              wiring=args.wiring_ff * 1e-15)
+                                                              wiring=args.wiring_ff * 1e-15,
+                                                              bank=tuple(value * 1e-15 for value
+                                                                         in args.bank_ff))
     print(f"pair Nx {p.pair_nx}, tail units {list(p.tail_units)} of {p.iref * 1e6:g} uA, "
           f"bank unit {p.unit_side} um, fixed {p.fixed_side} um, {runs} ngspice runs")
     print(vco.report(table, limits))
@@ -458,6 +463,10 @@ def build_parser():
     sizing.add_argument("--wiring-ff", type=not_negative, default=0.0,
                         help="extracted wiring capacitance of la and lb across the tank, fF, "
                              "which the fixed capacitor absorbs (0 until they are drawn)")
+    sizing.add_argument("--bank-ff", type=not_negative, nargs=2, default=[0.0, 0.0],
+                        metavar=("ACROSS", "GROUND"),
+                        help="extracted wiring capacitance of one bank unit, fF, between bd and "
+                             "bs and from each to ground (0 until they are drawn)")
     sizing.add_argument("--work", default="build/vco/sizing", help="folder of the ngspice runs")
     sizing.set_defaults(run=cmd_vco_size)
 
@@ -479,7 +488,7 @@ def build_parser():
     joined.set_defaults(run=cmd_vco_join)
 
     drawn = _add(commands, "vco-parasitics", "the drawn feeds' loop inductance and the extracted "
-                 "wiring of la and lb, as options of vco-size")
+                 "wiring of la, lb and the bank units, as options of vco-size")
     _drawn_options(drawn)
     drawn.set_defaults(run=cmd_vco_parasitics)
 

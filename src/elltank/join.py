@@ -137,21 +137,29 @@ def merge_fingers(body, names=None):
     return merged + others, devices, len(merged) + others_devices
 
 
-def tank_wiring(core_path):
-    """Differential wiring capacitance between la and lb, F.
-
-    Every net but la and lb counts as ground, the bank's inner nodes too, so the figure errs
-    high: the coupling across, plus the two capacitances to ground in series.
-    """
+def capacitors(core_path):
+    """(first net, second net, F) of every capacitor of the extracted vco_core."""
     _, body = read_subckt(core_path, "vco_core")
-    across, to_ground = 0.0, {"la": 0.0, "lb": 0.0}
+    found = []
     for line in body:
         words = line.split()
         if words[0][0] not in "Cc":
             continue
         if len(words) < 4:
             raise JoinError(f"{core_path}: cannot read the capacitor {words[0]}")
-        nets, value = {words[1], words[2]}, _number(words[3])
+        found.append((words[1], words[2], _number(words[3])))
+    return found
+
+
+def tank_wiring(core_path):
+    """Differential wiring capacitance between la and lb, F.
+
+    Every net but la and lb counts as ground, the bank's inner nodes too, so the figure errs
+    high: the coupling across, plus the two capacitances to ground in series.
+    """
+    across, to_ground = 0.0, {"la": 0.0, "lb": 0.0}
+    for first, second, value in capacitors(core_path):
+        nets = {first, second}
         if nets == {"la", "lb"}:
             across += value
         else:
@@ -162,6 +170,37 @@ def tank_wiring(core_path):
         raise JoinError(f"{core_path}: no wiring capacitance on {' and '.join(empty)}")
     first, second = to_ground["la"], to_ground["lb"]
     return across + first * second / (first + second)
+
+
+def bank_wiring(core_path):
+    """Wiring capacitance of one bank unit, F: (across, to ground).
+
+    across is the capacitance between bd and bs, and to ground the mean of the rest on bd and
+    on bs, each summed over the bits and divided by the units (bit k holds 2^k). The couplings
+    to la and lb count as ground, which errs high."""
+    across, to_ground = {}, {}
+    for first, second, value in capacitors(core_path):
+        inner = {}
+        for net in (first, second):
+            match = re.fullmatch(r"b([ds])(\d+)", net)
+            if match:
+                inner[net] = int(match.group(2))
+        bits = set(inner.values())
+        if len(inner) == 2 and len(bits) == 1 and first[1] != second[1]:
+            bit = bits.pop()
+            across[bit] = across.get(bit, 0.0) + value
+        else:
+            for bit in inner.values():
+                to_ground[bit] = to_ground.get(bit, 0.0) + value / 2
+    bits = sorted(set(across) | set(to_ground))
+    if not bits:
+        raise JoinError(f"{core_path}: no wiring capacitance on the bank's inner nodes")
+    missing = [bit for bit in range(bits[-1] + 1) if not (across.get(bit) and to_ground.get(bit))]
+    if missing:
+        raise JoinError(f"{core_path}: no wiring capacitance on bd or bs of bit "
+                        f"{', '.join(str(bit) for bit in missing)}")
+    units = sum(2 ** bit for bit in bits)
+    return sum(across.values()) / units, sum(to_ground.values()) / units
 
 
 def read_feeds(path):

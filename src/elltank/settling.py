@@ -2,7 +2,7 @@
 
 import numpy as np
 
-from .waveform import RISING, WaveformError, crossings
+from .waveform import RISING, WaveformError, crossings, whole_periods
 
 # half periods in one frequency sample
 WINDOW = 8
@@ -40,7 +40,7 @@ def mean_frequency(edges, start, stop):
     if len(inside) < 3:
         raise WaveformError(f"{len(inside)} zero crossings from {start * 1e9:.3f} to "
                             f"{stop * 1e9:.3f} ns")
-    return (len(inside) - 1) / (2 * (inside[-1] - inside[0]))
+    return whole_periods(inside)
 
 
 def settled(time, diff, hold=HOLD):

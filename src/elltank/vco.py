@@ -30,8 +30,9 @@ GRID = 0.005
 # bit 3's bias resistors are an eighth as long as bit 0's, which is kept on eight grid steps
 PULL_GRID = 8 * GRID
 
-# the bank's bias: its time constant at tt, and the least off-state Q at BANK_FREQ
-BANK_TAU = 3.9e-9
+# the bank's bias: its time constant at tt, and the least off-state Q at BANK_FREQ. The units
+# grow to tune out the bank's wiring, and 4.3 ns keeps bit 2 above BANK_Q at fast_cold then
+BANK_TAU = 4.3e-9
 BANK_Q = 35
 BANK_FREQ = 5e9
 
@@ -150,8 +151,10 @@ def corner_header(corner):
 
 
 # netlists
-def core_netlist(p, header, supply=None):
-    context = dict(header=header, p=p, um=um)
+def core_netlist(p, header, supply=None, bank=None):
+    """bank, (across, to ground) in F for one unit, adds the layout's wiring of the bank's inner
+    nodes, for the sizing's own runs only."""
+    context = dict(header=header, p=p, um=um, bank=bank)
     if supply:
         context["supply"] = supply
     return spice.render("vco_core.spice.j2", **context)
@@ -164,14 +167,15 @@ def vco_netlist(header):
 class Simulator(spice.Simulator):
     """Operating point, .ac and transient decks of vco_core with the tank's model."""
 
-    def __init__(self, folder, tank_params, corners, feed=0.0, wiring=0.0):
+    def __init__(self, folder, tank_params, corners, feed=0.0, wiring=0.0, bank=(0.0, 0.0)):
         if feed < 0:
             raise SizingError(f"feed loop inductance {feed!r} H is negative")
-        if wiring < 0:
-            raise SizingError(f"wiring capacitance {wiring!r} F is negative")
+        if wiring < 0 or min(bank) < 0:
+            raise SizingError(f"wiring capacitance {wiring!r} F or {bank!r} F is negative")
         super().__init__(folder)
         self.feed = feed
         self.wiring = wiring
+        self.bank = bank if max(bank) > 0 else None
         self.corners = corners
         layer_stack = read_stack()
         g, freq = tank.read_params(tank_params)
@@ -210,11 +214,12 @@ class Simulator(spice.Simulator):
         return "\n".join(lines)
 
     def run(self, p, corner, code, enable, analysis, names, probe="Iac la lb dc 0 ac 1", split=None):
-        (self.folder / "vco_core.spice").write_text(core_netlist(p, "* vco_core under sizing"))
+        (self.folder / "vco_core.spice").write_text(core_netlist(p, "* vco_core under sizing",
+                                                                 bank=self.bank))
         if split:
             supply = dict(zip(("pair", "bank", "buffer"), SPLIT))
             (self.folder / "vco_core_split.spice").write_text(
-                core_netlist(p, "* vco_core with a supply for each part", supply))
+                core_netlist(p, "* vco_core with a supply for each part", supply, self.bank))
         return self.run_deck(self._deck(p, corner, code, enable, analysis, probe, split), names)
 
     def resonance(self, p, corner, code):
@@ -396,24 +401,34 @@ def solve_bank(sim, p, span=SPAN, steps=6):
                       f"in {steps} steps")
 
 
+# the highest code of each tail group (b3 b2 = 00, 01, 10, 11): b0 and b1 lower the frequency,
+# and Rp with it, while the tail current stays the group's
+TAIL_CODES = (3, 7, 11, 15)
+
+
 def size_tail(sim, p, limits):
-    """Tail units for the swing row with its margin at slow_hot, codes 0 and 15.
+    """Tail units for the swing row with its margin at slow_hot, at the worst code of each
+    tail group.
 
     The predicted swing, (2/pi) I Rp at the tank with the tail current that the swing itself
-    raises, scales with the units, so each code's units are scaled to the target."""
+    raises, scales with the units, so each code's units are scaled to the target. b2 and b3
+    then add what their groups lack, and b3 what code 15 still lacks with both."""
     if not p.iref > 0:
         raise SizingError(f"iref = {p.iref!r} A: the reference current must be positive")
     target = limits["swing"] * SWING_MARGIN
     units = []
-    for code in (0, 15):
+    for code in TAIL_CODES:
         swing = predict(sim, p, "slow_hot", code)["swing_mvpp"]
         if not swing > 0:
             raise SizingError(f"the predicted swing at slow_hot code {code} is {swing!r} mVpp")
         units.append(math.ceil(p.tail_current(code) / p.iref * target / swing))
-    base, extra = units[0], max(0, units[1] - units[0])
+    base = units[0]
     if base <= 0:
-        raise SizingError(f"the tail at code 0 comes out at {base} units")
-    return dataclasses.replace(p, tail_units=(base, math.ceil(extra / 3), extra - math.ceil(extra / 3)))
+        raise SizingError(f"the tail at code {TAIL_CODES[0]} comes out at {base} units")
+    second = max(0, units[1] - base)
+    third = max(0, units[2] - base)
+    third += max(0, units[3] - (base + second + third))
+    return dataclasses.replace(p, tail_units=(base, second, third))
 
 
 def loop_gain(sim, p, corner="slow_hot", code=15):
@@ -532,11 +547,12 @@ def window(table, limits):
     return misses
 
 
-def size(limits_path, tank_params, folder, iref=IREF, span=SPAN, log=print, feed=0.0, wiring=0.0):
+def size(limits_path, tank_params, folder, iref=IREF, span=SPAN, log=print, feed=0.0, wiring=0.0,
+         bank=(0.0, 0.0)):
     limits, corners = read_limits(limits_path)
     if not iref > 0:
         raise SizingError(f"iref = {iref!r} A: the reference current must be positive")
-    sim = Simulator(folder, tank_params, corners, feed, wiring)
+    sim = Simulator(folder, tank_params, corners, feed, wiring, bank)
     p = Params(iref=iref)
     for nx in range(2, 9):
         p = dataclasses.replace(p, pair_nx=nx)

@@ -91,6 +91,19 @@ def frequency(times, count):
     return count / (2 * (last[-1] - last[0]))
 
 
+def whole_periods(times):
+    """Frequency from crossings of either direction, over whole periods only.
+
+    An odd count of half periods starts and ends on crossings of opposite direction, and an
+    uneven duty cycle (an offset between outp and outn, say) then moves the figure, so the last
+    crossing is dropped in that case."""
+    if (len(times) - 1) % 2:
+        times = times[:-1]
+    if len(times) < 3:
+        raise WaveformError(f"{len(times)} zero crossings, 3 needed for a whole period")
+    return (len(times) - 1) / (2 * (times[-1] - times[0]))
+
+
 # picking
 def _pick(pairs, better):
     if not pairs:

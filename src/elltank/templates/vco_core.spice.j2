@@ -95,5 +95,10 @@ XMBI{{ k }} nb{{ k }} b{{ k }} {{ supply.bank }} {{ supply.bank }} sg13_lv_pmos 
 XMBJ{{ k }} nb{{ k }} b{{ k }} vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 XMBV{{ k }} bb{{ k }} nb{{ k }} voff vss sg13_lv_nmos w={{ um(p.pull_up_width * 2 ** k) }} l=0.13u ng={{ 2 ** k }} m=1
 XMBN{{ k }} bb{{ k }} b{{ k }} vss vss sg13_lv_nmos w={{ um(p.pull_down_width * 2 ** k) }} l=0.13u ng={{ 2 ** k }} m=1
+{%- if bank %}
+Cwx{{ k }} bd{{ k }} bs{{ k }} {{ bank[0] * 2 ** k }}
+Cwd{{ k }} bd{{ k }} vss {{ bank[1] * 2 ** k }}
+Cws{{ k }} bs{{ k }} vss {{ bank[1] * 2 ** k }}
+{%- endif %}
 {%- endfor %}
 .ends vco_core

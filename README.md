@@ -30,6 +30,7 @@ test extra.
 | `make test` | pytest on tests/ |
 | `make doc` | the figures of doc/tank.rst, doc/figures/tank_q.png and doc/figures/table2_q.png |
 | `make rules` | the project's own layout checks (rules/lu_b.py for LU.b, rules/wide_space.py for M1.e, M1.f, Mn.e, Mn.f and TM2.bR) on every built cell, and rules/guard_ring.py on the cells that hold the VCO's pair |
+| `make codes` | writes design/bandsel/codes_tt.txt, the band-select table, from the tune bench at tt on vco's joined netlist; run it after the VCO changes |
 | `make signoff` | `signoff run signoff/tank.toml` and `signoff run signoff/vco.toml` |
 
 ## Sign-off
@@ -103,11 +104,11 @@ a predicted figure misses its row it prints the misses, writes nothing and exits
 `elltank vco-views` writes the schematics again from a parameter file. The sizing also
 prints how fast the tail bias comes up after en, the time constant and off-state Q of each
 bank cell's bias, and a small-signal pushing budget for the pair, the bank and the buffer.
-`make` sizes twice: the first sizing gives a layout, and the second takes `--feed-ph` and
-`--wiring-ff` from `elltank vco-parasitics`, which reads the feeds that design/vco/layout.py
-draws and the core that `signoff extract signoff/vco.toml vco_core` writes. `elltank vco-join`
-then writes build/vco/vco.extracted.spice, the joined netlist of vco, with the core's parallel
-fingers merged.
+`make` sizes twice: the first sizing gives a layout, and the second takes `--feed-ph`,
+`--wiring-ff` and `--bank-ff` from `elltank vco-parasitics`, which reads the feeds that
+design/vco/layout.py draws and the core that `signoff extract signoff/vco.toml vco_core`
+writes. `elltank vco-join` then writes build/vco/vco.extracted.spice, the joined netlist of
+vco, with the core's parallel fingers merged, and signoff judges every VCO row on it.
 
 The VCO benches are benches/vco_tune.sp (the 16 codes), benches/vco_startup.sp (en raised
 with the tank's thermal noise as the only stimulus), benches/vco_push.sp (vdd plus and
