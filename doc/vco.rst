@@ -80,22 +80,22 @@ templates vco_core.spice.j2 and vco.spice.j2 in src/elltank/templates.
      - 400 uA; drives ng, the gates of the tail, XMD and XMN1
    * - Tail
      - XMT0, XMT2, XMT3 sg13_lv_nmos, 5/0.5 um units
-     - 25, 6 and 12 units; XMT2 and XMT3 switched by b2 and b3 at their sources
+     - 28, 5 and 9 units; XMT2 and XMT3 switched by b2 and b3 at their sources
    * - Off bias
      - XMN1 (5/4 um) and the pmos mirror XMP1, XMP2 (64/1 um) into the replica XMOR
        (20/0.13 um) over the diode XMOFF (3/2 um), the follower XMOF (80/0.13 um) sunk by two
        tail units (XMOS), and XCOFF
-     - voff of 0.44 to 0.48 V over the corners while oscillating
+     - voff of 0.44 to 0.47 V over the corners while oscillating
    * - Bank
      - unit cap_cmim on each side of an sg13_lv_nmos switch, 1, 2, 4 and 8 units for b0 to b3
-     - 8.585 x 8.585 um units, 69.095 um of switch for each unit
+     - 9.11 x 9.11 um units, 77.805 um of switch for each unit
    * - Bank bias
      - XRBD, XRBS rppd from each side to bb, XMBV (nmos to voff, gate the inverted bit from
        XMBI, XMBJ) and XMBN (nmos to vss), both scaled with the cell
-     - 0.5 um rppd, 43.36 um long for b0 and half as long for every next bit
+     - 0.5 um rppd, 42.4 um long for b0 and half as long for every next bit
    * - Fixed capacitance
      - XCF cap_cmim across the tank
-     - 17.21 x 17.21 um
+     - 12.025 x 12.025 um
    * - Buffer
      - XQB1, XQB2 npn13G2 followers with sg13_lv_nmos sinks, biased by their own diode XMBR
        fed from vdd through XRBR and the enable switch XMPB
@@ -308,12 +308,13 @@ v(outp) - v(outn), the swing as its peak-to-peak, the mean currents, and the jun
 terminal peaks of every npn13G2 and sg13_lv device that design/vco/vco_core.spice lists. The
 core current is the supply current less the buffer's (its followers' collectors and its
 reference branch). A code that does not oscillate gives no frequency and fails the bench.
-The frequency of each half of those 6 ns is taken as well, and their largest difference over
+The frequency of each half of those 6 ns is taken as well, over whole periods only so that an
+offset between outp and outn cannot move it, and their largest difference over
 the codes is printed as drift_mhz, which the own row tune_settled holds to 0.5 MHz, so that a
 code measured before it settles fails. The largest forward base-collector voltage of any
 npn13G2 is printed as vbc_forward_v, a stretch row at 0.4 V.
 
-.. list-table:: Frequency (GHz), swing (mVpp) and tail current (mA) of every code, ``signoff run signoff/vco.toml``
+.. list-table:: Frequency (GHz), swing (mVpp) and tail current (mA) of every code on the joined netlist, ``signoff run signoff/vco.toml -j 4``
    :header-rows: 1
 
    * - Code
@@ -321,71 +322,71 @@ npn13G2 is printed as vbc_forward_v, a stretch row at 0.4 V.
      - slow_hot
      - fast_cold
    * - 0
-     - 6.082, 731, 1.28
-     - 5.816, 505, 1.20
-     - 6.354, 962, 1.34
+     - 6.200, 720, 1.49
+     - 5.990, 525, 1.40
+     - 6.404, 936, 1.55
    * - 1
-     - 5.914, 733, 1.27
-     - 5.648, 487, 1.20
-     - 6.192, 972, 1.34
+     - 6.025, 724, 1.48
+     - 5.809, 513, 1.40
+     - 6.241, 947, 1.55
    * - 2
-     - 5.752, 731, 1.26
-     - 5.486, 463, 1.19
-     - 6.035, 980, 1.34
+     - 5.831, 729, 1.47
+     - 5.611, 498, 1.39
+     - 6.056, 960, 1.54
    * - 3
-     - 5.609, 729, 1.25
-     - 5.344, 442, 1.19
-     - 5.896, 989, 1.33
+     - 5.685, 730, 1.46
+     - 5.461, 480, 1.39
+     - 5.918, 969, 1.54
    * - 4
-     - 5.463, 801, 1.63
-     - 5.201, 532, 1.53
-     - 5.733, 1057, 1.71
+     - 5.507, 777, 1.72
+     - 5.283, 528, 1.63
+     - 5.735, 1018, 1.81
    * - 5
-     - 5.341, 803, 1.62
-     - 5.079, 515, 1.52
-     - 5.613, 1067, 1.71
+     - 5.383, 779, 1.72
+     - 5.157, 513, 1.62
+     - 5.617, 1027, 1.81
    * - 6
-     - 5.221, 802, 1.61
-     - 4.961, 494, 1.52
-     - 5.495, 1075, 1.71
+     - 5.243, 781, 1.71
+     - 5.017, 494, 1.62
+     - 5.481, 1039, 1.80
    * - 7
-     - 5.113, 801, 1.61
-     - 4.855, 475, 1.51
-     - 5.389, 1084, 1.70
+     - 5.136, 779, 1.70
+     - 4.908, 476, 1.61
+     - 5.377, 1046, 1.80
    * - 8
-     - 4.997, 847, 1.87
-     - 4.742, 526, 1.75
-     - 5.263, 1129, 1.97
+     - 4.997, 818, 1.91
+     - 4.770, 510, 1.80
+     - 5.233, 1087, 2.01
    * - 9
-     - 4.903, 847, 1.86
-     - 4.649, 509, 1.75
-     - 5.170, 1138, 1.97
+     - 4.904, 817, 1.91
+     - 4.677, 493, 1.80
+     - 5.142, 1094, 2.01
    * - 10
-     - 4.810, 844, 1.86
-     - 4.557, 488, 1.74
-     - 5.077, 1145, 1.97
+     - 4.797, 815, 1.90
+     - 4.571, 473, 1.79
+     - 5.037, 1104, 2.01
    * - 11
-     - 4.726, 841, 1.85
-     - 4.475, 471, 1.74
-     - 4.992, 1153, 1.96
+     - 4.715, 811, 1.89
+     - 4.488, 454, 1.79
+     - 4.956, 1109, 2.01
    * - 12
-     - 4.638, 907, 2.22
-     - 4.391, 546, 2.07
-     - 4.894, 1212, 2.33
+     - 4.613, 860, 2.15
+     - 4.388, 502, 2.02
+     - 4.847, 1155, 2.27
    * - 13
-     - 4.563, 907, 2.21
-     - 4.316, 529, 2.06
-     - 4.818, 1220, 2.33
+     - 4.539, 857, 2.15
+     - 4.314, 485, 2.02
+     - 4.775, 1161, 2.27
    * - 14
-     - 4.487, 904, 2.21
-     - 4.242, 510, 2.06
-     - 4.742, 1227, 2.33
+     - 4.454, 854, 2.14
+     - 4.230, 465, 2.01
+     - 4.690, 1169, 2.27
    * - 15
-     - 4.419, 902, 2.20
-     - 4.175, 494, 2.06
-     - 4.673, 1234, 2.32
+     - 4.388, 848, 2.14
+     - 4.164, 447, 2.01
+     - 4.625, 1174, 2.26
 
-.. list-table:: Tune rows, worst over the 16 codes, ``signoff run signoff/vco.toml``
+.. list-table:: Tune rows, worst over the 16 codes on the joined netlist, ``signoff run signoff/vco.toml -j 4``
    :header-rows: 1
 
    * - Row
@@ -395,14 +396,14 @@ npn13G2 is printed as vbc_forward_v, a stretch row at 0.4 V.
      - fast_cold
    * - f_low
      - at most 4.8 GHz
-     - 4.419
-     - 4.175
-     - 4.673
+     - 4.388
+     - 4.164
+     - 4.625
    * - f_high
      - at least 5.6 GHz
-     - 6.082
-     - 5.816
-     - 6.354
+     - 6.200
+     - 5.990
+     - 6.404
    * - reversals
      - none
      - 0
@@ -410,66 +411,66 @@ npn13G2 is printed as vbc_forward_v, a stretch row at 0.4 V.
      - 0
    * - gap_max (stretch)
      - at most 150 MHz
-     - 168.0
-     - 167.8
-     - 162.6
+     - 194.3
+     - 197.9
+     - 185.0
    * - core_current
      - at most 4.0 mA
-     - 2.688
-     - 2.545
-     - 2.820
+     - 2.735
+     - 2.592
+     - 2.858
    * - buffer_current (stretch)
      - at most 4.0 mA
-     - 1.704
-     - 1.343
-     - 2.258
+     - 1.723
+     - 1.359
+     - 2.261
    * - swing
      - at least 400 mVpp
-     - 729
-     - 442
-     - 962
+     - 720
+     - 447
+     - 936
    * - vce_peak
      - at most 1.4 V
-     - 1.055 (XQB2, code 15)
-     - 0.958 (XQ2, code 12)
-     - 1.153 (XQB2, code 15)
+     - 1.055 (XQB1, code 15)
+     - 0.952 (XQ2, code 12)
+     - 1.158 (XQB1, code 15)
    * - vcb_peak
      - at most 2.5 V
-     - 0.666 (XQ1, code 12)
-     - 0.409 (XQ1, code 4)
-     - 0.987 (XQ1, code 12)
+     - 0.694 (XQ1, code 0)
+     - 0.463 (XQ1, code 0)
+     - 0.936 (XQ1, code 0)
    * - veb_peak
      - at most 0.5 V
-     - -0.311 (XQ1, code 0)
-     - -0.485 (XQ1, code 0)
-     - -0.120 (XQ1, code 0)
+     - -0.299 (XQ1, code 0)
+     - -0.456 (XQ1, code 0)
+     - -0.151 (XQ1, code 0)
    * - lv_stress
      - at most 1.32 V
-     - 1.213 (XMSW2, code 4)
-     - 1.148 (XMSW3, code 12)
-     - 1.279 (XMSW2, code 12)
+     - 1.216 (XMSW0, code 1)
+     - 1.151 (XMSW0, code 1)
+     - 1.277 (XMSW0, code 1)
    * - vbc_forward (stretch)
      - at most 0.4 V
-     - 0.597 (XQ1, code 4)
-     - 0.307 (XQ2, code 0)
-     - 0.844 (XQ2, code 0)
+     - 0.633 (XQ1, code 0)
+     - 0.351 (XQ1, code 0)
+     - 0.842 (XQ1, code 0)
    * - tune_settled
      - at most 0.5 MHz
-     - 0.125
-     - 0.025
-     - 0.083
+     - 0.009
+     - 0.012
+     - 0.064
 
-Every binding tune row is met on the schematic at the three corners. The rows stay open on
-signoff/pending until they are judged after extraction. The closest are lv_stress at fast_cold
-(3.1 % inside), where an on switch's gate sits at vdd while its drain and source swing a little
-about vss, f_low at fast_cold (2.6 %) and swing at slow_hot (10 %). The stretch row gap_max is
-missed at every corner, because the wide span puts 163 to 168 MHz between codes 0 and 1.
+Every binding tune row is met on the joined netlist at the three corners. The closest are
+lv_stress at fast_cold (3.2 % inside), where an on switch's gate sits at vdd while its drain
+and source swing a little about vss, f_low at fast_cold (3.6 %) and swing at slow_hot (12 %).
+The stretch row gap_max is missed at every corner, because the wide span puts 185 to 198 MHz
+between neighbouring codes at the top of the band.
 
 The swing window closes because the tail follows the code. At slow_hot the spiral's Q of 9.5
-holds Rp at code 15 to 193 ohm, so the tail needs about 2.1 mA there. The tail current at code
-15 is 2.20 mA at tt and 2.32 mA at fast_cold, where the larger swing lifts the tail node and the
-0.5 um tail devices pass a little more. With the 425 uA of the reference loop and the tail gate
-drive, the core current is at most 2.82 mA, at fast_cold.
+holds Rp at code 15 to 197 ohm in the sizing, so the tail needs about 2.0 mA there. The tail
+current at code 15 is 2.01 mA at slow_hot, 2.14 mA at tt and 2.26 mA at fast_cold, where the
+larger swing lifts the tail node and the 0.5 um tail devices pass a little more. With the
+reference loop and the tail gate drive, the core current is at most 2.86 mA, at fast_cold.
 
 The off switches stay within their oxide. Switches pulled to vdd would see 1.68 to 1.77 V at
 fast_cold code 0. With the pull to voff the tune bench prints off_oxide_v, the largest voltage
@@ -510,7 +511,7 @@ trailing mean first reaches 90 % of the mean over the last 2 ns, at most 3 ns by
 bias_rise, and bias_error_pct its largest departure from that final value from 3 ns on, at most
 5 % by the own row bias_error.
 
-.. list-table:: Start-up at codes 0 and 15, ``signoff run signoff/vco.toml``
+.. list-table:: Start-up at codes 0 and 15 on the joined netlist, ``signoff run signoff/vco.toml -j 4``
    :header-rows: 1
 
    * - Corner
@@ -520,32 +521,34 @@ bias_rise, and bias_error_pct its largest departure from that final value from 3
      - Supply peak (mA)
      - Supply, first 10 ns (mA)
    * - tt
-     - 1.21, 1.26
-     - 1.4, 0.9
-     - 3.74, 4.31
-     - 4.55
-     - 3.43
+     - 2.13, 2.15
+     - 1.4, 1.8
+     - 4.49, 5.31
+     - 4.65
+     - 3.07
    * - slow_hot
-     - 1.24, 1.29
-     - 0.9, 1.7
-     - 6.16, 9.57
-     - 3.92
-     - 3.00
+     - 2.30, 2.33
+     - 4.5, 3.7
+     - 6.28, 12.94
+     - 4.01
+     - 2.63
    * - fast_cold
-     - 1.19, 1.23
-     - 2.7, 1.6
-     - 2.80, 3.22
-     - 5.18
-     - 4.06
+     - 2.00, 2.02
+     - 1.9, 1.7
+     - 3.24, 3.91
+     - 5.34
+     - 3.70
 
-The sizing's estimate of the bias start (0.08, 0.14 and 0.05 ns to 90 % at tt, slow_hot and
+The sizing's estimate of the bias start (0.09, 0.15 and 0.06 ns to 90 % at tt, slow_hot and
 fast_cold) counts only the follower's slew of the 0.9 pF of tail gates, and not iref charging
 the followers' gates from vss nor the last approach through the diode's conductance, so it is
-about fifteen times faster than the bench. The comparison in tests/test_vco.py stays a listed
+fifteen to thirty times faster than the bench. The comparison in tests/test_vco.py stays a listed
 miss.
 
-The bias rows are met at every corner: 90 % within 1.29 ns of en, and within 2.7 % of the final
-value from 3 ns on. When the oscillation grows, the tail node rises by about 0.2 V to the top
+The bias rows are met at every corner on the joined netlist: 90 % within 2.33 ns of en, and
+within 4.5 % of the final value from 3 ns on, both at slow_hot. On the schematic the bias
+reached 90 % within 1.32 ns, and the tail gates' node ng carries about 290 fF of wiring in the
+layout, which slows it. When the oscillation grows, the tail node rises by about 0.2 V to the top
 of the base swing and kicks the tail gates up through the tail devices' gate-drain overlap. The
 0.5 ns mean of that kick depends only on the charge and on the conductance that pulls it
 back, not on the gates' own capacitance, so the design has 8 diode units on the gates (400 uA).
@@ -578,9 +581,9 @@ diode units the bias error was 4.1, 2.0 and 8.6 % at tt, slow_hot and fast_cold 
 signoff/vco.toml``), and 8 units bring it to the figures of the table above.
 
 Every junction and lv row holds over the whole start at the three corners. The supply draws at
-most 5.18 mA (0.5 ns mean) after en, against 21.6 mA at tt with the first form's overshoot.
+most 5.34 mA (0.5 ns mean) after en, against 21.6 mA at tt with the first form's overshoot.
 
-.. list-table:: Peaks from en to 40 ns after it, codes 0 and 15, ``signoff run signoff/vco.toml``
+.. list-table:: Peaks from en to 40 ns after it, codes 0 and 15, on the joined netlist, ``signoff run signoff/vco.toml -j 4``
    :header-rows: 1
 
    * - Corner
@@ -590,26 +593,27 @@ most 5.18 mA (0.5 ns mean) after en, against 21.6 mA at tt with the first form's
      - lv_stress (V)
      - vbc_forward (V)
    * - tt
-     - 1.061 (XQB1)
-     - 0.631 (XQ2)
-     - -0.326 (XQ1)
-     - 1.241 (XMH1)
-     - 0.713 (XQR)
+     - 1.059 (XQB1)
+     - 0.693 (XQ1)
+     - -0.300 (XQ1)
+     - 1.218 (XMIN)
+     - 0.635 (XQ1)
    * - slow_hot
-     - 0.948 (XQ1)
-     - 0.393 (XQ2)
-     - -0.383 (XQB1)
-     - 1.167 (XMH1)
-     - 0.612 (XQR)
+     - 0.941 (XQ2)
+     - 0.462 (XQ1)
+     - -0.404 (XQB2)
+     - 1.159 (XMIN)
+     - 0.537 (XQR)
    * - fast_cold
-     - 1.170 (XQB1)
-     - 0.934 (XQ1)
-     - -0.130 (XQ1)
-     - 1.311 (XMH1)
-     - 0.830 (XQ2)
+     - 1.169 (XQB1)
+     - 0.943 (XQ1)
+     - -0.149 (XQ1)
+     - 1.276 (XMIN)
+     - 0.842 (XQ1)
 
-The lv peak of the start is 1.311 V at fast_cold on XMH1, whose source nr is pulled 51 mV
-below vss by the falling enb through XMENR while its drain is at vdd, 9 mV inside the row.
+The lv peak of the start is 1.276 V at fast_cold on XMIN, the nmos of the enable inverter,
+in the first 3 ns, 44 mV inside the row. On the schematic it was 1.311 V on XMH1, whose source
+nr is pulled below vss by the falling enb through XMENR while its drain is at vdd.
 The forward base-collector peaks of the start are the replica's in the first nanosecond, when
 XMSC joins its collector to iref still near vss, and the pair's once it oscillates.
 
@@ -617,7 +621,7 @@ The start at fast_cold code 15 against time, from the same run (the lines that
 benches/vco_startup.py prints for each stretch after en; the tail current is its 0.5 ns
 trailing mean):
 
-.. list-table:: fast_cold, code 15, after the 50 % point of en, ``signoff run signoff/vco.toml``
+.. list-table:: fast_cold, code 15, after the 50 % point of en, on the joined netlist, ``signoff run signoff/vco.toml -j 4``
    :header-rows: 1
 
    * - ns
@@ -630,66 +634,67 @@ trailing mean):
      - Vbc forward (V)
      - lv (V)
    * - 0 to 3
-     - 0.000 to 2.124
-     - 0.427
-     - 379
-     - 0.991
-     - 0.248
-     - -0.532
-     - 0.794
-     - 1.311
+     - 0.000 to 2.366
+     - 0.441
+     - 30
+     - 0.911
+     - 0.028
+     - -0.562
+     - 0.680
+     - 1.276
    * - 3 to 5
-     - 2.106 to 2.322
-     - 0.428
-     - 1219
-     - 1.169
-     - 0.837
-     - -0.234
-     - 0.778
-     - 1.274
+     - 2.005 to 2.238
+     - 0.425
+     - 1098
+     - 1.165
+     - 0.684
+     - -0.361
+     - 0.663
+     - 1.275
    * - 5 to 10
-     - 2.308 to 2.330
-     - 0.427
-     - 1237
-     - 1.170
-     - 0.921
-     - -0.190
-     - 0.807
-     - 1.277
+     - 2.232 to 2.267
+     - 0.425
+     - 1172
+     - 1.169
+     - 0.823
+     - -0.260
+     - 0.759
+     - 1.275
    * - 10 to 20
-     - 2.315 to 2.332
-     - 0.427
-     - 1232
-     - 1.157
-     - 0.933
-     - -0.185
-     - 0.805
-     - 1.277
+     - 2.258 to 2.272
+     - 0.425
+     - 1180
+     - 1.164
+     - 0.832
+     - -0.257
+     - 0.758
+     - 1.274
    * - 20 to 30
-     - 2.317 to 2.332
-     - 0.427
-     - 1233
-     - 1.155
-     - 0.934
-     - -0.185
-     - 0.803
-     - 1.276
+     - 2.259 to 2.268
+     - 0.425
+     - 1173
+     - 1.160
+     - 0.833
+     - -0.257
+     - 0.755
+     - 1.274
    * - 30 to 40
-     - 2.317 to 2.332
-     - 0.427
-     - 1233
-     - 1.154
-     - 0.934
-     - -0.185
-     - 0.803
-     - 1.276
+     - 2.259 to 2.268
+     - 0.425
+     - 1173
+     - 1.159
+     - 0.833
+     - -0.257
+     - 0.755
+     - 1.274
 
-The startup row is met at every corner with the largest t_osc 9.57 ns at slow_hot code 15, and
-startup_mismatch is met over its 5 samples at tt (3.67 to 4.02 ns).
+The startup row is met at every corner on the joined netlist with the largest t_osc 12.94 ns
+at slow_hot, and startup_mismatch is met over its 5 samples at tt (4.29 to 5.08 ns).
 
 With the pair cut from Nx 2 to Nx 1 in a copy (tests/faults/halve_tail_hbt.patch, run by the
-faults check of ``signoff run signoff/vco.toml``), code 15 at slow_hot settles at 363 mVpp, under
-400 mVpp, so the startup row gives no value there and the fault is caught.
+faults check of ``signoff run signoff/vco.toml -j 4``), code 15 at slow_hot swings only 38 mVpp
+40 ns after en on the joined netlist, so the startup row gives no value there and the fault is
+caught.
 
 Pushing
 -------
@@ -701,7 +706,7 @@ its own zero crossings. The later window's frequency counts, and the difference 
 two is printed as drift_mhz, which the own row push_settled holds to 0.5 MHz. A run whose
 windows differ by more gives no pushing for its code, so pushing_mhz_per_v, the largest
 magnitude of df/dVDD, is not printed and the row fails. At 50 MHz/V the two supplies are 5 MHz
-apart, and the windows agree within 0.09 MHz at every corner.
+apart, and on the joined netlist the windows agree within 0.047 MHz at every corner.
 
 The sizing budgets each part in small signal, moving only that part's supply: the pair (its
 base drop, the reference loop, the tail gate drive and the centre tap), the bank (the off bias
@@ -709,7 +714,7 @@ and the bits) and the buffer. It adds the swing's share, the tank swing's change
 the closed-form prediction times the frequency's change with the tank swing, which it takes
 from two 20 ns transients with iref 10 % below and above its value.
 
-.. list-table:: Pushing (MHz/V): budget by ``make``, bench by ``signoff run signoff/vco.toml``
+.. list-table:: Pushing (MHz/V): budget by ``make``, bench on the joined netlist by ``signoff run signoff/vco.toml -j 4``
    :header-rows: 1
 
    * - Corner, code
@@ -720,81 +725,81 @@ from two 20 ns transients with iref 10 % below and above its value.
      - Budget
      - Bench
    * - tt, 0
-     - -10.2
-     - 7.2
+     - -3.4
+     - 10.4
      - 1.7
-     - -1.0
-     - -2.3
-     - -0.2
-   * - tt, 8
-     - -2.3
-     - 1.1
-     - 0.7
-     - 0.0
-     - -0.4
-     - 0.9
-   * - tt, 15
-     - 0.5
-     - -0.7
-     - 0.4
-     - 0.0
-     - 0.2
-     - 0.5
-   * - slow_hot, 0
-     - -11.1
-     - 8.0
-     - 2.6
-     - -1.6
-     - -2.1
      - 1.0
+     - 9.8
+     - 13.3
+   * - tt, 8
+     - -0.5
+     - 1.8
+     - 0.7
+     - -0.1
+     - 1.9
+     - 5.6
+   * - tt, 15
+     - 0.6
+     - -0.9
+     - 0.4
+     - -0.0
+     - 0.0
+     - 2.5
+   * - slow_hot, 0
+     - -5.3
+     - 12.3
+     - 2.8
+     - -0.2
+     - 9.6
+     - 13.8
    * - slow_hot, 8
-     - -2.8
-     - 0.3
+     - -1.3
+     - 1.0
      - 1.2
      - 0.1
-     - -1.1
-     - 1.6
+     - 1.0
+     - 4.8
    * - slow_hot, 15
      - 0.4
-     - -1.6
+     - -2.1
      - 0.7
      - 0.7
-     - 0.2
-     - 4.3
+     - -0.3
+     - 3.8
    * - fast_cold, 0
-     - -10.7
-     - 7.0
-     - 1.0
-     - 6.2
-     - 3.5
-     - 7.3
+     - -3.3
+     - 9.5
+     - 0.9
+     - 10.4
+     - 17.5
+     - 20.2
    * - fast_cold, 8
-     - -2.5
-     - 1.5
+     - -0.5
+     - 2.1
      - 0.4
-     - 1.4
-     - 0.8
-     - 2.3
+     - 1.5
+     - 3.5
+     - 6.0
    * - fast_cold, 15
      - 0.6
-     - -0.4
+     - -0.5
      - 0.2
-     - -0.0
-     - 0.4
-     - 1.9
+     - -0.4
+     - -0.1
+     - 3.6
 
-The pushing row is met at every corner and code, with 7.3 MHz/V at fast_cold code 0 the
-largest. tests/test_vco.py compares the budget with the bench at fast_cold code 0, where the
-swing's share is largest, within 40 %, so that a factor of 2 or a swapped sign fails. The
-budget gives 3.5 MHz/V against the bench's 7.3, so the comparison is a listed miss: it has the
-right sign only with the swing's share (without it, -2.7 MHz/V), but it is about half the
-bench. With the tank model before the cross-section solve the same comparison gave 8.9
-against 12.5 MHz/V and held. At slow_hot code 15 the bench gives 4.3 MHz/V where the budget
-gives 0.2. A split of that code by part on the schematic of the earlier tank model, each
-part's supply moved alone in 20 ns transients, put most of it on the pair's supply, where the
-tail node sits close to the edge of saturation of the 0.5 um tail devices while the VCO runs.
-The budget takes the tail current from the operating point without the swing, so it cannot
-see that.
+The pushing row is met at every corner and code on the joined netlist, with 20.2 MHz/V at
+fast_cold code 0 the largest. tests/test_vco.py compares the budget
+with the bench on the schematic at fast_cold code 0, where the swing's share is largest,
+within 40 %, so that a factor of 2 or a swapped sign fails. The budget gives 17.5 MHz/V
+against the schematic bench's 31.0, so the comparison is a listed miss: it has the right sign
+only with the swing's share, but it is about half the bench. On the joined netlist the bench
+gives 20.2 MHz/V, within 15 % of the budget. At slow_hot code 15 the bench gives 3.8 MHz/V
+where the budget gives -0.3. A split of that code by part on the schematic of an earlier tank
+model, each part's supply moved alone in 20 ns transients, put most of it on the pair's
+supply, where the tail node sits close to the edge of saturation of the 0.5 um tail devices
+while the VCO runs. The budget takes the tail current from the operating point without the
+swing, so it cannot see that.
 
 The first form missed the row at slow_hot. Its attempts, with ``signoff sim signoff/vco.toml
 push --corner slow_hot --schematic`` on copies of the first form's schematic:
@@ -872,16 +877,17 @@ long diode XMOFF. Both are fed from the pmos mirror XMP1, XMP2, which carries XM
 the tail unit's current, and two tail units (XMOS) sink the follower's current. The follower
 sources whatever the bank draws after a code change, and it comes up with the tail gates
 after en, so voff is precharged at en and each off cell follows with its own time constant.
-While the VCO runs, voff is 0.44 to 0.48 V over the corners (the step bench's mean voff before
+While the VCO runs, voff is 0.44 to 0.47 V over the corners (the step bench's mean voff before
 each step). It is held that low so that the pmos mirror keeps its headroom over the two
-stacked gates at slow_hot. The bank's share of the sizing's pushing budget is 11.5 to
-13.4 MHz/V at code 0.
+stacked gates at slow_hot. The bank's share of the sizing's pushing budget is 9.5 to
+12.3 MHz/V at code 0.
 
 When a switch turns off, its channel charge drives bd and bs to about -0.3 V, where the drain
 junctions clamp. The nodes recover through the bias resistors, and the frequency and the
 swing follow. A switch that turns on starts from voff and discharges through its resistors
 and its own channel. In steady state the off switches keep their oxide and junctions, as the
-tune bench's off_oxide_v and off_low_v show (``signoff run signoff/vco.toml --only spec``):
+tune bench's off_oxide_v and off_low_v show on the joined netlist (``signoff run
+signoff/vco.toml -j 4``):
 
 .. list-table::
    :header-rows: 1
@@ -890,16 +896,16 @@ tune bench's off_oxide_v and off_low_v show (``signoff run signoff/vco.toml --on
      - off_oxide_v
      - off_low_v
    * - tt
-     - 0.694 V (code 12, XMSW1)
-     - 0.222 V (code 12, XMSW1)
+     - 0.693 V (code 0, XMSW3)
+     - 0.211 V (code 0, XMSW3)
    * - slow_hot
-     - 0.609 V (code 0, XMSW3)
-     - 0.335 V (code 0, XMSW3)
+     - 0.619 V (code 0, XMSW3)
+     - 0.316 V (code 0, XMSW3)
    * - fast_cold
-     - 0.789 V (code 12, XMSW1)
-     - 0.100 V (code 12, XMSW1)
+     - 0.748 V (code 0, XMSW3)
+     - 0.113 V (code 0, XMSW3)
 
-The lower voff leaves 0.1 V of reverse bias on the off junctions at fast_cold, where the
+The lower voff leaves 0.11 V of reverse bias on the off junctions at fast_cold, where the
 first landing had 0.26 V.
 
 Step bench
@@ -919,7 +925,7 @@ before and after the step. That is the bank's own law, and it gives 168 MHz at c
 later. swing_mvpp is the least cycle from 20 ns after the step to the end. Both are rows of
 the project's own configuration, settle at most 20 ns and swing_step at least 400 mVpp.
 
-.. list-table:: settle_ns and least swing from 20 ns after each step, ``signoff run signoff/vco.toml --only spec``
+.. list-table:: settle_ns and least swing from 20 ns after each step on the joined netlist, ``signoff run signoff/vco.toml -j 4``
    :header-rows: 1
 
    * - Step
@@ -927,27 +933,27 @@ the project's own configuration, settle at most 20 ns and swing_step at least 40
      - slow_hot
      - fast_cold
    * - 15 to 0
-     - 2.90 ns, 724 mVpp
-     - 3.00 ns, 502 mVpp
-     - 2.56 ns, 949 mVpp
+     - 1.93 ns, 719 mVpp
+     - 2.00 ns, 524 mVpp
+     - 1.84 ns, 935 mVpp
    * - 0 to 15
-     - 1.03 ns, 901 mVpp
-     - 5.27 ns, 492 mVpp
-     - 0.85 ns, 1233 mVpp
+     - 0.95 ns, 846 mVpp
+     - 6.81 ns, 445 mVpp
+     - 0.89 ns, 1173 mVpp
    * - 7 to 8
-     - 0.62 ns, 850 mVpp
-     - 3.22 ns, 532 mVpp
-     - 1.17 ns, 1129 mVpp
+     - 0.42 ns, 817 mVpp
+     - 3.39 ns, 508 mVpp
+     - 0.25 ns, 1086 mVpp
    * - 8 to 7
-     - 0.87 ns, 788 mVpp
-     - 4.45 ns, 462 mVpp
-     - 1.26 ns, 1070 mVpp
+     - 0.27 ns, 779 mVpp
+     - 4.07 ns, 474 mVpp
+     - 0.89 ns, 1046 mVpp
 
 The step bench also prints, for each step, the mean frequency, the least cycle and the mean
 voff over stretches around the step. The step 15 to 0 at tt, where all four cells turn off
-at once (``signoff sim signoff/vco.toml step --corner tt --schematic``):
+at once:
 
-.. list-table:: 15 to 0 at tt
+.. list-table:: 15 to 0 at tt on the joined netlist, ``signoff run signoff/vco.toml -j 4``
    :header-rows: 1
 
    * - ns from the step
@@ -955,45 +961,45 @@ at once (``signoff sim signoff/vco.toml step --corner tt --schematic``):
      - Least cycle (mVpp)
      - Mean voff (V)
    * - -2 to 0
-     - 4.4243
-     - 901
+     - 4.3882
+     - 847
      - 0.461
    * - 0 to 1
-     - 5.7870
-     - 334
-     - 0.348
+     - 5.9124
+     - 545
+     - 0.361
    * - 1 to 2
-     - 5.9539
-     - 497
-     - 0.355
+     - 6.0936
+     - 654
+     - 0.361
    * - 2 to 3
-     - 5.9923
-     - 718
-     - 0.377
+     - 6.1265
+     - 730
+     - 0.379
    * - 3 to 5
-     - 6.0223
-     - 734
+     - 6.1502
+     - 725
      - 0.397
    * - 5 to 10
-     - 6.0531
-     - 726
-     - 0.424
+     - 6.1751
+     - 721
+     - 0.422
    * - 10 to 20
-     - 6.0738
-     - 725
-     - 0.450
+     - 6.1932
+     - 720
+     - 0.447
    * - 20 to 40
-     - 6.0800
-     - 724
-     - 0.460
+     - 6.1994
+     - 719
+     - 0.459
    * - 40 to 59
-     - 6.0806
-     - 724
+     - 6.2001
+     - 719
      - 0.461
 
-The swing is back above 400 mVpp within 2 ns, and the frequency is within half a code step
-(86.5 MHz) of its settled 6.0806 GHz from 2.9 ns on. voff droops by 0.11 V while the bank
-draws its charge and comes back over about 20 ns, by which time the frequency has long been
+The least cycle stays above 400 mVpp (545 mVpp in the first nanosecond), and the frequency is
+within half a code step of its settled 6.2001 GHz from 1.93 ns on. voff droops by 0.10 V
+while the bank draws its charge and comes back over about 20 ns, by which time the frequency has long been
 within half a code step, since Cn changes little with the bias.
 
 With the first landing's bias, 20 kohm for every bit and voff from a diode fed by about
@@ -1011,24 +1017,24 @@ runs from the 50 % point of en until the frequency stays within half the local c
 that frequency and every cycle swings 400 mVpp, on the same measure as the step bench. It is
 the project's row settle_start, at most 20 ns.
 
-.. list-table:: settle_ns from en, ``signoff run signoff/vco.toml --only spec``
+.. list-table:: settle_ns from en on the joined netlist, ``signoff run signoff/vco.toml -j 4``
    :header-rows: 1
 
    * - Corner
      - Code 0
      - Code 15
    * - tt
-     - 3.56 ns
-     - 4.09 ns
+     - 4.33 ns
+     - 5.08 ns
    * - slow_hot
-     - 5.95 ns
-     - 9.33 ns
+     - 6.11 ns
+     - 12.70 ns
    * - fast_cold
-     - 2.62 ns
-     - 3.12 ns
+     - 3.16 ns
+     - 3.69 ns
 
 The slower code settles just before the end of its first 400 mVpp cycle, whose t_osc is
-4.31, 9.57 and 3.22 ns at tt, slow_hot and fast_cold, so the drift that the first landing
+5.31, 12.94 and 3.91 ns at tt, slow_hot and fast_cold, so the drift that the first landing
 showed after en (5.995 to 6.032 GHz over 40 ns at tt code 0) is gone.
 
 rppd and vmax
@@ -1049,9 +1055,12 @@ Sizing against the bench
 ------------------------
 
 The sizing's predictions are small-signal, so they are compared once with the tune bench at
-tt (tests/test_vco.py, which runs codes 0 and 15 of the same deck on the schematic).
+tt. tests/test_vco.py runs codes 0 and 15 of the same deck on the schematic with the feeds and
+the wiring that the sizing saw, and allows 3 % on frequency and 5 % on the tail current, so a
+factor of 2 or a swapped code order fails it. The table gives the same comparison on the
+joined netlist.
 
-.. list-table:: Codes 0 and 15 at tt, ``make`` and ``signoff run signoff/vco.toml``
+.. list-table:: Codes 0 and 15 at tt, ``make`` and the joined netlist in ``signoff run signoff/vco.toml -j 4``
    :header-rows: 1
 
    * - Figure
@@ -1059,27 +1068,26 @@ tt (tests/test_vco.py, which runs codes 0 and 15 of the same deck on the schemat
      - Tune bench
      - Difference
    * - f, code 0
-     - 6.055 GHz
-     - 6.082 GHz
-     - +0.4 %
+     - 6.052 GHz
+     - 6.200 GHz
+     - +2.4 %
    * - f, code 15
-     - 4.399 GHz
-     - 4.419 GHz
-     - +0.5 %
+     - 4.400 GHz
+     - 4.388 GHz
+     - -0.3 %
    * - Tail current, code 0
-     - 1.24 mA
-     - 1.28 mA
-     - +2.6 %
+     - 1.46 mA
+     - 1.49 mA
+     - +1.7 %
    * - Tail current, code 15
-     - 2.18 mA
-     - 2.20 mA
-     - +1.0 %
+     - 2.14 mA
+     - 2.14 mA
+     - -0.1 %
 
-Most of the frequency difference is the spiral's shunt branches, which the sizing includes and
-the schematic does not. The test allows 3 % on frequency and 5 % on the tail current, so a
-factor of 2 or a swapped code order fails it. The swing formula is only a guide: the bench
-swings 731 mVpp at tt code 0 against 718 mVpp predicted, and at slow_hot code 15 it swings
-494 mVpp against 447 mVpp predicted. The bench is what the rows judge.
+Code 0 comes out high because ``elltank vco-parasitics`` counts the bank's couplings to la
+and lb as ground, which overstates the off cells' capacitance. The swing formula is only a
+guide: the bench swings 720 mVpp at tt code 0 against 833 mVpp predicted, and at slow_hot
+code 15 it swings 447 mVpp against 447 mVpp predicted. The bench is what the rows judge.
 
 Layout
 ------

@@ -334,9 +334,9 @@ def test_bias_settling_estimate_against_the_startup_bench(tmp_path, sizing_estim
     assert settle["settle_ns"] == pytest.approx(float(found["bias_rise_code15_ns"]), rel=0.4)
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: at fast_cold code 0 the budget gives 3.5 "
-                   "MHz/V against the push bench's 7.3, about half, though its sign is right "
-                   "only with the swing's share")
+@pytest.mark.xfail(strict=True, reason="listed miss: at fast_cold code 0 the budget gives 17.5 "
+                   "MHz/V against the push bench's 31.0 on the schematic, outside 40 %, though "
+                   "its sign is right only with the swing's share")
 def test_pushing_budget_against_the_push_bench(tmp_path, sizing_estimates, capsys):
     import vco_push
     folder = bench_deck(tmp_path, "push", PUSH_POINT[0])
