@@ -113,8 +113,8 @@ Findings of the first review
        runs 3 targets of 290 ns at tt (870 ns). That is 4,126 simulated ns, and the halved
        tail-HBT fault adds the startup row again at the three corners (366 ns). On the joined
        netlist ``signoff run signoff/vco.toml -j 4`` takes 18.4 minutes on the shared 8-core
-       machine and 50.6 minutes of CPU, so about 26 minutes on CI's 2 cores. The phase-noise
-       bench is not built yet.
+       machine and 50.6 minutes of CPU. ``taskset -c 0,1 bash .ci/run`` on a clean clone took
+       48.4 minutes, 28.6 of them for vco's sign-off. The phase-noise bench is not built yet.
      - The CI time in each closing note.
 
 Cases of the second review

@@ -1474,8 +1474,10 @@ simulated ns with each run's start and its post script.
      -
      - 4492
 
-On CI's two cores that is about 26 minutes for vco, beside about 9 minutes of ``make`` and
-9 minutes of ``make test``. The bench lengths stay as they are.
+``taskset -c 0,1 bash .ci/run`` on a clean clone, two cores of the same machine, took 48.4
+minutes in all: 11.5 minutes of ``make``, 7.8 minutes of ``make test`` and 28.6 minutes of
+``signoff run signoff/vco.toml``. That leaves 11.6 minutes of CI's 60, so the bench lengths stay
+as they are, and the phase-noise bench must fit in what is left.
 
 Not built yet
 -------------
