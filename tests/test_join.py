@@ -259,13 +259,6 @@ def test_tank_wiring_without_capacitance_on_lb_is_refused(tmp_path):
         join.tank_wiring(path)
 
 
-def test_tank_wiring_with_a_garbled_value_is_refused(tmp_path):
-    path = tmp_path / "core.spice"
-    path.write_text(WIRED.format(la="100q", lb="300f"))
-    with pytest.raises(join.JoinError, match="cannot read the value"):
-        join.tank_wiring(path)
-
-
 # the wiring of the bank units for the sizing
 BANK = """.subckt vco_core la lb vdd vss en iref b0 b1 b2 b3 outp outn
 C0 {first} {second} 9f
@@ -303,11 +296,15 @@ def test_bank_wiring_without_inner_nodes_is_refused(tmp_path):
         join.bank_wiring(path)
 
 
-def test_bank_wiring_with_a_garbled_value_is_refused(tmp_path):
+@pytest.mark.parametrize("reader, text", [
+    (join.tank_wiring, WIRED.format(la="100q", lb="300f")),
+    (join.bank_wiring, BANK.format(first="bd0", second="bs0").replace("14f", "14q")),
+], ids=["tank", "bank"])
+def test_wiring_with_a_garbled_value_is_refused(tmp_path, reader, text):
     path = tmp_path / "core.spice"
-    path.write_text(BANK.format(first="bd0", second="bs0").replace("14f", "14q"))
+    path.write_text(text)
     with pytest.raises(join.JoinError, match="cannot read the value"):
-        join.bank_wiring(path)
+        reader(path)
 
 
 def operating_point(netlist, folder):

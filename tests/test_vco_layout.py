@@ -46,10 +46,16 @@ def ports():
 
 
 # drawn from the schematic
-def test_every_port_is_labelled_once_on_metal(tmp_path):
-    drawn, gds = draw(tmp_path, SCHEMATIC)
+@pytest.fixture(scope="module")
+def core(tmp_path_factory):
+    """The core as drawn from the design's schematic, once for the tests that read it."""
+    drawn, gds = draw(tmp_path_factory.mktemp("core"), SCHEMATIC)
     assert drawn.returncode == 0, drawn.stdout + drawn.stderr
-    layout, cell = read(gds)
+    return read(gds)
+
+
+def test_every_port_is_labelled_once_on_metal(core):
+    layout, cell = core
     assert sorted(texts(layout, cell, METAL4_TEXT)) == sorted(ports())
     assert {"XQ1", "XQ2"} <= set(texts(layout, cell, TEXT))
 
@@ -95,24 +101,20 @@ def strips(name):
 
 @pytest.mark.parametrize("name, comb, tap", [("XMB1", True, False), ("XMSW3", True, True),
                                              ("XMT0", False, False)])
-def test_a_comb_leaves_by_one_column_a_net(tmp_path, name, comb, tap):
+def test_a_comb_leaves_by_one_column_a_net(core, name, comb, tap):
     """The buffer's sinks and the bank's switches join their strips above the device and leave
     by one drain and one source column; other devices by a column a strip. Each has its gate's
     column, and a switch with 10 um fingers its own ptap's."""
-    drawn, gds = draw(tmp_path, SCHEMATIC)
-    assert drawn.returncode == 0, drawn.stdout + drawn.stderr
-    layout, cell = read(gds)
+    layout, cell = core
     assert strips(name) > 9
     expected = (2 if comb else strips(name)) + 1 + (1 if tap else 0)
     assert len(columns_from(layout, cell, name)) == expected
 
 
-def test_a_bank_bit_keeps_its_switch_in_its_row(tmp_path):
+def test_a_bank_bit_keeps_its_switch_in_its_row(core):
     """bd3 and bs3 stay on the channel of bit 3's row: the switch and its pulls lie between the
     two sides' capacitors, at the height of the capacitors."""
-    drawn, gds = draw(tmp_path, SCHEMATIC)
-    assert drawn.returncode == 0, drawn.stdout + drawn.stderr
-    layout, cell = read(gds)
+    _, cell = core
     boxes = {each.cell.name: each.dbbox() for each in cell.each_inst()}
     capacitors = [boxes[name] for name in boxes if re.match(r"XC[AB]3_\d+$", name)]
     rows = {round(each.bottom, 3) for each in capacitors}

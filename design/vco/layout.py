@@ -241,10 +241,15 @@ class Block:
         return self.cell.dbbox()
 
 
-def via1_pin(block, net, x, y, width=COLUMN):
-    """Via1 centred at (x, y) on Metal1 that the caller drew, and the column above it."""
+def via1(block, x, y, width=COLUMN):
+    """Via1 centred at (x, y) on a Metal1 pad, to Metal1 that the caller drew."""
     box(block.cell, METAL1, x - 0.145, y - 0.145, x + 0.145, y + 0.145)
     via_array(block.cell, VIA1, x - width / 2, y - 0.145, x + width / 2, y + 0.145)
+
+
+def via1_pin(block, net, x, y, width=COLUMN):
+    """Via1 centred at (x, y) and the column above it."""
+    via1(block, x, y, width)
     block.pin(net, x, y - 0.145, width)
 
 
@@ -320,7 +325,7 @@ def mos(device):
     elif finger >= LONG_FINGER:
         active = max(each.right for each in shapes_of(cell, ACTIV))
         tap_x = active + 0.8
-        pcell(block.cell, "ptap1", {"w": "1u", "l": f"{finger:.3f}u"}, tap_x, 0.0)
+        tie(block.cell, tap_x, 0.0, tap_x + 1.0, finger)
         via1_pin(block, body, tap_x + 0.5, finger - 0.3)
     return block
 
@@ -338,16 +343,14 @@ def comb(block, device, strips, drain, source):
     drains = [x for index, (x, _) in enumerate(strips) if index % 2 == 1]
     for x in sources:
         box(block.cell, METAL1, x - 0.08, top_ - 0.1, x + 0.08, top_ + 0.3)
-        box(block.cell, METAL1, x - 0.145, y_source - 0.145, x + 0.145, y_source + 0.145)
-        box(block.cell, VIA1, x - 0.095, y_source - 0.095, x + 0.095, y_source + 0.095)
+        via1(block, x, y_source)
         box(block.cell, METAL2, x - 0.145, y_source - 0.25, x + 0.145, y_source + 0.25)
         box(block.cell, VIA2, x - 0.095, y_source - 0.095, x + 0.095, y_source + 0.095)
     box(block.cell, METAL3, sources[0] - 0.25, y_source - 0.25, sources[-1] + 0.25,
         y_source + 0.25)
     for x in drains:
         box(block.cell, METAL1, x - 0.08, top_ - 0.1, x + 0.08, y_drain)
-        box(block.cell, METAL1, x - 0.145, y_drain - 0.145, x + 0.145, y_drain + 0.145)
-        box(block.cell, VIA1, x - 0.095, y_drain - 0.095, x + 0.095, y_drain + 0.095)
+        via1(block, x, y_drain)
     box(block.cell, METAL2, drains[0] - 0.145, y_drain - 0.25, drains[-1] + 0.145, y_drain + 0.25)
     middle = drains[len(drains) // 2]
     block.pin(drain, middle, y_drain - 0.25, COLUMN)
@@ -514,11 +517,10 @@ def bank_rows(names):
     for bit in bits:
         side_a = sorted((name for name in names if re.match(rf"XCA{bit}_\d+$", name)), key=natural)
         side_b = sorted((name for name in names if re.match(rf"XCB{bit}_\d+$", name)), key=natural)
-        middle = [name for name in (f"XRBD{bit}", f"XMSW{bit}", f"XRBS{bit}") if name in names]
+        fixed = ["XCF"] if bit == bits[-1] else []
+        middle = [name for name in (f"XRBD{bit}", f"XMSW{bit}", *fixed, f"XRBS{bit}")
+                  if name in names]
         row = list(reversed(side_a)) + middle + side_b
-        if bit == bits[-1]:
-            row = list(reversed(side_a)) + middle[:2] + [name for name in names
-                                                           if name == "XCF"] + middle[2:] + side_b
         found.append(row)
         placed_here.update(row)
     if not bits and "XCF" in names:

@@ -180,17 +180,13 @@ def bank_wiring(core_path):
     to la and lb count as ground, which errs high."""
     across, to_ground = {}, {}
     for first, second, value in capacitors(core_path):
-        inner = {}
-        for net in (first, second):
-            match = re.fullmatch(r"b([ds])(\d+)", net)
-            if match:
-                inner[net] = int(match.group(2))
-        bits = set(inner.values())
-        if len(inner) == 2 and len(bits) == 1 and first[1] != second[1]:
-            bit = bits.pop()
-            across[bit] = across.get(bit, 0.0) + value
+        inner = [(match.group(1), int(match.group(2))) for match in
+                 (re.fullmatch(r"b([ds])(\d+)", net) for net in (first, second)) if match]
+        if len(inner) == 2 and {side for side, _ in inner} == {"d", "s"} and \
+                inner[0][1] == inner[1][1]:
+            across[inner[0][1]] = across.get(inner[0][1], 0.0) + value
         else:
-            for bit in inner.values():
+            for _, bit in inner:
                 to_ground[bit] = to_ground.get(bit, 0.0) + value / 2
     bits = sorted(set(across) | set(to_ground))
     if not bits:
