@@ -158,6 +158,8 @@ def test_numeric_option_refuses_zero_negative_and_non_finite(capsys, tmp_path, c
                                   ["vco-size", "--feed-ph=-1"], ["vco-size", "--feed-ph", "inf"],
                                   ["vco-size", "--bank-ff", "8", "-0.1"],
                                   ["vco-size", "--bank-ff", "nan", "8"],
+                                  ["vco-size", "--series-mohm", "60", "-1"],
+                                  ["vco-size", "--series-mohm", "inf", "60"],
                                   ["tank", "--temp", "nan"], ["tank", "--sweep", "1", "-100", "401"],
                                   ["tank", "--freq", "5.2,,inf"], ["tank", "--freq", ","]])
 def test_other_numeric_options_refuse_bad_values(capsys, argv):

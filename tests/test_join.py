@@ -5,7 +5,7 @@ import sys
 import pytest
 
 from conftest import ROOT, built
-from elltank import join, spice, spiral
+from elltank import join, rcmesh, spice, spiral
 
 PORTS = "vdd vss en iref b0 b1 b2 b3 outp outn".split()
 CORE = """* vco_core, extracted
@@ -146,6 +146,75 @@ def test_a_missing_core_is_refused(tmp_path, kit_stack):
         join.join(tmp_path / "none.spice", spiral_path, feeds, kit_stack, PORTS, "test")
 
 
+# a core extracted with resistance
+RC_CORE = """* vco_core, extracted by Magic with resistance
+.subckt vco_core la lb vdd vss en iref b0 b1 b2 b3 outp outn
+X0 tail__1 ng__1 vss__1 vss__1 sg13_lv_nmos ad=3.8p pd=20.38u as=2p ps=10u w=20u l=1u
+X1 vss__2 ng tail__2 vss__2 sg13_lv_nmos ad=3.8p pd=20.38u as=3.8p ps=20.38u w=20u l=1u
+X2 la__1 lb cap_cmim l=17.4u w=17.4u
+XQ1 la base1 tail vss npn13g2 nx=2
+Rw0 tail tail__1 0.5
+Rw1 tail__1 tail__2 0.5
+Rw2 vss vss__1 0.2
+Rw3 vss__1 vss__2 0.2
+Rw4 la la__1 0.1
+Rw5 ng ng__1 3
+Cw0 la__1 vss__2 1f
+Cw1 ng__1 vss 2f
+.ends vco_core
+"""
+SCHEMATIC = """.subckt vco_core la lb vdd vss en iref b0 b1 b2 b3 outp outn
+XMT0 tail ng vss vss sg13_lv_nmos w=40u l=1u ng=2
+.ends vco_core
+"""
+
+
+def rc_joined(tmp_path, kit_stack, kept):
+    core, spiral_path, feeds = files(tmp_path, core=RC_CORE)
+    schematic = tmp_path / "schematic.spice"
+    schematic.write_text(SCHEMATIC)
+    return join.join(core, spiral_path, feeds, kit_stack, PORTS, "test", schematic, kept)
+
+
+def test_kept_nets_keep_their_resistance_and_the_fingers_merge(tmp_path, kit_stack):
+    text, before, after = rc_joined(tmp_path, kit_stack, ["la", "tail", "vss"])
+    assert (before, after) == (4, 3)
+    assert "* vco_core: 6 resistors on 12 nodes reduced to 3 on 9, with the resistance of " \
+        "the nets la tail vss" in text
+    mos = instances(text, "sg13_lv_nmos")
+    assert len(mos) == 1
+    assert mos[0].split()[:5] == ["xcore.xmt0", "xcore_tail__1", "xcore_ng", "xcore_vss__1",
+                                  "vss"]
+    assert re.search(r"^Rw\d+_xcore la xcore_la__1 0.1$", text, re.M)
+    assert re.search(r"^Rw\d+_xcore xcore_tail xcore_tail__1 0.5$", text, re.M)
+    assert re.search(r"^Rw\d+_xcore vss xcore_vss__1 0.2$", text, re.M)
+    assert re.search(r"^Cw\d+_xcore xcore_ng vss 2e-15$", text, re.M)
+    assert "xcore.xq1 la xcore_base1 xcore_tail vss npn13g2" in text
+
+
+def test_every_net_kept_leaves_the_pieces(tmp_path, kit_stack):
+    text, before, after = rc_joined(tmp_path, kit_stack, rcmesh.ALL_NETS)
+    assert (before, after) == (4, 4)
+    assert "Rw5_xcore xcore_ng xcore_ng__1 3" in text
+    assert "with the resistance of every net" in text
+
+    # the fingers stay apart, and only one of them takes the schematic's name
+    names = sorted(line.split()[0] for line in instances(text, "sg13_lv_nmos"))
+    assert names == ["xcore.x1", "xcore.xmt0"]
+
+
+def test_the_projects_kept_nets_need_the_whole_core(tmp_path, kit_stack):
+    with pytest.raises(join.JoinError, match="kept net bd0 is not in the netlist"):
+        rc_joined(tmp_path, kit_stack, join.KEPT_NETS)
+
+
+def test_a_missing_rc_core_is_refused(tmp_path, kit_stack):
+    _, spiral_path, feeds = files(tmp_path)
+    with pytest.raises(join.JoinError, match="cannot read"):
+        join.join(tmp_path / "none.spice", spiral_path, feeds, kit_stack, PORTS, "test",
+                  kept=join.KEPT_NETS)
+
+
 # the feeds against hand calculations
 def test_feed_resistance_and_capacitance_by_hand(kit_stack):
     _, resistance, capacitance = spiral.feed_lines(spiral.FeedLines(22.0, 8.0, 20.2), kit_stack)
@@ -228,8 +297,8 @@ def test_merged_tail_width_equals_the_schematic():
     total = float(values["w"].rstrip("u")) * int(values.get("m", "1")) * 1e-6
     text = built("vco/vco.extracted.spice").read_text()
     line = next(line for line in text.splitlines() if line.startswith("xcore.xmt0 "))
-    assert sorted(line.split()[1:5:2]) == sorted(net if net in PORTS else f"xcore_{net}"
-                                                 for net in (nets[0], nets[2]))
+    assert sorted(rcmesh.net_of(node).removeprefix("xcore_") for node in line.split()[1:5:2]) \
+        == sorted((nets[0], nets[2]))
     width = float(dict(word.split("=") for word in line.split() if "=" in word)["w"])
     assert width == pytest.approx(total, rel=1e-6)
 
@@ -249,6 +318,14 @@ def test_tank_wiring_by_hand_in_both_orders(tmp_path, la, lb):
     path = tmp_path / "core.spice"
     path.write_text(WIRED.format(la=la, lb=lb))
     # 7 fF across, and 100 fF and 300 fF in series, 75 fF
+    assert join.tank_wiring(path) == pytest.approx(82e-15)
+
+
+def test_tank_wiring_counts_the_pieces_of_an_rc_extraction(tmp_path):
+    path = tmp_path / "core.spice"
+    pieces = WIRED.format(la="100f", lb="300f").replace("C1 la vss", "C1 la__a_1t2 vss")
+    pieces = pieces.replace("C2 vss lb", "C2 vss__label1xt3 lb__label1xt0")
+    path.write_text(pieces.replace(".ends", "Rw1 la la__a_1t2 0.1\n.ends"))
     assert join.tank_wiring(path) == pytest.approx(82e-15)
 
 
@@ -321,8 +398,16 @@ def operating_point(netlist, folder):
     return spice.printed(text, ["itail", "idd"])
 
 
-def test_merged_core_draws_the_schematic_currents(tmp_path):
-    joined_netlist = built("vco/vco.extracted.spice")
+def test_merged_core_draws_the_schematic_currents(tmp_path, kit_stack):
+    # every net merged, so that the merge of the fingers is compared and not the vss wiring
+    # that the sign-off netlist keeps
+    ports = join.read_subckt(ROOT / "design" / "vco" / "vco.spice", "vco")[0]
+    text, _, _ = join.join(built("extracted/vco_core.spice"),
+                           built("tank/spiral.extracted.spice"), built("vco/feeds.toml"),
+                           kit_stack, ports, "every net merged", ROOT / "design" / "vco" /
+                           "vco_core.spice", [])
+    joined_netlist = tmp_path / "vco.spice"
+    joined_netlist.write_text(text)
     merged = operating_point(joined_netlist, tmp_path / "joined")
     schematic = operating_point(ROOT / "design" / "vco" / "vco_core.spice", tmp_path / "schematic")
     assert merged["itail"] == pytest.approx(schematic["itail"], rel=0.01)

@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import join, plot, section, spiral, stamp, table2, tank, twoport, vco
+from . import join, plot, rcmesh, section, spiral, stamp, table2, tank, twoport, vco
 from .stack import SUBSTRATE_OHM_CM, StackError, read as read_stack
 from .spice import SimulationError
 
@@ -282,8 +282,12 @@ def cmd_tank_views(args):
 
 def cmd_vco_join(args):
     ports = join.read_subckt(args.schematic, "vco")[0]
+    kept = rcmesh.ALL_NETS if args.full_rc else rcmesh.EVERY_NET if args.every_net \
+        else join.KEPT_NETS
+    option = " --full-rc" if args.full_rc else " --every-net" if args.every_net else ""
+    command = f"`elltank vco-join{option}`"
     text, before, after = join.join(args.core, args.spiral, args.feeds, _stack(args), ports,
-                                    stamp("joined by `elltank vco-join`"), args.core_schematic)
+                                    stamp(f"joined by {command}"), args.core_schematic, kept)
     try:
         Path(args.out).write_text(text)
     except OSError as error:
@@ -297,8 +301,10 @@ def cmd_vco_parasitics(args):
     loop, _, _ = spiral.feed_lines(feed, _stack(args))
     wiring = join.tank_wiring(args.core)
     across, ground = join.bank_wiring(args.core)
+    sides = rcmesh.series_resistance(join.read_subckt(args.core, "vco_core")[1])
     print(f"--feed-ph {loop * 1e12:.1f} --wiring-ff {wiring * 1e15:.1f} "
-          f"--bank-ff {across * 1e15:.2f} {ground * 1e15:.2f}")
+          f"--bank-ff {across * 1e15:.2f} {ground * 1e15:.2f} "
+          f"--series-mohm {sides['a'].total * 1e3:.1f} {sides['b'].total * 1e3:.1f}")
     return 0
 
 
@@ -325,13 +331,16 @@ def cmd_vco_size(args):
                                                                  vco.SPAN[1] / 1e9]),
                                     ("--feed-ph", args.feed_ph, 0.0),
                                     ("--wiring-ff", args.wiring_ff, 0.0),
-                                    ("--bank-ff", list(args.bank_ff), [0.0, 0.0])])
+                                    ("--bank-ff", list(args.bank_ff), [0.0, 0.0]),
+                                    ("--series-mohm", list(args.series_mohm), [0.0, 0.0])])
     p, (table, settle, push), misses, limits, runs = vco.size(args.limits, args.tank, args.work,
                                                               args.iref, (low * 1e9, high * 1e9),
                                                               feed=args.feed_ph * 1e-12,
                                                               wiring=args.wiring_ff * 1e-15,
                                                               bank=tuple(value * 1e-15 for value
-                                                                         in args.bank_ff))
+                                                                         in args.bank_ff),
+                                                              series=tuple(value * 1e-3 for value
+                                                                           in args.series_mohm))
     print(f"pair Nx {p.pair_nx}, tail units {list(p.tail_units)} of {p.iref * 1e6:g} uA, "
           f"bank unit {p.unit_side} um, fixed {p.fixed_side} um, {runs} ngspice runs")
     print(vco.report(table, limits))
@@ -467,6 +476,11 @@ def build_parser():
                         metavar=("ACROSS", "GROUND"),
                         help="extracted wiring capacitance of one bank unit, fF, between bd and "
                              "bs and from each to ground (0 until they are drawn)")
+    sizing.add_argument("--series-mohm", type=not_negative, nargs=2, default=[0.0, 0.0],
+                        metavar=("LA", "LB"),
+                        help="extracted wiring resistance in series with the tank's capacitors "
+                             "on each side, weighted by the capacitance it feeds, mohm (0 until "
+                             "they are drawn)")
     sizing.add_argument("--work", default="build/vco/sizing", help="folder of the ngspice runs")
     sizing.set_defaults(run=cmd_vco_size)
 
@@ -485,6 +499,13 @@ def build_parser():
     joined.add_argument("--core-schematic", default="design/vco/vco_core.spice",
                         help="the core's schematic, whose device names the merged fingers take")
     joined.add_argument("--out", default="build/vco/vco.extracted.spice", help="joined netlist")
+    crosscheck = joined.add_mutually_exclusive_group()
+    crosscheck.add_argument("--full-rc", action="store_true",
+                            help="keep every net's resistance and every finger on its own, for "
+                                 "the cross-check of the reduced netlist")
+    crosscheck.add_argument("--every-net", action="store_true",
+                            help="keep every net's resistance, with the fingers lumped and merged "
+                                 "as in the reduced netlist, for the same cross-check")
     joined.set_defaults(run=cmd_vco_join)
 
     drawn = _add(commands, "vco-parasitics", "the drawn feeds' loop inductance and the extracted "

@@ -5,11 +5,39 @@ import tomllib
 from collections import defaultdict
 from pathlib import Path
 
-from . import spiral
+from . import rcmesh, spiral
 
 MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos")
 SUMMED = ("w", "ad", "as", "pd", "ps")
 FEED_NODES = ("tank_a", "tank_b")
+
+# nets whose wiring resistance the benches see, each with the current it carries; every
+# other net of an RC extraction becomes one node
+KEPT_NETS = {
+    "la": "the tank's current",
+    "lb": "the tank's current",
+    "bd0": "the tank's current through bank bit 0",
+    "bd1": "the tank's current through bank bit 1",
+    "bd2": "the tank's current through bank bit 2",
+    "bd3": "the tank's current through bank bit 3",
+    "bs0": "the tank's current through bank bit 0",
+    "bs1": "the tank's current through bank bit 1",
+    "bs2": "the tank's current through bank bit 2",
+    "bs3": "the tank's current through bank bit 3",
+    "b0": "the off switch's gate current; as one node it put code 0 2.3 MHz high at slow_hot",
+    "b1": "the off switch's gate current",
+    "b2": "the off switch's gate current",
+    "b3": "the off switch's gate current",
+    "base1": "the feedback current from lb",
+    "base2": "the feedback current from la",
+    "tail": "the tail's current",
+    "st2": "the tail's current through segment 2",
+    "st3": "the tail's current through segment 3",
+    "ng": "the tail gates' drive",
+    "vss": "the tail's return; as one node it overstates slow_hot's swing by about 18 %",
+    "outp": "the buffer's current",
+    "outn": "the buffer's current",
+}
 
 
 class JoinError(ValueError):
@@ -110,7 +138,7 @@ def merge_fingers(body, names=None):
             order.append(key)
         groups[key].append((name, values))
 
-    merged = []
+    merged, named = [], set()
     for key in order:
         model, drain, gate, source, bulk, rest = key
         fingers = groups[key]
@@ -127,7 +155,12 @@ def merge_fingers(body, names=None):
         if not totals["w"] > 0:
             raise JoinError(f"{fingers[0][0]}: no width")
         length = _number(dict(rest).get("l", "0"))
-        name = names.get(_mos_key(model, (drain, gate, source, bulk), length), fingers[0][0])
+        # fingers left on separate pieces stay apart, and only the first takes the name
+        nets = [rcmesh.net_of(node) for node in (drain, gate, source, bulk)]
+        name = names.get(_mos_key(model, nets, length), fingers[0][0])
+        if name in named:
+            name = fingers[0][0]
+        named.add(name)
         words = [name, drain, gate, source, bulk, model,
                  f"w={totals['w']:.6g}", *(f"{name}={value}" for name, value in rest),
                  f"ng={count}",
@@ -138,7 +171,8 @@ def merge_fingers(body, names=None):
 
 
 def capacitors(core_path):
-    """(first net, second net, F) of every capacitor of the extracted vco_core."""
+    """(first net, second net, F) of every capacitor of the extracted vco_core, each end taken
+    to its net where an RC extraction put it on a piece of the net."""
     _, body = read_subckt(core_path, "vco_core")
     found = []
     for line in body:
@@ -147,7 +181,7 @@ def capacitors(core_path):
             continue
         if len(words) < 4:
             raise JoinError(f"{core_path}: cannot read the capacitor {words[0]}")
-        found.append((words[1], words[2], _number(words[3])))
+        found.append((rcmesh.net_of(words[1]), rcmesh.net_of(words[2]), _number(words[3])))
     return found
 
 
@@ -240,10 +274,13 @@ def _within(line, instance, ports, rename=None):
     return " ".join(words)
 
 
-def join(core_path, spiral_path, feeds_path, stack, ports, header, schematic=None):
+def join(core_path, spiral_path, feeds_path, stack, ports, header, schematic=None, kept=None):
     """The netlist of vco as text, and the device counts of the core before and after merging.
 
-    The core and the spiral take the instance names XCORE and XL of vco's schematic."""
+    The core and the spiral take the instance names XCORE and XL of vco's schematic. kept None
+    takes the core as it is; a list of nets (KEPT_NETS) reduces an RC extraction of the core to
+    the resistance of those nets, rcmesh.EVERY_NET keeps every net's resistance with the fingers
+    lumped, and rcmesh.ALL_NETS keeps it with every finger on its own."""
     core_ports, core_body = read_subckt(core_path, "vco_core")
     if core_ports[:2] != ["la", "lb"]:
         raise JoinError(f"{core_path}: vco_core must begin with la and lb, not "
@@ -261,6 +298,18 @@ def join(core_path, spiral_path, feeds_path, stack, ports, header, schematic=Non
     taken = [name for name in FEED_NODES if name in core_nets]
     if taken:
         raise JoinError(f"{core_path}: the core already uses the net {', '.join(taken)}")
+    notes = []
+    if kept is not None:
+        reduction = rcmesh.reduce(core_body, kept)
+        core_body = reduction.lines
+        nets = "the nets " + " ".join(kept)
+        if kept == rcmesh.ALL_NETS:
+            nets = "every net, every finger on its own"
+        elif kept == rcmesh.EVERY_NET:
+            nets = "every net, the fingers lumped"
+        notes.append(f"* vco_core: {reduction.resistors[0]} resistors on {reduction.nodes[0]} "
+                     f"nodes reduced to {reduction.resistors[1]} on {reduction.nodes[1]}, with "
+                     f"the resistance of {nets}")
     names = schematic_names(schematic) if schematic else {}
     merged, before, after = merge_fingers(core_body, names)
     core_lines = [_within(line, "xcore", core_ports) for line in merged]
@@ -280,6 +329,7 @@ def join(core_path, spiral_path, feeds_path, stack, ports, header, schematic=Non
     lines = [f"* {header}",
              f"* vco: vco_core as extracted, {before} devices merged to {after}, the spiral's "
              "model and the feeds",
+             *notes,
              f".subckt vco {' '.join(ports)}",
              "* vco_core",
              *core_lines,
