@@ -54,28 +54,32 @@ TIE_GAP = 1.0
 ROW_MARGIN = 2.0
 MAX_FINGER = 20.0
 LONG_FINGER = 10.0
+MIM_TAB = 2.4
+MIM_TAB_MAX = 6.0
 MAX_ROW = 170.0
 
-# The pair's collectors and emitters, the supplies and the tail carry milliamps.
-WIDE_NETS = {"la": 3.0, "lb": 3.0, "tail": 3.0, "vdd": 3.0, "vss": 3.0}
-PAIR = ("XQ1", "XQ2")
+# The supplies and the tail carry milliamps.
+WIDE_NETS = {"tail": 6.0, "vdd": 3.0, "vss": 3.0}
+
+# la and lb are the tank block's planes, which the feeds land on, not tracks
+PLANES = ("la", "lb")
+
 
 # rows from the top of the floorplan, each a list of instance name patterns
 ROWS = [
-    ("pair", [r"XRB1$", r"XCC1$", r"XQ1$", r"XQ2$", r"XCC2$", r"XRB2$"]),
-    ("bank", [r"XC[AB]\d+_\d+$", r"XCF$", r"XMSW\d+$", r"XRB[DS]\d+$"]),
-    ("buffer", [r"XQB\d$", r"XMB\d$", r"XMBR$", r"XRBR$", r"XMPB$"]),
-    ("bank bias", [r"XMB[IJVN]\d+$"]),
+    ("tank", [r"XQ[12]$", r"XCC[12]$", r"XRB[12]$", r"XQB[12]$", r"XC[AB]\d+_\d+$", r"XCF$",
+              r"XMSW\d+$", r"XRB[DS]\d+$"]),
     ("tail", [r"XMT\d+$", r"XMS\d+$", r"XCT$"]),
+    ("buffer", [r"XMB\d$", r"XMBR$", r"XRBR$", r"XMPB$"]),
+    ("bank bias", [r"XMB[IJVN]\d+$"]),
     ("bias", [r"XRD$", r"XMD$", r"XMDS$", r"XCVB$", r"XMSC$", r"XQR$", r"XMR$", r"XMH\d$",
               r"XMG\d$", r"XMI[PN]$",
               r"XMEN\w*$", r"XMN1$", r"XMP\d$", r"XMOFF$", r"XMO[RFS]$", r"XCOFF$"]),
 ]
 
 # devices whose drains and sources are joined above them, not each taken to the channel: the
-# bank's switches, whose inner nodes add to the tank's capacitance with the bank off, and the
 # buffer's sinks, whose outputs would otherwise run beside vss columns
-COMBS = [r"XMSW\d+$", r"XMB[12]$"]
+COMBS = [r"XMB[12]$"]
 
 layout = pya.Layout()
 layout.technology_name = "sg13g2"
@@ -171,12 +175,13 @@ def via_array(cell, layer, left, bottom, right, top_, size=VIA, space=VIA_SPACE,
     if across > 3 and up > 3:
         space_x = max(space, ARRAY_SPACE)
         across = fit(right - left, margin, space_x)
-    x0 = (left + right) / 2 - (across - 1) * (size + space_x) / 2
-    y0 = (bottom + top_) / 2 - (up - 1) * (size + space) / 2
+    # the first via on the grid, so that every pitch stays whole
+    x0 = snap((left + right) / 2 - (across - 1) * (size + space_x) / 2 - size / 2) + size / 2
+    y0 = snap((bottom + top_) / 2 - (up - 1) * (size + space) / 2 - size / 2) + size / 2
     for i in range(across):
         for j in range(up):
-            x = snap(x0 + i * (size + space_x))
-            y = snap(y0 + j * (size + space))
+            x = x0 + i * (size + space_x)
+            y = y0 + j * (size + space)
             box(cell, layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
 
 
@@ -233,6 +238,9 @@ class Block:
         self.pins = []
         self.texts = []
         self.halo = None
+        self.axis = None
+        self.down_pins = []
+        self.anchor = None
 
     def pin(self, net, x, y, width=COLUMN):
         self.pins.append((net, x, y, width))
@@ -377,6 +385,8 @@ def npn(device):
     block.pin(collector, c_x, c_bar.bottom + 0.005, width)
     box(block.cell, METAL2, e_x - width / 2, e_metal.top - 0.1, e_x + width / 2, e_metal.top)
     block.pin(emitter, e_x, e_metal.top - 0.1, width)
+    block.emitter = e_metal
+    block.emitter_net = emitter
 
     # base out to the left of the emitter's Metal2
     b_x = b_bar.left - 1.0
@@ -393,20 +403,26 @@ def mim(device):
     if abs(length(device, "l") - side) > 1e-6 or side < 6.0:
         raise RuntimeError(f"{device.name}: the capacitor block draws squares of 6 um or more")
     block = Block(device.name)
-    pcell(block.cell, "cmim", {"w": f"{side:.3f}u", "l": f"{side:.3f}u"})
-    width = 0.6
+    plate = shapes_of(pcell(block.cell, "cmim", {"w": f"{side:.3f}u", "l": f"{side:.3f}u"}),
+                      TOPMETAL1)[0]
+
+    # Each plate leaves through via arrays, a fifth of the side wide, since a single cut of
+    # Via2 to Via4 is 9 ohm and of TopVia1 2.2 ohm in the kit's typical ITF.
+    tab = snap(min(MIM_TAB_MAX, max(MIM_TAB, side / 5)))
 
     # bottom plate through a Metal5 tab at the top left
-    box(block.cell, METAL5, -0.6, side + 0.5, 0.6, side + 2.2)
-    stack_pin(block, bottom_plate, 0.0, side + 1.6, width)
+    box(block.cell, METAL5, -MIM_PLATE, side + 0.5, -MIM_PLATE + tab, side + 0.6 + tab)
+    stack_pin(block, bottom_plate, -MIM_PLATE + tab / 2, side + 0.6 + tab / 2, tab)
 
-    # top plate through TopMetal1 and TopVia1 to a Metal5 island at the top right
-    x = side - 1.21
-    y = side + 2.45
-    box(block.cell, TOPMETAL1, side - 2.2, side - 1.5, side - 0.22, side + 3.3)
-    box(block.cell, TOPVIA1, x - 0.21, y - 0.21, x + 0.21, y + 0.21)
-    box(block.cell, METAL5, x - 0.39, side + 1.9, x + 0.39, side + 3.0)
-    stack_pin(block, top_plate, x, y, width)
+    # top plate through TopMetal1 and a TopVia1 array to a Metal5 island at the top right
+    island = pya.DBox(side + MIM_PLATE - tab, side + 1.3, side + MIM_PLATE, side + 1.3 + tab)
+    # the top plate's corner and the island's overlap a full TM1.a width each way
+    box(block.cell, TOPMETAL1, min(island.left, plate.right - 1.7), plate.top - 1.7, island.right,
+        island.top)
+    box(block.cell, METAL5, island.left, island.bottom, island.right, island.top)
+    via_array(block.cell, TOPVIA1, island.left, island.bottom, island.right, island.top,
+              TOPVIA1_SIZE, TOPVIA1_SIZE, 0.42, 0.42)
+    stack_pin(block, top_plate, island.center().x, island.center().y, tab)
     return block
 
 
@@ -464,18 +480,468 @@ def guard(block, inside):
     via1_pin(block, "vss", middle.left + 0.3, middle.top)
 
 
-def ring(name, inner):
-    """Blocks side by side in one guard ring."""
-    block = Block(name)
-    x = 0.0
-    for each in inner:
+# tank: the pair, the bank and the fixed and coupling capacitors as one block with its axis at
+# x = 0, la on the left and lb on the right
+TOPMETAL1_TEXT = (126, 25)
+VMIM = (129, 0)
+TM1_EDGE = 1.045     # la and lb TopMetal1 from the axis, as the MIM's own TopMetal1
+TM2_EDGE = 2.5       # TM2.bR: 5 um between wide TopMetal2 lines over a long run
+PLATE_EDGE = 0.3     # Metal4 and Metal5 of bd and bs from the axis (Mn.f)
+MIM_PLATE = 0.6      # Metal5 around a MIM (MIM.c)
+MIM_EDGE = PLATE_EDGE + MIM_PLATE
+STRIP = 0.21
+# A switch's strips carry its current along the finger to the half plane of their net, so the
+# resistance of the switch's wiring grows as the square of the finger; 10 um fingers keep
+# it under a tenth of the strips' at the rows' full width.
+SWITCH_FINGER = 10.0
+SWITCH_TIE_SPACE = 0.8
+BANK_ROW_GAP = 1.0
+LINE = 0.5
+LINE_PITCH = 1.0
+PULL_PITCH = 3.0
+PULL_GAP = 1.5
+TOPVIA1_SIZE = 0.42
+TOPVIA2_SIZE = 0.9
+SLIT_FREE = 29.0
+
+# bank rows from the bottom: bit 0's long pulls reach up beside bits 2 and 3, bit 1's beside
+# bit 0, and bit 3, whose capacitance is half the bank's, lies next to the feeds
+BANK_ORDER = (1, 0, 2, 3)
+
+
+def insert(cell, child, trans):
+    cell.insert(pya.DCellInstArray(child.cell_index(), trans))
+
+
+def switch(device, finger_limit):
+    """A bank switch whose drains leave upwards and sources downwards, drawn with its fingers
+    along y: every source and drain strip is Metal1 to Metal3 with a column of vias at each
+    level, the drains meet a Metal4 and Metal5 plane over the upper half of the fingers and the
+    sources one over the lower half. The gates are contacted at both ends and the body is a
+    ptap along each side."""
+    drain, gate, source, body = device.nets
+    total = length(device, "w") * count(device, "m")
+
+    # the schematic's fingers are read but the switch takes its own, finger_limit long
+    count(device, "ng")
+    fingers = max(2, math.ceil(total / finger_limit))
+    # a whole number of 10 nm, so that the switch's middle lies on the grid when it is turned
+    finger = round(total / fingers / 0.01) * 0.01
+    cell = layout.create_cell(device.name)
+    device_cell = pcell(cell, "nmos", {"model": device.model, "w": f"{finger * fingers:.3f}u",
+                                       "l": f"{length(device, 'l'):.3f}u", "ng": str(fingers)})
+    strips = sorted({each.center().x for each in shapes_of(device_cell, METAL1)
+                     if each.height() > finger - 0.01})
+    if len(strips) != fingers + 1:
+        raise RuntimeError(f"{device.name}: {len(strips)} strips for {fingers} fingers")
+
+    # Each strip rises to Metal3 only over the half of the fingers where its net leaves, the
+    # drains' upper half and the sources' lower, so that drain and source run side by side on
+    # Metal1 alone and the bank's off-state capacitance stays low.
+    middle = finger / 2
+    planes = {drain: (middle + PLATE_EDGE, finger), source: (0.0, middle - PLATE_EDGE)}
+    for index, x in enumerate(strips):
+        bottom, top_ = planes[drain if index % 2 == 0 else source]
+        box(cell, METAL1, x - STRIP / 2, 0.0, x + STRIP / 2, finger)
+        for metal in (METAL2, METAL3):
+            box(cell, metal, x - STRIP / 2, bottom, x + STRIP / 2, top_)
+        for via in (VIA1, VIA2, VIA3):
+            via_array(cell, via, x - STRIP / 2, bottom, x + STRIP / 2, top_, margin=0.01)
+    left, right = strips[0] - STRIP / 2, strips[-1] + STRIP / 2
+    for bottom, top_ in planes.values():
+        for metal in (METAL4, METAL5):
+            box(cell, metal, left, bottom, right, top_)
+        via_array(cell, VIA4, left, bottom, right, top_)
+
+    # gates joined by a poly bar beyond each end, contacted under a Metal1 bar with a Via1 pad
+    # in the middle
+    gates = sorted({(each.left, each.right) for each in shapes_of(device_cell, GATPOLY)})
+    poly = shapes_of(device_cell, GATPOLY)
+    ends = (min(each.bottom for each in poly), max(each.top for each in poly))
+    centres = [(a + b) / 2 for a, b in gates]
+    pads = []
+    for end, sign in zip(ends, (-1, 1)):
+        bar = sorted((end, end + sign * 0.3))
+        box(cell, GATPOLY, min(gates[0][0], centres[0] - 0.15), bar[0],
+            max(gates[-1][1], centres[-1] + 0.15), bar[1])
+        y = end + sign * 0.15
+        for x in centres:
+            box(cell, CONT, x - 0.08, y - 0.08, x + 0.08, y + 0.08)
+        box(cell, METAL1, centres[0] - 0.13, y - 0.12, centres[-1] + 0.13, y + 0.12)
+        pad_x = snap((strips[0] + strips[-1]) / 2)
+        pad_y = y + sign * 0.05
+        box(cell, METAL1, pad_x - 0.145, pad_y - 0.145, pad_x + 0.145, pad_y + 0.145)
+        via_array(cell, VIA1, pad_x - 0.145, pad_y - 0.145, pad_x + 0.145, pad_y + 0.145)
+        box(cell, METAL2, pad_x - 0.15, pad_y - 0.15, pad_x + 0.15, pad_y + 0.15)
+        pads.append(pya.DPoint(pad_x, pad_y))
+
+    # body ties along both sides, each with Metal2 over it
+    active = [each for each in shapes_of(device_cell, ACTIV) if each.height() > finger - 0.01][0]
+    ties = []
+    for tie_left in (active.left - SWITCH_TIE_SPACE - TIE, active.right + SWITCH_TIE_SPACE):
+        tie(cell, tie_left, 0.0, tie_left + TIE, finger)
+        via_array(cell, VIA1, tie_left + 0.1, 0.25, tie_left + TIE - 0.1, finger - 0.25)
+        strap = pya.DBox(tie_left + 0.1, 0.0, tie_left + TIE - 0.1, finger)
+        box(cell, METAL2, strap.left, strap.bottom, strap.right, strap.top)
+        ties.append(strap)
+    return dict(cell=cell, finger=finger, fingers=fingers, width=active.width(),
+                extent=pya.DBox(active.left - SWITCH_TIE_SPACE - TIE, ends[0] - 0.5,
+                                active.right + SWITCH_TIE_SPACE + TIE, ends[1] + 0.5),
+                active=active, pads=pads, ties=ties, nets=(drain, gate, source, body))
+
+
+def mim_at(cell, device, left, bottom):
+    """The kit's cmim with its MIM's lower left corner at (left, bottom), in a cell named after
+    the device."""
+    side = length(device, "w")
+    if abs(length(device, "l") - side) > 1e-6 or side < 6.0:
+        raise RuntimeError(f"{device.name}: the capacitor block draws squares of 6 um or more")
+    if count(device, "m") != 1:
+        raise RuntimeError(f"{device.name}: m={device.values['m']} is drawn only for a MOS")
+    holder = layout.create_cell(device.name)
+    pcell(holder, "cmim", {"w": f"{side:.3f}u", "l": f"{side:.3f}u"})
+    insert(cell, holder, pya.DTrans(snap(left), snap(bottom)))
+    return pya.DBox(snap(left), snap(bottom), snap(left) + side, snap(bottom) + side)
+
+
+def stack(cell, rect, lowest, highest):
+    """Via arrays over one box from a lower metal up to a higher one, TopMetal1 at most."""
+    steps = [(METAL1, VIA1, METAL2, VIA, VIA_SPACE, 0.05),
+             (METAL2, VIA2, METAL3, VIA, VIA_SPACE, 0.05),
+             (METAL3, VIA3, METAL4, VIA, VIA_SPACE, 0.05),
+             (METAL4, VIA4, METAL5, VIA, VIA_SPACE, 0.05),
+             (METAL5, TOPVIA1, TOPMETAL1, TOPVIA1_SIZE, TOPVIA1_SIZE, 0.42)]
+    layers = [step[0] for step in steps]
+    end = [step[2] for step in steps].index(highest) + 1
+    for below, via, metal, size, space, margin in steps[layers.index(lowest):end]:
+        box(cell, below, rect.left, rect.bottom, rect.right, rect.top)
+        box(cell, metal, rect.left, rect.bottom, rect.right, rect.top)
+        via_array(cell, via, rect.left, rect.bottom, rect.right, rect.top, size, space, margin,
+                  margin)
+
+
+def pack_pulls(bits, rows, lengths):
+    """Columns of pulls beside the bank: each bit's pull has its bank end inside its own row
+    and runs up or down from there, clear of the others in its column."""
+    columns = []
+    placed = {}
+    for bit in sorted(bits, key=lambda bit: -lengths[bit]):
+        bottom, top_ = rows[bit]
+        span = lengths[bit] + 2 * PULL_GAP
+        choices = [(bottom, bottom + span, "up"), (top_ - span, top_, "down")]
+        for index in range(len(columns) + 1):
+            if index == len(columns):
+                columns.append([])
+            taken = columns[index]
+            for low, high, way in choices:
+                if all(high + PULL_GAP <= a or b + PULL_GAP <= low for a, b in taken):
+                    taken.append((low, high))
+                    placed[bit] = (index, low, high, way)
+                    break
+            if bit in placed:
+                break
+    return placed, len(columns)
+
+
+def pair_ring(first, second):
+    """The pair in one guard ring, the first left of x = 0 and the second its mirror image."""
+    block = Block("pair_ring")
+    emitters = []
+    for each, mirror in ((first, False), (second, True)):
         bbox = each.bbox()
-        offset = snap(x - bbox.left)
-        block.cell.insert(pya.DCellInstArray(each.cell.cell_index(), pya.DTrans(offset, -bbox.bottom)))
-        block.pins += [(net, px + offset, py - bbox.bottom, width) for net, px, py, width in each.pins]
-        block.texts += [(text, tx + offset, ty - bbox.bottom) for text, tx, ty in each.texts]
-        x += bbox.width() + BLOCK_GAP
+        if mirror:
+            trans = pya.DTrans(pya.DTrans.M90, snap(BLOCK_GAP / 2 + bbox.right), -bbox.bottom)
+        else:
+            trans = pya.DTrans(snap(-BLOCK_GAP / 2 - bbox.right), -bbox.bottom)
+        insert(block.cell, each.cell, trans)
+        for net, px, py, width in each.pins:
+            point = trans * pya.DPoint(px, py)
+            block.pins.append((net, point.x, point.y, width))
+        for text, tx, ty in each.texts:
+            point = trans * pya.DPoint(tx, ty)
+            block.texts.append((text, point.x, point.y))
+        emitters.append(each.emitter.transformed(trans))
+
+    # the emitters joined across the gap on Metal2 and Metal3, so that the pair's differential
+    # current does not pass through the tail's wiring
+    strap = pya.DBox(emitters[0].left, max(each.bottom for each in emitters),
+                     emitters[1].right, min(each.top for each in emitters))
+    for metal in (METAL2, METAL3):
+        box(block.cell, metal, strap.left, strap.bottom, strap.right, strap.top)
+    via_array(block.cell, VIA2, strap.left, strap.bottom, strap.right, strap.top)
+
+    # the emitters leave by one wide column on the axis instead of one column each, the tail
+    # capacitor's short way to the pair
+    net = first.emitter_net
+    block.pins = [pin for pin in block.pins if pin[0] != net]
+    reach = min(abs(x) - width / 2 for _, x, _, width in block.pins) - TRACK_SPACE
+    block.pin(net, 0.0, strap.bottom, 2 * snap(reach))
     guard(block, block.bbox().enlarged(1.0, 1.0))
+    return block
+
+
+def pair_row(device):
+    """The pair in its ring on the axis, then the coupling capacitor, the buffer's follower and
+    the base resistor each side, the right side the mirror image of the left. Above the devices
+    the collectors and the followers' bases rise to TopMetal1 and the bases meet on two Metal3
+    lines; every other column leaves upwards."""
+    block = Block("pair_row")
+    cell = block.cell
+    built_here = {name: BUILDERS[device[name].model](device[name])
+                  for name in ("XQ1", "XQ2", "XQB1", "XQB2", "XRB1", "XRB2")}
+    ring_block = pair_ring(built_here["XQ1"], built_here["XQ2"])
+    couple = length(device["XCC1"], "w")
+    ring_box = ring_block.bbox()
+    insert(cell, ring_block.cell, pya.DTrans(0.0, snap(-ring_box.bottom)))
+    pins = [(net, x, y - ring_box.bottom, width) for net, x, y, width in ring_block.pins]
+    block.texts = [(text, x, y - ring_box.bottom) for text, x, y in ring_block.texts]
+    edge = ring_box.right + BLOCK_GAP
+    couples = {}
+    for side, name in ((-1, "XCC2"), (1, "XCC1")):
+        left = -edge - MIM_PLATE - couple if side < 0 else edge + MIM_PLATE
+        couples[name] = mim_at(cell, device[name], left, MIM_PLATE)
+        plate = couples[name].enlarged(MIM_PLATE, MIM_PLATE)
+        box(cell, METAL5, plate.left, plate.bottom, plate.right, plate.top)
+    edge += 2 * MIM_PLATE + couple + BLOCK_GAP
+    for names_ in (("XQB1", "XRB1"), ("XQB2", "XRB2")):
+        side = -1 if names_[0] == "XQB1" else 1
+        x = edge
+        for name in names_:
+            each = built_here[name]
+            bbox = each.bbox()
+            if side < 0:
+                trans = pya.DTrans(snap(-x - bbox.right), snap(-bbox.bottom))
+            else:
+                trans = pya.DTrans(pya.DTrans.M90, snap(x + bbox.right), snap(-bbox.bottom))
+            insert(cell, each.cell, trans)
+            for net, px, py, width in each.pins:
+                point = trans * pya.DPoint(px, py)
+                pins.append((net, point.x, point.y, width))
+            for text, tx, ty in each.texts:
+                point = trans * pya.DPoint(tx, ty)
+                block.texts.append((text, point.x, point.y))
+            x += bbox.width() + BLOCK_GAP
+            if name.startswith("XQB"):
+                # the follower's own tie (LU.b)
+                tie_left = -x if side < 0 else x - TIE
+                tie(cell, tie_left, 0.0, tie_left + TIE, bbox.height())
+                box(cell, METAL1, tie_left + 0.355, bbox.height() - 0.5, tie_left + 0.645,
+                    bbox.height() - 0.2)
+                via_array(cell, VIA1, tie_left + 0.355, bbox.height() - 0.5, tie_left + 0.645,
+                          bbox.height() - 0.2)
+                pins.append(("vss", tie_left + TIE / 2, bbox.height() - 0.5, COLUMN))
+                x += TIE + BLOCK_GAP
+        block.half = x
+    devices_top = max([each.bbox().height() for each in built_here.values()] +
+                      [ring_box.height()] +
+                      [each.top + MIM_PLATE for each in couples.values()])
+
+    # the collectors and the followers' bases up to TopMetal1, the bases on two lines
+    stack_bottom = devices_top + 1.0
+    base_lines = {"base1": stack_bottom + 3.0, "base2": stack_bottom + 4.2}
+    ends = {"base1": [], "base2": []}
+    for net, x, y, width in pins:
+        if net in PLANES:
+            box(cell, METAL2, x - width / 2, y, x + width / 2, stack_bottom + 1.6)
+            half = max(width, 1.6) / 2
+            stack(cell, pya.DBox(x - half, stack_bottom, x + half, stack_bottom + 1.6),
+                  METAL2, TOPMETAL1)
+        elif net in base_lines:
+            line = base_lines[net]
+            box(cell, METAL2, x - width / 2, y, x + width / 2, line + LINE)
+            via_array(cell, VIA2, x - width / 2, line, x + width / 2, line + LINE)
+            ends[net].append(x)
+        else:
+            block.pins.append((net, x, y, width))
+    for name, net in (("XCC1", "base1"), ("XCC2", "base2")):
+        mim = couples[name]
+        x = mim.right - 1.0 if mim.center().x < 0 else mim.left + 1.0
+        line = base_lines[net]
+        box(cell, METAL5, x - 0.6, mim.top + MIM_PLATE - 0.1, x + 0.6, line + LINE)
+        stack(cell, pya.DBox(x - 0.6, line - 0.35, x + 0.6, line + LINE + 0.35), METAL3, METAL5)
+        ends[net].append(x)
+    for net, line in base_lines.items():
+        box(cell, METAL3, min(ends[net]) - 0.6, line, max(ends[net]) + 0.6, line + LINE)
+
+    # la and lb on TopMetal1 over each side's devices and stacks
+    block.top = base_lines["base2"] + 2.0
+    for side in (-1, 1):
+        left, right = sorted((side * TM1_EDGE, side * (block.half + 0.5)))
+        box(cell, TOPMETAL1, left, 0.0, right, stack_bottom + 2.1)
+    return block
+
+
+def tank_block(names):
+    """The tank as one block, its axis at x = 0: the pair row at its foot, turned upside down
+    so that its columns leave downwards, the bank above it and the fixed capacitor at the top,
+    where the feeds land on la's and lb's planes."""
+    block = Block("tank")
+    block.axis = 0.0
+    cell = block.cell
+    device = {name: by_name[name] for name in names}
+    bank = {}
+    for name in names:
+        match = re.match(r"X(C[AB]|MSW|RB[DS])(\d+)(?:_\d+)?$", name)
+        if match:
+            bank.setdefault(int(match.group(2)), {}).setdefault(match.group(1), []).append(name)
+    bits = sorted(bank)
+    if bits != list(range(len(bits))) or len(bits) > len(BANK_ORDER):
+        raise RuntimeError(f"the bank's bits are {bits}, not 0 to {len(BANK_ORDER) - 1}")
+    for bit in bits:
+        parts = bank[bit]
+        if len(parts.get("CA", [])) != 2 ** bit or len(parts.get("CB", [])) != 2 ** bit or \
+                len(parts.get("MSW", [])) != 1 or len(parts.get("RBD", [])) != 1 or \
+                len(parts.get("RBS", [])) != 1:
+            raise RuntimeError(f"bank bit {bit} is not 2^{bit} capacitors a side, a switch and "
+                               f"two pulls")
+    for name in ("XQ1", "XQ2", "XCC1", "XCC2", "XRB1", "XRB2", "XQB1", "XQB2", "XCF"):
+        if name not in device:
+            raise RuntimeError(f"the tank has no {name}")
+    sides = {name: length(device[name], "w") for name in names if re.match(r"XC[AB]\d+_\d+$", name)}
+    unit = max(sides.values())
+    if max(sides.values()) - min(sides.values()) > 1e-6:
+        raise RuntimeError("the bank's capacitors are not all one size")
+
+    # the pair row upside down at the foot
+    row = pair_row(device)
+    insert(cell, row.cell, pya.DTrans(pya.DTrans.M0, 0.0, snap(row.top)))
+    block.down_pins = [(net, x, snap(row.top) - y, width) for net, x, y, width in row.pins]
+    block.texts = [(text, x, snap(row.top) - y) for text, x, y in row.texts]
+
+    # bank rows above it, each with its capacitors a side over its switch
+    order = [bit for bit in BANK_ORDER if bit in bits]
+    pitch = unit + 2 * MIM_PLATE
+    rows, switches, plates = {}, {}, {}
+    y = snap(row.top) + BANK_ROW_GAP
+    for bit in order:
+        count_ = 2 ** bit
+        across = 1 if count_ == 1 else 2
+        up = count_ // across
+        caps_width = across * unit + (across - 1) * 2 * MIM_PLATE
+        plate = MIM_EDGE + caps_width + MIM_PLATE
+        drawn = switch(device[bank[bit]["MSW"][0]], SWITCH_FINGER)
+        caps_height = up * unit + (up - 1) * 2 * MIM_PLATE + 2 * MIM_PLATE
+        height = snap(max(caps_height, drawn["extent"].width() + 0.4))
+        rows[bit] = (y, y + height)
+        plates[bit] = plate
+        centre = y + height / 2
+
+        # capacitors from the axis outwards, la's on the left
+        first = centre - (up * unit + (up - 1) * 2 * MIM_PLATE) / 2
+        for side, names_ in ((-1, bank[bit]["CA"]), (1, bank[bit]["CB"])):
+            for index, name in enumerate(sorted(names_, key=natural)):
+                column, row_ = index % across, index // across
+                inner = MIM_EDGE + column * pitch
+                left = -inner - unit if side < 0 else inner
+                mim_at(cell, device[name], left, first + row_ * pitch)
+            left, right = (-plate, -PLATE_EDGE) if side < 0 else (PLATE_EDGE, plate)
+            box(cell, METAL5, left, y, right, y + height)
+
+        # the switch turned so that its drains face la's side
+        active = drawn["active"]
+        trans = pya.DTrans(pya.DTrans.R90, snap(drawn["finger"] / 2),
+                           snap(centre - active.center().x))
+        insert(cell, drawn["cell"], trans)
+        switches[bit] = dict(drawn, trans=trans)
+        y += height + BANK_ROW_GAP
+
+    # the fixed capacitor at the top: its MIM on la's side, its lower plate under lb's
+    # TopMetal1 through a TopVia1 array
+    fixed = length(device["XCF"], "w")
+    mim = mim_at(cell, device["XCF"], -MIM_EDGE - fixed, y + MIM_PLATE)
+    tab = pya.DBox(mim.right + 1.2, mim.bottom, max(mim.right + 1.2 + 6.0, TM1_EDGE + 6.0), mim.top)
+    box(cell, METAL5, mim.left - MIM_PLATE, y, tab.right, mim.top + MIM_PLATE)
+    via_array(cell, TOPVIA1, max(tab.left, TM1_EDGE), tab.bottom, tab.right, tab.top,
+              TOPVIA1_SIZE, TOPVIA1_SIZE, 0.42, 0.42)
+    top_edge = snap(mim.top + MIM_PLATE + 1.0)
+
+    # edge lines on Metal3 beside the bank and the pair row, gates and ties on Metal2 to them;
+    # each line leaves downwards, and vss upwards too, for the spiral's tie
+    reach = max([plates[bit] for bit in bits] +
+                [switches[bit]["finger"] / 2 + 1.2 for bit in bits] + [row.half])
+    line_nets = ["vss"] + [f"b{bit}" for bit in bits] + [f"bb{bit}" for bit in bits]
+    line_x = {net: reach + 1.0 + index * LINE_PITCH + LINE / 2
+              for index, net in enumerate(line_nets)}
+    pulls_x = reach + 1.0 + len(line_nets) * LINE_PITCH + 1.0
+    lengths = {bit: length(device[bank[bit]["RBD"][0]], "l") + 1.2 for bit in bits}
+    placed, columns = pack_pulls(bits, rows, lengths)
+    bottom_edge = min([0.0] + [low - 1.0 for _, low, _, _ in placed.values()])
+    for side in (-1, 1):
+        for net, x in line_x.items():
+            left = side * x - LINE / 2
+            box(cell, METAL3, left, bottom_edge, left + LINE, top_edge)
+            via_array(cell, VIA2, left, bottom_edge + 0.1, left + LINE, bottom_edge + 0.6)
+            box(cell, METAL2, left, bottom_edge, left + LINE, bottom_edge + 0.6)
+            block.down_pins.append((net, side * x, bottom_edge + 0.6, LINE))
+        x = side * line_x["vss"] - LINE / 2
+        via_array(cell, VIA2, x, top_edge - 0.6, x + LINE, top_edge - 0.1)
+        box(cell, METAL2, x, top_edge - 0.6, x + LINE, top_edge)
+        block.pins.append(("vss", side * line_x["vss"], top_edge - 0.6, LINE))
+
+        def jog(net, y, x_from):
+            x = side * line_x[net]
+            left, right = min(x_from, x - LINE / 2), max(x_from, x + LINE / 2)
+            box(cell, METAL2, left, y - 0.15, right, y + 0.15)
+            via_array(cell, VIA2, x - LINE / 2, y - 0.15, x + LINE / 2, y + 0.15, margin=0.05,
+                      margin_y=0.05)
+
+        for bit in bits:
+            drawn = switches[bit]
+            trans = drawn["trans"]
+            for pad in drawn["pads"]:
+                point = trans * pad
+                if point.x * side > 0:
+                    jog(f"b{bit}", point.y, point.x)
+            for strap in drawn["ties"]:
+                band = strap.transformed(trans)
+                y = band.center().y
+                box(cell, METAL2, -line_x["vss"], y - 0.15, line_x["vss"], y + 0.15)
+                jog("vss", y, side * (band.right if side > 0 else -band.left))
+
+            # the pull: its bank end to the row's Metal5 plate by a tongue, its other end to bb
+            column, low, high, way = placed[bit]
+            x = pulls_x + column * PULL_PITCH
+            body = pya.DBox(x, low + PULL_GAP, x + 0.5, high - PULL_GAP)
+            holder = layout.create_cell(bank[bit]["RBD" if side < 0 else "RBS"][0])
+            pcell(holder, "rppd", {"w": "0.5u", "l": f"{lengths[bit] - 1.2:.3f}u"})
+            place_x = x if side > 0 else -x - 0.5
+            insert(cell, holder, pya.DTrans(snap(place_x), snap(body.bottom + 0.6)))
+            ends_y = (body.bottom + 0.6 - 0.28, body.bottom + 0.6 + lengths[bit] - 1.2 + 0.28)
+            bank_end, bias_end = (ends_y[0], ends_y[1]) if way == "up" else (ends_y[1], ends_y[0])
+            centre_x = place_x + 0.25
+            out = 1 if bank_end == ends_y[1] else -1
+            pad = pya.DBox(centre_x - 0.25, bank_end + out * 0.1 - 0.25,
+                           centre_x + 0.25, bank_end + out * 0.1 + 0.25)
+            box(cell, METAL1, centre_x - 0.23, min(bank_end, pad.center().y),
+                centre_x + 0.23, max(bank_end, pad.center().y))
+            for via, metal in ((VIA1, METAL2), (VIA2, METAL3), (VIA3, METAL4), (VIA4, METAL5)):
+                box(cell, metal, pad.left, pad.bottom, pad.right, pad.top)
+                box(cell, via, pad.center().x - 0.095, pad.center().y - 0.095,
+                    pad.center().x + 0.095, pad.center().y + 0.095)
+            box(cell, METAL1, pad.left, pad.bottom, pad.right, pad.top)
+            left, right = sorted((side * plates[bit], centre_x))
+            box(cell, METAL5, left, pad.bottom, right, pad.top)
+            y = bias_end - out * 0.1
+            box(cell, METAL1, centre_x - 0.23, min(bias_end, y), centre_x + 0.23, max(bias_end, y))
+            box(cell, METAL1, centre_x - 0.145, y - 0.145, centre_x + 0.145, y + 0.145)
+            box(cell, VIA1, centre_x - 0.095, y - 0.095, centre_x + 0.095, y + 0.095)
+            jog(f"bb{bit}", y, centre_x + side * 0.15)
+
+    # la and lb: TopMetal1 planes under TopMetal2 from the foot to the top edge, which the feeds
+    # land on, as wide as the bank's plates so that no slit is needed (Slt.c)
+    plane_reach = max(plates[bit] for bit in bits) + 0.5
+    if plane_reach - TM2_EDGE > SLIT_FREE:
+        raise RuntimeError(f"the bank is {plane_reach:.1f} um a side, too wide for a TopMetal2 "
+                           f"plane without slits")
+    for side in (-1, 1):
+        tm1 = sorted((side * TM1_EDGE, side * plane_reach))
+        tm2 = sorted((side * TM2_EDGE, side * plane_reach))
+        box(cell, TOPMETAL1, tm1[0], 0.0, tm1[1], top_edge)
+        box(cell, TOPMETAL2, tm2[0], 0.0, tm2[1], top_edge)
+        via_array(cell, TOPVIA2, tm2[0], 0.0, tm2[1], top_edge, TOPVIA2_SIZE, 1.06, 0.5, 0.5)
+
+    block.landing = top_edge
+    block.plane = (TM1_EDGE, plane_reach)
     return block
 
 
@@ -505,33 +971,6 @@ if rest:
     rows.append(("rest", rest))
 
 
-def bank_rows(names):
-    """A row for each bit, highest first: side A's capacitors on the left, then the pull to bb,
-    the switch and the other pull, and side B's capacitors mirrored on the right, so that the
-    switch's nodes stay on one channel. The fixed capacitor joins the lowest bit's row."""
-    bits = sorted({int(match.group(1)) for match in
-                   (re.match(r"X(?:C[AB]|MSW|RB[DS])(\d+)", name) for name in names) if match},
-                  reverse=True)
-    placed_here = set()
-    found = []
-    for bit in bits:
-        side_a = sorted((name for name in names if re.match(rf"XCA{bit}_\d+$", name)), key=natural)
-        side_b = sorted((name for name in names if re.match(rf"XCB{bit}_\d+$", name)), key=natural)
-        fixed = ["XCF"] if bit == bits[-1] else []
-        middle = [name for name in (f"XRBD{bit}", f"XMSW{bit}", *fixed, f"XRBS{bit}")
-                  if name in names]
-        row = list(reversed(side_a)) + middle + side_b
-        found.append(row)
-        placed_here.update(row)
-    if not bits and "XCF" in names:
-        found.append(["XCF"])
-        placed_here.add("XCF")
-    rest = [name for name in names if name not in placed_here]
-    if rest:
-        raise RuntimeError(f"no bank row for {', '.join(rest)}")
-    return found
-
-
 def wrap(names):
     """Rows no wider than MAX_ROW, in the given order."""
     found, current, width = [], [], 0.0
@@ -545,23 +984,33 @@ def wrap(names):
     return found + ([current] if current else [])
 
 
-built = {device.name: BUILDERS[device.model](device) for device in devices}
+def centred(names):
+    """The row with the tail capacitor in its middle, under the pair's emitters, so that it
+    holds the tail node still through little wiring."""
+    if "XCT" not in names:
+        return names
+    rest = [name for name in names if name != "XCT"]
+    tail = next(device.nets[0] for device in devices if device.name == "XCT")
+    built["XCT"].anchor = next(x for net, x, _, _ in built["XCT"].pins if net == tail)
+    widths = [built[name].bbox().width() + BLOCK_GAP for name in rest]
+    half = (sum(widths) + built["XCT"].bbox().width()) / 2
+    at = min(range(len(rest) + 1),
+             key=lambda index: abs(sum(widths[:index]) + built["XCT"].bbox().width() / 2 - half))
+    return rest[:at] + ["XCT"] + rest[at:]
+
+
+tank_names = next(names for group, names in rows if group == "tank")
+built = {device.name: BUILDERS[device.model](device) for device in devices
+         if device.name not in tank_names}
 floor = []
 for group, names in rows:
     if not names:
         continue
-    if group == "pair":
-        pair = [name for name in names if name in PAIR]
-        if len(pair) != 2:
-            raise RuntimeError(f"the pair {' and '.join(PAIR)} is not in the schematic")
-        guarded = ring("pair_ring", [built[name] for name in pair])
-        left = [name for name in names if name not in pair][:len(names) // 2 - 1]
-        right = [name for name in names if name not in pair and name not in left]
-        floor.append([built[name] for name in left] + [guarded] + [built[name] for name in right])
-    elif group == "bank":
-        floor += [[built[name] for name in row] for row in bank_rows(names)]
+    if group == "tank":
+        tank = tank_block(names)
+        floor.append([tank])
     else:
-        floor += [[built[name] for name in row] for row in wrap(names)]
+        floor += [[built[name] for name in centred(row)] for row in wrap(names)]
 
 
 def place_row(blocks, y):
@@ -572,16 +1021,28 @@ def place_row(blocks, y):
     height = max(each.bbox().height() for each in blocks)
     devices_bottom = y + TIE + TIE_GAP + 1.0
     pins, texts = [], []
+    if len(blocks) == 1 and blocks[0].axis is not None:
+        x = snap(halos[0].left - blocks[0].axis)
+
+    # a block with an anchor puts that point of it on the axis, and the row follows
+    anchored = [(index, each) for index, each in enumerate(blocks) if each.anchor is not None]
+    if anchored:
+        index, each = anchored[0]
+        before = sum(halo.width() + BLOCK_GAP for halo in halos[:index])
+        x = snap(halos[index].left - before - each.anchor)
+    start = x
     for each, halo in zip(blocks, halos):
         bbox = each.bbox()
-        dx = snap(x - halo.left)
+        dx = snap(x - halo.left) if each.axis is None else snap(-each.axis)
         dy = snap(devices_bottom - bbox.bottom)
         top.insert(pya.DCellInstArray(each.cell.cell_index(), pya.DTrans(dx, dy)))
+        each.offset = (dx, dy)
         pins += [(net, px + dx, py + dy, width) for net, px, py, width in each.pins]
         texts += [(text, tx + dx, ty + dy) for text, tx, ty in each.texts]
         x += halo.width() + BLOCK_GAP
-    left = snap(-total / 2 - ROW_MARGIN)
-    right = snap(total / 2 + 1.0)
+    end = x - BLOCK_GAP
+    left = snap(min(start, -end) - ROW_MARGIN)
+    right = snap(max(end, -start) + 1.0)
     upper = devices_bottom + height + 1.0 + TIE_GAP
     tie(top, left, y, right, y + TIE)
     tie(top, left, upper, right, upper + TIE)
@@ -593,66 +1054,152 @@ def place_row(blocks, y):
     return pins, texts, upper + TIE, (left, right)
 
 
-def check_columns(pins):
+# a net that both rises and falls into one channel has a second track there, its key the
+# net's name with this mark
+FALLING = "^"
+
+
+def base(key):
+    """The net of a track key."""
+    return key.rstrip(FALLING)
+
+
+def check_columns(pins, tracks=None):
+    """Columns of different nets must keep their spacing where they run side by side: over
+    their whole height without tracks, or between each pin and its track with them. A pin is
+    (track key, x, y, width), or with a fifth entry, the height its column reaches up to."""
+    def span(pin):
+        key, x, y, width = pin[:4]
+        if tracks is None:
+            return (-math.inf, math.inf)
+        bottom, top_ = tracks[key]
+        return (min(y, bottom), max(y, top_, pin[4] if len(pin) > 4 else top_))
+
     ordered = sorted(pins, key=lambda pin: pin[1] - pin[3] / 2)
-    for i, (net, x, y, width) in enumerate(ordered):
-        for other, ox, oy, owidth in ordered[i + 1:]:
-            space = 0.24 if max(width, owidth) > 0.39 else 0.21
-            if ox - owidth / 2 >= x + width / 2 + space:
+    for i, pin in enumerate(ordered):
+        key, x, _, width = pin[:4]
+        low, high = span(pin)
+        for other in ordered[i + 1:]:
+            space = 0.24 if max(width, other[3]) > 0.39 else 0.21
+            if other[1] - other[3] / 2 >= x + width / 2 + space:
                 break
-            if other != net:
-                raise RuntimeError(f"columns of {net} at x = {x:.3f} and {other} at x = {ox:.3f} "
-                                   f"come too close")
+            other_low, other_high = span(other)
+            if base(other[0]) != base(key) and other_low < high + space and \
+                    low < other_high + space:
+                raise RuntimeError(f"columns of {base(key)} at x = {x:.3f} and {base(other[0])} "
+                                   f"at x = {other[1]:.3f} come too close")
 
 
 def net_width(net):
-    return WIDE_NETS.get(net, TRACK)
+    return WIDE_NETS.get(base(net), TRACK)
 
 
-# rows from the bottom, each with its channel of Metal3 tracks above it
+def channel_tracks(rising, falling, bottom):
+    """The tracks of a channel from bottom up, as {key: (bottom, top)}, with the falling pins
+    under their keys. Tracks that columns rise to lie below those that columns fall to, so
+    that the two kinds never run side by side, and a net of both kinds has a track of each."""
+    shared = {pin[0] for pin in rising} & {pin[0] for pin in falling}
+    falling = [(net + FALLING if net in shared else net, x, y, width)
+               for net, x, y, width in falling]
+    keys = []
+    for group in (rising, falling):
+        keys += sorted({pin[0] for pin in group},
+                       key=lambda key: min(p[1] for p in group if p[0] == key))
+    tracks, cursor = {}, bottom
+    for key in keys:
+        tracks[key] = (cursor, cursor + net_width(key))
+        cursor += net_width(key) + TRACK_SPACE
+    return tracks, falling, cursor
+
+
+def bridges(rising, falling, tracks):
+    """Each net with two tracks joined by one of its rising columns carried up to its falling
+    track, the one nearest a falling column of the net that no other column is in the way
+    of. Returns the pins, bridges with their reach, and the nets that found none."""
+    pins = list(rising) + list(falling)
+    unbridged = []
+    for key in sorted(key for key in tracks if key.endswith(FALLING)):
+        net = base(key)
+        drops = [pin for pin in falling if pin[0] == key]
+        candidates = sorted((pin for pin in rising if pin[0] == net),
+                            key=lambda pin: min(abs(pin[1] - drop[1]) for drop in drops))
+        for candidate in candidates:
+            trial = [pin for pin in pins if pin is not candidate]
+            trial.append((*candidate, tracks[key][1]))
+            try:
+                check_columns(trial, tracks)
+            except RuntimeError:
+                continue
+            pins = trial
+            break
+        else:
+            unbridged.append(net)
+    return pins, unbridged
+
+
+# rows from the bottom, each with its channel of Metal3 tracks above it; a block that leaves
+# downwards (the tank) takes tracks in the channel below it, which its columns reach down to
 channels = []
 y = 0.0
 extent = [0.0, 0.0]
-for blocks in reversed(floor):
-    pins, texts, channel_bottom, (left, right) = place_row(blocks, y)
-    check_columns(pins)
+upwards = list(reversed(floor))
+for index, blocks in enumerate(upwards):
+    rising, texts, channel_bottom, (left, right) = place_row(blocks, y)
     for text, tx, ty in texts:
         top.shapes(layout.layer(*TEXT)).insert(pya.DText(text, tx, ty))
-    nets = sorted({pin[0] for pin in pins}, key=lambda net: min(p[1] for p in pins if p[0] == net))
-    tracks = {}
-    cursor = channel_bottom + TIE_GAP
-    for net in nets:
-        tracks[net] = (cursor, cursor + net_width(net))
-        cursor += net_width(net) + TRACK_SPACE
-    channels.append((pins, tracks))
-    extent = [min(extent[0], left, min(pin[1] - pin[3] / 2 for pin in pins)),
-              max(extent[1], right, max(pin[1] + pin[3] / 2 for pin in pins))]
+    above = upwards[index + 1] if index + 1 < len(upwards) else []
+    falling = [pin for each in above for pin in each.down_pins]
+    if falling and (len(above) != 1 or above[0].axis is None):
+        raise RuntimeError("only a lone block on the axis can leave downwards")
+    tracks, falling, cursor = channel_tracks(rising, falling, channel_bottom + TIE_GAP)
     y = cursor + 1.0
 
-# Metal4 spines beside the rows, for ports and for nets of more than one channel, each on the
-# side where most of its columns lie, so that la and lb mirror each other
+    # the falling pins where the block above will stand
+    if falling:
+        dy = snap(y + TIE + TIE_GAP + 1.0 - above[0].bbox().bottom)
+        falling = [(key, x, py + dy, width) for key, x, py, width in falling]
+    pins, unbridged = bridges(rising, falling, tracks)
+    check_columns(pins, tracks)
+    channels.append((pins, tracks, unbridged))
+    extent = [min(extent[0], left, min(pin[1] - pin[3] / 2 for pin in pins)),
+              max(extent[1], right, max(pin[1] + pin[3] / 2 for pin in pins))]
+
+
+def spans_of(index, net):
+    """The tracks of a net in one channel."""
+    return [span for key, span in channels[index][1].items() if base(key) == net]
+
+
+# Metal4 spines beside the rows, for ports, for nets of more than one channel and for nets
+# whose two tracks in a channel found no bridge, each on the side where most of its columns
+# lie, so that la and lb mirror each other
 rows_of = {}
-for index, (pins, tracks) in enumerate(channels):
-    for net in tracks:
+for index, (pins, tracks, unbridged) in enumerate(channels):
+    for net in sorted({base(key) for key in tracks}):
         rows_of.setdefault(net, []).append(index)
 spine_nets = [net for net in ports if net in rows_of]
-spine_nets += sorted(net for net in rows_of if len(rows_of[net]) > 1 and net not in spine_nets)
-missing = [net for net in ports if net not in rows_of]
+spine_nets += sorted(net for net in rows_of if (len(rows_of[net]) > 1 or
+                     any(net in channel_[2] for channel_ in channels)) and net not in spine_nets)
+missing = [net for net in ports if net not in rows_of and net not in PLANES]
 if missing:
     raise RuntimeError(f"ports {', '.join(missing)} reach no device")
 spines = {}
 edges = {-1: snap(extent[0] - 3.0), 1: snap(extent[1] + 3.0)}
 for net in spine_nets:
-    columns = [pin[1] for pins, tracks in channels for pin in pins if pin[0] == net]
+    columns = [pin[1] for pins, tracks, _ in channels for pin in pins if base(pin[0]) == net]
     side = -1 if sum(columns) < 0 else 1
     width = max(SPINE, net_width(net))
     spines[net] = edges[side] + side * width / 2
     edges[side] += side * (width + SPINE_SPACE)
 
-def landings(pins, net):
-    """The x spans where the columns of a net meet its track, columns less than 0.6 um apart
-    taken together so that their vias form one array."""
-    spans = sorted((x - width / 2, x + width / 2) for each, x, y, width in pins if each == net)
+
+def landings(pins, key, bottom, top_):
+    """The x spans where the columns of a track's net meet it, a column that rises past it to a
+    higher track of the net included; columns less than 0.6 um apart are taken together so
+    that their vias form one array."""
+    spans = sorted((pin[1] - pin[3] / 2, pin[1] + pin[3] / 2) for pin in pins
+                   if pin[0] == key or (len(pin) > 4 and base(pin[0]) == base(key)
+                                        and pin[2] < bottom and pin[4] >= top_))
     merged = [list(spans[0])]
     for left, right in spans[1:]:
         if left < merged[-1][1] + 0.6:
@@ -662,18 +1209,21 @@ def landings(pins, net):
     return merged
 
 
-for pins, tracks in channels:
-    for net, x, y, width in pins:
-        box(top, METAL2, x - width / 2, y, x + width / 2, tracks[net][1])
-    for net, (bottom, top_) in tracks.items():
-        for left, right in landings(pins, net):
+for pins, tracks, _ in channels:
+    for pin in pins:
+        key, x, y, width = pin[:4]
+        reach = pin[4] if len(pin) > 4 else tracks[key][1]
+        box(top, METAL2, x - width / 2, y, x + width / 2, reach)
+    for key, (bottom, top_) in tracks.items():
+        for left, right in landings(pins, key, bottom, top_):
             box(top, METAL2, left, bottom, right, top_)
             via_array(top, VIA2, left, bottom, right, top_)
-    for net, (bottom, top_) in tracks.items():
-        xs = [pin[1] for pin in pins if pin[0] == net]
-        widths = [pin[3] for pin in pins if pin[0] == net]
-        left = min(x - w / 2 for x, w in zip(xs, widths)) - 0.1
-        right = max(x + w / 2 for x, w in zip(xs, widths)) + 0.1
+    for key, (bottom, top_) in tracks.items():
+        ends = [(pin[1] - pin[3] / 2, pin[1] + pin[3] / 2) for pin in pins
+                if base(pin[0]) == base(key)]
+        left = min(end[0] for end in ends) - 0.1
+        right = max(end[1] for end in ends) + 0.1
+        net = base(key)
         if net in spines:
             half = max(SPINE, net_width(net)) / 2
             left = min(left, spines[net] - half)
@@ -683,12 +1233,20 @@ for pins, tracks in channels:
 
 for net, x in spines.items():
     half = max(SPINE, net_width(net)) / 2
-    spans = [channels[index][1][net] for index in rows_of[net]]
+    spans = [span for index in rows_of[net] for span in spans_of(index, net)]
     bottom = min(span[0] for span in spans)
     top_ = max(span[1] for span in spans)
     box(top, METAL4, x - half, bottom, x + half, top_)
     if net in ports:
         top.shapes(layout.layer(*METAL4_TEXT)).insert(pya.DText(net, x, (bottom + top_) / 2))
+
+# la and lb labelled in the top cell where the feeds land, on a piece of their plane
+for side, net in ((-1, "la"), (1, "lb")):
+    inner, outer = tank.plane
+    x = side * (inner + outer) / 2
+    y = tank.landing + tank.offset[1] - 1.0
+    box(top, TOPMETAL1, x - 1.0, y - 0.5, x + 1.0, y + 0.5)
+    top.shapes(layout.layer(*TOPMETAL1_TEXT)).insert(pya.DText(net, x, y))
 
 options = pya.SaveLayoutOptions()
 options.select_cell(top.cell_index())
@@ -707,8 +1265,7 @@ if png_path:
 SPIRAL_GAP = 2.0
 TAP_WIDTH = 4.0
 TIE_WIDTH = 1.6
-TOPVIA1_SIZE = 0.42
-TOPVIA2_SIZE = 0.9
+FEED_OVERLAP = 2.0
 
 
 def pin_box(cell, pin_layer, text_layer, name):
@@ -762,20 +1319,21 @@ if spiral_path:
     if abs(pins["la"].center().x + pins["lb"].center().x) > 1e-3:
         raise RuntimeError("the spiral's la and lb do not mirror about the axis")
 
-    # la, lb and vss on the highest channel
+    # vss on the highest channel, for the spiral's tie
     tracks_top = channels[-1][1]
-    for net in ("la", "lb", "vss"):
-        if net not in tracks_top:
-            raise RuntimeError(f"{net} has no track in the highest channel")
+    if "vss" not in tracks_top:
+        raise RuntimeError("vss has no track in the highest channel")
 
-    # the feeds, mirror images on TopMetal1, down to the lower of the two tracks
-    feed_bottom = min(tracks_top["la"][0], tracks_top["lb"][0])
-    feed_top = pins["la"].bottom
+    # the feeds, mirror images on TopMetal1, from the spiral's ports onto the tank's planes
+    landing = tank.landing + tank.offset[1]
+    inner, outer = tank.plane
     for net, pin in pins.items():
-        bottom, top_ = tracks_top[net]
-        stack_up(vco, pin.left, bottom, pin.right, top_, METAL3, TOPMETAL1)
-        box(vco, TOPMETAL1, pin.left, feed_bottom, pin.right, pin.top)
-    lengths = {net: feed_top - sum(tracks_top[net]) / 2 for net in pins}
+        span = sorted((abs(pin.left), abs(pin.right)))
+        if span[0] < inner - 1e-6 or span[1] > outer + 1e-6 or (pin.center().x < 0) != (net == "la"):
+            raise RuntimeError(f"the spiral's {net} port ({pin.left:.2f} to {pin.right:.2f}) does "
+                               f"not lie over its plane ({inner:.2f} to {outer:.2f} from the axis)")
+        box(vco, TOPMETAL1, pin.left, landing - FEED_OVERLAP, pin.right, pin.top)
+    lengths = {net: pins[net].bottom - landing for net in pins}
 
     # centre tap to vdd: a TopMetal2 bar across both feeds, so that each sees the same crossing
     if "vdd" not in spines:
@@ -787,7 +1345,7 @@ if spiral_path:
     reach = abs(spine_x) + half
     box(vco, TOPMETAL2, -reach, bar_bottom, reach, bar_top)
     box(vco, TOPMETAL2, tap.left, bar_bottom, tap.right, tap.top)
-    spine_top = max(channels[index][1]["vdd"][1] for index in rows_of["vdd"])
+    spine_top = max(span[1] for index in rows_of["vdd"] for span in spans_of(index, "vdd"))
     box(vco, METAL4, spine_x - half, spine_top - 1.0, spine_x + half, bar_top)
     stack_up(vco, spine_x - half, bar_bottom, spine_x + half, bar_top, METAL4, TOPMETAL2)
 
@@ -806,7 +1364,7 @@ if spiral_path:
         if net in ("la", "lb"):
             continue
         half = max(SPINE, net_width(net)) / 2
-        spans = [channels[index][1][net] for index in rows_of[net]]
+        spans = [span for index in rows_of[net] for span in spans_of(index, net)]
         y = (min(span[0] for span in spans) + max(span[1] for span in spans)) / 2
         box(vco, METAL4, spines[net] - half, y - half, spines[net] + half, y + half)
         vco.shapes(layout.layer(*METAL4_TEXT)).insert(pya.DText(net, spines[net], y))
