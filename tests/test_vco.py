@@ -3,6 +3,7 @@ import math
 import re
 import subprocess
 import sys
+import time
 import tomllib
 
 import pytest
@@ -136,7 +137,8 @@ def test_design_files_say_what_wrote_them():
     # make's second sizing, with the drawn feeds and the extracted wiring
     first = (ROOT / "design" / "vco" / "params.toml").read_text().splitlines()[0]
     assert re.fullmatch(r"# written by `elltank vco-size --feed-ph [\d.]+ --wiring-ff [\d.]+ "
-                        r"--bank-ff [\d.]+ [\d.]+` \(elltank 0\.1\.0\)", first), first
+                        r"--bank-ff [\d.]+ [\d.]+ --series-mohm [\d.]+ [\d.]+` "
+                        r"\(elltank 0\.1\.0\)", first), first
     for name in ("vco_core.spice", "vco.spice", "reference.spice"):
         first = (ROOT / "design" / "vco" / name).read_text().splitlines()[0]
         assert first == "* written from the VCO parameters (elltank 0.1.0)"
@@ -294,6 +296,51 @@ def test_negative_feed_inductance_stops_the_sizing(tmp_path):
     limits, corners = vco.read_limits(ROOT / "signoff" / "vco.limits.toml")
     with pytest.raises(vco.SizingError, match="negative"):
         vco.Simulator(tmp_path, ROOT / "design" / "tank" / "params.toml", corners, feed=-1e-12)
+
+
+def test_series_resistance_sits_between_each_tank_node_and_its_capacitors():
+    p, _ = vco.read_params(ROOT / "design" / "vco" / "params.toml")
+    text = vco.core_netlist(p, "* sizing", series=(0.061, 0.065))
+    assert re.search(r"^Rsa la lac 0\.061$", text, re.M)
+    assert re.search(r"^Rsb lb lbc 0\.065$", text, re.M)
+
+    # every capacitor of the tank behind them, the pair's collectors and the buffer in front
+    assert re.search(r"^XCF lac lbc cap_cmim", text, re.M)
+    assert re.search(r"^XCC2 lac base2 cap_cmim", text, re.M)
+    assert len(re.findall(r"^XCA\d+_\d+ lac bd\d+ ", text, re.M)) == 15
+    assert len(re.findall(r"^XCB\d+_\d+ lbc bs\d+ ", text, re.M)) == 15
+    assert re.search(r"^XQ1 la base1 tail", text, re.M)
+    assert re.search(r"^XQB2 vdd lb outn", text, re.M)
+    assert "lac" not in (ROOT / "design" / "vco" / "vco_core.spice").read_text()
+
+
+def test_push_budgets_keep_their_order_whatever_finishes_first(monkeypatch, tmp_path):
+    class Twin:
+        def __init__(self, folder):
+            self.folder, self.count = folder, 0
+
+        def twin(self, folder):
+            return Twin(folder)
+
+    def budget(sim, p, corner, code):
+        # the first case finishes last
+        time.sleep(0.2 if code == 0 else 0.01)
+        sim.count += 3
+        return (corner, code, sim.folder.name)
+
+    monkeypatch.setattr(vco, "push_budget", budget)
+    sim = Twin(tmp_path)
+    cases = [("tt", 0), ("tt", 15), ("slow_hot", 8)]
+    found = vco.push_budgets(sim, None, cases, jobs=3)
+    assert found == [("tt", 0, "push0"), ("tt", 15, "push1"), ("slow_hot", 8, "push2")]
+    assert sim.count == 9
+
+
+def test_negative_series_resistance_stops_the_sizing(tmp_path):
+    limits, corners = vco.read_limits(ROOT / "signoff" / "vco.limits.toml")
+    with pytest.raises(vco.SizingError, match="series resistance"):
+        vco.Simulator(tmp_path, ROOT / "design" / "tank" / "params.toml", corners,
+                      series=(0.05, -0.01))
 
 
 # the sizing's start-up and pushing estimates against the benches

@@ -4,6 +4,7 @@ import dataclasses
 import math
 import os
 import tomllib
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from . import spice, spiral, stamp, tank
@@ -22,8 +23,11 @@ ROWS = {
     "startup": "max", "pushing": "max",
 }
 
-# margin on the swing row, and the pair's least small-signal loop gain
-SWING_MARGIN = 1.10
+# Margin on the swing row, and the pair's least small-signal loop gain. The margin also pays
+# for the wiring resistance of the nets other than the tank's (the bases, the tail and vss),
+# which the sizing does not model; with 1.10 the joined netlist swung 8 % under the sizing's
+# prediction at slow_hot code 15.
+SWING_MARGIN = 1.18
 LOOP_GAIN = 1.4
 
 GRID = 0.005
@@ -151,10 +155,11 @@ def corner_header(corner):
 
 
 # netlists
-def core_netlist(p, header, supply=None, bank=None):
+def core_netlist(p, header, supply=None, bank=None, series=None):
     """bank, (across, to ground) in F for one unit, adds the layout's wiring of the bank's inner
-    nodes, for the sizing's own runs only."""
-    context = dict(header=header, p=p, um=um, bank=bank)
+    nodes, and series, (la side, lb side) in ohm, the wiring's resistance in series with the
+    tank's capacitors, for the sizing's own runs only."""
+    context = dict(header=header, p=p, um=um, bank=bank, series=series)
     if supply:
         context["supply"] = supply
     return spice.render("vco_core.spice.j2", **context)
@@ -167,21 +172,32 @@ def vco_netlist(header):
 class Simulator(spice.Simulator):
     """Operating point, .ac and transient decks of vco_core with the tank's model."""
 
-    def __init__(self, folder, tank_params, corners, feed=0.0, wiring=0.0, bank=(0.0, 0.0)):
+    def __init__(self, folder, tank_params, corners, feed=0.0, wiring=0.0, bank=(0.0, 0.0),
+                 series=(0.0, 0.0)):
         if feed < 0:
             raise SizingError(f"feed loop inductance {feed!r} H is negative")
         if wiring < 0 or min(bank) < 0:
             raise SizingError(f"wiring capacitance {wiring!r} F or {bank!r} F is negative")
+        if min(series) < 0:
+            raise SizingError(f"series resistance {series!r} ohm is negative")
         super().__init__(folder)
+        self.tank_params = tank_params
         self.feed = feed
         self.wiring = wiring
         self.bank = bank if max(bank) > 0 else None
+        self.series = tuple(series) if max(series) > 0 else None
         self.corners = corners
         layer_stack = read_stack()
         g, freq = tank.read_params(tank_params)
         model = spiral.model(g, layer_stack, spiral.CORNERS["tt"], freq)
         self.tank = spice.write_tank_views(model, layer_stack, self.folder / "tank",
                                            "tank views for the sizing")
+
+    def twin(self, folder):
+        """A simulator of the same tank and parasitics in a folder of its own, for runs that go
+        on beside this one's."""
+        return Simulator(folder, self.tank_params, dict(self.corners), self.feed,
+                         self.wiring, self.bank or (0.0, 0.0), self.series or (0.0, 0.0))
 
     def _deck(self, p, corner, code, enable, analysis, probe="Iac la lb dc 0 ac 1", split=None):
         bits = [(code >> k) & 1 for k in range(4)]
@@ -215,11 +231,13 @@ class Simulator(spice.Simulator):
 
     def run(self, p, corner, code, enable, analysis, names, probe="Iac la lb dc 0 ac 1", split=None):
         (self.folder / "vco_core.spice").write_text(core_netlist(p, "* vco_core under sizing",
-                                                                 bank=self.bank))
+                                                                 bank=self.bank,
+                                                                 series=self.series))
         if split:
             supply = dict(zip(("pair", "bank", "buffer"), SPLIT))
             (self.folder / "vco_core_split.spice").write_text(
-                core_netlist(p, "* vco_core with a supply for each part", supply, self.bank))
+                core_netlist(p, "* vco_core with a supply for each part", supply, self.bank,
+                             self.series))
         return self.run_deck(self._deck(p, corner, code, enable, analysis, probe, split), names)
 
     def resonance(self, p, corner, code):
@@ -500,6 +518,16 @@ def swing_term(sim, p, corner, code, step=PUSH_STEP, spread=SWING_SPREAD):
     return (swings[1] - swings[0]) / (2 * step) * slope / 1e6
 
 
+def push_budgets(sim, p, cases, jobs=None):
+    """push_budget for each (corner, code), as many at once as there are cores, each in a
+    simulator of its own, in the order of cases whatever order they finish in."""
+    twins = [sim.twin(sim.folder / f"push{index}") for index in range(len(cases))]
+    with ThreadPoolExecutor(max_workers=jobs or os.cpu_count() or 1) as pool:
+        found = list(pool.map(lambda each: push_budget(each[0], p, *each[1]), zip(twins, cases)))
+    sim.count += sum(twin.count for twin in twins)
+    return found
+
+
 def push_budget(sim, p, corner, code, step=PUSH_STEP):
     """df/dVDD in MHz/V: each part's supply moved alone in small signal, the swing's share, and
     their sum."""
@@ -548,11 +576,11 @@ def window(table, limits):
 
 
 def size(limits_path, tank_params, folder, iref=IREF, span=SPAN, log=print, feed=0.0, wiring=0.0,
-         bank=(0.0, 0.0)):
+         bank=(0.0, 0.0), series=(0.0, 0.0)):
     limits, corners = read_limits(limits_path)
     if not iref > 0:
         raise SizingError(f"iref = {iref!r} A: the reference current must be positive")
-    sim = Simulator(folder, tank_params, corners, feed, wiring, bank)
+    sim = Simulator(folder, tank_params, corners, feed, wiring, bank, series)
     p = Params(iref=iref)
     for nx in range(2, 9):
         p = dataclasses.replace(p, pair_nx=nx)
@@ -569,12 +597,15 @@ def size(limits_path, tank_params, folder, iref=IREF, span=SPAN, log=print, feed
     else:
         raise SizingError(f"no pair up to Nx 8 reaches a loop gain of {LOOP_GAIN} at slow_hot code 15")
     table = [predict(sim, p, corner, code) for corner in CORNER_NAMES for code in CODES]
+    gains = [(corner, code, loop_gain(sim, p, corner, code))
+             for corner in CORNER_NAMES for code in (0, 15)]
+    log(report_gain(gains, sim.series))
     misses = window(table, limits)
     settle = [settling(sim, p, corner) for corner in CORNER_NAMES]
     cells = [cell for corner in CORNER_NAMES for cell in bank_cells(sim, p, corner)]
     log(report_bank(cells))
     misses += bank_misses(cells)
-    push = [push_budget(sim, p, corner, code) for corner in CORNER_NAMES for code in CODES]
+    push = push_budgets(sim, p, [(corner, code) for corner in CORNER_NAMES for code in CODES])
     for row in push:
         if abs(row["total"]) > limits["pushing"]:
             misses.append(f"pushing {row['total']:.1f} MHz/V against {limits['pushing']:g} "
@@ -604,6 +635,14 @@ def report_start(settle, push, limits):
     for row in push:
         lines.append(f"  {row['corner']:<10} {row['code']:>4} {row['pair']:7.1f} {row['bank']:7.1f} "
                      f"{row['buffer']:7.1f} {row['swing']:7.1f} {row['total']:7.1f}")
+    return "\n".join(lines)
+
+
+def report_gain(gains, series):
+    wiring = (f"with {series[0] * 1e3:.1f} and {series[1] * 1e3:.1f} mohm of wiring in series with "
+              f"la's and lb's capacitors" if series else "without the wiring's series resistance")
+    lines = [f"small-signal loop gain, {wiring}:"]
+    lines += [f"  {corner:<10} code {code:>2}: {gain:.2f}" for corner, code, gain in gains]
     return "\n".join(lines)
 
 

@@ -2,6 +2,7 @@
 * vco_core: cross-coupled npn13G2 pair, sg13_lv_nmos tail in segments, bias, 4-bit bank and
 * emitter-follower buffer; la and lb go to the spiral, whose centre tap is at vdd
 {%- set supply = supply | default({"pair": "vdd", "bank": "vdd", "buffer": "vdd"}) %}
+{%- set ca, cb = ("lac", "lbc") if series else ("la", "lb") %}
 {%- if supply.pair == "vdd" %}
 .subckt vco_core la lb vdd vss en iref b0 b1 b2 b3 outp outn
 {%- else %}
@@ -13,8 +14,8 @@
 XQ1 la base1 tail vss npn13G2 Nx={{ p.pair_nx }}
 XQ2 lb base2 tail vss npn13G2 Nx={{ p.pair_nx }}
 XCT tail vss cap_cmim w={{ um(p.tail_cap_side) }} l={{ um(p.tail_cap_side) }}
-XCC1 lb base1 cap_cmim w={{ um(p.couple_side) }} l={{ um(p.couple_side) }}
-XCC2 la base2 cap_cmim w={{ um(p.couple_side) }} l={{ um(p.couple_side) }}
+XCC1 {{ cb }} base1 cap_cmim w={{ um(p.couple_side) }} l={{ um(p.couple_side) }}
+XCC2 {{ ca }} base2 cap_cmim w={{ um(p.couple_side) }} l={{ um(p.couple_side) }}
 XRB1 base1 vbias vss rppd w={{ um(p.rb_width) }} l={{ um(p.rb_length) }}
 XRB2 base2 vbias vss rppd w={{ um(p.rb_width) }} l={{ um(p.rb_length) }}
 
@@ -78,15 +79,15 @@ XMB1 outp gbuf vss vss sg13_lv_nmos w={{ um(p.buffer_unit_width) }} l={{ um(p.bu
 XMB2 outn gbuf vss vss sg13_lv_nmos w={{ um(p.buffer_unit_width) }} l={{ um(p.buffer_length) }} ng=1 m={{ p.buffer_units }}
 
 * fixed capacitance across the tank
-XCF la lb cap_cmim w={{ um(p.fixed_side) }} l={{ um(p.fixed_side) }}
+XCF {{ ca }} {{ cb }} cap_cmim w={{ um(p.fixed_side) }} l={{ um(p.fixed_side) }}
 
 * bank: unit capacitors on each side of an sg13_lv_nmos switch. An off switch's drain and
 * source are pulled to voff, an on switch's to vss, through resistors that scale as 1/Ci, so
 * that every cell settles with the same time constant
 {%- for k in range(4) %}
 {%- for u in range(2 ** k) %}
-XCA{{ k }}_{{ u }} la bd{{ k }} cap_cmim w={{ um(p.unit_side) }} l={{ um(p.unit_side) }}
-XCB{{ k }}_{{ u }} lb bs{{ k }} cap_cmim w={{ um(p.unit_side) }} l={{ um(p.unit_side) }}
+XCA{{ k }}_{{ u }} {{ ca }} bd{{ k }} cap_cmim w={{ um(p.unit_side) }} l={{ um(p.unit_side) }}
+XCB{{ k }}_{{ u }} {{ cb }} bs{{ k }} cap_cmim w={{ um(p.unit_side) }} l={{ um(p.unit_side) }}
 {%- endfor %}
 XMSW{{ k }} bd{{ k }} b{{ k }} bs{{ k }} vss sg13_lv_nmos w={{ um(p.switch_width * 2 ** k) }} l=0.13u ng={{ p.switch_fingers * 2 ** k }} m=1
 XRBD{{ k }} bd{{ k }} bb{{ k }} vss rppd w={{ um(p.pull_width) }} l={{ um(p.pull_length / 2 ** k) }}
@@ -101,4 +102,10 @@ Cwd{{ k }} bd{{ k }} vss {{ bank[1] * 2 ** k }}
 Cws{{ k }} bs{{ k }} vss {{ bank[1] * 2 ** k }}
 {%- endif %}
 {%- endfor %}
+{%- if series %}
+* the layout's wiring resistance in series with the tank's capacitors, weighted by the
+* capacitance that it feeds
+Rsa la lac {{ series[0] }}
+Rsb lb lbc {{ series[1] }}
+{%- endif %}
 .ends vco_core
