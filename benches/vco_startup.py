@@ -97,7 +97,8 @@ def supply(time, current, start):
 
 def settled(folder):
     """The frequency of codes 0 and 15 run with en high from the settled operating point, and
-    half the local code step at each."""
+    half the local code step at each; a code that does not oscillate so gives None for both,
+    since the step needs the two."""
     found = {}
     for bit, code in CODES.items():
         path = folder / f"settled_{bit}"
@@ -106,7 +107,10 @@ def settled(folder):
         waves = read_waves(path)
         time = column(waves, "time", path)
         diff = [p - n for p, n in zip(column(waves, "v(outp)", path), column(waves, "v(outn)", path))]
-        found[code] = mean_frequency(crossings(time, diff), time[0], time[-1])
+        edges = crossings(time, diff)
+        found[code] = mean_frequency(edges, time[0], time[-1]) if len(edges) > 2 else None
+    if None in found.values():
+        return {code: None for code in found}
     return {0: (found[0], code_step(15, found[15], 0, found[0]) / 2),
             15: (found[15], code_step(0, found[0], 15, found[15]) / 2)}
 
@@ -119,8 +123,7 @@ def code_figures(waves, path, npn=None, lv=None, reference=None):
     late = [d for t, d in zip(time, diff) if t > time[-1] - 1e-9]
     figures = {"t_osc": None if end is None else end - enable, "last_pp": max(late) - min(late),
                "enable": enable}
-    if reference is not None:
-        figures["settle"] = settle_time(time, diff, enable, *reference)
+    figures["settle"] = None if reference is None else settle_time(time, diff, enable, *reference)
     if npn is None:
         return figures
 
@@ -185,7 +188,10 @@ def main(arguments):
                          f"(last ns {found['last_pp'] * 1e3:.0f} mVpp)")
         else:
             lines.append((f"t_osc_code{code:02d}_ns", found["t_osc"] * 1e9))
-        if found["settle"] is None:
+        if references[code] is None:
+            notes.append(f"startup: code {code} has no settling time, since a code does not "
+                         f"oscillate with en high")
+        elif found["settle"] is None:
             notes.append(f"startup: code {code} never settles within half a code step of "
                          f"{references[code][0] / 1e9:.4f} GHz")
         else:

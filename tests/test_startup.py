@@ -71,6 +71,19 @@ def test_a_start_that_never_reaches_400_mvpp_gives_no_value(tmp_path, small_sche
     assert not re.search(r"^t_osc_ns =", printed, re.M)
 
 
+def test_a_code_that_does_not_oscillate_with_en_high_gives_no_settling(tmp_path, small_schematic,
+                                                                      capsys):
+    as_record(CASES / "startup_never", tmp_path / "startup_0")
+    as_record(CASES / "startup_never", tmp_path / "startup_1")
+    with_settled(tmp_path)
+    write_sines(tmp_path / "settled_1", 4.6e9, 0.0, 0.8, 3001)
+    assert vco_startup.main([str(tmp_path)]) == 0
+    printed = capsys.readouterr().out
+    assert "code 15 has no settling time, since a code does not oscillate with en high" in printed
+    assert not re.search(r"^(t_osc|settle)_", printed, re.M)
+    assert re.search(r"^bias_error_pct = ", printed, re.M)
+
+
 def write_sines(path, freq, peak, middle, points):
     """A wrdata record of outp and outn swinging in opposition from 14 ns, 2 ps a sample."""
     rows = [" time v(outp) v(outn)"]
