@@ -69,8 +69,9 @@ $(VCO_JOINED): $(VCO_GDS) $(VCO_TOP) build/tank/spiral.extracted.spice design/vc
 	signoff extract signoff/vco.toml vco_core
 	$(BIN)/elltank vco-join --core build/extracted/vco_core.spice --feeds build/vco/feeds.toml --out $@
 
+# the tests on every core, each ngspice and KLayout run in a folder of its own
 test: all
-	$(BIN)/pytest -q tests
+	$(BIN)/pytest -q -n auto tests
 
 # bandsel: the Verilator model that d_cosim loads in benches/vco_bandsel.sp, built by ngspice's vlnggen
 BANDSEL_MODEL := build/bandsel/bandsel.so

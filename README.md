@@ -20,14 +20,14 @@ for the band-select logic's bench) and the IHP SG13G2 PDK under
 `$PDK_ROOT` (the layer stack is read from
 `$PDK_ROOT/ihp-sg13g2/libs.tech/parasitics/itf/sg13g2_typ.itf`, and the PCells from the PDK's
 klayout folder). Every Python package named in pyproject.toml (numpy, scipy, scikit-rf,
-spicelib, jinja2, klayout, pytest and matplotlib) is installed from PyPI as named. The plots alone
+spicelib, jinja2, klayout, pytest, pytest-xdist and matplotlib) is installed from PyPI as named. The plots alone
 need matplotlib, which is the optional extra plot (`pip install -e .[plot]`) and comes with the
 test extra.
 
 | Target | What it does |
 |---|---|
 | `make` | writes design/tank/params.toml and design/tank/spiral.spice, the model netlists in build/tank/ and build/tank/spiral.gds, sizes the VCO into design/vco/, draws the VCO core's layout build/vco/vco_core.gds from its schematic, with its floorplan doc/figures/vco_core.png, and builds the band-select logic's Verilator model build/bandsel/bandsel.so with ngspice's vlnggen |
-| `make test` | pytest on tests/ |
+| `make test` | pytest on tests/, on every core through pytest-xdist |
 | `make doc` | the figures of doc/tank.rst, doc/figures/tank_q.png and doc/figures/table2_q.png |
 | `make rules` | the project's own layout checks (rules/lu_b.py for LU.b, rules/wide_space.py for M1.e, M1.f, Mn.e, Mn.f and TM2.bR) on every built cell, and rules/guard_ring.py on the cells that hold the VCO's pair |
 | `make codes` | writes design/bandsel/codes_tt.txt, the band-select table, from the tune bench at tt on vco's joined netlist; run it after the VCO changes |
@@ -61,8 +61,10 @@ elltank table2                               # the Table 2 model of the paper, b
 elltank table2 --plot FILE.png               # also draws its Qse and Qd with the paper's peaks
 elltank vco-size --out design/vco --limits signoff/vco.limits.toml --tank design/tank/params.toml
 elltank vco-views --params design/vco/params.toml --out design/vco
-elltank vco-parasitics                       # the drawn feeds and the extracted la and lb wiring, as vco-size options
+elltank vco-parasitics                       # the drawn feeds and the extracted tank wiring, as vco-size options
 elltank vco-join                             # vco's extracted netlist from the core, the spiral's model and the feeds
+elltank vco-join --every-net --out FILE      # the same with every net's resistance, for the cross-check
+elltank vco-join --full-rc --out FILE        # every net's resistance and every finger its own instance
 ```
 
 `elltank tank-size` finds the inner diameter that gives the target differential inductance
@@ -103,18 +105,33 @@ rows, and writes design/vco/params.toml with the schematics vco_core.spice and v
 a predicted figure misses its row it prints the misses, writes nothing and exits with status 2.
 `elltank vco-views` writes the schematics again from a parameter file. The sizing also
 prints how fast the tail bias comes up after en, the time constant and off-state Q of each
-bank cell's bias, and a small-signal pushing budget for the pair, the bank and the buffer.
+bank cell's bias, a small-signal pushing budget for the pair, the bank and the buffer, and
+the small-signal loop gain at codes 0 and 15 at each corner.
 `make` sizes twice: the first sizing gives a layout, and the second takes `--feed-ph`,
-`--wiring-ff` and `--bank-ff` from `elltank vco-parasitics`, which reads the feeds that
-design/vco/layout.py draws and the core that `signoff extract signoff/vco.toml vco_core`
-writes. `elltank vco-join` then writes build/vco/vco.extracted.spice, the joined netlist of
-vco, with the core's parallel fingers merged, and signoff judges every VCO row on it.
+`--wiring-ff`, `--bank-ff` and `--series-mohm` from `elltank vco-parasitics`, which reads the
+feeds that design/vco/layout.py draws and the core that `signoff extract signoff/vco.toml
+vco_core` writes with its wiring resistance. `--series-mohm` is the resistance in series with
+each side's tank capacitors, each piece of wiring weighted by the square of the share of the
+capacitance that it feeds, and the sizing puts it between la or lb and their capacitors.
+`elltank vco-join` then writes build/vco/vco.extracted.spice, the joined netlist of vco, and
+signoff judges every VCO row on it. It keeps the wiring resistance of the nets that carry the
+oscillation's current (the list is `KEPT_NETS` in src/elltank/join.py), merges every other
+net into one node, lumps each device's fingers at one node of each of its nets so that they
+merge into one instance under the schematic's name, and removes the nodes of the kept nets
+that carry no device or capacitor.
 
 The VCO benches are benches/vco_tune.sp (the 16 codes), benches/vco_startup.sp (en raised
 with the tank's thermal noise as the only stimulus), benches/vco_push.sp (vdd plus and
 minus 50 mV) and benches/vco_step.sp (bank code steps while running). Each writes its
 waveforms into its run folder, and the script of the same name (benches/vco_tune.py,
 vco_startup.py, vco_push.py, vco_step.py) prints the figures that signoff judges.
+benches/vco_tank.py is the tank's .ac bench, which signoff runs as a command: the tank's Q at
+codes 0 and 15 with en low, with the core's wiring and with it shorted. Two study scripts run
+outside signoff: benches/vco_fullrc.py holds the joined netlist against the one with every
+net's resistance (`make`, then `elltank vco-join --every-net --out FILE` and
+`.venv/bin/python benches/vco_fullrc.py build/vco/vco.extracted.spice FILE`), and
+benches/vco_fingers.py compares one extracted device's fingers as separate instances with their
+merged instance.
 
 The first line of every generated file names the command in one canonical form (with the
 values that differ from the defaults, and no paths) or the parameters it was written from,
