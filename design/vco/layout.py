@@ -640,7 +640,7 @@ def pack_pulls(bits, rows, lengths):
                     break
             if bit in placed:
                 break
-    return placed, len(columns)
+    return placed
 
 
 def pair_ring(first, second):
@@ -864,7 +864,7 @@ def tank_block(names):
               for index, net in enumerate(line_nets)}
     pulls_x = reach + 1.0 + len(line_nets) * LINE_PITCH + 1.0
     lengths = {bit: length(device[bank[bit]["RBD"][0]], "l") + 1.2 for bit in bits}
-    placed, columns = pack_pulls(bits, rows, lengths)
+    placed = pack_pulls(bits, rows, lengths)
     bottom_edge = min([0.0] + [low - 1.0 for _, low, _, _ in placed.values()])
     for side in (-1, 1):
         for net, x in line_x.items():
