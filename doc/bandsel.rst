@@ -206,7 +206,7 @@ to the code whose frequency in design/bandsel/codes_tt.txt is nearest ftarget, w
 that nearest code and search_ns. A search that has not finished by the end of the 290 ns run
 gives no figure and fails the bench.
 
-.. list-table:: Results on vco's joined netlist, ``signoff run signoff/vco.toml -j 4``
+.. list-table:: Results on vco's joined netlist with the kept nets' resistance, ``signoff run signoff/vco.toml -j 5``
    :header-rows: 1
 
    * - Target (GHz)
@@ -246,7 +246,7 @@ gives no figure and fails the bench.
    * - 4.9
      - 2
      - 12
-     - 147
+     - 148
      - 147.60
    * - 4.9
      - 3
@@ -271,7 +271,7 @@ gives no figure and fails the bench.
    * - 5.2
      - 3
      - 6
-     - 168
+     - 167
      - 167.79
    * - 5.2
      - 4
@@ -296,15 +296,19 @@ gives no figure and fails the bench.
    * - 5.5
      - 4
      - 3
-     - 182
+     - 181
      - 181.91
 
 Done rises at 282.06 ns in every run, the 272 ns of four trials after start, and every search
 ends on the nearest code. Every count is the floor or the ceiling of f times the window from
-the tune table, and the largest departure is 0.6 of a count (code 12 at 4.9 GHz), where the
+the tune table, and the largest departure is 0.91 of a count (code 3 at 5.5 GHz), where the
 first table, of the layout whose bank nodes ran from row to row and before the bank bias,
-counted up to 3.1 below it after a trial had turned a bit off. The bank cells now recover
-with their own time constant of about 4.3 ns at tt, well inside the 24 ns settle wait.
+counted up to 3.1 below it after a trial had turned a bit off. The tune bench of the same
+sign-off run puts the codes at tt from 0.51 % below to 0.21 % above the frequencies of
+design/bandsel/codes_tt.txt. Against the tune bench's frequencies too, every count is the floor
+or the ceiling of f times the window, and each target's nearest code is the same. The bank
+cells now recover with their own time constant of about 4.3 ns at tt, well inside the 24 ns
+settle wait.
 
 One target runs 290 ns of transient in 98 s of wall time on one ngspice thread, 0.34 s per
 simulated ns, on a shared machine (``signoff sim signoff/vco.toml bandsel --corner tt

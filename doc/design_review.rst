@@ -23,25 +23,27 @@ Findings of the first review
        mirror gates
      - blocks startup
      - A follower with a diode load (XMH2, XMG2), a scaled copy of the reference loop's own,
-       drives the 0.9 pF of tail gates, so that the tail's bias reaches 90 % within 2.0 to
-       2.4 ns of en on the joined netlist. The start stimulus is a trrandom current across the
-       tank at 4kT/Rp for 600 ohm and 233 K. Start-up takes 12.94 ns at slow_hot, and 4.29 to
-       5.08 ns over 5 mismatch samples at tt, on the joined netlist.
-     - The startup bench of ``signoff run signoff/vco.toml -j 4`` on the joined netlist
-       (doc/vco.rst, Rows after extraction), rows startup and startup_mismatch, passing.
+       drives the 1.1 pF of tail gates, so that the tail's bias reaches 90 % within 2.0 to
+       2.3 ns of en on the joined netlist. The start stimulus is a trrandom current across the
+       tank at 4kT/Rp for 600 ohm and 233 K. Start-up takes 13.47 ns at slow_hot, and 4.47 to
+       5.26 ns over 5 mismatch samples at tt, on the joined netlist.
+     - The startup bench of ``signoff run signoff/vco.toml -j 5`` on the joined netlist with
+       the kept nets' resistance (doc/vco.rst, Rows after extraction), rows startup and
+       startup_mismatch, passing.
    * - 2
      - No fixed tail current fits the swing window from slow_hot code 15 to fast_cold code 0
      - blocks swing, vce_peak
-     - The tail is three sg13_lv_nmos segments of 28, 5 and 9 units of 5/0.5 um, the last
+     - The tail is three sg13_lv_nmos segments of 31, 5 and 10 units of 5/0.5 um, the last
        two switched in by b2 and b3, and the bases sit a fixed drop below vdd. The sizing
        scales the units at the lowest frequency of each tail group (codes 3, 7, 11 and 15)
        and predicts swing and the junction peaks at three corners and codes 0, 8 and 15
-       before any transient. On the joined netlist the window closes: least swing 447 mVpp
-       at slow_hot, Vce peak 1.158 V at fast_cold, core current 2.86 mA at most. The pair is
+       before any transient. On the joined netlist the window closes: least swing 428 mVpp
+       at slow_hot, Vce peak 1.144 V at fast_cold, core current 3.06 mA at most. The pair is
        not kept out of saturation at fast_cold, where its base-collector junction is forward
-       biased by up to 0.84 V (the stretch row vbc_forward, at 0.4 V).
-     - The tune bench of ``signoff run signoff/vco.toml -j 4`` on the joined netlist
-       (doc/vco.rst, Rows after extraction), rows swing, vce_peak and core_current, passing.
+       biased by up to 0.85 V (the stretch row vbc_forward, at 0.4 V).
+     - The tune bench of ``signoff run signoff/vco.toml -j 5`` on the joined netlist with the
+       kept nets' resistance (doc/vco.rst, Rows after extraction), rows swing, vce_peak and
+       core_current, passing.
    * - 3
      - Pushing at code 0 reaches 57 to 87 MHz/V with the off switches pulled to vdd
      - blocks pushing
@@ -49,19 +51,20 @@ Findings of the first review
        of 0.59 to 0.80 V made from iref, so it hardly follows vdd. At code 0 pushing is 46.0
        MHz/V at slow_hot, where the off bias from a resistor gave 81. With the tail's
        reference tracking the tail's drain through a replica and a capacitor on the tail node
-       (second review, V4), pushing is at most 20.2 MHz/V on the joined netlist, at
+       (second review, V4), pushing is at most 14.0 MHz/V on the joined netlist, at
        fast_cold.
-     - The push bench of ``signoff run signoff/vco.toml -j 4`` on the joined netlist, with the
-       sizing's budget beside it (doc/vco.rst), row pushing, passing.
+     - The push bench of ``signoff run signoff/vco.toml -j 5`` on the joined netlist with the
+       kept nets' resistance, with the sizing's budget beside it (doc/vco.rst), row pushing,
+       passing.
    * - 4
      - The tuning span leaves no margin at the band edges
      - blocks f_low, f_high
      - The sizing puts codes 0 and 15 at 6.05 and 4.40 GHz at tt in small signal with the
        spiral's shunt branches, the drawn feeds and the extracted wiring, wider than the
-       plan's 4.45 to 6.0 GHz. On the joined netlist f_low is 4.625 GHz at fast_cold (3.6 %
-       inside) and f_high 5.990 GHz at slow_hot (7.0 % inside).
-     - The tune bench of ``signoff run signoff/vco.toml -j 4`` on the joined netlist, rows
-       f_low and f_high, passing.
+       plan's 4.45 to 6.0 GHz. On the joined netlist f_low is 4.638 GHz at fast_cold (3.4 %
+       inside) and f_high 5.945 GHz at slow_hot (6.2 % inside).
+     - The tune bench of ``signoff run signoff/vco.toml -j 5`` on the joined netlist with the
+       kept nets' resistance, rows f_low and f_high, passing.
    * - 5
      - The tail-HBT fault is not caught as planned
      - blocks a planted fault
@@ -71,17 +74,17 @@ Findings of the first review
        and the fault is caught, on the joined netlist as well. On the design before the
        replica bias, with the tank model from the cross-section solve, the same cut still
        started in 12.2 ns and was missed.
-     - The faults check of `signoff run signoff/vco.toml` ([[fault]] halve_tail_hbt on
+     - The faults check of ``signoff run signoff/vco.toml -j 5`` ([[fault]] halve_tail_hbt on
        spec:startup), passing.
    * - 6
      - The off bank switch sees 1.68 to 1.77 V across its thin oxide at fast_cold code 0
      - reliability
      - With the off bias at voff, the largest voltage from the drain or source of an off switch
-       to its gate is 0.938 V (off_oxide_v, slow_hot code 0, on the schematic), and they stay
-       above 0.257 V (off_low_v, fast_cold code 4). The largest on any lv device is 1.277 V on
-       the joined netlist, on an on switch whose gate sits at vdd.
-     - The tune bench of ``signoff run signoff/vco.toml -j 4`` on the joined netlist, row
-       lv_stress, passing.
+       to its gate is 0.776 V on the joined netlist (off_oxide_v, fast_cold code 0), and they
+       stay above 0.113 V (off_low_v, fast_cold code 0). The largest on any lv device is
+       1.275 V on the joined netlist, on an on switch whose gate sits at vdd.
+     - The tune bench of ``signoff run signoff/vco.toml -j 5`` on the joined netlist with the
+       kept nets' resistance, row lv_stress, passing.
    * - 7
      - The tool accepted a spiral spacing of 2.0 um, at which inductor3 draws 1.998 um gaps
        that fail TM2.b
@@ -112,9 +115,10 @@ Findings of the first review
        startup bench runs 5 more times for mismatch at tt (610 ns). The band-select bench
        runs 3 targets of 290 ns at tt (870 ns). That is 4,126 simulated ns, and the halved
        tail-HBT fault adds the startup row again at the three corners (366 ns). On the joined
-       netlist ``signoff run signoff/vco.toml -j 4`` takes 18.4 minutes on the shared 8-core
-       machine and 50.6 minutes of CPU. ``taskset -c 0,1 bash .ci/run`` on a clean clone took
-       48.4 minutes, 28.6 of them for vco's sign-off. The phase-noise bench is not built yet.
+       netlist with the kept nets' resistance the benches run at 1.7 to 2.1 s of one thread
+       per simulated ns, about 140 minutes of CPU, and ``signoff run signoff/vco.toml -j 5``
+       took 62 minutes on the shared 8-core machine. On two cores CI would not fit its 60
+       minutes (doc/vco.rst, CI budget). The phase-noise bench is not built yet.
      - The CI time in each closing note.
 
 Cases of the second review
@@ -154,9 +158,10 @@ Cases of the second review
        are not drawn yet, and their loop inductance must join the model before the band is
        centred.
      - elltank.spiral.feed_loop, with tests/test_spiral.py (test_feed_loop_against_parallel_wire_estimate).
-       The VCO feeds are drawn, with a loop of 13.9 pH, and `make` sizes the VCO with it
+       The VCO feeds are drawn, with a loop of 13.1 pH, and `make` sizes the VCO with it
        (row P4 of the findings on the first landing). f_high passes on the joined netlist
-       (5.990 GHz at slow_hot).
+       with the kept nets' resistance, 5.945 GHz at slow_hot in ``signoff run
+       signoff/vco.toml -j 5``.
    * - 4
      - The phase-noise bench misses the bias mirror's low-frequency noise at 1 MHz
      - pn_1mhz may pass while the oscillator misses it
@@ -216,16 +221,17 @@ Findings on the first landing
        and a window of 20 ns makes one count more than half of it
      - code_error
      - The window is 8 reference cycles of 4 ns, 32 ns of VCO cycles, so one count is
-       31.25 MHz against a half step of 33.1 MHz on the joined netlist. A divide-by-N
-       prescaler in front needs WINDOW = 8N. The two codes around the target are both counted during the search, and the
-       logic ends on the nearer (Band-select logic, sections Operation and Window and
-       resolution).
+       31.25 MHz against a half step of 35.6 MHz on the joined netlist with the kept nets'
+       resistance (codes 14 and 15 at tt, 71.2 MHz apart in the tune bench of ``signoff run
+       signoff/vco.toml -j 5``). A divide-by-N prescaler in front needs WINDOW = 8N. The two
+       codes around the target are both counted during the search, and the logic ends on the
+       nearer (Band-select logic, sections Operation and Window and resolution).
      - The Icarus bench in `make test` (tests/test_bandsel.py), with every target between two
        codes and on a code of the tune table, and the window one cycle short and long, which
        fail. The bandsel bench of `signoff sim signoff/vco.toml bandsel --corner tt
-       --schematic`: code_error 0, 0 and 1 at 4.9, 5.2 and 5.5 GHz. On the joined netlist,
-       with the table from ``make codes``, code_error is 0 at all three (``signoff run
-       signoff/vco.toml -j 4``, row band_search, passing).
+       --schematic`: code_error 0, 0 and 1 at 4.9, 5.2 and 5.5 GHz. On the joined netlist
+       with the kept nets' resistance, with the table from ``make codes``, code_error is 0 at
+       all three (``signoff run signoff/vco.toml -j 5``, row band_search, passing).
    * - T1
      - Run on a published five-turn spiral, the tank model put r at 0.5 GHz 37 % above the
        measured value and both peak Q values 35 to 40 % below, with L within a few percent
@@ -253,14 +259,14 @@ Findings on the first landing
      - The tail gates are driven by a scaled copy of the reference loop's follower with a
        diode load, which pulls them down as hard as it pulls them up. The startup bench runs
        40 ns from en and prints the junction and lv peaks from en on, the supply current and
-       the bias's settling. On the joined netlist Vce is at most 1.169 V and lv stress
-       1.276 V over the start, and the supply draws at most 5.34 mA. The bias reaches 90 %
-       within 2.33 ns of en and stays within 4.5 % of its final value from 3 ns on, with 8
+       the bias's settling. On the joined netlist Vce is at most 1.152 V and lv stress
+       1.276 V over the start, and the supply draws at most 5.06 mA. The bias reaches 90 %
+       within 2.34 ns of en and stays within 3.4 % of its final value from 3 ns on, with 8
        tail units of diode on the gates to pull back the kick of the tail node's rise at the
        onset of oscillation.
-     - The startup bench of ``signoff run signoff/vco.toml -j 4`` (own rows vce_peak_start,
+     - The startup bench of ``signoff run signoff/vco.toml -j 5`` (own rows vce_peak_start,
        vcb_peak_start, veb_peak_start, lv_stress_start, bias_rise, bias_error), passing on
-       the joined netlist.
+       the joined netlist with the kept nets' resistance.
    * - V2
      - A code change while running left the bank unbiased for over 200 ns: after 15 to 0 at
        tt the swing stayed under 400 mVpp for about 25 ns, and after 7 to 8 the frequency
@@ -270,13 +276,14 @@ Findings on the first landing
      - Every cell's bias resistors scale as 1/Ci, so R (Ci + Cn) is 4.2 to 4.3 ns at tt for
        every bit. An nmos from voff, driven by the cell's own inverted bit, replaces the pmos,
        whose only gate drive was voff, and a follower drives voff. The step bench runs 15 to 0,
-       0 to 15, 7 to 8 and 8 to 7 at every corner. On the joined netlist the slowest settles
-       in 6.81 ns at slow_hot, and the least swing from 20 ns after a step is 444.6 mVpp at
-       slow_hot.
-     - The step bench of ``signoff run signoff/vco.toml --only spec``, own rows swing_step
-       and settle (doc/vco.rst, Bank bias and code steps), and tests/test_step.py in
-       ``make test``: steps just inside and past 20 ns by frequency and by swing, steps
-       that never settle, and missing and garbled records. Passing on the joined netlist.
+       0 to 15, 7 to 8 and 8 to 7 at every corner. On the joined netlist the slowest, 0 to 15
+       at slow_hot, settles in 8.24 ns, and the least swing from 20 ns after a step is
+       425.8 mVpp at slow_hot.
+     - The step bench of ``signoff run signoff/vco.toml -j 5``, own rows swing_step and settle
+       (doc/vco.rst, Bank bias and code steps), and tests/test_step.py in ``make test``: steps
+       just inside and past 20 ns by frequency and by swing, steps that never settle, and
+       missing and garbled records. Passing on the joined netlist with the kept nets'
+       resistance.
    * - V3
      - The frequency rose from 5.995 to 6.032 GHz over 40 ns after en at tt code 0, because
        voff started near 0.12 V and about 9 uA charged it
@@ -284,22 +291,23 @@ Findings on the first landing
      - The follower XMOF drives voff from en on, its reference comes up with the tail gates,
        and each off cell follows with its own time constant. The startup bench prints
        settle_ns from en against the same code run with en high from the settled operating
-       point. On the joined netlist the slowest start settles in 12.70 ns at slow_hot,
+       point. On the joined netlist the slowest start settles in 13.23 ns at slow_hot,
        within a quarter of a nanosecond of its first 400 mVpp cycle.
-     - The startup bench of ``signoff run signoff/vco.toml --only spec``, own row
-       settle_start, and tests/test_step.py in ``make test`` (the settled frequencies by
-       hand, a start just inside and past 20 ns, a start still drifting, missing and garbled
-       runs). Passing on the joined netlist.
+     - The startup bench of ``signoff run signoff/vco.toml -j 5``, own row settle_start, and
+       tests/test_step.py in ``make test`` (the settled frequencies by hand, a start just
+       inside and past 20 ns, a start still drifting, missing and garbled runs). Passing on
+       the joined netlist with the kept nets' resistance.
    * - V4
      - Pushing 63.1 MHz/V at slow_hot code 15, because the base drop follows vdd and moves
        the tail's drain
      - blocks pushing
      - The reference's drain sits one Vbe of an npn13G2 replica under vbias, so it moves with
        vdd as the tail's drain does, and XCT holds the tail node still through the cycle. The
-       loop has no state without current with en high. Pushing is at most 7.3 MHz/V. The
-       sizing's budget adds the swing's share, and at fast_cold code 0 gives 3.5 MHz/V where
-       the bench gives 7.3, a listed miss of the comparison (doc/vco.rst, Pushing).
-     - The push bench of `signoff run signoff/vco.toml`; tests/test_vco.py
+       loop has no state without current with en high. Pushing is at most 14.0 MHz/V, at
+       fast_cold, on the joined netlist with the kept nets' resistance. The sizing's budget
+       adds the swing's share, and its comparison with the push bench at fast_cold code 0
+       stays a listed miss (doc/vco.rst, Pushing).
+     - The push bench of ``signoff run signoff/vco.toml -j 5``; tests/test_vco.py
        (test_pushing_budget_against_the_push_bench, test_bias_leaves_a_forced_start,
        test_bias_recovers_from_a_forced_state_in_time).
    * - P1
@@ -310,10 +318,11 @@ Findings on the first landing
        drift_mhz, at most 0.5 MHz by the own rows push_settled and tune_settled. A push run
        that has not settled gives no pushing. Each window counts whole periods only, so that
        the uneven crossings of outp and outn on the joined netlist read no drift. The windows
-       agree within 0.047 MHz (push) and 0.064 MHz (tune) on the joined netlist.
-     - `signoff run signoff/vco.toml`; tests/test_startup.py (drift against its closed form, an unsettled
-       push run just past 0.5 MHz, an offset sine that reads no drift) and tests/test_waveform.py
-       (an uneven duty cycle over an odd count of half periods).
+       agree within 0.074 MHz (push) and 0.105 MHz (tune) on the joined netlist with the kept
+       nets' resistance.
+     - ``signoff run signoff/vco.toml -j 5``; tests/test_startup.py (drift against its closed
+       form, an unsettled push run just past 0.5 MHz, an offset sine that reads no drift) and
+       tests/test_waveform.py (an uneven duty cycle over an odd count of half periods).
    * - P3
      - A static low-impedance bias of the off bank nodes would turn an off cell into Ci/2,
        the same as on, and the bank would stop tuning
@@ -322,11 +331,11 @@ Findings on the first landing
        eighth of it for b3, far above 1/(omega Cn). The sizing sets b0's length for 4.3 ns at
        tt and prints each bit's time constant and off-state Q at 5 GHz, which must be at
        least 35 at every corner (38.8 at least, b2 at fast_cold). No switch to voff acts on
-       the inner nodes. f_low is 4.625 GHz at fast_cold and f_high 5.990 GHz at slow_hot on
-       the joined netlist.
+       the inner nodes. f_low is 4.638 GHz at fast_cold and f_high 5.945 GHz at slow_hot on
+       the joined netlist with the kept nets' resistance.
      - ``make`` (the sizing's bank table), tests/test_bank.py in ``make test`` (the same
        time constant for every bit, Q just past 35 on both sides, a schematic without the
-       cell), and the tune bench of ``signoff run signoff/vco.toml --only spec``.
+       cell), and the tune bench of ``signoff run signoff/vco.toml -j 5``.
    * - P5
      - A base bias referred to vss raises vce_peak with vdd
      - vce_peak at fast_cold
@@ -337,17 +346,18 @@ Findings on the first landing
        of feed are counted, which leaves about 33 fF of differential wiring capacitance for the
        whole layout
      - f_high after extraction
-     - The vco top cell is drawn, with TopMetal1 feeds of 22.03 um on average, 8 um wide and
-       20.2 um apart, whose loop is 13.9 pH (elltank.spiral.feed_lines). Each bank bit has a
-       row of its own with its switch and pulls between its capacitors, and the bank switches
-       and the buffer's sinks join their strips above the device, so a bank unit carries about
-       9 fF of wiring on its inner nodes and each buffer output 42 to 50 fF, where the first
-       layout had 65 to 284 fF and 450 fF. ``make`` sizes twice, the second time with
-       ``--feed-ph 13.9 --wiring-ff 104.8 --bank-ff 8.07 8.27`` from ``elltank
-       vco-parasitics``. XCF shrinks from 17.21 um to 12.025 um to absorb the wiring, so the
-       spiral keeps its inner diameter. On the joined netlist f_high is 5.990 GHz at
-       slow_hot, 7.0 % inside its row, and every binding row passes (doc/vco.rst, Rows after
-       extraction).
+     - The vco top cell is drawn, with TopMetal1 feeds of 21.03 um, 8 um wide and 20.2 um
+       apart, which land on la's and lb's planes and whose loop is 13.1 pH
+       (elltank.spiral.feed_lines). The tank is one RF block (doc/vco.rst, Tank block), with
+       each bank bit in a row of its own and its switch under its capacitors, so a bank unit
+       carries 11.4 fF of wiring between its inner nodes and 5.6 fF from each to ground, and
+       each buffer output about 52 fF in the extraction after ``make``, where the first layout
+       had 65 to 284 fF on each inner node and 450 fF on each output. ``make`` sizes twice,
+       the second time with ``--feed-ph 13.1 --wiring-ff 43.6 --bank-ff 10.09 5.23
+       --series-mohm 49.1 58.6`` from ``elltank vco-parasitics``. XCF shrinks from 17.21 um
+       to 13.5 um to absorb the wiring, so the spiral keeps its inner diameter. On the joined
+       netlist with the kept nets' resistance f_high is 5.945 GHz at slow_hot, 6.2 % inside
+       its row, and every binding row passes (doc/vco.rst, Rows after extraction).
      - tests/test_join.py in ``make test``: the feed loop of long lines within 3 % of two
        strips, the lead's resistance by squares and its capacitance within 15 % of a round
        wire over a plane, feeds just past and at the width apart, the wiring of la and lb by
@@ -355,4 +365,86 @@ Findings on the first landing
        width against the schematic and the merged core's operating point within 1 % of the
        schematic's, and garbled cores, spirals and feeds, which fail. tests/test_vco.py holds
        the sizing's predictions against the tune bench with the same feeds and wiring.
-       drc, lvs, pex and spec of ``signoff run signoff/vco.toml -j 4``, SIGNOFF PASS.
+       drc, lvs, pex and spec of ``signoff run signoff/vco.toml -j 5``, SIGNOFF PASS.
+
+Findings of the fourth and fifth reviews on the tank path
+---------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 10 32 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - R1
+     - With the wire and via resistance of la and lb kept in Magic's extraction, slow_hot did
+       not oscillate at any code and tt code 15 swung 103 mVpp, because every MIM on the tank
+       sat 16 to 21 ohm from its port behind one-cut stacks and Metal4 spines
+     - blocks swing, startup and every row that needs oscillation
+     - The tank is drawn as one RF block (doc/vco.rst, Tank block): la and lb are TopMetal1
+       planes under TopMetal2 that hold every capacitor's top plate, each bank bit's switch
+       lies under its own capacitors on Metal4 and Metal5 half plates, the pair and the
+       fixed capacitor sit on the planes, and the feeds land on them. vco_core is extracted
+       with resistance, and the joined netlist keeps it on the nets that carry the
+       oscillation's current.
+     - Every bench of ``signoff run signoff/vco.toml -j 5`` on the joined netlist with the kept
+       nets' resistance, SIGNOFF PASS: swing 428.2 mVpp at slow_hot code 15 against 400,
+       start-up 13.47 ns at slow_hot, the least swing after a code step 425.8 mVpp, and the
+       three faults caught (doc/vco.rst, Rows after extraction).
+   * - T2
+     - A target of 1 ohm from the port to each capacitor does not bound the tank's loss: one
+       1 ohm path shared by the whole bank dropped slow_hot's swing to 94 mVpp, and the
+       switch side added 22 to 55 ohm
+     - R1 stays unfixed
+     - The target is the series resistance weighted by the capacitance that it feeds, switch
+       side included, at most 0.1 ohm a side at code 15: the power that the wiring's
+       resistors dissipate, over the square of each side's capacitance
+       (rcmesh.series_resistance). ``elltank vco-parasitics`` prints it as ``--series-mohm``,
+       and the sizing puts it between la or lb and their capacitors, prints the loop gain
+       with it at each corner and sizes the tail with it. The tank bench prints the tank's Q
+       with the wiring and with it shorted.
+     - 57.0 and 62.0 mohm a side at code 15 in the extraction after ``make`` (doc/vco.rst, Tank
+       wiring). tests/test_rcmesh.py in ``make test``: a strap, a ladder, a shared path, unequal
+       paths in both orders, each side just inside and just past 0.1 ohm, and a TopMetal2
+       strap with a TopVia1 array by hand. The tank bench of the same sign-off run: the wiring
+       is 4.46 % of the tank's loss at code 15 (own stretch row, at most 10 %), and
+       tests/test_vco_tank.py holds it within 20 % of omega0 C_side R_side (3 % apart).
+   * - T3
+     - Kept as one node, vss overstated slow_hot's swing by about 18 % in the review's run,
+       since the tail's current returns through it
+     - wrong figure on the judged netlist
+     - vss, tail, st2, st3, ng, outp, outn and the pair's bases keep their resistance beside
+       la, lb and the bank's inner nodes (``KEPT_NETS`` in src/elltank/join.py, with the
+       reason for each). The tail capacitor stands under the pair, joined to its emitters
+       by two wide Metal2 columns on the axis (2.3 ohm, 14.5 before), and the tail's,
+       the buffer's and the reference's sources return on 3 um vss tracks and spines. A
+       drawing with the reference in the tail row was tried, and 400 uA of the follower's
+       current then ran along ng's wiring with 27 mV of drop, which put the tail at slow_hot
+       code 15 4.9 % under the schematic's in an operating point of the tune deck. The
+       reference stays in the bias row with its followers.
+     - ``benches/vco_fullrc.py`` at slow_hot against every net's resistance: 0.26 and
+       0.03 MHz and 2.00 and 0.79 % of swing at codes 0 and 15, within 2 MHz, 3 % and half the
+       swing row's margin (doc/vco.rst, Cross-check against the full RC netlist). Against every
+       finger on its own the netlist misses by 202 MHz at code 0, from the kit's model of
+       separate fingers, which stays recorded there as a miss.
+   * - T4
+     - With resistance kept on the tail and switch nets, the fingers of one device stay on
+       separate pieces, so the join left 145 MOS instances instead of 50, ran 2.6 times
+       slower, and the benches' probes of xmt0, xmt2, xmt3 and xmsw0 to 3 stopped ngspice
+     - benches fail at every corner, CI time
+     - The join lumps the pieces under each device's fingers, terminal by terminal, into one
+       node of the kept net, merges the fingers into one instance under the schematic's
+       name, puts bulks, substrates and resistor bodies on their net's main node, and
+       removes every piece without a device or capacitor by the star-mesh transform. The
+       core's 555 fingers and devices merge to 103 instances, all 50 MOS under their
+       schematic names.
+     - tests/test_rcmesh.py in ``make test`` (fingers on separate pieces lumped under the
+       schematic's name, the reduced mesh against the unreduced one, a net kept and merged,
+       garbled and missing netlists), tests/test_join.py (the merged core's operating point
+       within 1 % of the schematic's), and every bench of ``signoff run signoff/vco.toml``,
+       whose probes reach the merged devices. The joined netlist runs at 1.7 to 2.1 s per
+       simulated ns, against 0.7 to 0.8 with every net one node (doc/vco.rst, Joined
+       extraction).
