@@ -310,6 +310,11 @@ Findings on the first landing
      - The push bench of ``signoff run signoff/vco.toml -j 5``; tests/test_vco.py
        (test_pushing_budget_against_the_push_bench, test_bias_leaves_a_forced_start,
        test_bias_recovers_from_a_forced_state_in_time).
+   * - V5
+     - With iref from a pmos mirror on vdd the VCO does not start at slow_hot
+     - blocks startup
+     - The VCO's pin table asks for a source on a rail above vdd.
+     - None, since the benches drive iref from an ideal source.
    * - P1
      - Push and tune benches can measure before the frequency settles
      - false pass or miss of pushing, f_high

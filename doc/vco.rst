@@ -36,7 +36,10 @@ Pins
      - enables the bias; low pulls iref, the mirror gates and the buffer's bias to vss
    * - iref
      - input
-     - 50 uA into the reference loop
+     - 50 uA into the reference loop, from a source on a rail above vdd, such as an
+       sg13_hv_pmos mirror on the LDO's 3.3 V input. The pin sits near vdd, and above it at low
+       supply and low temperature, so a pmos mirror on vdd cannot deliver the current, and
+       with one the VCO fails to start at slow_hot.
    * - b0 to b3
      - input
      - bank code, 1.2 V logic, b3 the largest capacitor; b2 and b3 also add tail current

@@ -125,6 +125,8 @@ with the tank's thermal noise as the only stimulus), benches/vco_push.sp (vdd pl
 minus 50 mV) and benches/vco_step.sp (bank code steps while running). Each writes its
 waveforms into its run folder, and the script of the same name (benches/vco_tune.py,
 vco_startup.py, vco_push.py, vco_step.py) prints the figures that signoff judges.
+Every bench drives iref from an ideal 50 uA source, so none sees the pin's voltage. The source
+that iref needs in use is given in the Pins section of the VCO datasheet.
 benches/vco_tank.py is the tank's .ac bench, which signoff runs as a command: the tank's Q at
 codes 0 and 15 with en low, with the core's wiring and with it shorted. Two study scripts run
 outside signoff: benches/vco_fullrc.py holds the joined netlist against the one with every
