@@ -1,4 +1,5 @@
 import re
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 import pytest
@@ -48,6 +49,19 @@ def test_extracted_shunt_branches_are_numbers(tank_model):
     assert values["Coxa"] == pytest.approx(tank_model.cox)
     assert values["Rsib"] == pytest.approx(tank_model.rsi)
     assert text.splitlines()[0] == "* written from the tank parameters (elltank 0.1.0)"
+
+
+def test_runs_from_many_threads_at_once(tmp_path):
+    # the sizing's pushing budget runs this way; 16 of 200 such runs once failed with EFAULT
+    deck = "* divider\nV1 a 0 1\nR1 a b 1k\nR2 b 0 3k\n.op\n.end\n"
+
+    def divide(index):
+        raw = spice.run(deck, tmp_path / f"run{index}", "divider")
+        return raw.get_wave("v(b)")[0]
+
+    with ThreadPoolExecutor(max_workers=8) as pool:
+        found = list(pool.map(divide, range(96)))
+    assert found == pytest.approx([0.75] * 96)
 
 
 def test_ngspice_error_is_raised(tmp_path):

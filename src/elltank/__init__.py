@@ -2,9 +2,11 @@
 
 import os
 
-# numpy and scipy run on one thread: the machine is shared and the solves are small
+# numpy, scipy and every ngspice child run on one thread: the machine is shared and the
+# solves are small. Set here once and never later, because the sizing starts ngspice from
+# several threads and a change to the environment while a process starts fails it (EFAULT).
 for _name in ("OPENBLAS_NUM_THREADS", "OMP_NUM_THREADS", "MKL_NUM_THREADS"):
-    os.environ.setdefault(_name, "1")
+    os.environ[_name] = "1"
 
 __version__ = "0.1.0"
 

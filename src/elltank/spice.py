@@ -77,15 +77,10 @@ def _execute(deck, folder, name, init, timeout=None):
     netlist = (folder / f"{name}.sp").resolve()
     netlist.write_text(deck)
     NGspiceSimulator.set_compatibility_mode("")
-    old = os.environ.copy()
-    os.environ["OMP_NUM_THREADS"] = "1"
     try:
         code = NGspiceSimulator.run(netlist, cwd=str(folder), exe_log=True, timeout=timeout)
     except Exception as error:
         raise SimulationError(f"ngspice did not finish {netlist}: {error}") from None
-    finally:
-        os.environ.clear()
-        os.environ.update(old)
     return code, netlist
 
 
