@@ -1773,15 +1773,17 @@ about 2.4 times the netlist without it.
      -
      - 4492
 
-A clean clone's ``bash .ci/run`` with an empty HOME on the 8-core machine, before the changes
-below, took 354 s for ``make`` (both sizings, each with the pushing budget's runs at once),
-317 s for ``make test`` on every core and 49 s for the tank's sign-off. Its vco sign-off ran
-the step bench at fast_cold past its 15-minute time-out, while the three step runs and the
-three band-select runs were the last six on the cores, and failed. The [[bench]] entries of
-signoff/vco.toml therefore list tune, step and band-select first, so that the longest runs
-start first, and each time-out leaves a third or more over the longest run seen (tune 30
-minutes, the others 25). The benches take about 4492 x 1.9 s, 140 minutes of one thread, so on
-two cores the vco sign-off alone would take about 70 minutes and CI would not fit its 60.
+A clean clone's ``bash .ci/run`` with an empty HOME on the 8-core machine took 588 s for
+``make``, 618 s for ``make test`` and 76 s for the tank's sign-off. In the vco sign-off signoff
+ran eight benches at once, with the startup and tune runs first and the step runs last (from
+1341 s), although signoff/vco.toml lists tune, step and band-select first. The tune runs took
+1231 to 1497 s, band-select 1187 to 1207 s, startup 633 to 826 s, push 407 to 574 s and step
+1340 s and 1299 s at tt and slow_hot, while step at fast_cold ran past its 25-minute time-out
+and failed the run. An earlier run of the same commit took 1424 s for it and 5136 s in all.
+Each time-out now leaves a third or more over the longest run seen (tune 35 minutes, step 40,
+band-select 30, startup and push 25). On this machine CI does not fit its 60 minutes. The
+benches take about 4492 x 1.9 s, 140 minutes of one thread, so on two cores the vco sign-off
+alone would take about 70 minutes.
 
 Not built yet
 -------------
