@@ -1773,17 +1773,19 @@ about 2.4 times the netlist without it.
      -
      - 4492
 
-A clean clone's ``bash .ci/run`` with an empty HOME on the 8-core machine took 588 s for
-``make``, 618 s for ``make test`` and 76 s for the tank's sign-off. In the vco sign-off signoff
-ran eight benches at once, with the startup and tune runs first and the step runs last (from
-1341 s), although signoff/vco.toml lists tune, step and band-select first. The tune runs took
-1231 to 1497 s, band-select 1187 to 1207 s, startup 633 to 826 s, push 407 to 574 s and step
-1340 s and 1299 s at tt and slow_hot, while step at fast_cold ran past its 25-minute time-out
-and failed the run. An earlier run of the same commit took 1424 s for it and 5136 s in all.
-Each time-out now leaves a third or more over the longest run seen (tune 35 minutes, step 40,
-band-select 30, startup and push 25). On this machine CI does not fit its 60 minutes. The
-benches take about 4492 x 1.9 s, 140 minutes of one thread, so on two cores the vco sign-off
-alone would take about 70 minutes.
+A clean clone's ``bash .ci/run`` with an empty HOME on the 8-core machine, at the commit that
+set the time-outs below, passed in 5404 s: 585 s for ``make``, 558 s for ``make test``, 78 s for
+the tank's sign-off and 4178 s for the vco's, of which LVS took 686 s, the benches 2899 s and
+the planted faults 1278 s. In the benches signoff ran eight runs at once, with the tune and
+startup runs first and the step runs last (from 1358 s), although signoff/vco.toml lists tune,
+step and band-select first. The tune runs took 1158 to 1499 s, step 1144 to 1444 s,
+band-select 1053 to 1070 s, startup 651 to 826 s and push 414 to 572 s: 17827 s of thread time
+for 4126 simulated ns, 4.3 s a ns, about twice the figure above for one run alone. An earlier
+run, with the time-outs before, ran step at fast_cold past 25 minutes and failed. Each time-out
+leaves a third or more over the longest run seen (tune 35 minutes, step 40, band-select 30,
+startup and push 25). On this machine CI does not fit its 60 minutes. The benches take about
+4492 x 1.9 s, 140 minutes of one thread, so on two cores the vco sign-off alone would take
+about 70 minutes.
 
 Not built yet
 -------------
